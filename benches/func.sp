@@ -1,0 +1,29 @@
+func: whole macro at 250 MS/s, settled codes against the endpoint line
+.include frame.inc
+.include ../build/stim/func.inc
+vpd pd_src 0 0
+
+* replica of the load cell at 1 mA, for the full-scale current
+vrep vdda_rep 0 {vdd}
+xrep rep_p rep_n vdda_rep 0 dac_load
+irep rep_n 0 1m
+irepp rep_p 0 1m
+
+.tran 10p {stim_end + 1n}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save clk d5 d4 d3 d2 d1 d0 outp outn i(viref) vdda_rep rep_n
+run
+let load_drop = v(vdda_rep) - v(rep_n)
+meas tran rep_drop find load_drop at=1n
+let rload = rep_drop / 1m
+let tend = time[length(time) - 1]
+meas tran iref avg i(viref) from=20n to=$&tend
+print rload iref
+wrdata func.dat clk d0 d1 d2 d3 d4 d5 outp outn
+.endc
+.end

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""PWL clock and data sources for the transient benches, written to build/stim/BENCH.inc."""
+import random
+import sys
+from pathlib import Path
+
+PERIOD = 4e-9
+EDGE = 50e-12
+
+# codes per clock period; each is set up half a period before its rising edge
+SEQUENCES = {
+    "func": [0, 0, 0, 63, 63, 63] + list(range(64)) + [31, 32, 31, 32, 15, 16, 47, 48, 0, 63, 0, 63],
+    "settle": [0, 0, 0, 63, 63, 63] + [31] * 4 + [32] * 4 + [31] * 4 + [32] * 4 + [31] * 4,
+    "power": [0, 63] * 14,
+    "hdrm": [0] * 4 + [63] * 4 + [0, 63] * 6 + [31, 32] * 3,
+}
+
+
+def func_codes():
+    draw = random.Random(20261219)
+    return SEQUENCES["func"] + [draw.randrange(64) for _ in range(16)] + [0, 0]
+
+
+def pwl(levels, delay):
+    """PWL points for a sequence of 0/1 levels that change every period, at delay + n * PERIOD."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = delay + index * PERIOD
+            points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
+    return " ".join(f"{time:.4e} {{vddd*{level}}}" for time, level in points)
+
+
+def deck_lines(codes):
+    lines = [f"* {len(codes)} periods of {PERIOD * 1e9:g} ns, written by benches/stimulus.py",
+             f".param stim_end={len(codes) * PERIOD:.4e}",
+             f"vclk_in clk_in 0 pulse(0 {{vddd}} {PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
+    for bit in range(5, -1, -1):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vd{bit}_in d{bit}_in 0 pwl({pwl(levels, -PERIOD / 2)})")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in (*SEQUENCES, "func"):
+        sys.exit("usage: stimulus.py BENCH OUTPUT")
+    codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
+    Path(argv[2]).write_text("\n".join(deck_lines(codes)) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

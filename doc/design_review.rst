@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. They worked by hand calculation and from the kit's model
+cards. A second review of the plan added cases S1 to S3. Each finding below held for the
+plan as written, and the design carries the fix. The last column names the run in
+``signoff run signoff/dac.toml`` that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - At slow_cold node E dips to about 0.48 V while the bases cross, because the
+       base-high level sat 0.19 V under VDDA.
+     - locked row fails
+     - Base-high drop set to 0.15 V (RC in each driver), so E at the crossing is about
+       0.53 V. The bench takes the transient minimum over toggling codes.
+     - hdrm at every corner and every supply and temperature end (emitter_min, vce_max)
+   * - R2
+     - Power and power-down current summed a supply that also fed the host's IREF
+       mirror, so 32 uA of host current was counted against 2 uA.
+     - bench cannot measure its row
+     - Currents are sensed by 0 V sources at the macro's own VDDA and VDDD pins. The
+       host mirror and the input buffers have their own supplies. PD is driven at VDDA
+       level. pdcur averages from 1 us after PD rises and prints the IREF pin current.
+     - pdcur (pd_current at fast_hot, i_iref_na), power at tt
+   * - R3
+     - With 10 uA of tail per unit weight the driver's RL x C reached 0.5 to 0.95 ns
+       and the base skew 0.2 to 0.55 ns, because the base line does not scale with the
+       bit.
+     - budget does not close
+     - Each bit's tail and RL are sized from its own base-line load, so the lower bits
+       get more tail than their weight. Resistor values scale, never resistor counts.
+     - settle at every corner, with settle.skew_ps
+   * - R4
+     - 2.5 um2 of source gate gave a unit sigma near 2 %, so a fixed set of 30 samples
+       could fail DNL at a corner.
+     - budget does not close
+     - Source gate of 4.5 um2 (w 3 um, l 1.5 um). Dummy gates are tied to VSS, so
+       VBN carries no dummy gate charge.
+     - lin with 30 samples at every corner (dnl, inl)
+   * - R5
+     - An lv cascode leaks about 10 nA/um at 85 C, which with latch buffers sized for an
+       hv driver pair would reach 1.9 uA in power-down.
+     - locked row fails
+     - hv cascode in the unit, lv driver pair under hv cascodes, so the latch outputs
+       drive tens of femtofarads.
+     - pdcur at fast_hot (pd_current)
+   * - R6
+     - 147 runs plus faults would exceed the CI time aim on two cores.
+     - budget does not close
+     - sfdr samples cut to 5, the superposition fault aimed at model_agree, run times
+       measured from the CI log and listed in the README.
+     - CI log, README run-time table
+   * - R7
+     - Gating VDDD to the latches needs about 2 mm of hv PMOS and loses the code while
+       the clock is held.
+     - design risk
+     - No gating. Latch leakage is held down by device length.
+     - pdcur at fast_hot
+   * - R8
+     - VCAS and VBD settle after VBN through the PMOS mirror, and in power-down node E
+       floats to about 1.6 V, which an lv cascode would barely take.
+     - budget and check gap
+     - Wake-up budget taken in series, hv cascode in the unit, power-down stress
+       printed and held by project goals (1.65 V on lv devices, 1.0 V reverse VBE).
+     - wake at every corner, hdrm.vlv_max_v and hdrm.vbe_rev_max_v goals
+   * - S1
+     - If VCAS drops every source into triode, or OUTP and OUTN are swapped, full scale
+       shrinks or inverts while DNL, INL and the endpoint error stay near zero.
+     - locked function undetected
+     - func prints fs_ratio, the measured full-scale current over 31.5 x IREF, from a
+       replica of the load cell at the same corner. It is negative for swapped outputs
+       and is held between 0.97 and 1.03 by a project goal. The reference diode was
+       cascoded at VCAS so that its drain sits at the unit's source voltage.
+     - func at every corner (goal func.fs_ratio)
+   * - S2
+     - E at the crossing is judged only at nominal IREF, yet +3 % IREF and tail mismatch
+       lower it by more than the 20 mV margin at slow_cold.
+     - locked row at risk
+     - Not run yet. The headroom row is still simulated at nominal IREF without
+       mismatch, and the case stays on the pending list.
+     - pending (hdrm with IREF +3 % and one mismatch seed)
+   * - S3
+     - A host capacitor on IREF charges to the host supply in power-down and dumps its
+       charge into VBN at release, which can stretch wake-up beyond 250 ns.
+     - locked row at risk
+     - Not applied in the wake bench yet. The limit on external IREF capacitance and
+       host supply is still to be stated and simulated, and the case stays on the
+       pending list.
+     - pending (wake with the stated IREF capacitance)

@@ -1,0 +1,68 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "stimulus.py"
+
+spec = importlib.util.spec_from_file_location("stimulus", SCRIPT)
+stimulus = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stimulus)
+
+
+def levels_at(line, time):
+    """Level of a written PWL source at a time, from its points."""
+    body = re.search(r"pwl\((.*)\)", line)[1].split()
+    points = [(float(body[index]), int(body[index + 1][-2])) for index in range(0, len(body), 2)]
+    level = points[0][1]
+    for start, value in points:
+        if start <= time:
+            level = value
+    return level
+
+
+def code_at(lines, time):
+    sources = {int(line[2]): line for line in lines if line.startswith("vd")}
+    return sum(levels_at(sources[bit], time) << bit for bit in range(6))
+
+
+def test_code_is_set_up_half_a_period_before_its_edge():
+    codes = [0, 5, 63, 32, 31, 0]
+    lines = stimulus.deck_lines(codes)
+    for index, code in enumerate(codes):
+        edge = index * stimulus.PERIOD
+        if index:
+            assert code_at(lines, edge) == code
+            assert code_at(lines, edge - 0.4 * stimulus.PERIOD) == code
+        assert code_at(lines, edge + 0.4 * stimulus.PERIOD) == code
+
+
+def test_edges_take_the_stated_time():
+    lines = stimulus.deck_lines([0, 32])
+    body = re.search(r"pwl\((.*)\)", next(line for line in lines if line.startswith("vd5")))[1].split()
+    times = [float(value) for value in body[0::2]]
+    assert times[2] - times[1] == pytest.approx(stimulus.EDGE)
+    assert times[1] == pytest.approx(stimulus.PERIOD / 2)
+
+
+def test_clock_rises_first_at_one_period():
+    clock = stimulus.deck_lines([0, 1])[2]
+    assert clock.startswith("vclk_in clk_in 0 pulse(0 {vddd} 4.0000e-09")
+
+
+def test_func_sequence_holds_both_ends_and_every_code():
+    codes = stimulus.func_codes()
+    assert codes[:6] == [0, 0, 0, 63, 63, 63]
+    assert set(codes) == set(range(64))
+    assert codes == stimulus.func_codes()
+
+
+def test_unknown_bench_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "nosuch", str(tmp_path / "x.inc")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "x.inc").exists()

@@ -1,0 +1,118 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pd inverter, hv because PD swings to VDDA} -600 -560 0 0 0.2 0.2 {}
+T {IREF switch, wide so it drops under 50 mV at 31.75 uA} -300 -560 0 0 0.2 0.2 {}
+T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF} -300 -340 0 0 0.2 0.2 {}
+T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode keeps VDDA off the lv drain in power-down} 300 -560 0 0 0.2 0.2 {}
+T {VCAS = hv diode at the cascode's density over 0.30 V of rppd, so the unit sources sit 0.3 V above VSS} 300 40 0 0 0.2 0.2 {}
+T {VBD: three 5.3 uA tail cells as a diode} 700 40 0 0 0.2 0.2 {}
+T {pulldowns and pullup hold every branch off in power-down} -600 260 0 0 0.2 0.2 {}
+T {no decoupling on VBN, VCAS or VBD, to keep wake-up short} -600 290 0 0 0.2 0.2 {}
+C {iopin.sym} -800 -500 0 0 {name=p1 lab=IREF}
+C {ipin.sym} -800 -470 0 0 {name=p2 lab=PD}
+C {opin.sym} -800 -440 0 0 {name=p3 lab=VBN}
+C {opin.sym} -800 -410 0 0 {name=p4 lab=VCAS}
+C {opin.sym} -800 -380 0 0 {name=p5 lab=VBD}
+C {iopin.sym} -800 -350 0 0 {name=p6 lab=VDDA}
+C {iopin.sym} -800 -320 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 -480 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 -510 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} -600 -480 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} -560 -450 0 1 {name=l3 lab=PDB}
+C {lab_pin.sym} -560 -480 0 1 {name=l4 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} -580 -340 0 0 {name=MIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -560 -370 0 1 {name=l5 lab=PDB}
+C {lab_pin.sym} -600 -340 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} -560 -310 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} -560 -340 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -480 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -510 0 1 {name=l9 lab=IREF}
+C {lab_pin.sym} -320 -480 0 0 {name=l10 lab=PDB}
+C {lab_pin.sym} -280 -450 0 1 {name=l11 lab=VBN}
+C {lab_pin.sym} -280 -480 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -260 0 0 {name=MRC1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -290 0 1 {name=l13 lab=VBN}
+C {lab_pin.sym} -320 -260 0 0 {name=l14 lab=VCAS}
+C {lab_pin.sym} -280 -230 0 1 {name=l15 lab=SR}
+C {lab_pin.sym} -280 -260 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -260 0 0 {name=MRC2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -290 0 1 {name=l17 lab=VBN}
+C {lab_pin.sym} -160 -260 0 0 {name=l18 lab=VCAS}
+C {lab_pin.sym} -120 -230 0 1 {name=l19 lab=SR}
+C {lab_pin.sym} -120 -260 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -120 0 0 {name=MR1 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -150 0 1 {name=l21 lab=SR}
+C {lab_pin.sym} -320 -120 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} -280 -90 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} -280 -120 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -120 0 0 {name=MR2 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -150 0 1 {name=l25 lab=SR}
+C {lab_pin.sym} -160 -120 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} -120 -90 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} -120 -120 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -480 0 0 {name=MP0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -510 0 1 {name=l29 lab=VDDA}
+C {lab_pin.sym} 280 -480 0 0 {name=l30 lab=PG}
+C {lab_pin.sym} 320 -450 0 1 {name=l31 lab=PG}
+C {lab_pin.sym} 320 -480 0 1 {name=l32 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -340 0 0 {name=MBC l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -370 0 1 {name=l33 lab=PG}
+C {lab_pin.sym} 280 -340 0 0 {name=l34 lab=VDDA}
+C {lab_pin.sym} 320 -310 0 1 {name=l35 lab=NB}
+C {lab_pin.sym} 320 -340 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MB l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l37 lab=NB}
+C {lab_pin.sym} 280 -200 0 0 {name=l38 lab=VBN}
+C {lab_pin.sym} 320 -170 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 320 -200 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -480 0 0 {name=MPU l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -510 0 1 {name=l41 lab=VDDA}
+C {lab_pin.sym} 480 -480 0 0 {name=l42 lab=PDB}
+C {lab_pin.sym} 520 -450 0 1 {name=l43 lab=PG}
+C {lab_pin.sym} 520 -480 0 1 {name=l44 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l45 lab=VDDA}
+C {lab_pin.sym} 280 -100 0 0 {name=l46 lab=PG}
+C {lab_pin.sym} 320 -70 0 1 {name=l47 lab=VCAS}
+C {lab_pin.sym} 320 -100 0 1 {name=l48 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MCD l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l49 lab=VCAS}
+C {lab_pin.sym} 280 100 0 0 {name=l50 lab=VCAS}
+C {lab_pin.sym} 320 130 0 1 {name=l51 lab=X}
+C {lab_pin.sym} 320 100 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/rppd.sym} 320 220 0 0 {name=RX w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 190 0 0 {name=l53 lab=X}
+C {lab_pin.sym} 320 250 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 1 {name=l55 lab=VDDA}
+C {lab_pin.sym} 680 -100 0 0 {name=l56 lab=PG}
+C {lab_pin.sym} 720 -70 0 1 {name=l57 lab=VBD}
+C {lab_pin.sym} 720 -100 0 1 {name=l58 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MBD l=0.5u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l59 lab=VBD}
+C {lab_pin.sym} 680 100 0 0 {name=l60 lab=VBD}
+C {lab_pin.sym} 720 130 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 720 100 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -580 360 0 0 {name=MDN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -560 330 0 1 {name=l63 lab=VBN}
+C {lab_pin.sym} -600 360 0 0 {name=l64 lab=PD}
+C {lab_pin.sym} -560 390 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} -560 360 0 1 {name=l66 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 360 0 0 {name=MDC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 330 0 1 {name=l67 lab=VCAS}
+C {lab_pin.sym} -420 360 0 0 {name=l68 lab=PD}
+C {lab_pin.sym} -380 390 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} -380 360 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 360 0 0 {name=MDD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 330 0 1 {name=l71 lab=VBD}
+C {lab_pin.sym} -240 360 0 0 {name=l72 lab=PD}
+C {lab_pin.sym} -200 390 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} -200 360 0 1 {name=l74 lab=VSS}
+C {capa.sym} 0 360 0 0 {name=CWB value=20f}
+C {lab_pin.sym} 0 330 0 0 {name=l75 lab=VBN}
+C {lab_pin.sym} 0 390 0 0 {name=l76 lab=VSS}
+T {wire estimate: bias lines to the array 20 fF} -40 420 0 0 0.2 0.2 {}

@@ -1,0 +1,53 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mt tail cells of 5 uA; each bit sets mt and RL from its own base-line load so RL x C matches} -300 -420 0 0 0.2 0.2 {}
+T {RC sets the base-high level 0.15 V under VDDA, RL the 0.40 V swing; both rppd so they follow the resistor corner} -300 -390 0 0 0.2 0.2 {}
+T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
+T {gates at VDDA; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
+T {lv pair, 8 um on the MSB, 1/64 of that per tail cell; small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
+T {l=0.5u tail for output resistance} 200 250 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=INB}
+C {opin.sym} -400 -240 0 0 {name=p3 lab=BP}
+C {opin.sym} -400 -210 0 0 {name=p4 lab=BN}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=VBD}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=VDDA}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RC w=\{rcw\} l=\{rcl\} model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -330 0 0 {name=l1 lab=VDDA}
+C {lab_pin.sym} 100 -270 0 0 {name=l2 lab=H}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RL1 w=\{rlw\} l=\{rll\} model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l3 lab=H}
+C {lab_pin.sym} 0 -170 0 0 {name=l4 lab=BP}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RL2 w=\{rlw\} l=\{rll\} model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=H}
+C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=BN}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -60 0 0 {name=MC1 l=0.45u w=\{wcas\} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -90 0 1 {name=l7 lab=BP}
+C {lab_pin.sym} -40 -60 0 0 {name=l8 lab=VDDA}
+C {lab_pin.sym} 0 -30 0 1 {name=l9 lab=D1}
+C {lab_pin.sym} 0 -60 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -60 0 0 {name=MC2 l=0.45u w=\{wcas\} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -90 0 1 {name=l11 lab=BN}
+C {lab_pin.sym} 160 -60 0 0 {name=l12 lab=VDDA}
+C {lab_pin.sym} 200 -30 0 1 {name=l13 lab=D2}
+C {lab_pin.sym} 200 -60 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=M1 l=0.13u w=\{win\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 70 0 1 {name=l15 lab=D1}
+C {lab_pin.sym} -40 100 0 0 {name=l16 lab=IN}
+C {lab_pin.sym} 0 130 0 1 {name=l17 lab=CS}
+C {lab_pin.sym} 0 100 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 100 0 0 {name=M2 l=0.13u w=\{win\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 70 0 1 {name=l19 lab=D2}
+C {lab_pin.sym} 160 100 0 0 {name=l20 lab=INB}
+C {lab_pin.sym} 200 130 0 1 {name=l21 lab=CS}
+C {lab_pin.sym} 200 100 0 1 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=MT l=0.5u w=1u ng=1 m=\{mt\} model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 230 0 1 {name=l23 lab=CS}
+C {lab_pin.sym} 60 260 0 0 {name=l24 lab=VBD}
+C {lab_pin.sym} 100 290 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 100 260 0 1 {name=l26 lab=VSS}

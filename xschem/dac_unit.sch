@@ -1,0 +1,43 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {4.5 um2 of gate holds sigma(I)/I to 1.5 %; gm/ID near 8 at 15.9 uA} 60 380 0 0 0.2 0.2 {}
+T {hv cascode takes node E up to 1.6 V in power-down and blocks leakage} 60 220 0 0 0.2 0.2 {}
+T {one emitter finger each, far below peak ft current at 16 uA; self-heating off, since 14 uW heats a device by 0.2 K and its thermal node stalls ngspice at zero current} 140 -40 0 0 0.2 0.2 {}
+T {wire estimates: node E 1.5 fF, node S1 0.8 fF} 60 480 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=OUTP}
+C {iopin.sym} -300 -170 0 0 {name=p2 lab=OUTN}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=BP}
+C {ipin.sym} -300 -110 0 0 {name=p4 lab=BN}
+C {ipin.sym} -300 -80 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -300 -50 0 0 {name=p6 lab=VCAS}
+C {iopin.sym} -300 -20 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -40 0 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -20 -30 0 1 {name=l1 lab=OUTP}
+C {lab_pin.sym} -60 0 0 0 {name=l2 lab=BP}
+C {lab_pin.sym} -20 30 0 1 {name=l3 lab=E}
+C {lab_pin.sym} -20 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 1 {name=QN model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 80 -30 0 0 {name=l5 lab=OUTN}
+C {lab_pin.sym} 120 0 0 1 {name=l6 lab=BN}
+C {lab_pin.sym} 80 30 0 0 {name=l7 lab=E}
+C {lab_pin.sym} 80 0 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l9 lab=E}
+C {lab_pin.sym} -20 200 0 0 {name=l10 lab=VCAS}
+C {lab_pin.sym} 20 230 0 1 {name=l11 lab=S1}
+C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M1 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l13 lab=S1}
+C {lab_pin.sym} -20 360 0 0 {name=l14 lab=VBN}
+C {lab_pin.sym} 20 390 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 360 0 1 {name=l16 lab=VSS}
+C {capa.sym} -100 460 0 0 {name=CWE value=1.5f}
+C {lab_pin.sym} -100 430 0 0 {name=l17 lab=E}
+C {lab_pin.sym} -100 490 0 0 {name=l18 lab=VSS}
+C {capa.sym} -20 460 0 0 {name=CWS value=0.8f}
+C {lab_pin.sym} -20 430 0 0 {name=l19 lab=S1}
+C {lab_pin.sym} -20 490 0 0 {name=l20 lab=VSS}
