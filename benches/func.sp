@@ -25,5 +25,6 @@ let tend = time[length(time) - 1]
 meas tran iref avg i(viref) from=20n to=$&tend
 print rload iref
 wrdata func.dat clk d0 d1 d2 d3 d4 d5 outp outn
+rusage
 .endc
 .end

@@ -26,6 +26,9 @@ while unit < 36
   let unit = unit + 1
 end
 save outp outn vddd xdut.xcore.xbias.sr xdut.xcore.xbias.nb
+
+* IREF at the top of its 3 % range, where the base drops are largest
+alter ihost dc = 32.70u
 run
 
 * the code pattern runs until 600 ns before the end, the power-down point is the last sample
@@ -33,7 +36,8 @@ let tail = length(time) - 1
 let active = time le (time[tail] - 600n)
 let ve_min_v = 10
 let vce_max_v = -10
-let vbe_rev_max_v = -10
+* a forward-biased junction counts as no reverse bias, so this starts at zero
+let vbe_rev_max_v = 0
 let vlv_max_v = v(vddd)[tail]
 
 foreach bit 0 1 2 3 4 5
@@ -77,5 +81,6 @@ foreach node sr nb
   let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
 end
 print ve_min_v vce_max_v vlv_max_v vbe_rev_max_v
+rusage
 .endc
 .end

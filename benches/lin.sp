@@ -74,5 +74,6 @@ while c < 64
   echo "$&c $&level" >> lin.dat
   let c = c + 1
 end
+rusage
 .endc
 .end

@@ -65,5 +65,6 @@ noise v(outp,outn) vhost dec 20 1k 125meg
 let vn_rms_uv = onoise_total * 1e6
 let vn_rms_lsb = onoise_total * 63 / (high - low)
 print vn_rms_uv vn_rms_lsb
+rusage
 .endc
 .end

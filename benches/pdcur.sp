@@ -40,5 +40,6 @@ let i_vdda_ua = 1e6 * max(max(ia_low0, ia_low63), max(ia_high63, ia_high0))
 let i_vddd_ua = 1e6 * max(max(id_low0, id_low63), max(id_high63, id_high0))
 let i_iref_na = 1e9 * iref_avg
 print i_pd_ua i_vdda_ua i_vddd_ua i_iref_na
+rusage
 .endc
 .end

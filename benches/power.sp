@@ -19,5 +19,6 @@ let p_active_mw = power_avg * 1e3
 let ia_ma = ia_avg * 1e3
 let id_ma = id_avg * 1e3
 print p_active_mw ia_ma id_ma
+rusage
 .endc
 .end

@@ -18,5 +18,6 @@ foreach bit 0 1 2 3 4 5
   let bn$bit = v(xdut.xcore.bn$bit)
 end
 wrdata settle.dat clk d0 d1 d2 d3 d4 d5 outp outn bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5
+rusage
 .endc
 .end

@@ -5,12 +5,12 @@
 xbias IREF PD VBN VCAS VBD VDDA VSS dac_bias
 
 * drivers: tail cells and RL from each bit's base-line load, so the six base crossings line up
-xdrv5 IN5 INB5 BP5 BN5 VBD VDDA VSS dac_driver mt=64 win=8.0u wcas=32u rlw=2u rll=9.37u rcw=2u rcl=3.35u
-xdrv4 IN4 INB4 BP4 BN4 VBD VDDA VSS dac_driver mt=42 win=5.25u wcas=21u rlw=1u rll=7.1u rcw=1u rcl=2.49u
-xdrv3 IN3 INB3 BP3 BN3 VBD VDDA VSS dac_driver mt=30 win=3.75u wcas=15u rlw=1u rll=10.05u rcw=1u rcl=3.6u
-xdrv2 IN2 INB2 BP2 BN2 VBD VDDA VSS dac_driver mt=25 win=3.12u wcas=12.5u rlw=0.5u rll=5.96u rcw=1u rcl=4.37u
-xdrv1 IN1 INB1 BP1 BN1 VBD VDDA VSS dac_driver mt=24 win=3.0u wcas=12u rlw=0.5u rll=6.21u rcw=1u rcl=4.57u
-xdrv0 IN0 INB0 BP0 BN0 VBD VDDA VSS dac_driver mt=21 win=2.62u wcas=10.5u rlw=0.5u rll=7.14u rcw=1u rcl=5.26u
+xdrv5 IN5 INB5 BP5 BN5 VBD VDDA VSS dac_driver mt=64 win=8.0u wcas=32.0u rlw=2u rll=6.57u rcw=2u rcl=2.01u
+xdrv4 IN4 INB4 BP4 BN4 VBD VDDA VSS dac_driver mt=42 win=5.25u wcas=21.0u rlw=2u rll=10.15u rcw=2u rcl=3.2u
+xdrv3 IN3 INB3 BP3 BN3 VBD VDDA VSS dac_driver mt=30 win=3.75u wcas=15.0u rlw=1u rll=7.04u rcw=2u rcl=4.59u
+xdrv2 IN2 INB2 BP2 BN2 VBD VDDA VSS dac_driver mt=25 win=3.12u wcas=12.5u rlw=1u rll=8.51u rcw=1u rcl=2.65u
+xdrv1 IN1 INB1 BP1 BN1 VBD VDDA VSS dac_driver mt=24 win=3.0u wcas=12.0u rlw=1u rll=8.87u rcw=1u rcl=2.78u
+xdrv0 IN0 INB0 BP0 BN0 VBD VDDA VSS dac_driver mt=21 win=2.62u wcas=10.5u rlw=1u rll=10.18u rcw=1u rcl=3.21u
 
 xarray OUTP OUTN BP5 BP4 BP3 BP2 BP1 BP0 BN5 BN4 BN3 BN2 BN1 BN0 VBN VCAS VSS dac_array
 xload OUTP OUTN VDDA VSS dac_load

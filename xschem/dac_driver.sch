@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {mt tail cells of 5 uA; each bit sets mt and RL from its own base-line load so RL x C matches} -300 -420 0 0 0.2 0.2 {}
-T {RC sets the base-high level 0.15 V under VDDA, RL the 0.40 V swing; both rppd so they follow the resistor corner} -300 -390 0 0 0.2 0.2 {}
+T {RC sets the base-high level 0.10 V under VDDA, RL the 0.30 V swing; both rppd so they follow the resistor corner} -300 -390 0 0 0.2 0.2 {}
 T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
 T {gates at VDDA; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
 T {lv pair, 8 um on the MSB, 1/64 of that per tail cell; small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}

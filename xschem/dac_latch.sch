@@ -10,7 +10,7 @@ C {opin.sym} -400 -110 0 0 {name=p3 lab=Q}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=QB}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=VDDD}
 C {iopin.sym} -400 -20 0 0 {name=p6 lab=VSS}
-T {1u nmos drops ckb fast on the sampling edge. the 0.3u/0.3u pmos only matters on the falling edge and stays small because clk high may sit 0.12 v below vddd} -60 -110 0 0 0.2 0.2 {}
+T {1u nmos drops ckb fast on the sampling edge. the pmos is small and long because clk high can sit 0.12 v under vddd} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCP1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDD}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=CKB}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 260 150 0 1 {name=l13 lab=CK}
 C {lab_pin.sym} 260 210 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 260 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 180 0 0 {name=l16 lab=CKB}
-T {input inverter is off the timing path. the long pmos keeps leakage low when d high sits below vddd} -60 370 0 0 0.2 0.2 {}
+T {off the timing path. long pmos because d high can sit under vddd} -60 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MDP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l17 lab=VDDD}
 C {lab_pin.sym} 20 510 0 1 {name=l18 lab=DN}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l21 lab=DN}
 C {lab_pin.sym} 20 690 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 660 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -20 660 0 0 {name=l24 lab=D}
-T {master is open while clk is low and has half a period to settle. m stays light, and the two inverters drive the slave input gates (mb to s, m2 to sb)} -60 850 0 0 0.2 0.2 {}
+T {master has half a period to settle. m stays light and the inverters drive the slave input gates} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MMGP l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l25 lab=DN}
 C {lab_pin.sym} 20 990 0 1 {name=l26 lab=M}
@@ -83,48 +83,48 @@ C {lab_pin.sym} 740 1110 0 1 {name=l53 lab=M}
 C {lab_pin.sym} 740 1170 0 1 {name=l54 lab=M2}
 C {lab_pin.sym} 740 1140 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 700 1140 0 0 {name=l56 lab=CK}
-T {clocked inverters write the slave. clk itself gates the nmos, so the falling node leads by about one inverter and the weaker output pmos takes it back. data pmos 4u/0.2u and clock pmos 2.5u/0.15u trade rise time against fast_hot leakage} -60 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MIP1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raw clk on the nmos makes the falling node lead by one inverter, and the output p/n ratio takes it back. clock nmos at vss so no stack node creeps after an edge. long data pmos for fast_hot leakage} -60 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MIP1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l57 lab=VDDD}
 C {lab_pin.sym} 20 1470 0 1 {name=l58 lab=K3}
 C {lab_pin.sym} 20 1440 0 1 {name=l59 lab=VDDD}
 C {lab_pin.sym} -20 1440 0 0 {name=l60 lab=MB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MIN1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MIN1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l61 lab=K4}
 C {lab_pin.sym} 20 1650 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 20 1620 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} -20 1620 0 0 {name=l64 lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MIP2 l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MIP2 l=0.15u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1410 0 1 {name=l65 lab=K3}
 C {lab_pin.sym} 260 1470 0 1 {name=l66 lab=S}
 C {lab_pin.sym} 260 1440 0 1 {name=l67 lab=VDDD}
 C {lab_pin.sym} 220 1440 0 0 {name=l68 lab=CKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1620 0 0 {name=MIN2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1620 0 0 {name=MIN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1590 0 1 {name=l69 lab=S}
 C {lab_pin.sym} 260 1650 0 1 {name=l70 lab=K4}
 C {lab_pin.sym} 260 1620 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 220 1620 0 0 {name=l72 lab=MB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MIP3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MIP3 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1410 0 1 {name=l73 lab=VDDD}
 C {lab_pin.sym} 500 1470 0 1 {name=l74 lab=K5}
 C {lab_pin.sym} 500 1440 0 1 {name=l75 lab=VDDD}
 C {lab_pin.sym} 460 1440 0 0 {name=l76 lab=M2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1620 0 0 {name=MIN3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1620 0 0 {name=MIN3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1590 0 1 {name=l77 lab=K6}
 C {lab_pin.sym} 500 1650 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 500 1620 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 460 1620 0 0 {name=l80 lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MIP4 l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MIP4 l=0.15u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1410 0 1 {name=l81 lab=K5}
 C {lab_pin.sym} 740 1470 0 1 {name=l82 lab=SB}
 C {lab_pin.sym} 740 1440 0 1 {name=l83 lab=VDDD}
 C {lab_pin.sym} 700 1440 0 0 {name=l84 lab=CKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1620 0 0 {name=MIN4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1620 0 0 {name=MIN4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1590 0 1 {name=l85 lab=SB}
 C {lab_pin.sym} 740 1650 0 1 {name=l86 lab=K6}
 C {lab_pin.sym} 740 1620 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 700 1620 0 0 {name=l88 lab=M2}
-T {minimum size slave keepers, switched off while the slave is written} -60 1810 0 0 0.2 0.2 {}
+T {minimum keepers, off while the slave is written} -60 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MHP1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l89 lab=VDDD}
 C {lab_pin.sym} 20 1950 0 1 {name=l90 lab=H1}
@@ -165,23 +165,23 @@ C {lab_pin.sym} 740 2070 0 1 {name=l117 lab=S}
 C {lab_pin.sym} 740 2130 0 1 {name=l118 lab=H4}
 C {lab_pin.sym} 740 2100 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 700 2100 0 0 {name=l120 lab=CKB}
-T {each output drives about 23 ff (one 8u/0.13u switch gate and wire). 2u nmos with 2.8u/0.15u pmos sets the q/qb skew, and l=0.15u halves the pmos leakage} -60 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MOP1 l=0.15u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.6u/2.2u into 23 ff of switch gate and wire gives equal q and qb delay. l=0.15u halves the pmos leakage} -60 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MOP1 l=0.15u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l121 lab=VDDD}
 C {lab_pin.sym} 20 2430 0 1 {name=l122 lab=Q}
 C {lab_pin.sym} 20 2400 0 1 {name=l123 lab=VDDD}
 C {lab_pin.sym} -20 2400 0 0 {name=l124 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2580 0 0 {name=MON1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2580 0 0 {name=MON1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2550 0 1 {name=l125 lab=Q}
 C {lab_pin.sym} 20 2610 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 20 2580 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} -20 2580 0 0 {name=l128 lab=S}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MOP2 l=0.15u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 2400 0 0 {name=MOP2 l=0.15u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 2370 0 1 {name=l129 lab=VDDD}
 C {lab_pin.sym} 260 2430 0 1 {name=l130 lab=QB}
 C {lab_pin.sym} 260 2400 0 1 {name=l131 lab=VDDD}
 C {lab_pin.sym} 220 2400 0 0 {name=l132 lab=SB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2580 0 0 {name=MON2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2580 0 0 {name=MON2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 2550 0 1 {name=l133 lab=QB}
 C {lab_pin.sym} 260 2610 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 260 2580 0 1 {name=l135 lab=VSS}
