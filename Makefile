@@ -16,13 +16,15 @@ BENCHES  := func lin settle wake pdcur power hdrm noise
 all: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-# what CI runs: unit tests, the open items, then the whole sign-off, whose last
-# line is the verdict
+# what CI runs: unit tests, the open items, the whole sign-off, whose own last
+# line is the verdict, and the time each bench took
 test: netlist
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	@echo "ngspice time per bench and corner:"
+	@python3 benches/runtimes.py build/signoff/dac/spec
 
 netlist: $(NETLISTS) $(STIMULI)
 

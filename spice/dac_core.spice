@@ -4,26 +4,28 @@
 
 xbias IREF PD VBN VCAS VBD VDDA VSS dac_bias
 
-* drivers: tail cells and RL from each bit's base-line load, so the six base crossings line up
-xdrv5 IN5 INB5 BP5 BN5 VBD VDDA VSS dac_driver mt=64 win=8.0u wcas=32.0u rlw=2u rll=6.57u rcw=2u rcl=2.01u
-xdrv4 IN4 INB4 BP4 BN4 VBD VDDA VSS dac_driver mt=42 win=5.25u wcas=21.0u rlw=2u rll=10.15u rcw=2u rcl=3.2u
-xdrv3 IN3 INB3 BP3 BN3 VBD VDDA VSS dac_driver mt=30 win=3.75u wcas=15.0u rlw=1u rll=7.04u rcw=2u rcl=4.59u
-xdrv2 IN2 INB2 BP2 BN2 VBD VDDA VSS dac_driver mt=25 win=3.12u wcas=12.5u rlw=1u rll=8.51u rcw=1u rcl=2.65u
-xdrv1 IN1 INB1 BP1 BN1 VBD VDDA VSS dac_driver mt=24 win=3.0u wcas=12.0u rlw=1u rll=8.87u rcw=1u rcl=2.78u
-xdrv0 IN0 INB0 BP0 BN0 VBD VDDA VSS dac_driver mt=21 win=2.62u wcas=10.5u rlw=1u rll=10.18u rcw=1u rcl=3.21u
+* drivers: tail cells of 5.3 uA and RL from each bit's base-line load, so the six
+* base crossings line up; the base line does not scale with the bit, so the lower
+* bits get more tail than their weight
+xdrv5 IN5 INB5 BP5 BN5 VBD VDDA VSS dac_driver mt=82 win=10.25u wcas=41.0u rlw=2u rll=5.07u rcw=2u rcl=1.51u
+xdrv4 IN4 INB4 BP4 BN4 VBD VDDA VSS dac_driver mt=48 win=6.0u wcas=24.0u rlw=2u rll=8.85u rcw=2u rcl=2.77u
+xdrv3 IN3 INB3 BP3 BN3 VBD VDDA VSS dac_driver mt=28 win=3.5u wcas=14.0u rlw=1u rll=7.57u rcw=2u rcl=4.94u
+xdrv2 IN2 INB2 BP2 BN2 VBD VDDA VSS dac_driver mt=19 win=2.37u wcas=9.5u rlw=1u rll=11.28u rcw=1u rcl=3.58u
+xdrv1 IN1 INB1 BP1 BN1 VBD VDDA VSS dac_driver mt=14 win=1.75u wcas=7.0u rlw=0.5u rll=7.61u rcw=1u rcl=4.95u
+xdrv0 IN0 INB0 BP0 BN0 VBD VDDA VSS dac_driver mt=11 win=1.5u wcas=5.5u rlw=0.5u rll=9.76u rcw=0.5u rcl=3.07u
 
 xarray OUTP OUTN BP5 BP4 BP3 BP2 BP1 BP0 BN5 BN4 BN3 BN2 BN1 BN0 VBN VCAS VSS dac_array
 xload OUTP OUTN VDDA VSS dac_load
 
-* gate loads that give every latch output the MSB pair's 8 um of gate
-xeqp4 VSS IN4 VSS VSS sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
-xeqn4 VSS INB4 VSS VSS sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
-xeqp3 VSS IN3 VSS VSS sg13_lv_nmos w=4.25u l=0.13u ng=1 m=1
-xeqn3 VSS INB3 VSS VSS sg13_lv_nmos w=4.25u l=0.13u ng=1 m=1
-xeqp2 VSS IN2 VSS VSS sg13_lv_nmos w=4.88u l=0.13u ng=1 m=1
-xeqn2 VSS INB2 VSS VSS sg13_lv_nmos w=4.88u l=0.13u ng=1 m=1
-xeqp1 VSS IN1 VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=1 m=1
-xeqn1 VSS INB1 VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=1 m=1
-xeqp0 VSS IN0 VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=1 m=1
-xeqn0 VSS INB0 VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=1 m=1
+* gate loads that give every latch output the MSB pair's 10.25 um of gate
+xeqp4 VSS IN4 VSS VSS sg13_lv_nmos w=4.25u l=0.13u ng=1 m=1
+xeqn4 VSS INB4 VSS VSS sg13_lv_nmos w=4.25u l=0.13u ng=1 m=1
+xeqp3 VSS IN3 VSS VSS sg13_lv_nmos w=6.75u l=0.13u ng=1 m=1
+xeqn3 VSS INB3 VSS VSS sg13_lv_nmos w=6.75u l=0.13u ng=1 m=1
+xeqp2 VSS IN2 VSS VSS sg13_lv_nmos w=7.88u l=0.13u ng=1 m=1
+xeqn2 VSS INB2 VSS VSS sg13_lv_nmos w=7.88u l=0.13u ng=1 m=1
+xeqp1 VSS IN1 VSS VSS sg13_lv_nmos w=8.50u l=0.13u ng=1 m=1
+xeqn1 VSS INB1 VSS VSS sg13_lv_nmos w=8.50u l=0.13u ng=1 m=1
+xeqp0 VSS IN0 VSS VSS sg13_lv_nmos w=8.75u l=0.13u ng=1 m=1
+xeqn0 VSS INB0 VSS VSS sg13_lv_nmos w=8.75u l=0.13u ng=1 m=1
 .ends

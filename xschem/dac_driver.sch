@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {mt tail cells of 5 uA; each bit sets mt and RL from its own base-line load so RL x C matches} -300 -420 0 0 0.2 0.2 {}
+T {mt tail cells of 5.3 uA; each bit sets mt from its own base-line load so the bits cross together} -300 -420 0 0 0.2 0.2 {}
 T {RC sets the base-high level 0.10 V under VDDA, RL the 0.30 V swing; both rppd so they follow the resistor corner} -300 -390 0 0 0.2 0.2 {}
 T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
 T {gates at VDDA; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
-T {lv pair, 8 um on the MSB, 1/64 of that per tail cell; small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
+T {lv pair, 0.125 um a tail cell (10.25 um on the MSB); small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
 T {l=0.5u tail for output resistance} 200 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=INB}

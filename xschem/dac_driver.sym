@@ -2,7 +2,7 @@ v {xschem version=3.4.4 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname mt=@mt win=@win wcas=@wcas rlw=@rlw rll=@rll rcw=@rcw rcl=@rcl"
-template="name=x1 mt=64 win=8u wcas=32u rlw=2u rll=6.57u rcw=2u rcl=2.01u"
+template="name=x1 mt=82 win=10.25u wcas=41.0u rlw=2u rll=5.07u rcw=2u rcl=1.51u"
 }
 V {}
 S {}

@@ -1,0 +1,46 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "runtimes.py"
+
+spec = importlib.util.spec_from_file_location("runtimes", SCRIPT)
+runtimes = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(runtimes)
+
+
+def write_run(folder, bench, run, text):
+    path = folder / bench / run
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_times_are_summed_per_bench_and_corner(tmp_path):
+    write_run(tmp_path, "lin", "tt_sample_1", "Total elapsed time (seconds) = 18.5 \n")
+    write_run(tmp_path, "lin", "tt_sample_2", "Total elapsed time (seconds) = 21.5 \n")
+    write_run(tmp_path, "hdrm", "slow_cold_temp_-40_vdd_1.71", "Total elapsed time (seconds) = 250 \n")
+    found = runtimes.collect(tmp_path)
+    assert found[("lin", "tt")] == [18.5, 21.5]
+    assert found[("hdrm", "slow_cold -40 C 1.71 V")] == [250.0]
+    text = runtimes.table(found)
+    assert "| lin | tt | 2 | 40 |" in text
+    assert "| total | | 3 | 290 |" in text
+
+
+def test_last_rusage_line_counts():
+    assert runtimes.ELAPSED.findall("Total elapsed time (seconds) = 1.0 \nTotal elapsed time (seconds) = 7.25 \n")[-1] == "7.25"
+
+
+def test_run_without_a_time_is_listed_not_dropped(tmp_path):
+    write_run(tmp_path, "func", "tt", "Error: Transient op failed\n")
+    write_run(tmp_path, "func", "fast_hot", "Total elapsed time (seconds) = x.y \n")
+    text = runtimes.table(runtimes.collect(tmp_path))
+    assert "| func | tt | 1 | 0 (1 without a time) |" in text
+    assert "| func | fast_hot | 1 | 0 (1 without a time) |" in text
+
+
+def test_empty_folder_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
