@@ -51,6 +51,11 @@ let vddd_level = 0
 op
 let vddd_level = v(vddd_ref)
 
+* junction areas that the kit computes from w when the schematic leaves them at zero
+let unit_source_as_um2 = @n.xdut.xarray.xb0_0.xm1.nsg13_lv_nmos[as] * 1e12
+let unit_cascode_ad_um2 = @n.xdut.xarray.xb0_0.xm2.nsg13_hv_nmos[ad] * 1e12
+print unit_source_as_um2 unit_cascode_ad_um2
+
 * each code is its own operating point, because a swept source leaves the
 * solver to gmin stepping at every bit flip anyway
 while c < 64

@@ -20,8 +20,10 @@ plan as written, and the design carries the fix. The last column names the run i
      - At slow_cold node E dips to about 0.48 V while the bases cross, because the
        base-high level sat 0.19 V under VDDA.
      - locked row fails
-     - Base-high drop set to 0.15 V (RC in each driver), so E at the crossing is about
-       0.53 V. The bench takes the transient minimum over toggling codes.
+     - Base-high drop first set to 0.15 V. The first simulation still found 0.44 V at tt,
+       -40 C and 1.71 V, because the lines cross below mid-swing, so the drivers now use a
+       0.10 V drop and a 0.30 V swing. The bench takes the transient minimum over every
+       unit and toggling codes.
      - hdrm at every corner and every supply and temperature end (emitter_min, vce_max)
    * - R2
      - Power and power-down current summed a supply that also fed the host's IREF
@@ -85,14 +87,16 @@ plan as written, and the design carries the fix. The last column names the run i
      - E at the crossing is judged only at nominal IREF, yet +3 % IREF and tail mismatch
        lower it by more than the 20 mV margin at slow_cold.
      - locked row at risk
-     - Not run yet. The headroom row is still simulated at nominal IREF without
-       mismatch, and the case stays on the pending list.
-     - pending (hdrm with IREF +3 % and one mismatch seed)
+     - Every hdrm run sets the host reference to IREF +3 %, and a project row repeats
+       the worst point (slow_cold, 1.71 V, -40 C) with two fixed mismatch samples. The
+       drivers' 0.10 V drop and 0.30 V swing (see R1) leave E near 0.6 V there, so the
+       base-high level need not follow VBE.
+     - hdrm at every corner (emitter_min) and emitter_min_mismatch
    * - S3
      - A host capacitor on IREF charges to the host supply in power-down and dumps its
        charge into VBN at release, which can stretch wake-up beyond 250 ns.
      - locked row at risk
-     - Not applied in the wake bench yet. The limit on external IREF capacitance and
-       host supply is still to be stated and simulated, and the case stays on the
-       pending list.
-     - pending (wake with the stated IREF capacitance)
+     - The pin table allows at most 2 pF on IREF and a host mirror supply of at most
+       1.89 V. The wake bench runs with both at every corner, so the pin's charge from
+       power-down lands on VBN at release.
+     - wake at every corner

@@ -47,18 +47,40 @@ cause was the input source of the analysis, which had no AC value. The host supp
 as the noise input now has ac 1. Output noise at tt is 59 uV rms over 1 kHz to 125 MHz,
 0.0046 LSB.
 
+Emitter node under 0.5 V at the base crossing
+---------------------------------------------
+
+With the planned levels (base-high 0.15 V under VDDA, 0.40 V swing), hdrm at tt, -40 C
+and 1.71 V found node E of the MSB units at 0.439 V. The base lines do not cross at the
+middle of the swing: the falling line is pulled by the tail current while the rising one
+recovers through RL, so the crossing sits about 0.1 V low and E follows it down. A swing
+of 0.30 V still steers all but 1e-4 of a unit's current at fast_hot, and OFF leakage
+only scales the full-scale current, since every unit leaks alike. The drivers now set the
+base-high level 0.10 V under VDDA with a 0.30 V swing. E at the same point rose to
+0.599 V, and the ON-switch base-collector forward bias at full scale grew to about 0.3 V.
+
 Base skew over budget
 ---------------------
 
-The spread of the six bits' base crossing times at the midscale step is 102 ps at tt
-against a design target of 30 ps. The latch outputs of the six bits cross within 3 ps
-of each other, so the spread comes from the drivers: bit 0 crosses 115 ps after its
-latch and bit 5 216 ps after it, although a driver slice with ideal input edges showed
-13 ps of spread. With equal 8 um input pairs on every bit the spread falls to 72 ps, so
-part of it is the size-dependent load of the pair and its cascode, and part is the shared
-VBD line, which carries no decoupling. The topology is kept and the figure is printed by
-settle on every run. The settle row is met, because the whole transition is within
-0.72 ns at tt. Retuning the tails per bit is still open.
+The spread of the six bits' base crossing times at the midscale step was 102 ps at tt
+against a design target of 30 ps. The latch outputs cross within 3 ps of each other, so
+the spread came from the drivers: with tails sized from an RL x C estimate, the MSB driver
+crossed 216 ps after its latch and bit 0 115 ps after it. The tails were redistributed
+from the lower bits to the upper ones at the same total of 202 tail cells (11, 14, 19,
+28, 48 and 82 cells from bit 0 up), with the input pairs scaled to 0.125 um a cell. The
+spread fell to 24 ps at tt in a scratch run of the settle sequence. With hv tail cells
+(see below) settle reads 25 ps at tt and 35 ps at slow_cold, so the target is still
+missed at slow_cold, where the stretch row base_skew prints it.
+
+Power-down current over the limit at fast_hot
+---------------------------------------------
+
+The first full run read 2.48 uA in power-down at fast_hot, 2.37 uA of it from VDDA. In
+power-down the driver cascodes stay on with their gates at VDDA and one input device of
+each pair is on, so the lv tail cells, with VBD pulled to VSS, carried the subthreshold
+leakage of 202 um of lv NMOS (about 12 nA/um at 85 C). The tail cells and the VBD diode
+are now sg13_hv_nmos (1/0.45 um a cell), and pdcur reads 0.165 uA at fast_hot, most of it
+latch leakage from VDDD.
 
 A planted fault on the row's bound
 ----------------------------------

@@ -92,7 +92,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 680 -100 0 0 {name=l56 lab=PG}
 C {lab_pin.sym} 720 -70 0 1 {name=l57 lab=VBD}
 C {lab_pin.sym} 720 -100 0 1 {name=l58 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MBD l=0.5u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MBD l=0.45u w=1u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l59 lab=VBD}
 C {lab_pin.sym} 680 100 0 0 {name=l60 lab=VBD}
 C {lab_pin.sym} 720 130 0 1 {name=l61 lab=VSS}

@@ -9,7 +9,7 @@ T {RC sets the base-high level 0.10 V under VDDA, RL the 0.30 V swing; both rppd
 T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
 T {gates at VDDA; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
 T {lv pair, 0.125 um a tail cell (10.25 um on the MSB); small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
-T {l=0.5u tail for output resistance} 200 250 0 0 0.2 0.2 {}
+T {hv tail cells: an lv tail leaks about 10 nA/um at fast_hot with VBD at VSS, 2.4 uA over 202 cells} 200 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=INB}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=BP}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 200 70 0 1 {name=l19 lab=D2}
 C {lab_pin.sym} 160 100 0 0 {name=l20 lab=INB}
 C {lab_pin.sym} 200 130 0 1 {name=l21 lab=CS}
 C {lab_pin.sym} 200 100 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=MT l=0.5u w=1u ng=1 m=\{mt\} model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 260 0 0 {name=MT l=0.45u w=1u ng=1 m=\{mt\} model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 1 {name=l23 lab=CS}
 C {lab_pin.sym} 60 260 0 0 {name=l24 lab=VBD}
 C {lab_pin.sym} 100 290 0 1 {name=l25 lab=VSS}

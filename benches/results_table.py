@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Markdown table of every row's worst figure at each corner, from a sign-off run's spec/values.csv."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def rows_of(config):
+    """[[spec]] rows of a configuration and the files it includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += rows_of(included)
+    return rows + data.get("spec", [])
+
+
+def worst(row, values):
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def within(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def table(config, values_csv):
+    found = {}
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            found.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status | source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows_of(config):
+        cells, states, sources = [], [], set()
+        for corner in CORNERS:
+            measured = found.get((row["name"], corner))
+            if not measured:
+                cells.append("")
+                continue
+            value = worst(row, [value for value, _ in measured])
+            sources.update(source for _, source in measured)
+            states.append(within(row, value))
+            cells.append(f"{value:.4g}")
+        status = "not measured" if not states else "met" if all(states) else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {status} | {', '.join(sorted(sources)) or 'none'} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: results_table.py CONFIG VALUES_CSV")
+    print(table(argv[1], argv[2]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,52 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "benches" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+LIMITS = """
+[[spec]]
+name = "settle"
+figure = "settle.t_settle_ns"
+max = 2.0
+unit = "ns"
+
+[[spec]]
+name = "emitter_min"
+figure = "hdrm.ve_min_v"
+min = 0.5
+unit = "V"
+"""
+
+
+def write(tmp_path, records):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "dac.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},x,schematic" for row, where, value in records]
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    return results_table.table(tmp_path / "dac.toml", tmp_path / "values.csv").splitlines()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_follows_the_limit_direction(tmp_path, order):
+    records = [("settle", "tt", 0.7), ("settle", "tt", 1.9), ("emitter_min", "slow_cold temp=-40 vdd=1.71", 0.61),
+               ("emitter_min", "slow_cold temp=85 vdd=1.89", 0.93)][::order]
+    lines = write(tmp_path, records)
+    assert lines[2] == "| settle | at most 2 | ns | 1.9 |  |  | met | schematic |"
+    assert lines[3] == "| emitter_min | at least 0.5 | V |  | 0.61 |  | met | schematic |"
+
+
+def test_a_value_over_the_limit_is_missed(tmp_path):
+    lines = write(tmp_path, [("settle", "fast_hot", 2.4), ("settle", "tt", 0.5)])
+    assert lines[2] == "| settle | at most 2 | ns | 0.5 |  | 2.4 | missed | schematic |"
+    assert lines[3] == "| emitter_min | at least 0.5 | V |  |  |  | not measured | none |"
+
+
+def test_missing_values_file_fails(tmp_path):
+    (tmp_path / "dac.toml").write_text(LIMITS)
+    with pytest.raises(FileNotFoundError):
+        results_table.table(tmp_path / "dac.toml", tmp_path / "values.csv")

@@ -35,12 +35,34 @@ by current-mode drivers on VDDA.
 | CLK | VDDD CMOS | D is sampled on the rising edge |
 | D[5:0] | VDDD CMOS | code, D5 is the MSB |
 | PD | VDDA CMOS | high powers the macro down; works while VDDD is absent |
-| IREF | analog input | 31.75 uA sunk from the host's PMOS mirror; open in power-down |
+| IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror, whose supply is at most 1.89 V, with at most 2 pF on the pin; open in power-down |
 | OUTP, OUTN | analog outputs | across the loads, each loaded by 0.2 pF of next stage |
 
 Code c sends c units into OUTN and 63 - c into OUTP, so v(OUTP) - v(OUTN) =
 (2c - 63) x 6.35 mV and one LSB is 12.70 mV differential. Full scale follows IREF.
 PD must be high while either supply ramps.
+
+## Design
+
+| block | file | contents |
+|---|---|---|
+| unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/1.5 um (4.5 um2, sigma(I)/I 1.5 %), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
+| array | `spice/dac_array.spice` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS |
+| bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd) and the VBD diode, PD switches |
+| latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
+| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt cells of 5.3 uA from VBD |
+| loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
+| core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
+
+The unit current is IREF/2 (15.9 uA). The reference sources sit under their own cascodes
+at VCAS, so their drains sit at the unit's source voltage (0.30 V) and full scale follows
+IREF within about 1 %. The drivers put the base-high level 0.10 V under VDDA and swing the
+bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
+resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
+bit 0 up. The lower bits get more tail than their weight, because the base line does not
+scale with the bit, and the split lines up the six base crossings. Power-down pulls VBN,
+VCAS and VBD to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no
+current flows. No decoupling sits on VBN, VCAS or VBD, which keeps wake-up short.
 
 ## Results
 
