@@ -21,20 +21,28 @@ def func_codes():
     return SEQUENCES["func"] + [draw.randrange(64) for _ in range(16)] + [0, 0]
 
 
-def pwl(levels, delay):
-    """PWL points for a sequence of 0/1 levels that change every period, at delay + n * PERIOD."""
+def pwl(levels, delay, step=PERIOD):
+    """PWL points for a sequence of 0/1 levels that change every step, at delay + n * step."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            start = delay + index * PERIOD
+            start = delay + index * step
             points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
     return " ".join(f"{time:.4e} {{vddd*{level}}}" for time, level in points)
 
 
-def deck_lines(codes):
+def clock(periods, held):
+    """Rising edges at n * PERIOD; a held clock stays low after the last period."""
+    if not held:
+        return f"pulse(0 {{vddd}} {PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+    levels = [0] + [1, 0] * periods
+    return f"pwl({pwl(levels, PERIOD / 2, PERIOD / 2)})"
+
+
+def deck_lines(codes, held=False):
     lines = [f"* {len(codes)} periods of {PERIOD * 1e9:g} ns, written by benches/stimulus.py",
              f".param stim_end={len(codes) * PERIOD:.4e}",
-             f"vclk_in clk_in 0 pulse(0 {{vddd}} {PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"]
+             f"vclk_in clk_in 0 {clock(len(codes), held)}"]
     for bit in range(5, -1, -1):
         levels = [(code >> bit) & 1 for code in codes]
         lines.append(f"vd{bit}_in d{bit}_in 0 pwl({pwl(levels, -PERIOD / 2)})")
@@ -42,10 +50,13 @@ def deck_lines(codes):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in (*SEQUENCES, "func"):
+    if len(argv) != 3 or argv[1] not in SEQUENCES:
         sys.exit("usage: stimulus.py BENCH OUTPUT")
     codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
-    Path(argv[2]).write_text("\n".join(deck_lines(codes)) + "\n")
+
+    # hdrm ends on a power-down point with the clock held, so the long idle tail
+    # takes large time steps
+    Path(argv[2]).write_text("\n".join(deck_lines(codes, held=argv[1] == "hdrm")) + "\n")
 
 
 if __name__ == "__main__":

@@ -66,3 +66,16 @@ def test_unknown_bench_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "x.inc").exists()
+
+
+def test_held_clock_rises_every_period_then_stays_low():
+    line = stimulus.deck_lines([0, 63, 0], held=True)[2]
+    body = re.search(r"pwl\((.*)\)", line)[1].split()
+    points = [(float(body[index]), int(body[index + 1][-2])) for index in range(0, len(body), 2)]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1 and before == 0]
+    falls = [time for (time, level), (_, before) in zip(points[1:], points) if level == 0 and before == 1]
+    period = stimulus.PERIOD
+    assert points[0] == (0.0, 0)
+    assert rises == pytest.approx([period + stimulus.EDGE, 2 * period + stimulus.EDGE, 3 * period + stimulus.EDGE])
+    assert falls[-1] == pytest.approx(3.5 * period + stimulus.EDGE)
+    assert points[-1][1] == 0
