@@ -1,4 +1,3 @@
-* macro pins, host reference, input buffers and loads shared by the transient benches
 .include ../spice/dac6.spice
 
 * supplies, sensed at the macro pins

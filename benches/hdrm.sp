@@ -74,8 +74,9 @@ while unit < 36
   let unit = unit + 1
 end
 
-* every lv device has VSS on its gate or source in power-down, so its largest
-* voltage is that of its highest node; latch devices see at most VDDD
+* the largest lv device voltage is taken as the highest node against VSS over every
+* node an lv device touches outside the latches: unit and dummy sources (s1), driver
+* pairs (d1, d2, cs), reference and mirror sources (sr, nb); latches see VDDD
 foreach node sr nb
   let high = v(xdut.xcore.xbias.$node)[tail]
   let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2

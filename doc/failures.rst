@@ -68,9 +68,10 @@ the spread came from the drivers: with tails sized from an RL x C estimate, the 
 crossed 216 ps after its latch and bit 0 115 ps after it. The tails were redistributed
 from the lower bits to the upper ones at the same total of 202 tail cells (11, 14, 19,
 28, 48 and 82 cells from bit 0 up), with the input pairs scaled to 0.125 um a cell. The
-spread fell to 24 ps at tt in a scratch run of the settle sequence. With hv tail cells
-(see below) settle reads 25 ps at tt and 35 ps at slow_cold, so the target is still
-missed at slow_cold, where the stretch row base_skew prints it.
+spread fell to 24 ps at tt in a scratch run of the settle sequence. With the hv tail cells
+described below, the CI run reads 25.5 ps at tt, 17.4 ps at fast_hot and 34.7 ps at
+slow_cold, so the target is still missed at slow_cold, where the stretch row base_skew
+prints it. The settle row is met at every corner (0.71 ns at slow_cold).
 
 Power-down current over the limit at fast_hot
 ---------------------------------------------
@@ -80,7 +81,8 @@ power-down the driver cascodes stay on with their gates at VDDA and one input de
 each pair is on, so the lv tail cells, with VBD pulled to VSS, carried the subthreshold
 leakage of 202 um of lv NMOS (about 12 nA/um at 85 C). The tail cells and the VBD diode
 are now sg13_hv_nmos (1/0.45 um a cell), and pdcur reads 0.165 uA at fast_hot, most of it
-latch leakage from VDDD.
+latch leakage from VDDD. Active power at tt moved from 4.20 mW to 3.96 mW with this
+change.
 
 A planted fault on the row's bound
 ----------------------------------

@@ -50,7 +50,7 @@ PD must be high while either supply ramps.
 | array | `spice/dac_array.spice` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS |
 | bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd) and the VBD diode, PD switches |
 | latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
-| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt cells of 5.3 uA from VBD |
+| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
 | loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
 | core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
 
@@ -66,7 +66,94 @@ current flows. No decoupling sits on VBN, VCAS or VBD, which keeps wake-up short
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure of every row at each corner. It comes from
+`make test` (which runs `signoff run signoff/dac.toml`) in a clean clone of commit
+83f2541 on 2026-12-19, the CI run of this design. Every figure is simulated from the
+schematic netlists, with estimated wire capacitors and no extracted layout. Rows with
+samples give the worst of their 30 (or 2) fixed mismatch seeds, and the headroom rows the
+worst of their four supply and temperature ends. The table was written by
+`benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`.
+
+The rows up to sfdr_nyquist are the specification's. The rows below them are the
+project's own: full_scale holds the full-scale current at 31.5 x IREF and catches swapped
+outputs, dnl_corners and inl_corners repeat the 30 mismatch seeds at the extreme corners,
+lv_stress and hbt_reverse hold device stress at a power-down point, and
+emitter_min_mismatch repeats the least headroom point with mismatch. base_skew and noise
+are design targets that gate nothing.
+
+| row | limit | unit | tt | slow_cold | fast_hot | status | source |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 0.5 | LSB | 0.01862 |  |  | met | schematic |
+| function | at most 0.5 | LSB | 0.01862 | 0.0236 | 0.01551 | met | schematic |
+| dnl | at most 0.5 | LSB | 0.3832 |  |  | met | schematic |
+| inl | at most 0.5 | LSB | 0.1971 |  |  | met | schematic |
+| settle | at most 2 | ns | 0.5576 | 0.7114 | 0.455 | met | schematic |
+| wake | at most 250 | ns | 98.56 | 123.1 | 101.3 | met | schematic |
+| pd_current | at most 2 | uA |  |  | 0.1651 | met | schematic |
+| power | at most 5 | mW | 3.955 |  |  | met | schematic |
+| emitter_min | at least 0.5 | V | 0.6416 | 0.639 | 0.654 | met | schematic |
+| vce_max | at most 1.4 | V | 1.08 | 1.083 | 1.068 | met | schematic |
+| model_agree | at most 0.1 | LSB |  |  |  | not measured | none |
+| sfdr_60 | at least 35 | dBc |  |  |  | not measured | none |
+| sfdr_nyquist | at least 35 | dBc |  |  |  | not measured (stretch) | none |
+| full_scale | at least 0.97 and at most 1.03 |  | 1.007 | 1.003 | 1.014 | met | schematic |
+| dnl_corners | at most 0.5 | LSB |  | 0.4647 | 0.3241 | met | schematic |
+| inl_corners | at most 0.5 | LSB |  | 0.2375 | 0.1692 | met | schematic |
+| lv_stress | at most 1.65 | V | 1.396 | 1.335 | 1.458 | met | schematic |
+| hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | schematic |
+| base_skew | at most 30 | ps | 25.54 | 34.74 | 17.38 | missed (stretch) | schematic |
+| noise | at most 0.01 | LSB | 0.004625 | 0.004269 | 0.004901 | met (stretch) | schematic |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.6261 |  | met | schematic |
+
+The verdict of that run was `SIGNOFF OPEN`. model_agree and sfdr_60 are not measured
+because the error model is not written yet, and they stand in `signoff/pending` with the
+parts that are not built yet (the array layout, the model, two planted faults and the
+datasheet). The planted fault (`tests/faults/msb_31_units.patch`) failed function_tt as
+it should. The base skew misses its 30 ps target at slow_cold (35 ps). DNL at slow_cold
+reads 0.46 LSB for the worst of the 30 seeds, close to the limit.
+
+Other figures of the same run: full-scale LSB 12.74 mV at tt, power-down current 0.052 uA
+from VDDA and 0.120 uA from VDDD at fast_hot, 0.045 nA into IREF in power-down, output
+noise 59 uV rms at tt.
+
+### Run time
+
+ngspice elapsed time of each run in the same CI run, from the rusage line of its log, as
+printed by `benches/runtimes.py`. Up to eight runs shared the eight cores, and the
+planted fault took another 249 s. The whole `signoff run` took 35 minutes of wall time.
+
+| bench | corner | runs | seconds |
+|---|---|---|---|
+| func | fast_hot | 1 | 261 |
+| func | slow_cold | 1 | 268 |
+| func | tt | 1 | 265 |
+| hdrm | fast_hot -40 C 1.71 V | 1 | 352 |
+| hdrm | fast_hot -40 C 1.89 V | 1 | 378 |
+| hdrm | fast_hot 85 C 1.71 V | 1 | 354 |
+| hdrm | fast_hot 85 C 1.89 V | 1 | 371 |
+| hdrm | slow_cold -40 C 1.71 V | 3 | 984 |
+| hdrm | slow_cold -40 C 1.89 V | 1 | 342 |
+| hdrm | slow_cold 85 C 1.71 V | 1 | 380 |
+| hdrm | slow_cold 85 C 1.89 V | 1 | 342 |
+| hdrm | tt -40 C 1.71 V | 1 | 338 |
+| hdrm | tt -40 C 1.89 V | 1 | 336 |
+| hdrm | tt 85 C 1.71 V | 1 | 337 |
+| hdrm | tt 85 C 1.89 V | 1 | 339 |
+| lin | fast_hot | 30 | 1846 |
+| lin | slow_cold | 30 | 1893 |
+| lin | tt | 30 | 1798 |
+| noise | fast_hot | 1 | 3 |
+| noise | slow_cold | 1 | 3 |
+| noise | tt | 1 | 3 |
+| pdcur | fast_hot | 1 | 19 |
+| power | tt | 1 | 82 |
+| settle | fast_hot | 1 | 114 |
+| settle | slow_cold | 1 | 120 |
+| settle | tt | 1 | 116 |
+| wake | fast_hot | 1 | 384 |
+| wake | slow_cold | 1 | 362 |
+| wake | tt | 1 | 374 |
+| total | | 118 | 12765 |
 
 ## Building and testing
 
@@ -81,7 +168,7 @@ row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
 | `make` | builds the netlists from xschem and runs every bench once at the typical corner, printing its figures |
 | `make test` | what CI runs: the unit tests, the open items, then `signoff run signoff/dac.toml` whole |
 
-`.ci/run` installs the packaged tools (make, patch, rsync, numpy, pytest), checks that
+`.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
 the simulators, the kit and `signoff` are present, and calls `make test`.
 
 ## Files
