@@ -28,9 +28,10 @@ code, in 18 s a run at tt, with results equal to the gmin-stepped ones within 1 
 HBT thermal nodes
 -----------------
 
-The npn13G2 card carries a self-heating node. A unit dissipates about 14 uW, which heats
-the device by 0.2 K, and the thermal node is a known cause of stalls at zero current, as
-in power-down. Self-heating is switched off on the unit switches (selft=0).
+The npn13G2 card carries a self-heating node. Eight unit switch pairs sharing a resistor
+load needed gmin stepping for their operating point with self-heating on, and converged
+directly with it off. A unit dissipates about 14 uW, which heats the device by 0.2 K, so
+self-heating is switched off on the unit switches (selft=0).
 
 Resistor bodies left floating
 -----------------------------

@@ -4,9 +4,10 @@
 
 xbias IREF PD VBN VCAS VBD VDDA VSS dac_bias
 
-* drivers: tail cells of 5.3 uA and RL from each bit's base-line load, so the six
+* drivers: tail cells of 5.3 uA sized from each bit's base-line load, so the six
 * base crossings line up; the base line does not scale with the bit, so the lower
-* bits get more tail than their weight
+* bits get more tail than their weight. RL and RC give each tail 0.30 V of swing
+* and 0.10 V of drop
 xdrv5 IN5 INB5 BP5 BN5 VBD VDDA VSS dac_driver mt=82 win=10.25u wcas=41.0u rlw=2u rll=5.07u rcw=2u rcl=1.51u
 xdrv4 IN4 INB4 BP4 BN4 VBD VDDA VSS dac_driver mt=48 win=6.0u wcas=24.0u rlw=2u rll=8.85u rcw=2u rcl=2.77u
 xdrv3 IN3 INB3 BP3 BN3 VBD VDDA VSS dac_driver mt=28 win=3.5u wcas=14.0u rlw=1u rll=7.57u rcw=2u rcl=4.94u

@@ -10,6 +10,7 @@ T {reference: two unit sources with their own cascodes at VCAS, so the unit drai
 T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode keeps VDDA off the lv drain in power-down} 300 -560 0 0 0.2 0.2 {}
 T {VCAS = hv diode at the cascode's density over 0.30 V of rppd, so the unit sources sit 0.3 V above VSS} 300 40 0 0 0.2 0.2 {}
 T {VBD: three 5.3 uA tail cells as a diode} 700 40 0 0 0.2 0.2 {}
+T {pmos mirror 4/1 um: long for output resistance, 1:1 copies of 15.9 uA} 300 -20 0 0 0.2 0.2 {}
 T {pulldowns and pullup hold every branch off in power-down} -600 260 0 0 0.2 0.2 {}
 T {no decoupling on VBN, VCAS or VBD, to keep wake-up short} -600 290 0 0 0.2 0.2 {}
 C {iopin.sym} -800 -500 0 0 {name=p1 lab=IREF}
