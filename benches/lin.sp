@@ -16,20 +16,24 @@ viref iref_h iref 0
 vpd pd_src 0 0
 rpd pd_src pd 50
 
-* bench levels on the driver inputs, set per code below
-vref_d vddd_ref 0 {vddd}
-vin5 in5 0 0
-vinb5 inb5 0 {vddd}
-vin4 in4 0 0
-vinb4 inb4 0 {vddd}
-vin3 in3 0 0
-vinb3 inb3 0 {vddd}
-vin2 in2 0 0
-vinb2 inb2 0 {vddd}
-vin1 in1 0 0
-vinb1 inb1 0 {vddd}
-vin0 in0 0 0
-vinb0 inb0 0 {vddd}
+* bench levels on the driver inputs from the swept code: each bit moves linearly
+* between its values at neighbouring whole codes, so the sweep walks through the
+* switching in quarter steps and every point starts from its neighbour's solution
+vcode code 0 0
+.func bit(x, k) {floor(x / 2^k) - 2 * floor(x / 2^(k + 1))}
+.func level(k) {(1 - (v(code) - floor(v(code)))) * bit(v(code), k) + (v(code) - floor(v(code))) * bit(v(code) + 1, k)}
+bin5 in5 0 v={vddd}*level(5)
+binb5 inb5 0 v={vddd}*(1-level(5))
+bin4 in4 0 v={vddd}*level(4)
+binb4 inb4 0 v={vddd}*(1-level(4))
+bin3 in3 0 v={vddd}*level(3)
+binb3 inb3 0 v={vddd}*(1-level(3))
+bin2 in2 0 v={vddd}*level(2)
+binb2 inb2 0 v={vddd}*(1-level(2))
+bin1 in1 0 v={vddd}*level(1)
+binb1 inb1 0 v={vddd}*(1-level(1))
+bin0 in0 0 v={vddd}*level(0)
+binb0 inb0 0 v={vddd}*(1-level(0))
 
 xdut in5 in4 in3 in2 in1 in0 inb5 inb4 inb3 inb2 inb1 inb0 pd iref outp outn vdda 0 dac_core
 cloadp outp 0 0.2p
@@ -37,46 +41,25 @@ cloadn outn 0 0.2p
 
 * solver start on the bias and base lines; without it every operating point
 * of the core falls back to gmin stepping
-.nodeset v(xdut.vbn)=0.45 v(xdut.vcas)=1.16 v(xdut.vbd)=0.41 v(xdut.xbias.pg)=0.64
+.nodeset v(xdut.vbn)=0.53 v(xdut.vcas)=1.16 v(xdut.vbd)=0.41 v(xdut.xbias.pg)=0.64
 .nodeset v(outp)=1.4 v(outn)=1.4
 .nodeset v(xdut.bp5)=1.45 v(xdut.bn5)=1.45 v(xdut.bp4)=1.45 v(xdut.bn4)=1.45 v(xdut.bp3)=1.45 v(xdut.bn3)=1.45
 .nodeset v(xdut.bp2)=1.45 v(xdut.bn2)=1.45 v(xdut.bp1)=1.45 v(xdut.bn1)=1.45 v(xdut.bp0)=1.45 v(xdut.bn0)=1.45
 
 .control
 set num_threads=1
-let vdiff = vector(64)
+option klu
+dc vcode 0 63.1 0.25
+
+* whole codes sit at every fourth point
+let vdiff = v(outp) - v(outn)
 let c = 0
-let k = 0
-let vddd_level = 0
-op
-let vddd_level = v(vddd_ref)
-
-* junction areas that the kit computes from w when the schematic leaves them at zero
-let unit_source_as_um2 = @n.xdut.xarray.xb0_0.xm1.nsg13_lv_nmos[as] * 1e12
-let unit_cascode_ad_um2 = @n.xdut.xarray.xb0_0.xm2.nsg13_hv_nmos[ad] * 1e12
-print unit_source_as_um2 unit_cascode_ad_um2
-
-* each code is its own operating point, because a swept source leaves the
-* solver to gmin stepping at every bit flip anyway
-while c < 64
-  let k = 0
-  while k < 6
-    let bit = floor(c / 2^k) - 2 * floor(c / 2^(k + 1))
-    let high = bit * vddd_level
-    let low = (1 - bit) * vddd_level
-    alter vin$&k dc = $&high
-    alter vinb$&k dc = $&low
-    let k = k + 1
-  end
-  op
-  let vdiff[c] = v(outp) - v(outn)
-  let c = c + 1
-end
 echo "code vdiff" > lin.dat
-let c = 0
 while c < 64
-  let level = vdiff[c]
-  echo "$&c $&level" >> lin.dat
+  let point = 4 * c
+  let value = v(code)[point]
+  let level = vdiff[point]
+  echo "$&value $&level" >> lin.dat
   let c = c + 1
 end
 rusage

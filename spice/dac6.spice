@@ -1,4 +1,5 @@
 .include dac_core.spice
+.include ../build/netlist/dac_latch.spice
 
 .subckt dac6 CLK D5 D4 D3 D2 D1 D0 PD IREF OUTP OUTN VDDA VDDD VSS
 

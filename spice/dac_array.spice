@@ -1,3 +1,5 @@
+.include ../build/netlist/dac_unit.spice
+
 .subckt dac_array OUTP OUTN BP5 BP4 BP3 BP2 BP1 BP0 BN5 BN4 BN3 BN2 BN1 BN0 VBN VCAS VSS
 
 * bit 5
@@ -113,20 +115,4 @@ xd33 OUTP OUTN VSS VSS VSS VCAS VSS dac_unit
 xd34 OUTP OUTN VSS VSS VSS VCAS VSS dac_unit
 xd35 OUTP OUTN VSS VSS VSS VCAS VSS dac_unit
 
-* wire estimates: base lines cross the array to each bit's centroid pair
-cwbp5 BP5 VSS 25f
-cwbn5 BN5 VSS 25f
-cwbp4 BP4 VSS 20f
-cwbn4 BN4 VSS 20f
-cwbp3 BP3 VSS 16f
-cwbn3 BN3 VSS 16f
-cwbp2 BP2 VSS 14f
-cwbn2 BN2 VSS 14f
-cwbp1 BP1 VSS 12f
-cwbn1 BN1 VSS 12f
-cwbp0 BP0 VSS 10f
-cwbn0 BN0 VSS 10f
-cwop OUTP VSS 60f
-cwon OUTN VSS 60f
-cwcas VCAS VSS 30f
 .ends

@@ -1,4 +1,7 @@
 .include dac_array.spice
+.include ../build/netlist/dac_bias.spice
+.include ../build/netlist/dac_driver.spice
+.include ../build/netlist/dac_load.spice
 
 .subckt dac_core IN5 IN4 IN3 IN2 IN1 IN0 INB5 INB4 INB3 INB2 INB1 INB0 PD IREF OUTP OUTN VDDA VSS
 

@@ -329,6 +329,18 @@ def test_lin_endpoint_gain_and_sign(tmp_path):
     assert found["lsb_mv"] == pytest.approx(-1.7 * LSB * 1e3, rel=1e-5)
 
 
+@pytest.mark.parametrize("offsets, gain, carry", [
+    ({32: 0.3}, 1.0, 0.3),
+    ({31: 0.3}, 1.0, -0.3),
+    ({31: -0.2, 32: 0.15}, -1.7, 0.35),
+    ({30: 0.4, 33: -0.4}, 1.0, 0.0),
+])
+def test_lin_major_carry_is_signed(tmp_path, offsets, gain, carry):
+    write_lin(tmp_path, offsets, gain=gain)
+    found = figures(run_cli("lin", tmp_path))
+    assert found["dnl_carry_lsb"] == pytest.approx(carry, abs=1e-4)
+
+
 def test_lin_missing_code(tmp_path):
     write_lin(tmp_path, {}, drop=37)
     assert_fails(run_cli("lin", tmp_path), "missing [37]")

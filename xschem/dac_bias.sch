@@ -45,12 +45,12 @@ C {lab_pin.sym} -120 -290 0 1 {name=l17 lab=VBN}
 C {lab_pin.sym} -160 -260 0 0 {name=l18 lab=VCAS}
 C {lab_pin.sym} -120 -230 0 1 {name=l19 lab=SR}
 C {lab_pin.sym} -120 -260 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -120 0 0 {name=MR1 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -120 0 0 {name=MR1 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -150 0 1 {name=l21 lab=SR}
 C {lab_pin.sym} -320 -120 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} -280 -90 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -280 -120 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -120 0 0 {name=MR2 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -120 0 0 {name=MR2 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 -150 0 1 {name=l25 lab=SR}
 C {lab_pin.sym} -160 -120 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} -120 -90 0 1 {name=l27 lab=VSS}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 320 -370 0 1 {name=l33 lab=PG}
 C {lab_pin.sym} 280 -340 0 0 {name=l34 lab=VDDA}
 C {lab_pin.sym} 320 -310 0 1 {name=l35 lab=NB}
 C {lab_pin.sym} 320 -340 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MB l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MB l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l37 lab=NB}
 C {lab_pin.sym} 280 -200 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 320 -170 0 1 {name=l39 lab=VSS}

@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {4.5 um2 of gate holds sigma(I)/I to 1.5 %; gm/ID near 8 at 15.9 uA} 60 380 0 0 0.2 0.2 {}
+T {9 um2 at W/L = 1: sigma(I)/I measured 0.85 % tt, 1.03 % slow_cold, 0.73 % fast_hot; 3 sigma of the carry DNL near 0.25 LSB} 60 380 0 0 0.2 0.2 {}
 T {hv cascode takes node E up to 1.6 V in power-down and blocks leakage} 60 220 0 0 0.2 0.2 {}
 T {one emitter finger each, far below peak ft current at 16 uA; self-heating off, since 14 uW heats a device by 0.2 K and its thermal node stalls ngspice at zero current} 140 -40 0 0 0.2 0.2 {}
-T {wire estimates: node E 1.5 fF, node S1 0.8 fF} 60 480 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=BP}
@@ -30,14 +29,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 lab=E}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=VCAS}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=S1}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M1 l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M1 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=S1}
 C {lab_pin.sym} -20 360 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 390 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 360 0 1 {name=l16 lab=VSS}
-C {capa.sym} -100 460 0 0 {name=CWE value=1.5f}
-C {lab_pin.sym} -100 430 0 0 {name=l17 lab=E}
-C {lab_pin.sym} -100 490 0 0 {name=l18 lab=VSS}
-C {capa.sym} -20 460 0 0 {name=CWS value=0.8f}
-C {lab_pin.sym} -20 430 0 0 {name=l19 lab=S1}
-C {lab_pin.sym} -20 490 0 0 {name=l20 lab=VSS}

@@ -11,6 +11,7 @@ SAMPLE_LEAD = 20e-12
 WAKE_REFERENCE = 4e-9
 MIDSCALE_UP = (31, 32)
 MIDSCALE_DOWN = (32, 31)
+MAJOR_CARRY = 31
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NUMERIC_LINE = re.compile(r"[0-9eE.+\-\s]*")
@@ -242,6 +243,7 @@ def lin_figures(table):
     return {
         "dnl_max_lsb": np.max(np.abs(dnl)),
         "inl_max_lsb": np.max(np.abs(inl)),
+        "dnl_carry_lsb": dnl[MAJOR_CARRY],
         "lsb_mv": lsb * 1e3,
     }
 
