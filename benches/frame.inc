@@ -3,7 +3,6 @@
 * supplies, sensed at the macro pins
 vdda vdda_src 0 {vdd}
 vsa vdda_src vdda 0
-vddd vddd_src 0 {vddd}
 vsd vddd_src vddd 0
 
 * host reference: pmos mirror on its own supply

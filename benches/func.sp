@@ -1,5 +1,6 @@
 func: whole macro at 250 MS/s, settled codes against the endpoint line
 .include frame.inc
+vddd vddd_src 0 {vddd}
 .include ../build/stim/func.inc
 vpd pd_src 0 0
 
@@ -9,13 +10,13 @@ xrep rep_p rep_n vdda_rep 0 dac_load
 irep rep_n 0 1m
 irepp rep_p 0 1m
 
-.tran 10p {stim_end + 1n}
+.tran 10p {stim_end + 1n} 0 200p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=40
 save clk d5 d4 d3 d2 d1 d0 outp outn i(viref) vdda_rep rep_n
 run
 let load_drop = v(vdda_rep) - v(rep_n)

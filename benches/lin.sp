@@ -1,4 +1,4 @@
-lin: static transfer of the core, 64 codes
+lin: static transfer of the core, 64 codes stepped in one transient
 .include ../spice/dac_core.spice
 
 * supplies, sensed at the macro pins
@@ -18,24 +18,8 @@ viref iref_h iref 0
 vpd pd_src 0 0
 rpd pd_src pd 50
 
-* bench levels on the driver inputs from the swept code: each bit moves linearly
-* between its values at neighbouring whole codes, so the sweep walks through the
-* switching in quarter steps and every point starts from its neighbour's solution
-vcode code 0 0
-.func bit(x, k) {floor(x / 2^k) - 2 * floor(x / 2^(k + 1))}
-.func level(k) {(1 - (v(code) - floor(v(code)))) * bit(v(code), k) + (v(code) - floor(v(code))) * bit(v(code) + 1, k)}
-bin5 in5 0 v={vddd}*level(5)
-binb5 inb5 0 v={vddd}*(1-level(5))
-bin4 in4 0 v={vddd}*level(4)
-binb4 inb4 0 v={vddd}*(1-level(4))
-bin3 in3 0 v={vddd}*level(3)
-binb3 inb3 0 v={vddd}*(1-level(3))
-bin2 in2 0 v={vddd}*level(2)
-binb2 inb2 0 v={vddd}*(1-level(2))
-bin1 in1 0 v={vddd}*level(1)
-binb1 inb1 0 v={vddd}*(1-level(1))
-bin0 in0 0 v={vddd}*level(0)
-binb0 inb0 0 v={vddd}*(1-level(0))
+* bench levels on the driver inputs, one code after another
+.include ../build/stim/lin.inc
 
 xdut in5 in4 in3 in2 in1 in0 inb5 inb4 inb3 inb2 inb1 inb0 pd iref outp outn vdda 0 dac_core
 cloadp outp 0 0.2p
@@ -48,20 +32,23 @@ cloadn outn 0 0.2p
 .nodeset v(xdut.bp5)=1.45 v(xdut.bn5)=1.45 v(xdut.bp4)=1.45 v(xdut.bn4)=1.45 v(xdut.bp3)=1.45 v(xdut.bn3)=1.45
 .nodeset v(xdut.bp2)=1.45 v(xdut.bn2)=1.45 v(xdut.bp1)=1.45 v(xdut.bn1)=1.45 v(xdut.bp0)=1.45 v(xdut.bn0)=1.45
 
+.tran 10p {stim_end} 0 5n
+
 .control
 set num_threads=1
-option klu
-dc vcode 0 63.1 0.25
+option method=gear reltol=1e-4 trtol=40
+save outp outn
+run
 
-* whole codes sit at every fourth point
+* each code is read 1 ns before the next one starts
 let vdiff = v(outp) - v(outn)
-let c = 0
+let hold = time[length(time) - 1] / 64
 echo "code vdiff" > lin.dat
+let c = 0
 while c < 64
-  let point = 4 * c
-  let value = v(code)[point]
-  let level = vdiff[point]
-  echo "$&value $&level" >> lin.dat
+  let at = (c + 1) * hold - 1n
+  meas tran level find vdiff at=$&at
+  echo "$&c $&level" >> lin.dat
   let c = c + 1
 end
 rusage

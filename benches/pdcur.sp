@@ -1,17 +1,19 @@
-pdcur: power-down current with the clock held high and low, codes 0 and 63
+pdcur: power-down current with the clock held high and low, codes 0 and 63, then with VDDD absent
 .include frame.inc
 
 * four held states while PD stays high: clock low with 0 and 63 latched,
-* then clock high with 63 and 0 latched
+* then clock high with 63 and 0 latched; last, clock and data low and VDDD
+* removed, with PD still high
+vddd vddd_src 0 pwl(0 {vddd} 2.65u {vddd} 2.66u 0)
 vpd pd_src 0 pwl(0 0 5n 0 5.05n {vdd})
-vclk_in clk_in 0 pwl(0 0 1n 0 1.05n {vddd} 3n {vddd} 3.05n 0 1.3u 0 1.30005u {vddd} 1.35u {vddd} 1.35005u 0 1.61u 0 1.61005u {vddd} 2.05u {vddd} 2.05005u 0 2.11u 0 2.11005u {vddd})
+vclk_in clk_in 0 pwl(0 0 1n 0 1.05n {vddd} 3n {vddd} 3.05n 0 1.3u 0 1.30005u {vddd} 1.35u {vddd} 1.35005u 0 1.61u 0 1.61005u {vddd} 2.05u {vddd} 2.05005u 0 2.11u 0 2.11005u {vddd} 2.62u {vddd} 2.62005u 0)
 vd5_in d5_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd4_in d4_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd3_in d3_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd2_in d2_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd1_in d1_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd0_in d0_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
-.tran 1n 2.61u
+.tran 1n 3.86u
 
 .control
 set num_threads=1
@@ -31,6 +33,7 @@ meas tran id_high63 avg id from=1.81u to=2.01u
 meas tran ia_high0 avg ia from=2.41u to=2.61u
 meas tran id_high0 avg id from=2.41u to=2.61u
 meas tran iref_avg avg i(viref) from=1.005u to=1.205u
+meas tran ia_vddd_off avg ia from=3.66u to=3.86u
 let low0 = ia_low0 + id_low0
 let low63 = ia_low63 + id_low63
 let high63 = ia_high63 + id_high63
@@ -39,7 +42,8 @@ let i_pd_ua = 1e6 * max(max(low0, low63), max(high63, high0))
 let i_vdda_ua = 1e6 * max(max(ia_low0, ia_low63), max(ia_high63, ia_high0))
 let i_vddd_ua = 1e6 * max(max(id_low0, id_low63), max(id_high63, id_high0))
 let i_iref_na = 1e9 * iref_avg
-print i_pd_ua i_vdda_ua i_vddd_ua i_iref_na
+let i_pd_vddd_off_ua = 1e6 * ia_vddd_off
+print i_pd_ua i_vdda_ua i_vddd_ua i_iref_na i_pd_vddd_off_ua
 rusage
 .endc
 .end

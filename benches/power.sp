@@ -1,12 +1,13 @@
 power: active power with every bit toggling at 250 MS/s
 .include frame.inc
+vddd vddd_src 0 {vddd}
 .include ../build/stim/power.inc
 vpd pd_src 0 0
-.tran 10p {stim_end}
+.tran 10p {stim_end} 0 200p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=40
 save vdda_src vddd_src i(vsa) i(vsd)
 run
 

@@ -34,7 +34,17 @@ def within(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def table(config, values_csv):
+def describe(netlist, array_extracted):
+    """The source as the README states it: signoff's netlist word, with the array named where a
+    bench of a configuration of kind models simulates it extracted beside schematic blocks."""
+    if netlist == "layout":
+        return "extracted"
+    if netlist == "schematic" and array_extracted:
+        return "extracted array"
+    return netlist
+
+
+def table(config, values_csv, extracted=()):
     found = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -50,7 +60,8 @@ def table(config, values_csv):
                 cells.append("")
                 continue
             value = worst(row, [value for value, _ in measured])
-            sources.update(source for _, source in measured)
+            bench = row["figure"].split(".")[0]
+            sources.update(describe(source, bench in extracted) for _, source in measured)
             states.append(within(row, value))
             cells.append(f"{value:.4g}")
         status = "not measured" if not states else "met" if all(states) else "missed"
@@ -62,9 +73,9 @@ def table(config, values_csv):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: results_table.py CONFIG VALUES_CSV")
-    print(table(argv[1], argv[2]))
+    if len(argv) not in (3, 4):
+        sys.exit("usage: results_table.py CONFIG VALUES_CSV [BENCH,BENCH... that simulate the extracted array]")
+    print(table(argv[1], argv[2], argv[3].split(",") if len(argv) == 4 else ()))
 
 
 if __name__ == "__main__":

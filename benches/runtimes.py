@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Elapsed ngspice time of every bench run of a sign-off, from the rusage line of each run.log."""
+"""Elapsed ngspice time of every bench run of one or more sign-offs, from the rusage line of each run.log."""
 import re
 import sys
 from collections import defaultdict
@@ -16,32 +16,42 @@ def corner_of(run):
 
 
 def collect(folder):
-    """{(bench, corner): [seconds or None per run]}."""
+    """{(run group, bench, corner): [seconds or None per run]} for every run.log below a
+    sign-off folder; the group is the folder's name, and a fault's runs carry its path."""
+    folder = Path(folder)
     found = defaultdict(list)
-    for log in sorted(Path(folder).glob("*/*/run.log")):
+    for log in sorted(folder.rglob("run.log")):
+        parts = log.relative_to(folder).parts
+        if len(parts) < 3:
+            continue
+        where = [part for part in parts[:-3] if part != "spec"]
+        group = f"{folder.name} {'/'.join(where)}" if where else folder.name
         times = ELAPSED.findall(log.read_text(errors="replace"))
-        found[(log.parent.parent.name, corner_of(log.parent.name))].append(float(times[-1]) if times else None)
+        found[(group, parts[-3], corner_of(parts[-2]))].append(float(times[-1]) if times else None)
     return found
 
 
 def table(found):
-    lines = ["| bench | corner | runs | seconds |", "|---|---|---|---|"]
+    lines = ["| runs of | bench | corner | runs | seconds |", "|---|---|---|---|---|"]
     total = 0.0
-    for (bench, corner), times in sorted(found.items()):
+    for (group, bench, corner), times in sorted(found.items()):
         known = [time for time in times if time is not None]
         missing = len(times) - len(known)
         total += sum(known)
         note = f" ({missing} without a time)" if missing else ""
-        lines.append(f"| {bench} | {corner} | {len(times)} | {sum(known):.0f}{note} |")
-    lines.append(f"| total | | {sum(len(times) for times in found.values())} | {total:.0f} |")
+        lines.append(f"| {group} | {bench} | {corner} | {len(times)} | {sum(known):.0f}{note} |")
+    lines.append(f"| total | | | {sum(len(times) for times in found.values())} | {total:.0f} |")
     return "\n".join(lines)
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/dac/spec")
-    found = collect(folder)
-    if not found:
-        sys.exit(f"runtimes: no run.log under {folder}")
+    folders = argv[1:] or ["build/signoff/dac"]
+    found = {}
+    for folder in folders:
+        runs = collect(folder)
+        if not runs:
+            sys.exit(f"runtimes: no run.log under {folder}")
+        found.update(runs)
     print(table(found))
 
 

@@ -1,13 +1,16 @@
 settle: midscale major-carry steps, 31 to 32 and 32 to 31
 .include frame.inc
+vddd vddd_src 0 {vddd}
 .include ../build/stim/settle.inc
 vpd pd_src 0 0
-.tran 5p {stim_end + 1n}
+.tran 5p {stim_end + 1n} 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the band exit is read between time points on a 35 mV/ns tail, so this
+* bench keeps the tight tolerance that the others do without
 option method=gear reltol=1e-4
 save clk d5 d4 d3 d2 d1 d0 outp outn
 + xdut.xcore.bp5 xdut.xcore.bp4 xdut.xcore.bp3 xdut.xcore.bp2 xdut.xcore.bp1 xdut.xcore.bp0

@@ -7,6 +7,10 @@ from pathlib import Path
 PERIOD = 4e-9
 EDGE = 50e-12
 
+# lin steps the core through every code and reads each at the end of its hold;
+# 40 ns settles the outputs to within 2 uV of the operating point
+STATIC_HOLD = 40e-9
+
 # codes per clock period; each is set up half a period before its rising edge
 SEQUENCES = {
     "func": [0, 0, 0, 63, 63, 63] + list(range(64)) + [31, 32, 31, 32, 15, 16, 47, 48, 0, 63, 0, 63],
@@ -28,7 +32,7 @@ def pwl(levels, delay, step=PERIOD):
         if levels[index] != levels[index - 1]:
             start = delay + index * step
             points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
-    return " ".join(f"{time:.4e} {{vddd*{level}}}" for time, level in points)
+    return " ".join(f"{time:.6e} {{vddd*{level}}}" for time, level in points)
 
 
 def clock(periods, held):
@@ -49,9 +53,24 @@ def deck_lines(codes, held=False):
     return lines
 
 
+def static_lines(hold=STATIC_HOLD):
+    """Driver-input levels of the core for codes 0 to 63, each held for hold seconds."""
+    codes = list(range(64))
+    lines = [f"* codes 0 to 63, {hold * 1e9:g} ns each, written by benches/stimulus.py",
+             f".param stim_end={len(codes) * hold:.4e}"]
+    for bit in range(5, -1, -1):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vin{bit} in{bit} 0 pwl({pwl(levels, 0.0, hold)})")
+        lines.append(f"vinb{bit} inb{bit} 0 pwl({pwl([1 - level for level in levels], 0.0, hold)})")
+    return lines
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in SEQUENCES:
+    if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] != "lin":
         sys.exit("usage: stimulus.py BENCH OUTPUT")
+    if argv[1] == "lin":
+        Path(argv[2]).write_text("\n".join(static_lines()) + "\n")
+        return
     codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
 
     # hdrm ends on a power-down point with the clock held, so the long idle tail

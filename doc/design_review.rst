@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. They worked by hand calculation and from the kit's model
-cards. A second review of the plan added cases S1 to S3. Each finding below held for the
-plan as written, and the design carries the fix. The last column names the run in
+cards. A second review of the plan added cases S1 to S3. The first landing of the whole
+macro on schematics was then read block by block, with the major-carry step at slow_cold
+simulated again, which added cases L1 to L5. Each finding below held for the design as
+reviewed, and the design carries the fix. The last column names the run in
 ``signoff run signoff/dac.toml`` that covers it.
 
 .. list-table::
@@ -100,3 +102,39 @@ plan as written, and the design carries the fix. The last column names the run i
        1.89 V. The wake bench runs with both at every corner, so the pin's charge from
        power-down lands on VBN at release.
      - wake at every corner
+   * - L1
+     - The dnl and inl rows drew their 30 samples at tt alone, although the
+       specification holds linearity over the mismatch run at every corner.
+     - locked row not judged
+     - The locked rows now name the three corners. The project's own dnl_corners and
+       inl_corners rows, which stood in for them, were removed.
+     - dnl and inl with 30 samples at every corner
+   * - L2
+     - The unit source claimed sigma(I)/I of 1.5 %, an estimate that no run showed, and
+       the worst DNL at slow_cold was 0.46 LSB, 0.04 LSB inside the limit.
+     - locked row at risk
+     - The unit's mismatch is measured at each corner from separate unit instances,
+       and the source was resized from that Pelgrom figure to 3/3 um (see the failure
+       record on the source size).
+     - dnl_carry_3sigma (lin.dnl_carry_lsb, 3 sigma over 30 samples) at every corner
+   * - L3
+     - CI took 213 CPU minutes of ngspice, four times the plan's estimate, and would pass
+       CI's limit on a machine four times slower per core.
+     - CI at risk
+     - Step limits set where the transient benches had them at the print step, lin
+       made one continued DC sweep, hdrm split into a fine run for the code pattern and
+       a coarse one for the idle power-down point.
+     - README run-time table from the CI log
+   * - L4
+     - The pin table says that PD works while VDDD is absent, and nothing simulated it.
+     - claim not covered
+     - pdcur ends with VDDD at 0 V and PD high and prints the VDDA current, and the
+       hdrm power-down point holds VDDD present and then absent.
+     - pd_current_vddd_off (pdcur.i_pd_vddd_off_ua), lv_stress and hbt_reverse
+   * - L5
+     - The drivers draw 1.07 mA, more than the full-scale current, while settle has 65 %
+       margin.
+     - none
+     - No change, because power is 3.9 mW against 5 mW and the extracted array slowed
+       the major-carry step.
+     - power at tt

@@ -22,8 +22,21 @@ Each operating point of the core took about 0.8 s, and a DC sweep over the 64 co
 gmin stepping at every point, Gray-code order included. The array alone with ideal bias
 and base levels converges, and so do the bias and the drivers alone; the combination
 does not. Nodesets on VBN, VCAS, VBD, the mirror gate, the base lines and the outputs
-give Newton a start it converges from. The lin bench now solves one operating point per
+give Newton a start it converges from. The lin bench then solved one operating point per
 code, in 18 s a run at tt, with results equal to the gmin-stepped ones within 1 uV.
+
+That held only without mismatch. With a mismatch seed plain Newton failed at every one
+of the 64 codes and each operating point went to gmin stepping, so a lin run took 60 s in
+CI and 270 s on a loaded machine. At slow_cold one seed needed true gmin stepping, source
+stepping and a transient operating point for a single code. A continued DC sweep of the
+codes in eighth steps took 22 s at tt, but at slow_cold with one mismatch seed it stopped
+with "timestep too small", and at ss, -40 C, VDDA 1.89 V it finished with the outputs up
+to 3 mV off the operating points of the same codes, which read as 0.31 LSB of DNL that
+the circuit does not have. lin now steps the core through the 64 codes in one transient,
+40 ns a code, and reads each code 1 ns before the next. Time steps carry the solution
+from code to code, so no point needs a fresh Newton start. At tt with one seed every code
+agrees with the operating points within 2 uV (0.0002 LSB), and the run takes about a
+quarter of the operating-point loop's time.
 
 HBT thermal nodes
 -----------------
@@ -93,3 +106,40 @@ Dropping the 32nd MSB unit leaves 62 units, and the endpoint line then puts code
 depends on the last digit of the simulation. The planted slip instead wires the 32nd MSB
 unit to the base lines of bit 4. The MSB still has 31 units, full scale keeps 63, and
 codes 16 and 32 move by one LSB.
+
+Unit mismatch above its estimate
+--------------------------------
+
+The unit source of 3/1.5 um (4.5 um2) was meant to hold sigma(I)/I to 1.5 %. Runs of 100
+separate units at a fixed cascode bias, three seeds each, gave 1.57 % at tt, 1.86 % at
+slow_cold and 1.34 % at fast_hot, so three sigma of the DNL at the major carry,
+3 x sqrt(63) x sigma, reached 0.44 LSB at slow_cold. The same runs at 4/2, 4.5/2.25,
+6/3, 3/3 and 2/4 um gave a Pelgrom figure of 3.3 %um at tt and 3.9 %um at slow_cold at
+W/L = 2, and 2.6 and 3.1 %um at W/L = 1, where the source runs at lower gm/ID. The source
+is now 3/3 um (9 um2). The mismatch bench measures 0.70 to 0.82 % at tt, 0.85 to 0.99 % at
+slow_cold and 0.62 to 0.70 % at fast_hot on two seeds of 100 units at the macro's own
+bias, which puts three sigma of the carry DNL near 0.24 LSB. The width stays 3 um, so the
+source's drain capacitance is unchanged. The gate area on VBN doubled, and the wake-up
+time rose from 99 to 164 ns at tt and from 123 to 187 ns at slow_cold on the schematic,
+because the output overshoots by up to 36 LSB when the host's IREF charge reaches VBN
+and then decays with the time constant of VBN. The source still sits 0.27 V above VSS at
+slow_cold, where 0.08 V less would cost 4 % of its current, which the reference copies.
+
+Transient benches held to their print step
+------------------------------------------
+
+Every transient bench gave ngspice only a print step (``.tran 10p ...``), and ngspice
+then takes the smaller of that step and a fiftieth of the run as its largest time step.
+hdrm crossed its 600 ns power-down tail in 10 ps steps (71,000 points), wake crossed
+940 ns in 20 ps steps, and func, power and settle were held at 5 to 10 ps while nothing
+switched. On this machine the old func and wake decks did not finish within signoff's
+30 minutes. Each deck now names its largest step, and func, power, wake and lin loosen the
+step-size tolerance (trtol 40) while keeping reltol at 1e-4, which holds every sampled
+level, average and crossing that the figures read. A default reltol of 1e-3 halved the
+run times but stopped func at ff, 85 C, 1.71 V with "timestep too small". hdrm runs twice:
+the code pattern with a 50 ps limit, because the emitter dip at each base crossing lasts
+tens of picoseconds and a 1 ns limit read vce_max 1.5 % low, then the power-down point
+alone with 2 ns steps. At tt the speed-up moved func.err_max_lsb from 0.01555 to 0.01527
+LSB (4 uV, the solver's tolerance on a sampled level), hdrm.vce_max_v from 1.0749 to
+1.0717 V, settle.t_settle_ns from 0.5966 to 0.5979 ns, power and wake by less than 0.1 %,
+and nothing else by more than 0.1 %.

@@ -23,12 +23,12 @@ unit = "V"
 """
 
 
-def write(tmp_path, records):
+def write(tmp_path, records, netlist="schematic", extracted=()):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "dac.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
-    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},x,schematic" for row, where, value in records]
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},x,{netlist}" for row, where, value in records]
     (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
-    return results_table.table(tmp_path / "dac.toml", tmp_path / "values.csv").splitlines()
+    return results_table.table(tmp_path / "dac.toml", tmp_path / "values.csv", extracted).splitlines()
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -50,3 +50,14 @@ def test_missing_values_file_fails(tmp_path):
     (tmp_path / "dac.toml").write_text(LIMITS)
     with pytest.raises(FileNotFoundError):
         results_table.table(tmp_path / "dac.toml", tmp_path / "values.csv")
+
+
+def test_source_names_the_extracted_array_only_for_its_benches(tmp_path):
+    lines = write(tmp_path, [("settle", "tt", 0.8), ("emitter_min", "tt temp=85 vdd=1.89", 0.9)], extracted=["settle"])
+    assert lines[2].endswith("| met | extracted array |")
+    assert lines[3].endswith("| met | schematic |")
+
+
+def test_a_drawn_block_reads_extracted(tmp_path):
+    lines = write(tmp_path, [("settle", "tt", 0.8)], netlist="layout")
+    assert lines[2] == "| settle | at most 2 | ns | 0.8 |  |  | met | extracted |"

@@ -11,8 +11,8 @@ runtimes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(runtimes)
 
 
-def write_run(folder, bench, run, text):
-    path = folder / bench / run
+def write_run(folder, bench, run, text, under="spec"):
+    path = folder / under / bench / run
     path.mkdir(parents=True)
     (path / "run.log").write_text(text)
 
@@ -22,11 +22,22 @@ def test_times_are_summed_per_bench_and_corner(tmp_path):
     write_run(tmp_path, "lin", "tt_sample_2", "Total elapsed time (seconds) = 21.5 \n")
     write_run(tmp_path, "hdrm", "slow_cold_temp_-40_vdd_1.71", "Total elapsed time (seconds) = 250 \n")
     found = runtimes.collect(tmp_path)
-    assert found[("lin", "tt")] == [18.5, 21.5]
-    assert found[("hdrm", "slow_cold -40 C 1.71 V")] == [250.0]
+    group = tmp_path.name
+    assert found[(group, "lin", "tt")] == [18.5, 21.5]
+    assert found[(group, "hdrm", "slow_cold -40 C 1.71 V")] == [250.0]
     text = runtimes.table(found)
-    assert "| lin | tt | 2 | 40 |" in text
-    assert "| total | | 3 | 290 |" in text
+    assert f"| {group} | lin | tt | 2 | 40 |" in text
+    assert "| total | | | 3 | 290 |" in text
+
+
+def test_fault_runs_are_kept_apart_and_counted(tmp_path):
+    write_run(tmp_path, "func", "tt", "Total elapsed time (seconds) = 100 \n")
+    write_run(tmp_path, "func", "tt", "Total elapsed time (seconds) = 60 \n", under="faults/msb/spec")
+    found = runtimes.collect(tmp_path)
+    group = tmp_path.name
+    assert found[(group, "func", "tt")] == [100.0]
+    assert found[(f"{group} faults/msb", "func", "tt")] == [60.0]
+    assert "| total | | | 2 | 160 |" in runtimes.table(found)
 
 
 def test_last_rusage_line_counts():
@@ -37,8 +48,8 @@ def test_run_without_a_time_is_listed_not_dropped(tmp_path):
     write_run(tmp_path, "func", "tt", "Error: Transient op failed\n")
     write_run(tmp_path, "func", "fast_hot", "Total elapsed time (seconds) = x.y \n")
     text = runtimes.table(runtimes.collect(tmp_path))
-    assert "| func | tt | 1 | 0 (1 without a time) |" in text
-    assert "| func | fast_hot | 1 | 0 (1 without a time) |" in text
+    assert f"| {tmp_path.name} | func | tt | 1 | 0 (1 without a time) |" in text
+    assert f"| {tmp_path.name} | func | fast_hot | 1 | 0 (1 without a time) |" in text
 
 
 def test_empty_folder_fails(tmp_path):

@@ -79,3 +79,17 @@ def test_held_clock_rises_every_period_then_stays_low():
     assert rises == pytest.approx([period + stimulus.EDGE, 2 * period + stimulus.EDGE, 3 * period + stimulus.EDGE])
     assert falls[-1] == pytest.approx(3.5 * period + stimulus.EDGE)
     assert points[-1][1] == 0
+
+
+def test_static_codes_hold_in_order_with_complements():
+    hold = stimulus.STATIC_HOLD
+    lines = stimulus.static_lines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vin")}
+    assert len(sources) == 12
+    for code in (0, 1, 31, 32, 62, 63):
+        at = (code + 1) * hold - 1e-9
+        found = sum(levels_at(sources[f"vin{bit}"], at) << bit for bit in range(6))
+        complement = sum(levels_at(sources[f"vinb{bit}"], at) << bit for bit in range(6))
+        assert found == code
+        assert complement == 63 - code
+    assert f".param stim_end={64 * hold:.4e}" in lines
