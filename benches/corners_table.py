@@ -13,8 +13,10 @@ from pathlib import Path
 IREF_UA = 31.75
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.]+(?:[eE][-+]?\d+)?) *$", re.M)
-FAILURE = re.compile(r"^(doAnalyses:.*|Error:.*)$", re.M)
+FAILURE = re.compile(r"^(doAnalyses:.*|Error:.*|run simulation\(s\) aborted)$", re.M)
+EXTRACTED = re.compile(r"^\* (\w+), extracted", re.M)
 RECORD_KEYS = {"command", "date", "commit", "changed", "moved", "failed", "start", "end"}
+FAILED_STATUS = re.compile(r"exit status (\d+)")
 BLOCKS = {
     "func": "latches and the whole macro at 250 MS/s",
     "lin": "static transfer of the core",
@@ -127,25 +129,37 @@ def run_times(values_path):
 
 
 def read_run(folder, figure):
-    """A run's own figure, from post.log or else run.log, or the first error line of a run that printed none."""
+    """A run's own figure, from post.log or else run.log, or the error of a run that failed."""
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    # an aborted control block still prints its starting values, so errors are looked for first
+    failures = FAILURE.findall(text)
+    if failures or not text:
+        failure = next((line for line in failures if line.startswith("doAnalyses")), failures[0] if failures else "")
+        return Cell(origin="failed", error=failure.strip() or "no run.log")
+
     name = figure.split(".", 1)[1]
     printed = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
-    logs = [folder / "post.log", folder / "run.log"]
-    for log in logs:
-        if log.exists():
-            found = printed.findall(log.read_text(errors="replace"))
-            if found:
-                try:
-                    value = float(found[-1])
-                except ValueError:
-                    break
-                if math.isfinite(value):
-                    return Cell(value, origin="run")
+    for source in [folder / "post.log", log]:
+        found = printed.findall(source.read_text(errors="replace")) if source.exists() else []
+        if found:
+            try:
+                value = float(found[-1])
+            except ValueError:
                 break
-    text = logs[1].read_text(errors="replace") if logs[1].exists() else ""
-    failures = FAILURE.findall(text)
-    failure = next((line for line in failures if line.startswith("doAnalyses")), failures[0] if failures else "")
-    return Cell(origin="failed", error=failure.strip() or "no figure and no error line in run.log")
+            if math.isfinite(value):
+                return Cell(value, origin="run")
+            break
+    return Cell(origin="failed", error=f"no line '{name} = number' in the run's output")
+
+
+def extracted_cells(folders, bench):
+    """Cells that the runs of a bench took from an extraction, from the header signoff writes in cells.spice."""
+    found = set()
+    for folder in folders:
+        for cells in (folder / bench).glob("*/cells.spice"):
+            found.update(EXTRACTED.findall(cells.read_text(errors="replace")))
+    return sorted(found)
 
 
 # judging
@@ -263,14 +277,18 @@ def cell_text(cell):
     return f"*{text}*" if cell.origin == "run" else text
 
 
-def bench_section(rows):
+def bench_section(rows, extracted):
     benches = {}
     for row in rows:
         benches.setdefault(row["figure"].split(".")[0], []).append(f"``{row['name']}``")
+    lines = [[f"``{name}``", BLOCKS.get(name, ""), words(names),
+              words(f"``{cell}`` extracted" for cell in extracted[name]) if extracted.get(name) else "schematic"]
+             for name, names in benches.items()]
     return (heading("Testbenches", "-")
-            + paragraph("Each block is checked with the shortest testbench that covers it:")
-            + list_table(["testbench", "covers", "rows"],
-                         [[f"``{name}``", BLOCKS.get(name, ""), words(names)] for name, names in benches.items()]))
+            + paragraph("Each block is checked with the shortest testbench that covers it. The netlist column",
+                        "says whether a cell came from its layout, extracted with capacitance alone, or",
+                        "whether every cell was simulated from its schematic.")
+            + list_table(["testbench", "covers", "rows", "netlist"], lines))
 
 
 def corner_section(corners):
@@ -353,9 +371,14 @@ def summary_section(corners, rows, result):
     else:
         text += paragraph("Every figure that was obtained meets its limit.")
     if targets:
-        text += paragraph("A design target gates nothing, and these figures are above theirs:")
-        text += [f"* ``{row['name']}`` reads {quantity(value, row.get('unit', ''))} at ``{corner}``, "
-                 f"where the target is {quantity_limit(row)}." for row, corner, value in targets]
+        text += paragraph("A design target gates nothing, and these rows are beyond theirs:")
+        by_row = {}
+        for row, corner, value in targets:
+            by_row.setdefault(row["name"], (row, []))[1].append(value)
+        for row, values in by_row.values():
+            text.append(f"* ``{row['name']}`` misses its target of {quantity_limit(row)} at {len(values)} of "
+                        f"{len(row_corners(row, corners))} corners, with figures from {number(min(values))} to "
+                        f"{quantity(max(values), row.get('unit', ''))}.")
         text.append("")
     if failures:
         text += paragraph("These runs failed and gave no figure, so their rows are not judged at that corner:")
@@ -363,54 +386,67 @@ def summary_section(corners, rows, result):
                            [[f"``{bench}``", f"``{corner}``", words(f"``{name}``" for name in names), f"``{error}``"]
                             for (bench, corner, error), names in failures.items()])
     if missing:
-        text += paragraph("These rows have no figure and no run at these corners:")
-        text += [f"* ``{row['name']}`` at ``{corner}``" for row, corner in missing] + [""]
+        text += paragraph("These rows have no figure and no run:")
+        by_row = {}
+        for row, corner in missing:
+            by_row.setdefault(row["name"], (row, []))[1].append(corner)
+        for row, where in by_row.values():
+            place = ("at any of its corners" if len(where) == len(row_corners(row, corners))
+                     else "at " + words(f"``{corner}``" for corner in where))
+            text.append(f"* ``{row['name']}`` {place}")
+        text.append("")
     return text
 
 
 def run_section(runs):
-    lines, changed, moved, failed = [], [], [], []
+    lines, notes = [], []
     for record, times in runs:
         known = [time for time in times if time is not None]
+        status = ", ".join(FAILED_STATUS.sub(r"\1", reason) for reason in record["failed"]) or "0"
         lines.append([f"``{record['command']}``", record["date"], record["commit"], str(len(times)),
-                      f"{sum(known):.0f}", f"{record['wall_s'] / 60:.0f}"])
-        changed += [path for path in record["changed"] if path not in changed]
-        moved += [path for path in record["moved"] if path not in moved]
-        failed += [(record["command"], reason) for reason in record["failed"]]
+                      f"{sum(known):.0f}", f"{record['wall_s'] / 60:.0f}", status])
+        name = f"``{record['command'].split()[3]}``" if len(record["command"].split()) > 3 else "The command"
+        if record["changed"]:
+            notes.append(f"* {name} started with uncommitted changes in "
+                         + words(f"``{path}``" for path in record["changed"]) + ".")
+        if record["moved"]:
+            notes.append(f"* {name} saw these files change while it ran: "
+                         + words(f"``{path}``" for path in record["moved"]) + ".")
         if len(known) < len(times):
-            failed.append((record["command"], f"{len(times) - len(known)} runs printed no elapsed time"))
+            notes.append(f"* {name} had {len(times) - len(known)} runs that printed no elapsed time.")
 
     text = heading("Runs", "-")
-    text += paragraph("The figures come from ``make crossed``, which runs one command for each testbench.",
-                      "The ngspice time is the sum of the elapsed time in each run's log, with one thread a",
-                      "run, and the wall time is that of the whole command.")
-    text += list_table(["command", "date", "commit", "runs", "ngspice (s)", "wall (min)"], lines)
+    text += paragraph("Each testbench is run by one signoff sim command, as the ``crossed`` target of the",
+                      "Makefile does, and the table gives the command that made each set of figures. The",
+                      "ngspice time is the sum of the elapsed time in each run's log, with one thread a run,",
+                      "and the wall time is that of the whole command. signoff sim ends with status 1 when a",
+                      "run fails or a figure misses its limit.")
+    text += list_table(["command", "date", "commit", "runs", "ngspice (s)", "wall (min)", "exit"], lines)
     total = sum(sum(time for time in times if time is not None) for _, times in runs)
     wall = sum(record["wall_s"] for record, _ in runs)
     text += paragraph(f"The {sum(len(times) for _, times in runs)} runs took {total:.0f} s of ngspice time and",
                       f"{wall / 60:.0f} minutes of wall time in all.")
-    if changed:
-        text += paragraph("The working tree had uncommitted changes in", words(f"``{path}``" for path in changed),
-                          "when the runs started. The runs used those files as they stood, not as committed.")
-    if moved:
-        text += paragraph("These files changed while a command ran, and a run that started after the change",
-                          "saw the new version:", words(f"``{path}``" for path in moved) + ".")
-    if failed:
-        text += paragraph("These commands ended with an error status, which signoff sim gives when a run",
-                          "fails or a figure misses its limit:")
-        text += [f"* ``{command}``: {reason}" for command, reason in failed] + [""]
+    if notes:
+        text += paragraph("Each run used the testbenches and netlists as they stood in the working tree when it",
+                          "started, not as committed:")
+        text += notes + [""]
     return text
 
 
-def document(corners, rows, result, runs):
+def document(corners, rows, result, runs, extracted):
+    if any(extracted.values()):
+        netlists = ("Some testbenches ran on the extracted array and some on its schematic, as the",
+                    "table of testbenches shows, and no run draws mismatch.")
+    else:
+        netlists = ("Every figure comes from schematic simulation, with the array not extracted and no",
+                    "mismatch.")
     text = heading("Crossed corners", "=")
     text += paragraph("The macro is specified for VDDA from 1.71 to 1.89 V, VDDD from 1.08 to 1.32 V, -40 to",
                       "85 C and IREF within 3 % of 31.75 uA. The locked corners tt, slow_cold and fast_hot",
                       "move the MOS corner, temperature, both supplies and the passives together. The",
                       "crossed corners below combine those ends in ways that the locked corners do not, and CI",
-                      "does not run them. Every figure comes from schematic simulation, with the array not",
-                      "extracted and no mismatch.")
-    text += bench_section(rows)
+                      "does not run them.", *netlists)
+    text += bench_section(rows, extracted)
     text += corner_section(corners)
     text += results_section(corners, rows, result)
     text += summary_section(corners, rows, result)
@@ -433,7 +469,8 @@ def main(argv):
                 found.setdefault(key, []).extend(values)
             runs.append((record_of(path), run_times(path)))
         folders = [Path(path).parent for path in args.values]
-        text = document(corners, rows, judge(corners, rows, found, folders), runs)
+        extracted = {row["figure"].split(".")[0]: extracted_cells(folders, row["figure"].split(".")[0]) for row in rows}
+        text = document(corners, rows, judge(corners, rows, found, folders), runs, extracted)
     except TableError as error:
         print(f"corners_table: {error}", file=sys.stderr)
         return 1

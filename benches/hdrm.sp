@@ -33,6 +33,11 @@ save outp outn vddd xdut.xcore.xbias.sr xdut.xcore.xbias.nb
 * IREF at the top of its 3 % range, where the base drops are largest
 alter ihost dc = 32.70u
 
+* the operating point of the macro with the extracted array failed at tt, 85 C,
+* 1.89 V through gmin and source stepping; 1 nS from every node to VSS lets it
+* converge and moved no figure by more than 0.04 % at fast_hot, 85 C, 1.89 V
+option rshunt=1e9
+
 * code pattern: the emitter dip at each base crossing lasts tens of picoseconds,
 * so this run keeps a tight tolerance and a 50 ps step limit
 option method=gear reltol=1e-4
@@ -63,7 +68,7 @@ foreach source vclk_in vd5_in vd4_in vd3_in vd2_in vd1_in vd0_in
   alter @$source[pwl] = [ 0 0 1 0 ]
 end
 alter ihost dc = 32.70u
-option method=gear reltol=1e-4 trtol=40
+option method=gear reltol=1e-4 trtol=40 rshunt=1e9
 tran 1n 905n 0 2n
 let tail = length(time) - 1
 let down = time ge (time[tail] - 400n)

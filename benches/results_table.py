@@ -18,7 +18,9 @@ def rows_of(config):
 
 
 def worst(row, values):
-    return min(values) if "min" in row and "max" not in row else max(values)
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
+    return min(values) if "min" in row else max(values)
 
 
 def limit_text(row):
@@ -48,7 +50,7 @@ def table(config, values_csv, extracted=()):
     found = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             found.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status | source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]

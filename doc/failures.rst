@@ -143,3 +143,16 @@ alone with 2 ns steps. At tt the speed-up moved func.err_max_lsb from 0.01555 to
 LSB (4 uV, the solver's tolerance on a sampled level), hdrm.vce_max_v from 1.0749 to
 1.0717 V, settle.t_settle_ns from 0.5966 to 0.5979 ns, power and wake by less than 0.1 %,
 and nothing else by more than 0.1 %.
+
+Base skew with the extracted array
+----------------------------------
+
+The driver tails were split across the bits to line up the six base crossings, with
+base-line loads estimated at 10 to 25 fF a bit. The drawn array carries 7.7, 9.3, 7.8,
+6.9, 6.0 and 3.8 fF of base wiring per unit from bit 0 to bit 5, so bit 5's lines carry
+about 120 fF of wiring, and BP5 couples to BP4 by 31.7 fF. With the array extracted, bit 0
+crosses first and bits 4 and 5 about 95 ps later at tt, and the spread of the crossings at
+the major-carry step is 98 ps at tt, 113 ps at slow_cold and 84 ps at fast_hot against a
+design target of 30 ps. The settle row still holds with margin (1.00 ns at slow_cold
+against 2 ns). The tails have not been resized from the extracted loads yet, so the
+stretch row base_skew prints the miss.

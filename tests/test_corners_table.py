@@ -138,7 +138,7 @@ def test_run_without_a_figure_is_reported(project):
     path = project / "settle" / "spec" / "values.csv"
     path.write_text("\n".join(line for line in VALUES.splitlines() if not line.startswith("pd_current")) + "\n")
     assert run_script(project, path).returncode == 0
-    assert "* ``pd_current`` at ``hot``" in (project / "corners.rst").read_text()
+    assert "* ``pd_current`` at any of its corners" in (project / "corners.rst").read_text()
 
 
 @pytest.mark.parametrize("row, values, expected", [
@@ -158,8 +158,9 @@ def test_row_voided_by_a_failed_run_is_read_from_the_runs(project):
     (path.parent / "settle" / "cold" / "post.log").write_text("t_settle_ns = 0.71\nskew_ps = 25.5\n")
     (path.parent / "settle" / "hot").mkdir()
     (path.parent / "settle" / "hot" / "run.log").write_text(
-        "Error: Transient op failed, timestep too small\n"
-        "doAnalyses: DC:  Timestep too small;  vcode = 24: trouble with q1\n")
+        "doAnalyses: DC:  Timestep too small;  vcode = 24: trouble with q1\n"
+        "run simulation(s) aborted\n"
+        "t_settle_ns = 10\n")
     assert run_script(project, path).returncode == 0
     text = (project / "corners.rst").read_text()
     assert "     - *0.71*" in text

@@ -46,23 +46,46 @@ PD must be high while either supply ramps.
 
 | block | file | contents |
 |---|---|---|
-| unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/1.5 um (4.5 um2, sigma(I)/I 1.5 %), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
-| array | `spice/dac_array.spice` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS |
+| unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
+| array | `spice/dac_array.spice`, `layout/dac_array.py` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS; drawn from the kit's PCells |
 | bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd) and the VBD diode, PD switches |
 | latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
 | driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
 | loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
 | core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
 
-The unit current is IREF/2 (15.9 uA). The reference sources sit under their own cascodes
-at VCAS, so their drains sit at the unit's source voltage (0.30 V) and full scale follows
-IREF within about 1 %. The drivers put the base-high level 0.10 V under VDDA and swing the
+The unit current is IREF/2 (15.9 uA). The unit source is sized for matching: at W/L = 1
+it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.70 to 0.82 % at tt and
+0.85 to 0.99 % at slow_cold, measured on two seeds of 100 separate units (`mismatch`
+bench). Three sigma of the DNL at the major carry is then about 0.24 LSB. The reference
+sources sit under their own cascodes at VCAS, so their drains sit at the unit's source
+voltage (0.30 V) and full scale follows IREF within about 1 %. The drivers put the base-high level 0.10 V under VDDA and swing the
 bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
 resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
 bit 0 up. The lower bits get more tail than their weight, because the base line does not
 scale with the bit, and the split lines up the six base crossings. Power-down pulls VBN,
 VCAS and VBD to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no
 current flows. No decoupling sits on VBN, VCAS or VBD, which keeps wake-up short.
+
+## Array layout
+
+![dac_array layout](doc/dac_array.png)
+
+`layout/dac_array.py` draws the array with the kit's PCells (npn13G2, nmosHV, nmos,
+ptap1) into `build/gds/dac_array.gds`, 165.80 x 125.80 um (20,858 um2). The 63 units sit
+on a 9 by 7 grid inside a ring of 36 dummy units, each site 13.4 x 13.0 um. Bit 0 is at
+the centre and every other bit is placed in point-symmetric pairs, so each bit's centroid
+is the centre. Every unit is drawn the same way, with QN turned by 180 degrees against QP
+and the cascode and source below the pair. Base lines run as Metal4 column tracks into
+Metal5 trunks, BP above the array and BN below, and the metal of every BN line and of
+OUTN is that of its BP line and of OUTP turned by 180 degrees about the centre. Output,
+VBN, VCAS and VSS lines run along the rows on Metal3 and Metal1 to trunks at both edges.
+Each unit has a substrate tie under its VSS rail. Each unit's nodes E and S1 are
+labelled with their schematic names (xb5_0/e), so the extracted netlist keeps them for
+the headroom bench. The picture is written by `layout/plot_array.py` (`make array-png`).
+
+Extraction is capacitance only and gives 1,375 fF of wiring. A unit's base wiring is 3.8
+to 9.3 fF, BP5 and BP4 couple by 31.7 fF, and OUTP and OUTN carry 188 and 196 fF.
 
 ## Results
 
@@ -158,18 +181,23 @@ planted fault took another 249 s. The whole `signoff run` took 35 minutes of wal
 ## Building and testing
 
 The project needs the machine image's ngspice 45 (with the kit's OSDI models), xschem,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every
-row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists from xschem and runs every bench once at the typical corner, printing its figures |
-| `make test` | what CI runs: the unit tests, the open items, then `signoff run signoff/dac.toml` whole |
+| `make` | builds the netlists and the array's GDS and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
+| `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
+| `make gds` | draws `build/gds/dac_array.gds` and writes the array's LVS schematic |
+| `make array-png` | writes `doc/dac_array.png` from the GDS |
+| `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
 
 `.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
-the simulators, the kit and `signoff` are present, and calls `make test`.
+the simulators, the layout tools, KLayout's Python module, the kit and `signoff` are
+present, and calls `make test`.
 
 ## Files
 
@@ -177,7 +205,9 @@ the simulators, the kit and `signoff` are present, and calls `make test`.
 |---|---|
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
-| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer and the post-processing script |
-| `signoff/` | `dac.toml` with the locked limits `dac.limits.toml` and the open items `pending` |
-| `tests/` | pytest tests of the project's own measurements and stimulus, and the planted fault |
-| `doc/` | design review table and the record of design failures |
+| `layout/` | `dac_array.py`, the array's layout script, and `plot_array.py`, its picture |
+| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script and the table writers |
+| `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
+| `corners/` | `crossed.toml`, the crossed corners, which CI does not run |
+| `tests/` | pytest tests of the project's own measurements, stimulus and table writers, and the planted faults |
+| `doc/` | design review table, the record of design failures, the crossed corners and the array's picture |
