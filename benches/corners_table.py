@@ -310,8 +310,8 @@ def results_section(corners, rows, result):
                                         else "" for row in rows])
 
     text = heading("Results", "-")
-    text += paragraph("The table gives each figure at each corner. A bold figure misses its limit, and a",
-                      "blank cell was not run at that corner.")
+    text += paragraph("The table gives each figure at each corner. A bold figure misses its limit (or its",
+                      "target, for a design target), and a blank cell was not run at that corner.")
     if any(cell.origin == "run" for cell in result.values()):
         text += paragraph("An italic figure is read from the run's own output (post.log, or run.log where the",
                           "testbench has no post-processing script). signoff sim gives a row no figure at any",
@@ -353,8 +353,9 @@ def summary_section(corners, rows, result):
         status = ("met" if margin(row, value) >= 0 else "missed") + (" (target)" if row.get("stretch") else "")
         if len(judged) < len(row_corners(row, corners)):
             status += f" at {len(judged)} of {len(row_corners(row, corners))} corners"
+        place = words(f"``{corner}``" for corner in where) if len(where) <= 3 else f"{len(where)} corners"
         lines.append([f"``{row['name']}``", f"``{row['figure']}``", limit_text(row), row.get("unit", ""),
-                      number(value), words(f"``{corner}``" for corner in where), status])
+                      number(value), place, status])
         for corner, found in judged:
             if margin(row, found) < 0:
                 (targets if row.get("stretch") else misses).append((row, corner, found))

@@ -156,3 +156,19 @@ the major-carry step is 98 ps at tt, 113 ps at slow_cold and 84 ps at fast_hot a
 design target of 30 ps. The settle row still holds with margin (1.00 ns at slow_cold
 against 2 ns). The tails have not been resized from the extracted loads yet, so the
 stretch row base_skew prints the miss.
+
+Operating point lost with the extracted array
+---------------------------------------------
+
+With the array extracted, the first operating point of hdrm at tt, 85 C, 1.89 V failed
+through dynamic gmin, true gmin and source stepping and a transient operating point, each
+ending in NaN at an npn13G2 of the array, and CI failed on the four headroom rows there.
+On the schematic the same point needed source stepping. Turning the HBTs' self-heating
+off in the extracted netlist, where it is on by default, and tighter nodesets did not
+help, and a 1 nS shunt from every node to VSS (ngspice option rshunt) did. hdrm now
+carries that shunt in both of its runs. At fast_hot, 85 C, 1.89 V, where the point
+converged without it, the shunt moved no figure by more than 0.04 %. The same
+failure stops func at ff, 85 C, 1.71 V and hdrm at that corner and at sf, 85 C, 1.89 V
+without the shunt, which are crossed corners outside CI. The cause inside the extracted
+array is not found yet. Note also that the extracted netlist leaves the HBTs' self-heating
+on, where the schematic turns it off.
