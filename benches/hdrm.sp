@@ -35,7 +35,9 @@ alter ihost dc = 32.70u
 
 * the operating point of the macro with the extracted array failed at tt, 85 C,
 * 1.89 V through gmin and source stepping; 1 nS from every node to VSS lets it
-* converge and moved no figure by more than 0.04 % at fast_hot, 85 C, 1.89 V
+* converge. It moves the pattern's figures by under 0.04 %, but it also drains the
+* nodes that float in power-down, which read 0.044 V lower (3 %) at fast_hot, 85 C,
+* 1.89 V; with a weaker shunt the second run fell past dynamic gmin stepping
 option rshunt=1e9
 
 * code pattern: the emitter dip at each base crossing lasts tens of picoseconds,

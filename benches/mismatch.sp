@@ -229,5 +229,6 @@ end
 let mean_ua = mean(current) * 1e6
 let sigma_pct = 100 * sqrt(mean((current - mean(current))^2)) / mean(current)
 print mean_ua sigma_pct
+rusage
 .endc
 .end

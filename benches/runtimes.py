@@ -16,13 +16,14 @@ def corner_of(run):
 
 
 def collect(folder):
-    """{(run group, bench, corner): [seconds or None per run]} for every run.log below a
-    sign-off folder; the group is the folder's name, and a fault's runs carry its path."""
+    """{(run group, bench, corner): [seconds or None per run]} for every ngspice run (a
+    folder with run.sp and run.log) below a sign-off folder; the group is the folder's
+    name, and a fault's runs carry its path."""
     folder = Path(folder)
     found = defaultdict(list)
     for log in sorted(folder.rglob("run.log")):
         parts = log.relative_to(folder).parts
-        if len(parts) < 3:
+        if len(parts) < 3 or not (log.parent / "run.sp").exists():
             continue
         where = [part for part in parts[:-3] if part != "spec"]
         group = f"{folder.name} {'/'.join(where)}" if where else folder.name

@@ -167,7 +167,11 @@ On the schematic the same point needed source stepping. Turning the HBTs' self-h
 off in the extracted netlist, where it is on by default, and tighter nodesets did not
 help, and a 1 nS shunt from every node to VSS (ngspice option rshunt) did. hdrm now
 carries that shunt in both of its runs. At fast_hot, 85 C, 1.89 V, where the point
-converged without it, the shunt moved no figure by more than 0.04 %. The same
+converged without it, the shunt moved ve_min and vce_max by at most 0.04 %, but it drains
+the nodes that float in power-down, so lv_stress read 1.439 V with it against 1.483 V
+without it (3 % lower, against a limit of 1.65 V). A shunt of 10 or 100 GOhm in the
+power-down run failed dynamic gmin stepping at tt, 85 C, 1.89 V. Until the operating point converges
+without a shunt, lv_stress can read up to about 0.05 V low. The same
 failure stops func at ff, 85 C, 1.71 V and hdrm at that corner and at sf, 85 C, 1.89 V
 without the shunt, which are crossed corners outside CI. The cause inside the extracted
 array is not found yet. Note also that the extracted netlist leaves the HBTs' self-heating

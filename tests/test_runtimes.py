@@ -15,6 +15,7 @@ def write_run(folder, bench, run, text, under="spec"):
     path = folder / under / bench / run
     path.mkdir(parents=True)
     (path / "run.log").write_text(text)
+    (path / "run.sp").write_text("* deck\n")
 
 
 def test_times_are_summed_per_bench_and_corner(tmp_path):
@@ -55,3 +56,12 @@ def test_run_without_a_time_is_listed_not_dropped(tmp_path):
 def test_empty_folder_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_a_log_beside_no_deck_is_not_an_ngspice_run(tmp_path):
+    write_run(tmp_path, "func", "tt", "Total elapsed time (seconds) = 100 \n")
+    fault = tmp_path / "faults" / "msb"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("patching file spice/dac_array.spice\n")
+    found = runtimes.collect(tmp_path)
+    assert list(found) == [(tmp_path.name, "func", "tt")]

@@ -84,99 +84,125 @@ Each unit has a substrate tie under its VSS rail. Each unit's nodes E and S1 are
 labelled with their schematic names (xb5_0/e), so the extracted netlist keeps them for
 the headroom bench. The picture is written by `layout/plot_array.py` (`make array-png`).
 
-Extraction is capacitance only and gives 1,375 fF of wiring. A unit's base wiring is 3.8
-to 9.3 fF, BP5 and BP4 couple by 31.7 fF, and OUTP and OUTN carry 188 and 196 fF.
+Extraction is capacitance only. The extracted netlist of the CI run under Results
+(`signoff run signoff/dac_array.toml`) holds 1,375 fF of wiring capacitance: 7.7 fF on
+BP0 up to 120 fF on BP5 (3.8 to 9.3 fF per unit), 31.7 fF between BP5 and BP4 and
+between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`make test` (which runs `signoff run signoff/dac.toml`) in a clean clone of commit
-83f2541 on 2026-12-19, the CI run of this design. Every figure is simulated from the
-schematic netlists, with estimated wire capacitors and no extracted layout. Rows with
-samples give the worst of their 30 (or 2) fixed mismatch seeds, and the headroom rows the
-worst of their four supply and temperature ends. The table was written by
-`benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`.
+`.ci/run` (`make test`) in a clean clone of commit cc1ac8a on 2026-12-20, and was written by
+`benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`. Every row
+of the macro is simulated with the array extracted from its layout (capacitance only) and
+the other blocks as schematics with estimated wire loads, except unit_sigma, which
+simulates separate unit cells from the schematic. Rows with samples give the worst of their
+30 (or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma
+of the signed carry DNL over the 30 seeds, and the headroom rows give the worst of their
+four supply and temperature ends.
 
 The rows up to sfdr_nyquist are the specification's. The rows below them are the
 project's own: full_scale holds the full-scale current at 31.5 x IREF and catches swapped
-outputs, dnl_corners and inl_corners repeat the 30 mismatch seeds at the extreme corners,
-lv_stress and hbt_reverse hold device stress at a power-down point, and
-emitter_min_mismatch repeats the least headroom point with mismatch. base_skew and noise
-are design targets that gate nothing.
+outputs, unit_sigma holds the unit's measured mismatch to its design value,
+dnl_carry_3sigma holds the yield at the major carry, pd_current_vddd_off holds the
+power-down current with VDDD absent, lv_stress and hbt_reverse hold device stress in
+power-down with VDDD present and absent, and emitter_min_mismatch repeats the least
+headroom point with mismatch. base_skew and noise are design targets that gate nothing.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 0.5 | LSB | 0.01862 |  |  | met | schematic |
-| function | at most 0.5 | LSB | 0.01862 | 0.0236 | 0.01551 | met | schematic |
-| dnl | at most 0.5 | LSB | 0.3832 |  |  | met | schematic |
-| inl | at most 0.5 | LSB | 0.1971 |  |  | met | schematic |
-| settle | at most 2 | ns | 0.5576 | 0.7114 | 0.455 | met | schematic |
-| wake | at most 250 | ns | 98.56 | 123.1 | 101.3 | met | schematic |
-| pd_current | at most 2 | uA |  |  | 0.1651 | met | schematic |
-| power | at most 5 | mW | 3.955 |  |  | met | schematic |
-| emitter_min | at least 0.5 | V | 0.6416 | 0.639 | 0.654 | met | schematic |
-| vce_max | at most 1.4 | V | 1.08 | 1.083 | 1.068 | met | schematic |
+| function_tt | at most 0.5 | LSB | 0.02582 |  |  | met | extracted array |
+| function | at most 0.5 | LSB | 0.02582 | 0.03086 | 0.02254 | met | extracted array |
+| dnl | at most 0.5 | LSB | 0.1779 | 0.2189 | 0.1456 | met | extracted array |
+| inl | at most 0.5 | LSB | 0.102 | 0.1214 | 0.09202 | met | extracted array |
+| settle | at most 2 | ns | 0.836 | 1.001 | 0.7193 | met | extracted array |
+| wake | at most 250 | ns | 171.3 | 197.9 | 175.4 | met | extracted array |
+| pd_current | at most 2 | uA |  |  | 0.1525 | met | extracted array |
+| power | at most 5 | mW | 3.904 |  |  | met | extracted array |
+| emitter_min | at least 0.5 | V | 0.6461 | 0.6431 | 0.6567 | met | extracted array |
+| vce_max | at most 1.4 | V | 1.066 | 1.072 | 1.056 | met | extracted array |
 | model_agree | at most 0.1 | LSB |  |  |  | not measured | none |
 | sfdr_60 | at least 35 | dBc |  |  |  | not measured | none |
 | sfdr_nyquist | at least 35 | dBc |  |  |  | not measured (stretch) | none |
-| full_scale | at least 0.97 and at most 1.03 |  | 1.007 | 1.003 | 1.014 | met | schematic |
-| dnl_corners | at most 0.5 | LSB |  | 0.4647 | 0.3241 | met | schematic |
-| inl_corners | at most 0.5 | LSB |  | 0.2375 | 0.1692 | met | schematic |
-| lv_stress | at most 1.65 | V | 1.396 | 1.335 | 1.458 | met | schematic |
-| hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | schematic |
-| base_skew | at most 30 | ps | 25.54 | 34.74 | 17.38 | missed (stretch) | schematic |
-| noise | at most 0.01 | LSB | 0.004625 | 0.004269 | 0.004901 | met (stretch) | schematic |
-| emitter_min_mismatch | at least 0.5 | V |  | 0.6261 |  | met | schematic |
+| full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.014 | met | extracted array |
+| unit_sigma | at most 1.5 | % | 0.8155 | 0.9934 | 0.7031 | met | schematic |
+| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | -0.2009 | -0.2473 | -0.173 | met | extracted array |
+| pd_current_vddd_off | at most 2 | uA |  |  | 0.02774 | met | extracted array |
+| lv_stress | at most 1.65 | V | 1.378 | 1.316 | 1.439 | met | extracted array |
+| hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | extracted array |
+| base_skew | at most 30 | ps | 97.95 | 112.5 | 83.79 | missed (stretch) | extracted array |
+| noise | at most 0.01 | LSB | 0.004261 | 0.003889 | 0.004529 | met (stretch) | extracted array |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.6281 |  | met | extracted array |
 
-The verdict of that run was `SIGNOFF OPEN`. model_agree and sfdr_60 are not measured
-because the error model is not written yet, and they stand in `signoff/pending` with the
-parts that are not built yet (the array layout, the model, two planted faults and the
-datasheet). The planted fault (`tests/faults/msb_31_units.patch`) failed function_tt as
-it should. The base skew misses its 30 ps target at slow_cold (35 ps). DNL at slow_cold
-reads 0.46 LSB for the worst of the 30 seeds, close to the limit.
+The verdicts of that run were `SIGNOFF PASS` for `signoff/dac_array.toml` and `SIGNOFF OPEN` for `signoff/dac.toml`, with every locked transistor row met at every corner. model_agree and sfdr_60 are not measured because the error model is not
+written yet, and they stand in `signoff/pending` with the model, its planted fault and the
+datasheet. The planted circuit fault (`tests/faults/msb_31_units.patch`, applied to the
+array netlist and the layout script, with the GDS drawn again) failed function_tt, and
+the planted layout fault (`tests/faults/layout_base_swap.patch`) failed lvs. The base skew
+misses its 30 ps target at every corner with the extracted array, and hdrm's 1 nS node
+shunt, which its operating point needs at tt, 85 C, 1.89 V, reads lv_stress about 0.04 V
+low (1.439 V at fast_hot against 1.483 V without the shunt in an earlier run); both are
+described in the failure record.
 
-Other figures of the same run: full-scale LSB 12.74 mV at tt, power-down current 0.052 uA
-from VDDA and 0.120 uA from VDDD at fast_hot, 0.045 nA into IREF in power-down, output
-noise 59 uV rms at tt.
+The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
+violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
+the major-carry step settled in 0.836, 1.002 and 0.719 ns at tt, slow_cold and fast_hot.
 
 ### Run time
 
-ngspice elapsed time of each run in the same CI run, from the rusage line of its log, as
-printed by `benches/runtimes.py`. Up to eight runs shared the eight cores, and the
-planted fault took another 249 s. The whole `signoff run` took 35 minutes of wall time.
+ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
+printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
+eight runs shared the eight cores, and up to three more runs of the crossed corners
+shared the machine for most of that run, so the times are higher than a machine on its own
+would give. The mismatch bench printed no rusage line in that run, so its six runs of a few
+seconds each have no time. The whole `.ci/run` took 59 minutes of wall time.
 
-| bench | corner | runs | seconds |
-|---|---|---|---|
-| func | fast_hot | 1 | 261 |
-| func | slow_cold | 1 | 268 |
-| func | tt | 1 | 265 |
-| hdrm | fast_hot -40 C 1.71 V | 1 | 352 |
-| hdrm | fast_hot -40 C 1.89 V | 1 | 378 |
-| hdrm | fast_hot 85 C 1.71 V | 1 | 354 |
-| hdrm | fast_hot 85 C 1.89 V | 1 | 371 |
-| hdrm | slow_cold -40 C 1.71 V | 3 | 984 |
-| hdrm | slow_cold -40 C 1.89 V | 1 | 342 |
-| hdrm | slow_cold 85 C 1.71 V | 1 | 380 |
-| hdrm | slow_cold 85 C 1.89 V | 1 | 342 |
-| hdrm | tt -40 C 1.71 V | 1 | 338 |
-| hdrm | tt -40 C 1.89 V | 1 | 336 |
-| hdrm | tt 85 C 1.71 V | 1 | 337 |
-| hdrm | tt 85 C 1.89 V | 1 | 339 |
-| lin | fast_hot | 30 | 1846 |
-| lin | slow_cold | 30 | 1893 |
-| lin | tt | 30 | 1798 |
-| noise | fast_hot | 1 | 3 |
-| noise | slow_cold | 1 | 3 |
-| noise | tt | 1 | 3 |
-| pdcur | fast_hot | 1 | 19 |
-| power | tt | 1 | 82 |
-| settle | fast_hot | 1 | 114 |
-| settle | slow_cold | 1 | 120 |
-| settle | tt | 1 | 116 |
-| wake | fast_hot | 1 | 384 |
-| wake | slow_cold | 1 | 362 |
-| wake | tt | 1 | 374 |
-| total | | 118 | 12765 |
+| runs of | bench | corner | runs | seconds |
+|---|---|---|---|---|
+| dac | func | fast_hot | 1 | 827 |
+| dac | func | slow_cold | 1 | 773 |
+| dac | func | tt | 1 | 816 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 381 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 360 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 377 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 358 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 1078 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 344 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 359 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 327 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 410 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 417 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 381 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 490 |
+| dac | lin | fast_hot | 30 | 2543 |
+| dac | lin | slow_cold | 30 | 2414 |
+| dac | lin | tt | 30 | 3744 |
+| dac | mismatch | fast_hot | 2 | 0 (2 without a time) |
+| dac | mismatch | slow_cold | 2 | 0 (2 without a time) |
+| dac | mismatch | tt | 2 | 0 (2 without a time) |
+| dac | noise | fast_hot | 1 | 14 |
+| dac | noise | slow_cold | 1 | 17 |
+| dac | noise | tt | 1 | 16 |
+| dac | pdcur | fast_hot | 1 | 161 |
+| dac | power | tt | 1 | 161 |
+| dac | settle | fast_hot | 1 | 303 |
+| dac | settle | slow_cold | 1 | 307 |
+| dac | settle | tt | 1 | 304 |
+| dac | wake | fast_hot | 1 | 802 |
+| dac | wake | slow_cold | 1 | 735 |
+| dac | wake | tt | 1 | 775 |
+| dac faults/msb_31_units/run | func | tt | 1 | 450 |
+| dac_array | settle | fast_hot | 1 | 332 |
+| dac_array | settle | slow_cold | 1 | 286 |
+| dac_array | settle | tt | 1 | 329 |
+| total | | | 128 | 21390 |
+
+The 128 runs took 356 CPU minutes of ngspice. That misses the aim of 75 CPU minutes and
+20 minutes of wall time for both configurations by far. A whole-macro Newton iteration
+takes about 11 ms on this machine, and more when all eight cores are busy, so each of lin's
+90 mismatch runs takes about two minutes and each hdrm run up to ten. The rows, corners,
+samples and codes are all kept, so the remaining cost has to come from the benches'
+operating points and step counts.
 
 ## Building and testing
 
