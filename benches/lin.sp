@@ -40,13 +40,18 @@ option method=gear reltol=1e-4 trtol=40
 save outp outn
 run
 
-* each code is read 1 ns before the next one starts
+* each code is read 1 ns before the next one starts; level is dropped before
+* every measure, because a failed measure would keep the previous code's value
+* and write it again, where an undefined one leaves a line the post-processing
+* refuses
 let vdiff = v(outp) - v(outn)
 let hold = time[length(time) - 1] / 64
 echo "code vdiff" > lin.dat
 let c = 0
+let level = 0
 while c < 64
   let at = (c + 1) * hold - 1n
+  unlet level
   meas tran level find vdiff at=$&at
   echo "$&c $&level" >> lin.dat
   let c = c + 1

@@ -202,7 +202,8 @@ The 128 runs took 356 CPU minutes of ngspice. That misses the aim of 75 CPU minu
 takes about 11 ms on this machine, and more when all eight cores are busy, so each of lin's
 90 mismatch runs takes about two minutes and each hdrm run up to ten. The rows, corners,
 samples and codes are all kept, so the remaining cost has to come from the benches'
-operating points and step counts.
+operating points and step counts. On a machine four times slower per core, or with two
+cores, this CI would run past its 120-minute limit.
 
 ## Building and testing
 
