@@ -15,12 +15,12 @@ BENCHES  := func lin settle wake pdcur power hdrm noise mismatch
 
 # the whole macro at the typical corner with the extracted array, every bench at
 # once across the cores, no mismatch
-all: netlist gds
+all: netlist extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $$(nproc)
 
 # what CI runs: unit tests, the open items, the drawn array's sign-off, then the
 # macro's, whose own last line is the verdict, and the time each bench took
-test: netlist gds
+test: netlist extracted
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -95,3 +95,12 @@ build/netlist/dac_array.spice: build/netlist/dac_unit.spice spice/dac_array.spic
 
 array-png: gds
 	$${PYTHON_EXE:-python3} layout/plot_array.py
+
+# the array's extracted netlist that both configurations simulate: Magic's (signoff
+# extract with layout/extract.toml, which names no netlist of its own) with the
+# switches' self-heating off, as in the unit schematic
+.PHONY: extracted
+
+extracted: gds
+	signoff extract layout/extract.toml dac_array
+	python3 layout/extracted.py build/extracted/dac_array.spice build/netlist/dac_array_extracted.spice

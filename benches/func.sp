@@ -16,6 +16,9 @@ irepp rep_p 0 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* trtol 400 halved the run at tt, but stopped with "timestep too small" after
+* 10.6 ns at the crossed corners ff, 85 C, 1.71 V and sf, 85 C, 1.89 V, where
+* trtol 40 runs through
 option method=gear reltol=1e-4 trtol=40
 save clk d5 d4 d3 d2 d1 d0 outp outn i(viref) vdda_rep rep_n
 run

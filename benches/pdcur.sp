@@ -13,11 +13,14 @@ vd3_in d3_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd2_in d2_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd1_in d1_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 vd0_in d0_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
-.tran 1n 3.86u
+* the states are quiet, so the steps are set by the truncation error with a 10 ns
+* limit; against the print step as limit and the default trtol, the currents moved
+* by at most 0.9 % at fast_hot with the extracted array
+.tran 1n 3.86u 0 10n
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 trtol=40
 save i(vsa) i(vsd) i(viref)
 run
 let ia = abs(i(vsa))

@@ -73,8 +73,8 @@ def main(argv):
         return
     codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
 
-    # hdrm ends on a power-down point with the clock held, so the long idle tail
-    # takes large time steps
+    # hdrm's clock stays low after its last period; its power-down points are
+    # operating points, which see the clock and data at their levels at time zero
     Path(argv[2]).write_text("\n".join(deck_lines(codes, held=argv[1] == "hdrm")) + "\n")
 
 

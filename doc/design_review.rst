@@ -122,8 +122,11 @@ reviewed, and the design carries the fix. The last column names the run in
        CI's limit on a machine four times slower per core.
      - CI at risk
      - Step limits set where the transient benches had them at the print step, lin
-       made one continued DC sweep, hdrm split into a fine run for the code pattern and
-       a coarse one for the idle power-down point.
+       stepped through the 64 codes in one transient, hdrm split into a run for the code
+       pattern and operating points for power-down, wake started from the power-down
+       operating point, and loose truncation tolerances where the figures read settled
+       levels (failure records on the step limits and on CI time). The aim of 75 CPU
+       minutes is not met yet.
      - README run-time table from the CI log
    * - L4
      - The pin table says that PD works while VDDD is absent, and nothing simulated it.

@@ -163,16 +163,115 @@ Operating point lost with the extracted array
 With the array extracted, the first operating point of hdrm at tt, 85 C, 1.89 V failed
 through dynamic gmin, true gmin and source stepping and a transient operating point, each
 ending in NaN at an npn13G2 of the array, and CI failed on the four headroom rows there.
-On the schematic the same point needed source stepping. Turning the HBTs' self-heating
-off in the extracted netlist, where it is on by default, and tighter nodesets did not
-help, and a 1 nS shunt from every node to VSS (ngspice option rshunt) did. hdrm now
-carries that shunt in both of its runs. At fast_hot, 85 C, 1.89 V, where the point
-converged without it, the shunt moved ve_min and vce_max by at most 0.04 %, but it drains
-the nodes that float in power-down, so lv_stress read 1.439 V with it against 1.483 V
-without it (3 % lower, against a limit of 1.65 V). A shunt of 10 or 100 GOhm in the
-power-down run failed dynamic gmin stepping at tt, 85 C, 1.89 V. Until the operating point converges
-without a shunt, lv_stress can read up to about 0.05 V low. The same
-failure stops func at ff, 85 C, 1.71 V and hdrm at that corner and at sf, 85 C, 1.89 V
-without the shunt, which are crossed corners outside CI. The cause inside the extracted
-array is not found yet. Note also that the extracted netlist leaves the HBTs' self-heating
-on, where the schematic turns it off.
+On the schematic the same point needed source stepping. A 1 nS shunt from every node to
+VSS (ngspice option rshunt) let it converge, and hdrm carried that shunt. At fast_hot,
+85 C, 1.89 V, where the point converged without it, the shunt moved ve_min and vce_max by
+at most 0.04 %, but it drains the nodes that float in power-down, so lv_stress read
+1.439 V with it against 1.483 V without it. The same failure stopped func at ff, 85 C,
+1.71 V and sf, 85 C, 1.89 V and hdrm at ff, 85 C, 1.71 V, crossed corners outside CI.
+
+Cause: Magic's netlist cannot carry the instance parameter selft=0 that the unit
+schematic gives both switches (see HBT thermal nodes), so every extracted npn13G2 ran
+with the kit's default self-heating on. The failing runs print "The temperature limiting
+function received NaN" at their first iterations, and from there every node stays NaN
+through each fallback, source stepping included. With selft=0 added to the extracted
+switches, func's operating point at sf, 85 C, 1.89 V converged by dynamic gmin stepping
+in 826 iterations, and hdrm's at tt, 85 C, 1.89 V by source stepping without the shunt.
+An earlier trial that turned self-heating off had not helped at that point, so the
+shunt stays in hdrm's code-pattern run, where it moves the figures by 0.04 % at most;
+the power-down points run without it (see the next record).
+
+Fix: both sign-off configurations simulate ``build/netlist/dac_array_extracted.spice``
+(``extracted`` in signoff/dac.toml and signoff/dac_array.toml), which ``make extracted``
+writes from Magic's netlist (``signoff extract`` with ``layout/extract.toml``, which also
+matches it against the schematic) through ``layout/extracted.py``. That script adds
+selft=0 to each of the 198 switches and changes nothing else; every capacitor stays. With
+it, hdrm gives figures at ff, 85 C, 1.71 V and sf, 85 C, 1.89 V, and func, which stopped
+there, runs through with trtol 40.
+
+What was tried before the cause was found: with the array extracted, every operating point
+of the core and of the macro goes through dynamic gmin stepping, at tt too. A continued
+DC sweep of the 64 codes fell back to gmin stepping at 55 of 63 steps, with the iteration
+limit raised from 50 to 400, with the dummies' floating nodes tied to VSS, with
+self-heating off, with the 1 nS shunt, and on the schematic array as well; a sweep of one
+driver input in 0.05 V steps continued in about 8 iterations a point. In one transient,
+codes changed with 1 ns edges in place of 50 ps stopped with "timestep too small" 0.3 ns
+into an edge, where the schematic array and the netlist without self-heating passed the
+same single step. ngspice names xb4_3_xqn in each of these failures because it is the
+first HBT of the extracted netlist, so the name does not point at the cause.
+
+Power-down stress read before the nodes came to rest
+----------------------------------------------------
+
+hdrm's power-down run entered power-down from the code pattern and read device stress
+from 500 ns to 900 ns after PD, with the 1 nS shunt on every node. In power-down the
+driver tails are off, and the drains of the input pairs (d1, d2) float up through the
+cascodes' leakage over microseconds, so the run read them on the way up and the shunt held
+them lower still: lv_stress read 1.378 V at tt, 85 C, 1.89 V. The operating point with PD
+high, which is the state a long power-down ends in, puts those drains at 1.509 V there
+and at 1.530 V at fast_hot, 85 C, 1.89 V, with VDDD present; with VDDD absent they rest
+about 0.02 V lower. hdrm now reads the power-down stress from two operating points
+without the shunt, VDDD present and absent, which also takes out the 400 ns transient.
+The row still holds, with 0.12 V of margin at fast_hot.
+
+Open: in a trial run from the power-down operating point at tt, 85 C, 1.89 V in which the
+clock and data kept running the code pattern, the code changes coupled through the input
+devices' gate-drain capacitance into those floating drains. The first change lifted d2 of
+every driver from 1.508 V to 1.69 to 1.72 V, and the drains held that level until the
+next change the other way, so with data moving during power-down the input pairs sit above
+1.65 V for as long as such a code stays. lv_stress
+holds the resting level with the clock and data held low, as the old run also did, so no
+row judges this case yet; a power-down level on the drivers' cascode gates, which now sit
+at VDDA, is the fix to try.
+
+CI time still four times its aim
+--------------------------------
+
+With the array extracted, a clean-clone CI run took 59 minutes and 356 CPU minutes of
+ngspice, against an aim of 20 minutes and 75 CPU minutes. A Newton iteration of the core
+with the extracted array takes about 6 ms on this machine with one run, and more when all cores are
+busy. ngspice's own count puts 70 % of a lin run in loading the devices (33.7 s of 48 s),
+about 250 PSP MOSFETs and 198 VBIC HBTs, a third of them in the dummies; without the 1986
+extracted capacitors a short run of the same steps took 17 % less. Each bench's time went
+to steps that its figures do not read:
+
+- lin spent about 29 time points on each code, 21 of them in the first 5 ns after a 50 ps
+  edge, and 8 in the settled hold under a 5 ns step limit. Its truncation tolerance is now
+  loose (trtol 400), because each code is read from the settled level, and its step limit
+  is 10 ns: 5,589 iterations a run against 8,101, and the 64 levels moved by at most 3 uV
+  (0.0002 LSB). A 40 ns limit saved 3 % more, but in a trial run with the code sources
+  written without breakpoints a step of about 26 ns failed in the settled circuit and every
+  retry failed down to a 5e-20 s step, which points at a failed Newton attempt that leaves
+  a device state unusable; the 10 ns limit keeps the steps well short of that.
+- wake crossed 600 ns of power-down with the clock running before it released PD. It now
+  takes the level before power-down from a 40 ns run, and starts a second run from the
+  operating point with PD high, the state that a long power-down ends in, releasing PD at
+  20 ns: 360 ns in all against 940.
+- hdrm's power-down point was a 900 ns transient; it is now two operating points (see the
+  previous record). Its code pattern runs with a 200 ps step limit and trtol 40 in place
+  of 50 ps and the default trtol, with 44 % fewer iterations.
+- settle held a 20 ps step limit over 105 ns, and 4,480 of its 6,190 steps sat at that
+  limit. The limit is now 50 ps, and its truncation tolerance trtol 40.
+- pdcur crossed 3.86 us of quiet power-down states at its 1 ns print step. Its limit is
+  now 10 ns, with trtol 40.
+- func's figures are settled levels at the sampling instants. trtol 400 in place of 40
+  halved its run at tt and moved err_max_lsb by 0.25 %, but at the crossed corners ff,
+  85 C, 1.71 V and sf, 85 C, 1.89 V it stopped with "timestep too small" 10.6 ns in, where
+  trtol 40 runs through, so func keeps trtol 40.
+
+Each change was run with the extracted array against the deck before it, the circuit
+unchanged, at tt unless named. Over two lin seeds dnl_max_lsb moved by at most
+0.19 %, inl_max_lsb by 0.19 % and dnl_carry_lsb by less than 0.01 %; settle.t_settle_ns from 0.8356 to
+0.8394 ns (0.45 %) with the 50 ps limit and to 0.8358 ns (0.02 %) with the 50 ps limit and
+trtol 40 together; wake.t_wake_ns from 171.32 to 171.39 ns (0.04 %); at -40 C, 1.71 V
+hdrm.ve_min_v from 0.64612 to 0.64748 V (0.21 %) and vce_max_v from 1.05622 to 1.05375 V
+(0.23 %); at fast_hot pdcur's currents by at most 0.9 % (i_pd_ua 0.15252 to 0.15173 uA).
+Three figures moved by more. settle.skew_ps moved from 97.92 to 95.81 ps (2.2 %) with
+trtol 40: the six base crossings are read between time points, and the larger steps move
+them by about 2 ps, against a 30 ps design target that the figure misses threefold either
+way. lv_stress at 85 C, 1.89 V moved from 1.378 to 1.509 V, the resting level of the
+previous record, and hbt_reverse from 0 to 0.19 mV, the dummies' emitters resting that far
+above their grounded bases. On the same machine with other runs beside them, settle took
+107 s against 271 s, wake 197 s against 606 s, pdcur 31 s
+against 112 s, a lin run 5,589 Newton iterations against 8,101 and hdrm's code pattern
+10,777 against 19,221.

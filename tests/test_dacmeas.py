@@ -296,15 +296,16 @@ def test_unknown_bench(tmp_path):
 
 # lin
 
-def write_lin(folder, offsets, gain=1.0, drop=None, repeat=None, seed=1):
+def write_lin(folder, offsets, gain=1.0, drop=None, repeat=None, seed=1, applied=None):
     codes = np.arange(64)
     vdiff = gain * np.array([output_level(code, offsets) for code in codes]) + 0.02
     if drop is not None:
         codes, vdiff = np.delete(codes, drop), np.delete(vdiff, drop)
     if repeat is not None:
         codes[repeat[0]] = repeat[1]
+    seen = codes.copy() if applied is None else applied
     order = np.random.default_rng(seed).permutation(len(codes))
-    write_wrdata(folder / "lin.dat", {"code": codes[order], "vdiff": vdiff[order]})
+    write_wrdata(folder / "lin.dat", {"code": codes[order], "vdiff": vdiff[order], "applied": seen[order]})
 
 
 @pytest.mark.parametrize("offsets, dnl, inl", [
@@ -352,8 +353,24 @@ def test_lin_repeated_code(tmp_path):
 
 
 def test_lin_flat_output(tmp_path):
-    write_wrdata(tmp_path / "lin.dat", {"code": np.arange(64), "vdiff": np.zeros(64)})
+    write_wrdata(tmp_path / "lin.dat", {"code": np.arange(64), "vdiff": np.zeros(64), "applied": np.arange(64)})
     assert_fails(run_cli("lin", tmp_path), "same output")
+
+
+def test_lin_run_stopped_early(tmp_path):
+    # a run that ended at a quarter of its length reads codes 0 to 15, four times each
+    write_lin(tmp_path, {}, applied=np.arange(64) // 4)
+    assert_fails(run_cli("lin", tmp_path), "code 1 read while the inputs carry 0")
+
+
+def test_lin_inputs_off_by_one(tmp_path):
+    write_lin(tmp_path, {}, applied=np.minimum(np.arange(64) + 1, 63))
+    assert_fails(run_cli("lin", tmp_path), "code 0 read while the inputs carry 1")
+
+
+def test_lin_without_applied_codes(tmp_path):
+    write_wrdata(tmp_path / "lin.dat", {"code": np.arange(64), "vdiff": 0.01 * np.arange(64)})
+    assert_fails(run_cli("lin", tmp_path), "no column applied")
 
 
 # settle
@@ -464,23 +481,42 @@ def test_settle_bit_without_crossing(tmp_path):
 
 # wake
 
-PD_ON = 20e-9
-PD_OFF = 60e-9
+PD_OFF = 20e-9
 FULL = output_level(63)
 
 
-def wake_record(tau, delay=2e-9, swap=False, end=PD_OFF + 400e-9):
+def wake_before(level=FULL, end=40e-9, swap=False, pd_high=False):
+    """The record before power-down: a steady output, with PD low unless pd_high."""
     time = np.arange(0.0, end, 50e-12)
-    switches = [(PD_ON + 0.5e-9, 0.0, 2e-9, None), (PD_OFF + delay, FULL, tau, None)]
-    columns = {"time": time, "pd": ramp(time, 0.0, [(PD_ON, VDDD), (PD_OFF, 0.0)], 1e-9)}
-    return add_outputs(columns, settling(time, FULL, switches), swap)
+    columns = {"time": time, "pd": np.full(len(time), VDDD if pd_high else 0.0)}
+    return add_outputs(columns, np.full(len(time), level), swap)
+
+
+def wake_record(tau, delay=2e-9, swap=False, end=PD_OFF + 300e-9):
+    """PD high from the start and released at PD_OFF; the output rises from zero."""
+    time = np.arange(0.0, end, 50e-12)
+    switches = [(PD_OFF + delay, FULL, tau, None)]
+    columns = {"time": time, "pd": ramp(time, VDDD, [(PD_OFF, 0.0)], 1e-9)}
+    return add_outputs(columns, settling(time, 0.0, switches), swap)
+
+
+def write_wake(folder, record, before=None):
+    write_wrdata(folder / "wake_before.dat", wake_before() if before is None else before)
+    write_wrdata(folder / "wake.dat", record)
 
 
 def test_wake_known_time(tmp_path):
-    write_wrdata(tmp_path / "wake.dat", wake_record(25e-9))
+    write_wake(tmp_path, wake_record(25e-9))
     found = figures(run_cli("wake", tmp_path))
     assert found["t_wake_ns"] == pytest.approx(2 + 25 * math.log(63), abs=1e-3)
     assert found["level_v"] == pytest.approx(FULL, rel=1e-6)
+
+
+def test_wake_reference_is_the_level_before(tmp_path):
+    # a level 2 LSB above the settled output is never reached: the record fails,
+    # so the reference is taken from the record before power-down, not the end
+    write_wake(tmp_path, wake_record(25e-9), wake_before(level=FULL + 2 * 2 * FULL / 63))
+    assert_fails(run_cli("wake", tmp_path), "end of the record")
 
 
 def test_wake_late_excursion(tmp_path):
@@ -488,30 +524,52 @@ def test_wake_late_excursion(tmp_path):
     bump = echo(columns["time"], PD_OFF + 200e-9, 2 * 2 * FULL / 63, 3e-9)
     columns["outp"] += bump / 2
     columns["outn"] -= bump / 2
-    write_wrdata(tmp_path / "wake.dat", columns)
+    write_wake(tmp_path, columns)
     found = figures(run_cli("wake", tmp_path))
     assert found["t_wake_ns"] == pytest.approx(200 + 3 * math.log(4), abs=1e-3)
 
 
 def test_wake_never_settles(tmp_path):
-    write_wrdata(tmp_path / "wake.dat", wake_record(1e-6))
+    write_wake(tmp_path, wake_record(1e-6))
     assert_fails(run_cli("wake", tmp_path), "end of the record")
 
 
 def test_wake_swapped_outputs(tmp_path):
-    write_wrdata(tmp_path / "wake.dat", wake_record(25e-9, swap=True))
+    write_wake(tmp_path, wake_record(25e-9, swap=True), wake_before(swap=True))
     assert_fails(run_cli("wake", tmp_path), "positive")
 
 
 def test_wake_never_released(tmp_path):
     columns = wake_record(25e-9)
-    columns["pd"] = ramp(columns["time"], 0.0, [(PD_ON, VDDD)], 1e-9)
-    write_wrdata(tmp_path / "wake.dat", columns)
-    assert_fails(run_cli("wake", tmp_path), "released")
+    columns["pd"] = np.where(columns["time"] < 1e-9, 0.0, VDDD)
+    write_wake(tmp_path, columns)
+    assert_fails(run_cli("wake", tmp_path), "not asserted at the start")
+
+
+def test_wake_pd_held_high(tmp_path):
+    columns = wake_record(25e-9)
+    columns["pd"] = np.full(len(columns["time"]), VDDD)
+    write_wake(tmp_path, columns)
+    assert_fails(run_cli("wake", tmp_path), "never released")
+
+
+def test_wake_pd_high_before(tmp_path):
+    write_wake(tmp_path, wake_record(25e-9), wake_before(pd_high=True))
+    assert_fails(run_cli("wake", tmp_path), "pd is high in the record before")
+
+
+def test_wake_short_record_before(tmp_path):
+    write_wake(tmp_path, wake_record(25e-9), wake_before(end=3e-9))
+    assert_fails(run_cli("wake", tmp_path), "less than 4 ns")
+
+
+def test_wake_missing_record_before(tmp_path):
+    write_wrdata(tmp_path / "wake.dat", wake_record(25e-9))
+    assert_fails(run_cli("wake", tmp_path), "wake_before.dat")
 
 
 def test_wake_missing_column(tmp_path):
     columns = wake_record(25e-9)
     del columns["pd"]
-    write_wrdata(tmp_path / "wake.dat", columns)
+    write_wake(tmp_path, columns)
     assert_fails(run_cli("wake", tmp_path), "no column pd")

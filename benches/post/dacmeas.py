@@ -233,6 +233,14 @@ def lin_figures(table):
     if missing or repeated or strays:
         raise MeasureError(f"{table.path}: codes missing {missing}, repeated {repeated}, out of range {strays}")
 
+    # the code found on the driver inputs at the reading; a run that stopped early
+    # reads codes other than the ones it names
+    applied = column(table, "applied")
+    wrong = np.flatnonzero(np.abs(applied - rounded) > 1e-3)
+    if len(wrong):
+        first = wrong[np.argmin(rounded[wrong])]
+        raise MeasureError(f"{table.path}: code {rounded[first]} read while the inputs carry {applied[first]:g}")
+
     level = np.empty(TOP_CODE + 1)
     level[rounded] = vdiff
     lsb = (level[TOP_CODE] - level[0]) / TOP_CODE
@@ -296,28 +304,29 @@ def settle_figures(table):
     }
 
 
-def wake_figures(table):
+def wake_figures(before, table):
+    """Wake-up time from PD's fall in the wake record, against the mean output over the
+    last WAKE_REFERENCE of the record before power-down."""
+    time_before = time_column(before)
+    if time_before[-1] - time_before[0] < WAKE_REFERENCE:
+        raise MeasureError(f"{before.path}: less than 4 ns of record before power-down")
+    full = time_mean(time_before, differential(before), time_before[-1] - WAKE_REFERENCE, time_before[-1])
+    if full <= 0:
+        raise MeasureError(f"{before.path}: output before power-down is {full:.4e} V, it must be positive")
+    band = 0.5 * (2 * full / TOP_CODE)
+
     time = time_column(table)
     vdiff = differential(table)
     pd = column(table, "pd")
-    level = midpoint(pd)
-
-    asserted = crossings(time, pd, level, "rise")
-    if len(asserted) == 0:
-        raise MeasureError(f"{table.path}: pd is never asserted")
-    t_rise = asserted[0]
+    level = 0.5 * np.max(pd)
+    if np.max(column(before, "pd")) > level:
+        raise MeasureError(f"{before.path}: pd is high in the record before power-down")
+    if pd[0] <= level:
+        raise MeasureError(f"{table.path}: pd is not asserted at the start of the record")
     released = crossings(time, pd, level, "fall")
-    released = released[released > t_rise]
     if len(released) == 0:
-        raise MeasureError(f"{table.path}: pd is never released after it is asserted")
+        raise MeasureError(f"{table.path}: pd is never released")
     t_fall = released[0]
-
-    if t_rise - WAKE_REFERENCE < time[0]:
-        raise MeasureError(f"{table.path}: less than 4 ns of record before pd is asserted")
-    full = time_mean(time, vdiff, t_rise - WAKE_REFERENCE, t_rise)
-    if full <= 0:
-        raise MeasureError(f"{table.path}: output before power-down is {full:.4e} V, it must be positive")
-    band = 0.5 * (2 * full / TOP_CODE)
 
     if abs(vdiff[-1] - full) > band:
         raise MeasureError(f"{table.path}: output not within 0.5 LSB at the end of the record")
@@ -335,7 +344,9 @@ def measure(bench, folder):
     if bench == "func":
         scalars = read_scalars(os.path.join(folder, "run.log"), ["rload", "iref"])
         return func_figures(table, scalars["rload"], scalars["iref"])
-    return {"lin": lin_figures, "settle": settle_figures, "wake": wake_figures}[bench](table)
+    if bench == "wake":
+        return wake_figures(read_table(os.path.join(folder, "wake_before.dat")), table)
+    return {"lin": lin_figures, "settle": settle_figures}[bench](table)
 
 
 def format_value(value):

@@ -139,10 +139,12 @@ written yet, and they stand in `signoff/pending` with the model, its planted fau
 datasheet. The planted circuit fault (`tests/faults/msb_31_units.patch`, applied to the
 array netlist and the layout script, with the GDS drawn again) failed function_tt, and
 the planted layout fault (`tests/faults/layout_base_swap.patch`) failed lvs. The base skew
-misses its 30 ps target at every corner with the extracted array, and hdrm's 1 nS node
-shunt, which its operating point needs at tt, 85 C, 1.89 V, reads lv_stress about 0.04 V
-low (1.439 V at fast_hot against 1.483 V without the shunt in an earlier run); both are
-described in the failure record.
+misses its 30 ps target at every corner with the extracted array. hdrm's code pattern
+carries a 1 nS node shunt, which its operating point needs at tt, 85 C, 1.89 V; its
+power-down points are operating points without the shunt, the state a long power-down
+ends in. With the clock and data moving during power-down, the drains of the drivers'
+input pairs were lifted above 1.65 V in a trial run, a case that no row judges yet. All
+three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
 violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
