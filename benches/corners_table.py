@@ -434,13 +434,19 @@ def run_section(runs):
     return text
 
 
-def document(corners, rows, result, runs, extracted):
+def netlist_words(extracted):
+    """What the testbenches simulated, from {bench: extracted cells}."""
+    if extracted and all(extracted.values()):
+        return ("Every testbench ran on the extracted array, and no run draws mismatch.",)
     if any(extracted.values()):
-        netlists = ("Some testbenches ran on the extracted array and some on its schematic, as the",
-                    "table of testbenches shows, and no run draws mismatch.")
-    else:
-        netlists = ("Every figure comes from schematic simulation, with the array not extracted and no",
-                    "mismatch.")
+        return ("Some testbenches ran on the extracted array and some on its schematic, as the",
+                "table of testbenches shows, and no run draws mismatch.")
+    return ("Every figure comes from schematic simulation, with the array not extracted and no",
+            "mismatch.")
+
+
+def document(corners, rows, result, runs, extracted):
+    netlists = netlist_words(extracted)
     text = heading("Crossed corners", "=")
     text += paragraph("The macro is specified for VDDA from 1.71 to 1.89 V, VDDD from 1.08 to 1.32 V, -40 to",
                       "85 C and IREF within 3 % of 31.75 uA. The locked corners tt, slow_cold and fast_hot",

@@ -68,7 +68,9 @@ print ve_min_v vce_max_v
 * power-down ends in, once the nodes that float have reached their resting level,
 * first with VDDD present and then with it absent. The clock and data are low, as
 * at the start of the code pattern. The shunt is switched off, because it would
-* drain those nodes; results pass between the two operating points as variables
+* drain those nodes: ngspice warns that it ignores rshunt=0, but after the reset
+* below the drivers' drains read 1.508 V at tt, 85 C, 1.89 V as without any shunt,
+* against 1.343 V with it. Results pass between the two points as variables
 option rshunt=0
 set vlv_max = 0
 set vbe_rev_max = 0

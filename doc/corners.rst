@@ -5,26 +5,15 @@ The macro is specified for VDDA from 1.71 to 1.89 V, VDDD from 1.08 to 1.32 V, -
 and IREF within 3 % of 31.75 uA. The locked corners tt, slow_cold and fast_hot move the
 MOS corner, temperature, both supplies and the passives together. The crossed corners
 below combine those ends in ways that the locked corners do not, and CI does not run them.
-Some testbenches ran on the extracted array and some on its schematic, as the table of
-testbenches shows, and no run draws mismatch.
+Every testbench ran on the extracted array, and no run draws mismatch.
 
-No figure that was obtained misses its limit. The failures at the crossings are
-operating points that ngspice could not find. With the extracted array, the operating
-point of the whole macro failed through gmin and source stepping in hdrm at ff, 85 C,
-1.71 V (``ff_hot_low_supply``) and at sf, 85 C, 1.89 V (``sf_hot``), and in func at
-``ff_hot_low_supply``. The same failure at tt, 85 C, 1.89 V in CI led to a 1 nS shunt from
-every node to VSS in hdrm (commit cc1ac8a), which converged there. hdrm was not run again
-at the two crossings with it, and func has no shunt, so these three runs stay without a
-figure. func also failed at ``tt_hot_vdda_low_vddd_high``, ``tt_iref_low`` and
-``tt_iref_high`` with ngspice's default tolerance, which the func deck no longer uses. The
-same three corners run again with the committed deck on the extracted array
-(``signoff sim corners/crossed.toml func --corner ...``, output in
-``build/crossed/retry_func``) read 0.0310, 0.0257 and 0.0260 LSB of code error and
-full-scale ratios of 1.0076, 1.0036 and 1.0032. settle, func and pdcur ran on the
-schematic array after its wire estimates had been removed and before the array was
-extracted, so their timing figures lack the array's wiring. hdrm is not run at the two
-IREF -3 % corners, because the deck sets IREF to +3 % itself. The base skew is above its
-30 ps design target at every crossing.
+Every run gave its figures and no figure misses its limit; base_skew, a design target,
+is beyond its 30 ps at every crossing, as at the locked corners. An earlier pass had
+operating points that ngspice could not find at ``ff_hot_low_supply`` and ``sf_hot``, in
+func and hdrm at both; their cause was the extracted switches' self-heating, which
+Magic's netlist turned on where the schematic has it off, and the array is now simulated
+with it off (see the failure record). hdrm is not run at the two IREF -3 % corners,
+because the deck sets IREF to +3 % itself, the end with the larger base drops.
 
 Testbenches
 -----------
@@ -43,7 +32,7 @@ cell was simulated from its schematic.
    * - ``func``
      - latches and the whole macro at 250 MS/s
      - ``function`` and ``full_scale``
-     - schematic
+     - ``dac_array`` extracted
    * - ``lin``
      - static transfer of the core
      - ``dnl`` and ``inl``
@@ -51,7 +40,7 @@ cell was simulated from its schematic.
    * - ``settle``
      - drivers and switch timing
      - ``settle`` and ``base_skew``
-     - schematic
+     - ``dac_array`` extracted
    * - ``wake``
      - bias wake-up from power-down
      - ``wake``
@@ -63,7 +52,7 @@ cell was simulated from its schematic.
    * - ``pdcur``
      - power-down current
      - ``pd_current``
-     - schematic
+     - ``dac_array`` extracted
 
 Corners
 -------
@@ -200,11 +189,6 @@ Results
 The table gives each figure at each corner. A bold figure misses its limit (or its target,
 for a design target), and a blank cell was not run at that corner.
 
-An italic figure is read from the run's own output (post.log, or run.log where the
-testbench has no post-processing script). signoff sim gives a row no figure at any corner
-once one of its runs has failed, so the runs of that row that did finish are read this
-way.
-
 .. list-table::
    :header-rows: 1
 
@@ -235,213 +219,213 @@ way.
      - at most 1
      - at most 2
    * - ``ss_cold_high_supply``
-     - *0.01383*
-     - *1.002*
-     - 0.001862
-     - 0.001797
-     - 0.6303
-     - **58.71**
-     - 140.1
-     - *0.7869*
-     - *1.101*
-     - *1.333*
-     - *0*
+     - 0.03208
+     - 1.002
+     - 0.001934
+     - 0.001847
+     - 0.8916
+     - **115.6**
+     - 140.2
+     - 0.7859
+     - 1.098
+     - 1.348
+     - 1.999e-10
      -
    * - ``ff_hot_low_supply``
-     - failed
-     - failed
-     - 0.003374
-     - 0.003434
-     - 0.5579
-     - **34.8**
-     - 184.7
-     - failed
-     - failed
-     - failed
-     - failed
-     - 0.1253
+     - 0.02821
+     - 1.012
+     - 0.003376
+     - 0.00351
+     - 0.7731
+     - **80.49**
+     - 184.4
+     - 0.8221
+     - 0.8759
+     - 1.387
+     - 5.138e-05
+     - 0.1267
    * - ``ss_cold_passives_bcs``
-     - *0.008772*
-     - *1.002*
-     - 0.001602
-     - 0.001522
-     - 0.6339
-     - **34.25**
-     - 197.6
-     - *0.7083*
-     - *0.9953*
-     - *1.08*
-     - *0*
+     - 0.03218
+     - 1.002
+     - 0.001689
+     - 0.001609
+     - 0.8374
+     - **79.46**
+     - 197.8
+     - 0.7111
+     - 0.9925
+     - 1.209
+     - 1.669e-10
      -
    * - ``ff_hot_passives_wcs``
-     - *0.01989*
-     - *1.006*
-     - 0.002898
-     - 0.002871
-     - 0.6219
-     - **58.81**
-     - 189.1
-     - *0.9012*
-     - *0.9823*
-     - *1.483*
-     - *0*
-     - 0.1516
+     - 0.02453
+     - 1.006
+     - 0.002826
+     - 0.002799
+     - 0.89
+     - **115.5**
+     - 188.8
+     - 0.9048
+     - 0.9801
+     - 1.53
+     - 3.021e-05
+     - 0.1518
    * - ``sf_cold``
-     - *0.009978*
-     - *1.002*
-     - 0.001669
-     - 0.00155
-     - 0.6336
-     - **44.97**
-     - 159.7
-     - *0.6639*
-     - *1.041*
-     - *1.107*
-     - *0*
+     - 0.035
+     - 1.002
+     - 0.001748
+     - 0.001629
+     - 0.8628
+     - **96.18**
+     - 159.9
+     - 0.6645
+     - 1.037
+     - 1.223
+     - 1.75e-10
      -
    * - ``sf_hot``
-     - *0.02349*
-     - *1.008*
-     - 0.003046
-     - 0.003104
-     - 0.5913
-     - **46.29**
-     - 192.9
-     - failed
-     - failed
-     - failed
-     - failed
-     - 0.05329
+     - 0.02446
+     - 1.008
+     - 0.003124
+     - 0.003182
+     - 0.8349
+     - **98.21**
+     - 192.7
+     - 0.9579
+     - 0.9181
+     - 1.499
+     - 0.0004021
+     - 0.05117
    * - ``fs_cold``
-     - *0.01016*
-     - *1.002*
+     - 0.03541
+     - 1.002
+     - 0.001742
      - 0.001663
-     - 0.001584
-     - 0.6273
-     - **44.55**
-     - 141.4
-     - *0.6552*
-     - *1.05*
-     - *1.17*
-     - *0*
+     - 0.861
+     - **95.65**
+     - 141.7
+     - 0.6567
+     - 1.047
+     - 1.251
+     - 1.741e-10
      -
    * - ``fs_hot``
-     - *0.01937*
-     - *1.009*
-     - 0.002981
-     - 0.003022
-     - 0.5844
-     - **45.18**
-     - 185.9
-     - *0.9499*
-     - *0.9314*
-     - *1.446*
-     - *0*
-     - 0.06573
+     - 0.0288
+     - 1.009
+     - 0.003175
+     - 0.003178
+     - 0.8286
+     - **96.71**
+     - 185.7
+     - 0.9538
+     - 0.9296
+     - 1.519
+     - 8.921e-05
+     - 0.06568
    * - ``tt_cold_vdda_low_vddd_high``
-     - *0.01112*
-     - *1.002*
-     - 0.001854
-     - 0.001761
-     - 0.5535
-     - **48.62**
-     - 146.9
-     - *0.6378*
-     - *1.067*
-     - *1.32*
-     - *0*
+     - 0.03603
+     - 1.002
+     - 0.001933
+     - 0.00184
+     - 0.7935
+     - **100.2**
+     - 147.2
+     - 0.6387
+     - 1.062
+     - 1.32
+     - 1.748e-10
      -
    * - ``tt_hot_vdda_low_vddd_high``
-     - failed
-     - failed
-     - 0.003149
-     - 0.003166
-     - 0.6017
-     - **48.02**
-     - 212.9
-     - *0.784*
-     - *0.9178*
-     - *1.32*
-     - *0*
-     - 0.05086
+     - 0.03093
+     - 1.008
+     - 0.003308
+     - 0.003384
+     - 0.849
+     - **99.38**
+     - 212.6
+     - 0.785
+     - 0.9085
+     - 1.369
+     - 0.0001925
+     - 0.05103
    * - ``tt_cold_vdda_high_vddd_low``
-     - *0.01067*
-     - *1.003*
-     - 0.001679
-     - 0.001597
-     - 0.6246
-     - **44.44**
-     - 131.5
-     - *0.8314*
-     - *1.055*
-     - *1.327*
-     - *0*
+     - 0.02893
+     - 1.003
+     - 0.001796
+     - 0.001676
+     - 0.8563
+     - **96.13**
+     - 131.7
+     - 0.8314
+     - 1.049
+     - 1.391
+     - 1.897e-10
      -
    * - ``tt_hot_vdda_high_vddd_low``
-     - *0.01854*
-     - *1.008*
-     - 0.002858
-     - 0.00292
-     - 0.6563
-     - **43.13**
-     - 188.6
-     - *0.9742*
-     - *0.9073*
-     - *1.405*
-     - *0*
-     - 0.04282
+     - 0.02952
+     - 1.008
+     - 0.003014
+     - 0.003076
+     - 0.8934
+     - **94.41**
+     - 188.4
+     - 0.974
+     - 0.9032
+     - 1.509
+     - 0.0001927
+     - 0.04283
    * - ``tt_iref_low``
-     - failed
-     - failed
-     - 0.002299
-     - 0.002265
-     - 0.6004
-     - **45.23**
-     - 172.4
+     - 0.02562
+     - 1.004
+     - 0.00238
+     - 0.002346
+     - 0.8389
+     - **95.92**
+     - 172.5
      -
      -
      -
      -
      -
    * - ``tt_iref_high``
-     - failed
-     - failed
-     - 0.002162
-     - 0.002169
-     - 0.5949
-     - **45.09**
-     - 170.3
-     - *0.8068*
-     - *0.9849*
-     - *1.306*
-     - *0*
+     - 0.03171
+     - 1.004
+     - 0.002238
+     - 0.002245
+     - 0.8329
+     - **95.84**
+     - 170.4
+     - 0.8109
+     - 0.9835
+     - 1.383
+     - 3.569e-06
      -
    * - ``slow_cold_iref_low``
-     - *0.01298*
-     - *1.001*
-     - 0.001719
-     - 0.001608
-     - 0.7486
-     - **54.46**
-     - 194.8
+     - 0.03048
+     - 1.001
+     - 0.001794
+     - 0.001676
+     - 1.005
+     - **111.3**
+     - 194.9
      -
      -
      -
      -
      -
    * - ``fast_hot_iref_high``
-     - *0.02125*
-     - *1.013*
-     - 0.003225
-     - 0.003278
-     - 0.5003
-     - **36.2**
-     - 174.5
-     - *0.9785*
-     - *0.9024*
-     - *1.483*
-     - *0*
-     - 0.1515
+     - 0.02264
+     - 1.013
+     - 0.003392
+     - 0.003351
+     - 0.7209
+     - **83.03**
+     - 174.2
+     - 0.98
+     - 0.9013
+     - 1.53
+     - 5.142e-05
+     - 0.1517
 
 These rows are left out at some corners:
 
@@ -477,84 +461,84 @@ The worst figure of each row over the corners at which it has one:
      - ``func.err_max_lsb``
      - at most 0.5
      - LSB
-     - 0.02349
-     - ``sf_hot``
-     - met at 12 of 16 corners
+     - 0.03603
+     - ``tt_cold_vdda_low_vddd_high``
+     - met
    * - ``full_scale``
      - ``func.fs_ratio``
      - 0.97 to 1.03
      -
      - 1.013
      - ``fast_hot_iref_high``
-     - met at 12 of 16 corners
+     - met
    * - ``dnl``
      - ``lin.dnl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.003374
-     - ``ff_hot_low_supply``
+     - 0.003392
+     - ``fast_hot_iref_high``
      - met
    * - ``inl``
      - ``lin.inl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.003434
+     - 0.00351
      - ``ff_hot_low_supply``
      - met
    * - ``settle``
      - ``settle.t_settle_ns``
      - at most 2
      - ns
-     - 0.7486
+     - 1.005
      - ``slow_cold_iref_low``
      - met
    * - ``base_skew``
      - ``settle.skew_ps``
      - at most 30
      - ps
-     - 58.81
-     - ``ff_hot_passives_wcs``
+     - 115.6
+     - ``ss_cold_high_supply``
      - missed (target)
    * - ``wake``
      - ``wake.t_wake_ns``
      - at most 250
      - ns
-     - 212.9
+     - 212.6
      - ``tt_hot_vdda_low_vddd_high``
      - met
    * - ``emitter_min``
      - ``hdrm.ve_min_v``
      - at least 0.5
      - V
-     - 0.6378
+     - 0.6387
      - ``tt_cold_vdda_low_vddd_high``
-     - met at 12 of 14 corners
+     - met
    * - ``vce_max``
      - ``hdrm.vce_max_v``
      - at most 1.4
      - V
-     - 1.101
+     - 1.098
      - ``ss_cold_high_supply``
-     - met at 12 of 14 corners
+     - met
    * - ``lv_stress``
      - ``hdrm.vlv_max_v``
      - at most 1.65
      - V
-     - 1.483
-     - ``fast_hot_iref_high``
-     - met at 12 of 14 corners
+     - 1.53
+     - ``ff_hot_passives_wcs`` and ``fast_hot_iref_high``
+     - met
    * - ``hbt_reverse``
      - ``hdrm.vbe_rev_max_v``
      - at most 1
      - V
-     - 0
-     - 12 corners
-     - met at 12 of 14 corners
+     - 0.0004021
+     - ``sf_hot``
+     - met
    * - ``pd_current``
      - ``pdcur.i_pd_ua``
      - at most 2
      - uA
-     - 0.1516
+     - 0.1518
      - ``ff_hot_passives_wcs``
      - met
 
@@ -562,41 +546,7 @@ Every figure that was obtained meets its limit.
 
 A design target gates nothing, and these rows are beyond theirs:
 
-* ``base_skew`` misses its target of at most 30 ps at 16 of 16 corners, with figures from 34.25 to 58.81 ps.
-
-These runs failed and gave no figure, so their rows are not judged at that corner:
-
-.. list-table::
-   :header-rows: 1
-
-   * - testbench
-     - corner
-     - rows
-     - ngspice error
-   * - ``func``
-     - ``ff_hot_low_supply``
-     - ``function`` and ``full_scale``
-     - ``doAnalyses: TRAN:  Timestep too small; time = 2.28667e-08, timestep = 2.5e-22: trouble with xdut.xcore.xarray.xb5_0.xqp:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb5_0.xqp.qnpn13g2``
-   * - ``func``
-     - ``tt_hot_vdda_low_vddd_high``
-     - ``function`` and ``full_scale``
-     - ``doAnalyses: TRAN:  Timestep too small; time = 1.05268e-08, timestep = 2.5e-22: trouble with xdut.xcore.xarray.xb5_0.xqp:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb5_0.xqp.qnpn13g2``
-   * - ``func``
-     - ``tt_iref_low``
-     - ``function`` and ``full_scale``
-     - ``doAnalyses: TRAN:  Timestep too small; time = 3.78593e-07, timestep = 2.5e-22: trouble with xdut.xcore.xarray.xb5_0.xqp:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb5_0.xqp.qnpn13g2``
-   * - ``func``
-     - ``tt_iref_high``
-     - ``function`` and ``full_scale``
-     - ``doAnalyses: TRAN:  Timestep too small; time = 4.65929e-08, timestep = 2.5e-22: trouble with xdut.xcore.xarray.xb5_0.xqp:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb5_0.xqp.qnpn13g2``
-   * - ``hdrm``
-     - ``ff_hot_low_supply``
-     - ``emitter_min``, ``vce_max``, ``lv_stress`` and ``hbt_reverse``
-     - ``doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xcore.xarray.xb4_3_xqn:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb4_3_xqn.qnpn13g2``
-   * - ``hdrm``
-     - ``sf_hot``
-     - ``emitter_min``, ``vce_max``, ``lv_stress`` and ``hbt_reverse``
-     - ``doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xcore.xarray.xb4_3_xqn:npn13g2_nx_vbic-instance q.xdut.xcore.xarray.xb4_3_xqn.qnpn13g2``
+* ``base_skew`` misses its target of at most 30 ps at 16 of 16 corners, with figures from 79.46 to 115.6 ps.
 
 Runs
 ----
@@ -618,59 +568,46 @@ figure misses its limit.
      - wall (min)
      - exit
    * - ``signoff sim corners/crossed.toml pdcur -j 3 --out build/crossed/pdcur``
-     - Sun Dec 20 08:11:16 UTC 2026
-     - 5131084
+     - Sun Dec 20 15:34:47 UTC 2026
+     - 76044e7
      - 7
-     - 908
-     - 6
+     - 354
+     - 3
      - 0
-   * - ``signoff sim corners/crossed.toml lin -j 2 --out build/crossed/lin``
-     - Sun Dec 20 10:48:06 UTC 2026
-     - cc1ac8a
+   * - ``signoff sim corners/crossed.toml lin -j 3 --out build/crossed/lin``
+     - Sun Dec 20 15:34:47 UTC 2026
+     - 76044e7
      - 16
-     - 1850
-     - 16
+     - 806
+     - 5
      - 0
    * - ``signoff sim corners/crossed.toml settle -j 3 --out build/crossed/settle``
-     - Sun Dec 20 08:26:59 UTC 2026
-     - 5131084
+     - Sun Dec 20 15:34:47 UTC 2026
+     - 76044e7
      - 16
-     - 3461
-     - 22
+     - 2291
+     - 14
      - 0
    * - ``signoff sim corners/crossed.toml func -j 3 --out build/crossed/func``
-     - Sun Dec 20 08:48:31 UTC 2026
-     - 5131084
+     - Sun Dec 20 15:37:18 UTC 2026
+     - 76044e7
      - 16
-     - 4375
-     - 27
-     - 1
+     - 7240
+     - 44
+     - 0
    * - ``signoff sim corners/crossed.toml wake -j 3 --out build/crossed/wake``
-     - Sun Dec 20 09:15:34 UTC 2026
-     - f0e14e2
+     - Sun Dec 20 15:39:52 UTC 2026
+     - 76044e7
      - 16
-     - 11093
-     - 71
+     - 3541
+     - 22
      - 0
    * - ``signoff sim corners/crossed.toml hdrm -j 3 --out build/crossed/hdrm``
-     - Sun Dec 20 10:28:57 UTC 2026
-     - f0e14e2
+     - Sun Dec 20 15:48:58 UTC 2026
+     - 76044e7
      - 14
-     - 4850
-     - 28
-     - 1
+     - 2053
+     - 12
+     - 0
 
-The 85 runs took 26538 s of ngspice time and 170 minutes of wall time in all.
-
-Each run used the testbenches and netlists as they stood in the working tree when it
-started, not as committed:
-
-* ``pdcur`` started with uncommitted changes in ``benches/frame.inc``, ``benches/func.sp``, ``benches/hdrm.sp``, ``benches/pdcur.sp``, ``benches/power.sp``, ``benches/settle.sp``, ``benches/wake.sp`` and ``benches/corners_table.py``.
-* ``pdcur`` saw these files change while it ran: ``benches/corners_table.py``.
-* ``settle`` started with uncommitted changes in ``benches/frame.inc``, ``benches/func.sp``, ``benches/hdrm.sp``, ``benches/lin.sp``, ``benches/pdcur.sp``, ``benches/power.sp``, ``benches/settle.sp``, ``benches/wake.sp`` and ``benches/corners_table.py``.
-* ``settle`` saw these files change while it ran: ``benches/corners_table.py``, ``benches/hdrm.sp``, ``benches/mismatch.sp``, ``benches/pdcur.sp`` and ``xschem/dac_unit.sch``.
-* ``func`` started with uncommitted changes in ``benches/frame.inc``, ``benches/func.sp``, ``benches/hdrm.sp``, ``benches/lin.sp``, ``benches/pdcur.sp``, ``benches/power.sp``, ``benches/settle.sp``, ``benches/wake.sp``, ``xschem/dac_unit.sch``, ``benches/corners_table.py`` and ``benches/mismatch.sp``.
-* ``func`` saw these files change while it ran: ``benches/func.sp``, ``benches/hdrm.sp``, ``benches/lin.sp``, ``benches/power.sp``, ``benches/results_table.py``, ``benches/runtimes.py``, ``benches/stimulus.py`` and ``benches/wake.sp``.
-* ``wake`` saw these files change while it ran: ``benches/corners_table.py`` and ``benches/results_table.py``.
-* ``hdrm`` started with uncommitted changes in ``benches/corners_table.py`` and ``benches/results_table.py``.
-* ``hdrm`` saw these files change while it ran: ``benches/hdrm.sp``.
+The 85 runs took 16285 s of ngspice time and 100 minutes of wall time in all.

@@ -168,7 +168,7 @@ VSS (ngspice option rshunt) let it converge, and hdrm carried that shunt. At fas
 85 C, 1.89 V, where the point converged without it, the shunt moved ve_min and vce_max by
 at most 0.04 %, but it drains the nodes that float in power-down, so lv_stress read
 1.439 V with it against 1.483 V without it. The same failure stopped func at ff, 85 C,
-1.71 V and sf, 85 C, 1.89 V and hdrm at ff, 85 C, 1.71 V, crossed corners outside CI.
+1.71 V and sf, 85 C, 1.89 V and hdrm at both, crossed corners outside CI.
 
 Cause: Magic's netlist cannot carry the instance parameter selft=0 that the unit
 schematic gives both switches (see HBT thermal nodes), so every extracted npn13G2 ran
@@ -187,7 +187,14 @@ writes from Magic's netlist (``signoff extract`` with ``layout/extract.toml``, w
 matches it against the schematic) through ``layout/extracted.py``. That script adds
 selft=0 to each of the 198 switches and changes nothing else; every capacitor stays. With
 it, hdrm gives figures at ff, 85 C, 1.71 V and sf, 85 C, 1.89 V, and func, which stopped
-there, runs through with trtol 40.
+there, runs through with trtol 40; in the next pass of ``make crossed`` every one of its 85
+runs gave figures (see Crossed corners). In CI the change moved function at slow_cold from
+0.0309 to 0.0378 LSB, the static error near code 16: the same func run at slow_cold with
+self-heating put back reads 0.0309 LSB again. It moved emitter_min at fast_hot from 0.657
+to 0.664 V; together with the bench changes of the record on CI time, no other figure
+moved by more than 0.7 % apart from the three that record explains. The switches' own heating is thus worth
+about 0.007 LSB of static error at slow_cold, far inside the 0.5 LSB limit, and the
+schematic's choice stands.
 
 What was tried before the cause was found: with the array extracted, every operating point
 of the core and of the macro goes through dynamic gmin stepping, at tt too. A continued

@@ -167,3 +167,13 @@ def test_row_voided_by_a_failed_run_is_read_from_the_runs(project):
     assert "     - failed" in text
     assert "``doAnalyses: DC:  Timestep too small;  vcode = 24: trouble with q1``" in text
     assert "met at 1 of 2 corners" in text
+
+
+@pytest.mark.parametrize("extracted, start", [
+    ({"func": ["dac_array"], "lin": ["dac_array"]}, "Every testbench ran on the extracted array"),
+    ({"func": ["dac_array"], "lin": []}, "Some testbenches ran on the extracted array"),
+    ({"func": [], "lin": []}, "Every figure comes from schematic simulation"),
+    ({}, "Every figure comes from schematic simulation"),
+])
+def test_netlists_named_as_run(extracted, start):
+    assert corners_table.netlist_words(extracted)[0].startswith(start)

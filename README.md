@@ -84,7 +84,12 @@ Each unit has a substrate tie under its VSS rail. Each unit's nodes E and S1 are
 labelled with their schematic names (xb5_0/e), so the extracted netlist keeps them for
 the headroom bench. The picture is written by `layout/plot_array.py` (`make array-png`).
 
-Extraction is capacitance only. The extracted netlist of the CI run under Results
+Extraction is capacitance only. Magic's netlist cannot carry the instance parameter
+selft=0 that the unit schematic gives both switches, so its npn13G2 devices would run
+with the kit's default self-heating, which the schematic turns off (0.2 K at 14 uW) and
+which sent the macro's operating point into NaN at some corners. `layout/extracted.py`
+adds selft=0 to the 198 switches of Magic's netlist and changes nothing else, and both
+configurations simulate that netlist (`extracted` in their `dac_array` cell). The extracted netlist of the CI run under Results
 (`signoff run signoff/dac_array.toml`) holds 1,375 fF of wiring capacitance: 7.7 fF on
 BP0 up to 120 fF on BP5 (3.8 to 9.3 fF per unit), 31.7 fF between BP5 and BP4 and
 between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
@@ -92,9 +97,10 @@ between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit cc1ac8a on 2026-12-20, and was written by
+`.ci/run` (`make test`) in a clean clone of commit 76044e7 on 2026-12-20, and was written by
 `benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`. Every row
-of the macro is simulated with the array extracted from its layout (capacitance only) and
+of the macro is simulated with the array extracted from its layout (capacitance only, the
+switches' self-heating off as in the schematic) and
 the other blocks as schematics with estimated wire loads, except unit_sigma, which
 simulates separate unit cells from the schematic. Rows with samples give the worst of their
 30 (or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma
@@ -111,101 +117,111 @@ headroom point with mismatch. base_skew and noise are design targets that gate n
 
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 0.5 | LSB | 0.02582 |  |  | met | extracted array |
-| function | at most 0.5 | LSB | 0.02582 | 0.03086 | 0.02254 | met | extracted array |
+| function_tt | at most 0.5 | LSB | 0.02576 |  |  | met | extracted array |
+| function | at most 0.5 | LSB | 0.02576 | 0.03775 | 0.02249 | met | extracted array |
 | dnl | at most 0.5 | LSB | 0.1779 | 0.2189 | 0.1456 | met | extracted array |
-| inl | at most 0.5 | LSB | 0.102 | 0.1214 | 0.09202 | met | extracted array |
-| settle | at most 2 | ns | 0.836 | 1.001 | 0.7193 | met | extracted array |
-| wake | at most 250 | ns | 171.3 | 197.9 | 175.4 | met | extracted array |
-| pd_current | at most 2 | uA |  |  | 0.1525 | met | extracted array |
+| inl | at most 0.5 | LSB | 0.102 | 0.1214 | 0.09199 | met | extracted array |
+| settle | at most 2 | ns | 0.8357 | 1.002 | 0.7238 | met | extracted array |
+| wake | at most 250 | ns | 171.4 | 198.5 | 175.1 | met | extracted array |
+| pd_current | at most 2 | uA |  |  | 0.1517 | met | extracted array |
 | power | at most 5 | mW | 3.904 |  |  | met | extracted array |
-| emitter_min | at least 0.5 | V | 0.6461 | 0.6431 | 0.6567 | met | extracted array |
-| vce_max | at most 1.4 | V | 1.066 | 1.072 | 1.056 | met | extracted array |
+| emitter_min | at least 0.5 | V | 0.6474 | 0.645 | 0.6639 | met | extracted array |
+| vce_max | at most 1.4 | V | 1.066 | 1.067 | 1.053 | met | extracted array |
 | model_agree | at most 0.1 | LSB |  |  |  | not measured | none |
 | sfdr_60 | at least 35 | dBc |  |  |  | not measured | none |
 | sfdr_nyquist | at least 35 | dBc |  |  |  | not measured (stretch) | none |
 | full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.014 | met | extracted array |
 | unit_sigma | at most 1.5 | % | 0.8155 | 0.9934 | 0.7031 | met | schematic |
 | dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | -0.2009 | -0.2473 | -0.173 | met | extracted array |
-| pd_current_vddd_off | at most 2 | uA |  |  | 0.02774 | met | extracted array |
-| lv_stress | at most 1.65 | V | 1.378 | 1.316 | 1.439 | met | extracted array |
-| hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | extracted array |
-| base_skew | at most 30 | ps | 97.95 | 112.5 | 83.79 | missed (stretch) | extracted array |
+| pd_current_vddd_off | at most 2 | uA |  |  | 0.02773 | met | extracted array |
+| lv_stress | at most 1.65 | V | 1.509 | 1.489 | 1.53 | met | extracted array |
+| hbt_reverse | at most 1 | V | 0.0001927 | 0.0005952 | 5.142e-05 | met | extracted array |
+| base_skew | at most 30 | ps | 95.81 | 111.4 | 83.03 | missed (stretch) | extracted array |
 | noise | at most 0.01 | LSB | 0.004261 | 0.003889 | 0.004529 | met (stretch) | extracted array |
-| emitter_min_mismatch | at least 0.5 | V |  | 0.6281 |  | met | extracted array |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.6289 |  | met | extracted array |
 
 The verdicts of that run were `SIGNOFF PASS` for `signoff/dac_array.toml` and `SIGNOFF OPEN` for `signoff/dac.toml`, with every locked transistor row met at every corner. model_agree and sfdr_60 are not measured because the error model is not
 written yet, and they stand in `signoff/pending` with the model, its planted fault and the
 datasheet. The planted circuit fault (`tests/faults/msb_31_units.patch`, applied to the
-array netlist and the layout script, with the GDS drawn again) failed function_tt, and
-the planted layout fault (`tests/faults/layout_base_swap.patch`) failed lvs. The base skew
-misses its 30 ps target at every corner with the extracted array. hdrm's code pattern
-carries a 1 nS node shunt, which its operating point needs at tt, 85 C, 1.89 V; its
-power-down points are operating points without the shunt, the state a long power-down
-ends in. With the clock and data moving during power-down, the drains of the drivers'
+array netlist and the layout script, with the GDS and the extracted netlist made again)
+failed function_tt, and the planted layout fault (`tests/faults/layout_base_swap.patch`,
+with the GDS drawn again) failed lvs. The base skew misses its 30 ps target at every
+corner with the extracted array. hdrm's code pattern carries a 1 nS node shunt, which its
+operating point needed at tt, 85 C, 1.89 V while the extracted switches ran with
+self-heating on; its power-down points are operating points without the shunt, the state
+a long power-down ends in. With the clock and data moving during power-down, the drains of the drivers'
 input pairs were lifted above 1.65 V in a trial run, a case that no row judges yet. All
 three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
 violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
-the major-carry step settled in 0.836, 1.002 and 0.719 ns at tt, slow_cold and fast_hot.
+the major-carry step settled in 0.837, 1.002 and 0.723 ns at tt, slow_cold and fast_hot.
+
+Against the CI run of cc1ac8a, two changes of 76044e7 move figures. The extracted switches
+now run without self-heating, as the schematic has them: that moved function at slow_cold
+from 0.0309 to 0.0378 LSB and emitter_min at fast_hot from 0.657 to 0.664 V. Together
+with the step limits and tolerances of the benches, every other figure moved by at most
+0.7 %, base_skew aside, which the settle bench's tolerance moved by 2.2 %. The
+power-down points now read the resting levels of the floating nodes: lv_stress rose from
+1.378, 1.316 and 1.439 V to 1.509, 1.489 and 1.530 V, and hbt_reverse from 0 to at most
+0.6 mV. Both are described in the failure record.
 
 ### Run time
 
 ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
 printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
-eight runs shared the eight cores, and up to three more runs of the crossed corners
-shared the machine for most of that run, so the times are higher than a machine on its own
-would give. The mismatch bench printed no rusage line in that run, so its six runs of a few
-seconds each have no time. The whole `.ci/run` took 59 minutes of wall time.
+eight runs shared the eight cores, with nothing else running on the machine. The whole
+`.ci/run` took 26 minutes of wall time.
 
 | runs of | bench | corner | runs | seconds |
 |---|---|---|---|---|
-| dac | func | fast_hot | 1 | 827 |
-| dac | func | slow_cold | 1 | 773 |
-| dac | func | tt | 1 | 816 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 381 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 360 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 377 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 358 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 1078 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 344 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 359 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 327 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 410 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 417 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 381 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 490 |
-| dac | lin | fast_hot | 30 | 2543 |
-| dac | lin | slow_cold | 30 | 2414 |
-| dac | lin | tt | 30 | 3744 |
-| dac | mismatch | fast_hot | 2 | 0 (2 without a time) |
-| dac | mismatch | slow_cold | 2 | 0 (2 without a time) |
-| dac | mismatch | tt | 2 | 0 (2 without a time) |
-| dac | noise | fast_hot | 1 | 14 |
-| dac | noise | slow_cold | 1 | 17 |
-| dac | noise | tt | 1 | 16 |
-| dac | pdcur | fast_hot | 1 | 161 |
-| dac | power | tt | 1 | 161 |
-| dac | settle | fast_hot | 1 | 303 |
-| dac | settle | slow_cold | 1 | 307 |
-| dac | settle | tt | 1 | 304 |
-| dac | wake | fast_hot | 1 | 802 |
-| dac | wake | slow_cold | 1 | 735 |
-| dac | wake | tt | 1 | 775 |
-| dac faults/msb_31_units/run | func | tt | 1 | 450 |
-| dac_array | settle | fast_hot | 1 | 332 |
-| dac_array | settle | slow_cold | 1 | 286 |
-| dac_array | settle | tt | 1 | 329 |
-| total | | | 128 | 21390 |
+| dac | func | fast_hot | 1 | 398 |
+| dac | func | slow_cold | 1 | 352 |
+| dac | func | tt | 1 | 391 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 98 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 100 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 132 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 107 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 297 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 92 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 96 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 102 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 109 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 124 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 105 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 105 |
+| dac | lin | fast_hot | 30 | 1130 |
+| dac | lin | slow_cold | 30 | 1199 |
+| dac | lin | tt | 30 | 1170 |
+| dac | mismatch | fast_hot | 2 | 2 |
+| dac | mismatch | slow_cold | 2 | 4 |
+| dac | mismatch | tt | 2 | 2 |
+| dac | noise | fast_hot | 1 | 10 |
+| dac | noise | slow_cold | 1 | 10 |
+| dac | noise | tt | 1 | 11 |
+| dac | pdcur | fast_hot | 1 | 40 |
+| dac | power | tt | 1 | 107 |
+| dac | settle | fast_hot | 1 | 118 |
+| dac | settle | slow_cold | 1 | 100 |
+| dac | settle | tt | 1 | 106 |
+| dac | wake | fast_hot | 1 | 171 |
+| dac | wake | slow_cold | 1 | 165 |
+| dac | wake | tt | 1 | 179 |
+| dac faults/msb_31_units/run | func | tt | 1 | 408 |
+| dac_array | settle | fast_hot | 1 | 114 |
+| dac_array | settle | slow_cold | 1 | 117 |
+| dac_array | settle | tt | 1 | 118 |
+| total | | | 128 | 7892 |
 
-The 128 runs took 356 CPU minutes of ngspice. That misses the aim of 75 CPU minutes and
-20 minutes of wall time for both configurations by far. A whole-macro Newton iteration
-takes about 11 ms on this machine, and more when all eight cores are busy, so each of lin's
-90 mismatch runs takes about two minutes and each hdrm run up to ten. The rows, corners,
-samples and codes are all kept, so the remaining cost has to come from the benches'
-operating points and step counts. On a machine four times slower per core, or with two
-cores, this CI would run past its 120-minute limit.
+The 128 runs took 7,892 s, 132 CPU minutes of ngspice, against 356 CPU minutes and 59
+minutes of wall time in the CI run of cc1ac8a. That still misses the aim of 75 CPU
+minutes and 20 minutes of wall time for both configurations. A Newton iteration of the
+core with the extracted array takes about 6 ms on this machine, 70 % of it in loading
+about 250 PSP MOSFETs and 198 VBIC HBTs. lin's 90 mismatch runs are now 44 % of the total
+at about 39 s a run, near the floor of a transient that steps through 64 codes (about 20
+time points a code after each 50 ps edge); func and its planted fault take 1,549 s, and
+the 14 hdrm runs 1,467 s. The rows, corners, samples and codes are all kept. The failure
+record on CI time lists each cut with the figures it moved.
 
 ## Building and testing
 
@@ -218,9 +234,10 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and the array's GDS and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
+| `make` | builds the netlists, the array's GDS and its extracted netlist and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
 | `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
 | `make gds` | draws `build/gds/dac_array.gds` and writes the array's LVS schematic |
+| `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
 | `make array-png` | writes `doc/dac_array.png` from the GDS |
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
 
@@ -234,7 +251,7 @@ present, and calls `make test`.
 |---|---|
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
-| `layout/` | `dac_array.py`, the array's layout script, and `plot_array.py`, its picture |
+| `layout/` | `dac_array.py`, the array's layout script, `plot_array.py`, its picture, and `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate |
 | `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script and the table writers |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
 | `corners/` | `crossed.toml`, the crossed corners, which CI does not run |
