@@ -221,7 +221,9 @@ about 250 PSP MOSFETs and 198 VBIC HBTs. lin's 90 mismatch runs are now 44 % of 
 at about 39 s a run, near the floor of a transient that steps through 64 codes (about 20
 time points a code after each 50 ps edge); func and its planted fault take 1,549 s, and
 the 14 hdrm runs 1,467 s. The rows, corners, samples and codes are all kept. The failure
-record on CI time lists each cut with the figures it moved.
+record on CI time lists each cut with the figures it moved. On a machine four times slower
+per core this CI would take about 105 minutes on eight cores, close to CI's 120-minute
+limit, and on two such cores it would run far past it.
 
 ## Building and testing
 
