@@ -80,6 +80,13 @@ foreach supply 1 0
   reset
   alter ihost dc = 32.70u
   op
+  * should the operating point make no plot of its own, the code pattern's plot,
+  * whose node vectors are waveforms, would still be current: the run then stops
+  * with exit status 1 and no figure
+  if length(v(vddd)) > 1
+    echo "power-down point with VDDD at $supply x VDDD: no operating point"
+    quit 1
+  end
 
   * a forward-biased junction counts as no reverse bias, so this starts at zero
   let vbe_rev_max_v = 0

@@ -529,6 +529,12 @@ def test_wake_late_excursion(tmp_path):
     assert found["t_wake_ns"] == pytest.approx(200 + 3 * math.log(4), abs=1e-3)
 
 
+def test_wake_record_stopped_early(tmp_path):
+    # settled by 90 ns, but the record stops 200 ns after the release
+    write_wake(tmp_path, wake_record(10e-9, end=PD_OFF + 200e-9))
+    assert_fails(run_cli("wake", tmp_path), "short of 250 ns")
+
+
 def test_wake_never_settles(tmp_path):
     write_wake(tmp_path, wake_record(1e-6))
     assert_fails(run_cli("wake", tmp_path), "end of the record")

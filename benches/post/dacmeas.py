@@ -9,6 +9,9 @@ BITS = 6
 TOP_CODE = 2**BITS - 1
 SAMPLE_LEAD = 20e-12
 WAKE_REFERENCE = 4e-9
+# the wake record must reach the specification's 250 ns past the release, so that a
+# run that stopped early cannot hide a late exit from the band
+WAKE_SPAN = 250e-9
 MIDSCALE_UP = (31, 32)
 MIDSCALE_DOWN = (32, 31)
 MAJOR_CARRY = 31
@@ -327,6 +330,9 @@ def wake_figures(before, table):
     if len(released) == 0:
         raise MeasureError(f"{table.path}: pd is never released")
     t_fall = released[0]
+    if time[-1] - t_fall < WAKE_SPAN:
+        raise MeasureError(f"{table.path}: the record ends {(time[-1] - t_fall) * 1e9:.1f} ns after "
+                           f"the release, short of {WAKE_SPAN * 1e9:g} ns")
 
     if abs(vdiff[-1] - full) > band:
         raise MeasureError(f"{table.path}: output not within 0.5 LSB at the end of the record")
