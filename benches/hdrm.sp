@@ -10,6 +10,10 @@ vpd pd_src 0 {vdd * pd_held}
 vddd vddd_src 0 {vddd * vddd_on}
 .tran 10p {stim_end} 0 200p
 
+* IREF at the top of its 3 % range, where the base drops are largest; a corner that
+* names its own IREF end sets iref_scale after this line, and its value is taken
+.param iref_scale=1.03
+
 .control
 set num_threads=1
 
@@ -30,9 +34,6 @@ while unit < 36
   let unit = unit + 1
 end
 save outp outn vddd xdut.xcore.xbias.sr xdut.xcore.xbias.nb
-
-* IREF at the top of its 3 % range, where the base drops are largest
-alter ihost dc = 32.70u
 
 * 1 nS from every node to VSS for the code pattern's operating point, which failed at
 * tt, 85 C, 1.89 V while the extracted switches ran with self-heating on; without it
@@ -78,7 +79,6 @@ foreach supply 1 0
   alterparam pd_held=1
   alterparam vddd_on=$supply
   reset
-  alter ihost dc = 32.70u
   op
   * should the operating point make no plot of its own, the code pattern's plot,
   * whose node vectors are waveforms, would still be current: the run then stops

@@ -16,7 +16,9 @@ SEQUENCES = {
     "func": [0, 0, 0, 63, 63, 63] + list(range(64)) + [31, 32, 31, 32, 15, 16, 47, 48, 0, 63, 0, 63],
     "settle": [0, 0, 0, 63, 63, 63] + [31] * 4 + [32] * 4 + [31] * 4 + [32] * 4 + [31] * 4,
     "power": [0, 63] * 14,
-    "hdrm": [0] * 4 + [63] * 4 + [0, 63] * 6 + [31, 32] * 3,
+    # two periods of each static code and three of full-scale toggling, where four and
+    # six gave the same ve_min and vce_max within 0.01 % at tt, -40 and 85 C, 1.71 and 1.89 V
+    "hdrm": [0] * 2 + [63] * 2 + [0, 63] * 3 + [31, 32] * 3,
 }
 
 

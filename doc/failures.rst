@@ -282,3 +282,42 @@ above their grounded bases. On the same machine with other runs beside them, set
 107 s against 271 s, wake 197 s against 606 s, pdcur 31 s
 against 112 s, a lin run 5,589 Newton iterations against 8,101 and hdrm's code pattern
 10,777 against 19,221.
+
+CI time: further cuts tried
+---------------------------
+
+After the cuts of the previous record, a clean-clone CI run still took 26 to 28 minutes
+and 124 to 144 CPU minutes of ngspice, against an aim of 20 minutes and 75 CPU minutes. A
+profile of one lin run (perf, 35 s at tt) put 30 % of the time in the PSP model's compiled
+evaluation, 15 % in the maths library and half in ngspice itself, which holds VBIC, the
+matrix and the step control. These cuts were tried, each at tt with the extracted array
+and the circuit unchanged unless named:
+
+- lin as the DC sweep that the plan names: the 64 codes in Gray order along a swept
+  source, each change a straight ramp of one input pair, so that each operating point
+  starts next to its answer. With four points a code it read the same 64 levels as a
+  sweep at reltol 1e-6 (within the 1 uV that lin.dat prints) in 12 s with KLU (below)
+  against 36 s for the transient, and showed that the transient's 64 levels carry up to
+  30 uV (0.0024 LSB) of truncation error. With two points a code about 40 % of the points
+  fell back to gmin stepping. But
+  over the 30 mismatch seeds one sample at tt stopped at a point that every fallback
+  failed ("timestep too small" in the source stepping of the operating point, at vs 47.75),
+  and at slow_cold each of the 23 runs that ended fell back to gmin stepping 9 to 61
+  times and took 42 to 205 s.
+  The drains of each driver's off side, and its tail node, are held only by leakage in DC,
+  which at -40 C leaves the matrix nearly singular there. A 1 nS shunt on every node
+  made it worse at tt (65 gmin fallbacks). lin stays a transient.
+- KLU in place of the default sparse solver: 3.2 against 4.1 ms an iteration in the DC
+  sweep, but no faster in the transient benches (settle 91 against 90 s, wake 143 against
+  146 s, func 352 against 337 s), three of hdrm's runs took 152 to 180 s against 98 to
+  116 s and the fourth lost its first operating point, and the transient lin did not end
+  in 11 minutes. Not used.
+- lin's codes in Gray order in the transient, one driver switching at each change: 4,986
+  iterations against 5,065. Not taken.
+- func with trtol 100: 30,437 iterations against 40,108 at tt and err_max_lsb within
+  0.07 %, but at ff, 85 C, 1.71 V it stopped with "timestep too small" 10.6 ns in, as
+  trtol 400 did. func keeps trtol 40.
+- hdrm's code pattern with two periods of each static code and three of full-scale
+  toggling in place of four and six: 6,036 iterations against 9,434 and 73 s against 98 s
+  at tt, 85 C, 1.89 V, and ve_min_v, vce_max_v, vlv_max_v and vbe_rev_max_v within 0.01 %
+  at tt at both temperatures and both supply ends. Taken.
