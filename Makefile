@@ -61,8 +61,8 @@ TRACKED         := spice xschem benches
 
 .PHONY: crossed
 
-crossed: $(CROSSED_VALUES)
-	python3 benches/corners_table.py $(CROSSED) $(CROSSED_VALUES) -o doc/corners.rst
+crossed: $(CROSSED_VALUES) corners/notes.rst
+	python3 benches/corners_table.py $(CROSSED) $(CROSSED_VALUES) --notes corners/notes.rst -o doc/corners.rst
 
 build/crossed/%/spec/values.csv: $(CROSSED) | netlist
 	@mkdir -p build/crossed

@@ -445,14 +445,18 @@ def netlist_words(extracted):
             "mismatch.")
 
 
-def document(corners, rows, result, runs, extracted):
+def document(corners, rows, result, runs, extracted, notes=""):
     netlists = netlist_words(extracted)
-    text = heading("Crossed corners", "=")
+    text = [".. written by benches/corners_table.py (make crossed) from the runs listed at the end;",
+            "   the paragraphs after the first come from corners/notes.rst", ""]
+    text += heading("Crossed corners", "=")
     text += paragraph("The macro is specified for VDDA from 1.71 to 1.89 V, VDDD from 1.08 to 1.32 V, -40 to",
                       "85 C and IREF within 3 % of 31.75 uA. The locked corners tt, slow_cold and fast_hot",
                       "move the MOS corner, temperature, both supplies and the passives together. The",
                       "crossed corners below combine those ends in ways that the locked corners do not, and CI",
                       "does not run them.", *netlists)
+    if notes.strip():
+        text += notes.strip().splitlines() + [""]
     text += bench_section(rows, extracted)
     text += corner_section(corners)
     text += results_section(corners, rows, result)
@@ -466,6 +470,7 @@ def main(argv):
     parser.add_argument("config")
     parser.add_argument("values", nargs="+", help="BENCH/spec/values.csv, with BENCH/record.txt beside spec/")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--notes", help="findings written by hand, placed after the first paragraph")
     args = parser.parse_args(argv[1:])
 
     try:
@@ -477,7 +482,11 @@ def main(argv):
             runs.append((record_of(path), run_times(path)))
         folders = [Path(path).parent for path in args.values]
         extracted = {row["figure"].split(".")[0]: extracted_cells(folders, row["figure"].split(".")[0]) for row in rows}
-        text = document(corners, rows, judge(corners, rows, found, folders), runs, extracted)
+        try:
+            notes = Path(args.notes).read_text() if args.notes else ""
+        except OSError as error:
+            raise TableError(f"cannot read the notes: {error}") from None
+        text = document(corners, rows, judge(corners, rows, found, folders), runs, extracted, notes)
     except TableError as error:
         print(f"corners_table: {error}", file=sys.stderr)
         return 1

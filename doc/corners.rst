@@ -1,3 +1,6 @@
+.. written by benches/corners_table.py (make crossed) from the runs listed at the end;
+   the paragraphs after the first come from corners/notes.rst
+
 Crossed corners
 ===============
 
@@ -7,13 +10,16 @@ MOS corner, temperature, both supplies and the passives together. The crossed co
 below combine those ends in ways that the locked corners do not, and CI does not run them.
 Every testbench ran on the extracted array, and no run draws mismatch.
 
-Every run gave its figures and no figure misses its limit; base_skew, a design target,
-is beyond its 30 ps at every crossing, as at the locked corners. An earlier pass had
-operating points that ngspice could not find at ``ff_hot_low_supply`` and ``sf_hot``, in
-func and hdrm at both; their cause was the extracted switches' self-heating, which
-Magic's netlist turned on where the schematic has it off, and the array is now simulated
-with it off (see the failure record). hdrm is not run at the two IREF -3 % corners,
-because the deck sets IREF to +3 % itself, the end with the larger base drops.
+Every run gave its figures and no figure misses its limit. base_skew, a design target,
+is beyond its 30 ps at every crossing, as at the locked corners. An earlier pass lost
+operating points at ``ff_hot_low_supply`` and ``sf_hot`` in func and hdrm, because
+Magic's netlist turned the extracted switches' self-heating on where the schematic has it
+off. The array is now simulated with it off (see the failure record).
+
+hdrm sets IREF to +3 %, the end with the larger base drops, unless the corner sets IREF
+itself, so it ran at -3 % at ``tt_iref_low`` and ``slow_cold_iref_low``. Its runs come
+from a later commit than the other testbenches, with a shorter code pattern that moved its
+figures by under 0.01 % at tt.
 
 Testbenches
 -----------
@@ -240,7 +246,7 @@ for a design target), and a blank cell was not run at that corner.
      - **80.49**
      - 184.4
      - 0.8221
-     - 0.8759
+     - 0.876
      - 1.387
      - 5.138e-05
      - 0.1267
@@ -265,8 +271,8 @@ for a design target), and a blank cell was not run at that corner.
      - 0.89
      - **115.5**
      - 188.8
-     - 0.9048
-     - 0.9801
+     - 0.9049
+     - 0.98
      - 1.53
      - 3.021e-05
      - 0.1518
@@ -318,8 +324,8 @@ for a design target), and a blank cell was not run at that corner.
      - **96.71**
      - 185.7
      - 0.9538
-     - 0.9296
-     - 1.519
+     - 0.9297
+     - 1.52
      - 8.921e-05
      - 0.06568
    * - ``tt_cold_vdda_low_vddd_high``
@@ -330,7 +336,7 @@ for a design target), and a blank cell was not run at that corner.
      - 0.7935
      - **100.2**
      - 147.2
-     - 0.6387
+     - 0.6386
      - 1.062
      - 1.32
      - 1.748e-10
@@ -344,7 +350,7 @@ for a design target), and a blank cell was not run at that corner.
      - **99.38**
      - 212.6
      - 0.785
-     - 0.9085
+     - 0.9086
      - 1.369
      - 0.0001925
      - 0.05103
@@ -370,7 +376,7 @@ for a design target), and a blank cell was not run at that corner.
      - **94.41**
      - 188.4
      - 0.974
-     - 0.9032
+     - 0.9033
      - 1.509
      - 0.0001927
      - 0.04283
@@ -382,10 +388,10 @@ for a design target), and a blank cell was not run at that corner.
      - 0.8389
      - **95.92**
      - 172.5
-     -
-     -
-     -
-     -
+     - 0.8263
+     - 0.9681
+     - 1.383
+     - 3.569e-06
      -
    * - ``tt_iref_high``
      - 0.03171
@@ -408,10 +414,10 @@ for a design target), and a blank cell was not run at that corner.
      - 1.005
      - **111.3**
      - 194.9
-     -
-     -
-     -
-     -
+     - 0.6593
+     - 1.045
+     - 1.209
+     - 1.832e-10
      -
    * - ``fast_hot_iref_high``
      - 0.02264
@@ -422,7 +428,7 @@ for a design target), and a blank cell was not run at that corner.
      - **83.03**
      - 174.2
      - 0.98
-     - 0.9013
+     - 0.9012
      - 1.53
      - 5.142e-05
      - 0.1517
@@ -435,9 +441,6 @@ These rows are left out at some corners:
    * - rows
      - not run at
      - reason
-   * - ``emitter_min``, ``vce_max``, ``lv_stress`` and ``hbt_reverse``
-     - ``tt_iref_low`` and ``slow_cold_iref_low``
-     - The headroom testbench sets IREF to +3 % in every run, so it cannot reach IREF at -3 % without a change to the deck.
    * - ``pd_current``
      - ``ss_cold_high_supply``, ``ss_cold_passives_bcs``, ``sf_cold``, ``fs_cold``, ``tt_cold_vdda_low_vddd_high``, ``tt_cold_vdda_high_vddd_low``, ``tt_iref_low``, ``tt_iref_high`` and ``slow_cold_iref_low``
      - The specification states power-down current at 85 C, where leakage is largest.
@@ -510,7 +513,7 @@ The worst figure of each row over the corners at which it has one:
      - ``hdrm.ve_min_v``
      - at least 0.5
      - V
-     - 0.6387
+     - 0.6386
      - ``tt_cold_vdda_low_vddd_high``
      - met
    * - ``vce_max``
@@ -603,11 +606,16 @@ figure misses its limit.
      - 22
      - 0
    * - ``signoff sim corners/crossed.toml hdrm -j 3 --out build/crossed/hdrm``
-     - Sun Dec 20 15:48:58 UTC 2026
-     - 76044e7
-     - 14
-     - 2053
-     - 12
+     - Sun Dec 20 18:58:59 UTC 2026
+     - 775b426
+     - 16
+     - 1495
+     - 9
      - 0
 
-The 85 runs took 16285 s of ngspice time and 100 minutes of wall time in all.
+The 87 runs took 15728 s of ngspice time and 97 minutes of wall time in all.
+
+Each run used the testbenches and netlists as they stood in the working tree when it
+started, not as committed:
+
+* ``hdrm`` saw these files change while it ran: ``benches/corners_table.py``.

@@ -118,15 +118,16 @@ reviewed, and the design carries the fix. The last column names the run in
        record on the source size).
      - dnl_carry_3sigma (lin.dnl_carry_lsb, 3 sigma over 30 samples) at every corner
    * - L3
-     - CI took 213 CPU minutes of ngspice, four times the plan's estimate, and would pass
+     - CI took 213 CPU minutes of ngspice, four times the plan's estimate, and would miss
        CI's limit on a machine four times slower per core.
      - CI at risk
      - Step limits set where the transient benches had them at the print step, lin
        stepped through the 64 codes in one transient, hdrm split into a run for the code
        pattern and operating points for power-down, wake started from the power-down
-       operating point, and loose truncation tolerances where the figures read settled
-       levels (failure records on the step limits and on CI time). The aim of 75 CPU
-       minutes is not met yet.
+       operating point, loose truncation tolerances where the figures read settled
+       levels, and a shorter hdrm code pattern (failure records on the step limits and on
+       CI time). A DC sweep for lin, the KLU solver and a looser func tolerance were tried
+       and failed at a corner. The aim of 75 CPU minutes is not met.
      - README run-time table from the CI log
    * - L4
      - The pin table says that PD works while VDDD is absent, and nothing simulated it.

@@ -177,3 +177,19 @@ def test_row_voided_by_a_failed_run_is_read_from_the_runs(project):
 ])
 def test_netlists_named_as_run(extracted, start):
     assert corners_table.netlist_words(extracted)[0].startswith(start)
+
+
+def test_notes_follow_the_first_paragraph(project):
+    (project / "notes.rst").write_text("Found by hand at the cold corner.\n")
+    result = run_script(project, project / "settle" / "spec" / "values.csv", "--notes", project / "notes.rst")
+    assert result.returncode == 0, result.stderr
+    text = (project / "corners.rst").read_text()
+    assert text.startswith(".. written by benches/corners_table.py")
+    assert text.index("does not run them.") < text.index("Found by hand") < text.index("Testbenches")
+
+
+def test_missing_notes_fail(project):
+    result = run_script(project, project / "settle" / "spec" / "values.csv", "--notes", project / "notes.rst")
+    assert result.returncode != 0
+    assert "cannot read the notes" in result.stderr
+    assert not (project / "corners.rst").exists()

@@ -256,6 +256,7 @@ present, and calls `make test`.
 | `layout/` | `dac_array.py`, the array's layout script, `plot_array.py`, its picture, and `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate |
 | `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script and the table writers |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
-| `corners/` | `crossed.toml`, the crossed corners, which CI does not run |
-| `tests/` | pytest tests of the project's own measurements, stimulus and table writers, and the planted faults |
+| `corners/` | `crossed.toml`, the crossed corners, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
+| `model/` | `dac_model.py`, the Python model of the DAC's static errors, step responses and noise, with its SFDR and linearity figures; the benches that feed it block figures are not written yet |
+| `tests/` | pytest tests of the project's own measurements, stimulus and table writers, the model, and the planted faults |
 | `doc/` | design review table, the record of design failures, the crossed corners and the array's picture |
