@@ -36,9 +36,15 @@ def within(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def describe(netlist, array_extracted):
+# benches whose figure comes from the error model, built from a transistor run
+MODEL_BENCHES = {"agree", "sfdr"}
+
+
+def describe(netlist, array_extracted, model=False):
     """The source as the README states it: signoff's netlist word, with the array named where a
     bench of a configuration of kind models simulates it extracted beside schematic blocks."""
+    if model:
+        return "model, from " + describe(netlist, array_extracted)
     if netlist == "layout":
         return "extracted"
     if netlist == "schematic" and array_extracted:
@@ -63,7 +69,7 @@ def table(config, values_csv, extracted=()):
                 continue
             value = worst(row, [value for value, _ in measured])
             bench = row["figure"].split(".")[0]
-            sources.update(describe(source, bench in extracted) for _, source in measured)
+            sources.update(describe(source, bench in extracted, bench in MODEL_BENCHES) for _, source in measured)
             states.append(within(row, value))
             cells.append(f"{value:.4g}")
         status = "not measured" if not states else "met" if all(states) else "missed"

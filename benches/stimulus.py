@@ -67,11 +67,36 @@ def static_lines(hold=STATIC_HOLD):
     return lines
 
 
+# agree holds codes 63 and 0 once more after the 64 codes, drawing a test current from
+# each output in turn: from the output that carries no bit it gives the load resistance,
+# from the one that carries them all it gives the bits' output conductance as well
+TEST_CURRENT = 50e-6
+TEST_PHASES = [(63, "p"), (63, "n"), (0, "n"), (0, "p")]
+
+
+def agree_lines(hold=STATIC_HOLD):
+    """Driver-input levels for codes 0 to 63 and the test phases, and the test currents."""
+    codes = list(range(64)) + [code for code, _ in TEST_PHASES]
+    lines = [f"* codes 0 to 63, then 63, 63, 0 and 0 with a test current, {hold * 1e9:g} ns each, "
+             "written by benches/stimulus.py",
+             f".param stim_end={len(codes) * hold:.4e} test_current={TEST_CURRENT:g}"]
+    for bit in range(5, -1, -1):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vin{bit} in{bit} 0 pwl({pwl(levels, 0.0, hold)})")
+        lines.append(f"vinb{bit} inb{bit} 0 pwl({pwl([1 - level for level in levels], 0.0, hold)})")
+    for side in "pn":
+        drawn = [0] * 64 + [int(output == side) for _, output in TEST_PHASES]
+        points = pwl(drawn, 0.0, hold).replace("vddd", "test_current")
+        lines.append(f"itest{side} out{side} 0 pwl({points})")
+    return lines
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] != "lin":
+    if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] not in ("lin", "agree"):
         sys.exit("usage: stimulus.py BENCH OUTPUT")
-    if argv[1] == "lin":
-        Path(argv[2]).write_text("\n".join(static_lines()) + "\n")
+    if argv[1] in ("lin", "agree"):
+        lines = static_lines() if argv[1] == "lin" else agree_lines()
+        Path(argv[2]).write_text("\n".join(lines) + "\n")
         return
     codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
 

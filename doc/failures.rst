@@ -321,3 +321,21 @@ and the circuit unchanged unless named:
   toggling in place of four and six: 6,036 iterations against 9,434 and 73 s against 98 s
   at tt, 85 C, 1.89 V, and ve_min_v, vce_max_v, vlv_max_v and vbe_rev_max_v within 0.01 %
   at tt at both temperatures and both supply ends. Taken.
+- lin with slower code edges, so that fewer time points follow each edge: with 2 ns ramps
+  every run stopped with "timestep too small" at the first or second code change, with
+  the extracted array and with the schematic one. With the schematic array it did the
+  same with the HBTs modelled as Gummel-Poon devices, with the rppd resistors as plain
+  resistors, and with VBIC's thermal node removed (each tried alone, in scratch copies of
+  the deck). A small circuit of the bias, two drivers, three units and the loads did the
+  same, and ran through with a 1 ns step limit, with trtol 7, or without the 0.2 pF
+  output loads. With the rising input of each pair ramped before the falling one, so
+  that the pair never has both inputs at mid-level, the small circuit and lin ran
+  through, but lin still took 18 time points a code (4,975 iterations), because each
+  ramp end is a breakpoint after which the step starts again near 0.1 ns. Written as
+  behavioural sources without breakpoints, lin stopped before the first change: the step
+  had grown to 13 ns by 26 ns, the next one, about 26 ns long, spanned the first code
+  change and failed, and every shorter retry failed down to 1e-20 s although nothing
+  before the change had moved. A failed Newton attempt over a long step leaves the run
+  unable to converge at any step, and the cause inside the simulator was not found. The
+  failures of trtol 400 and 100 in func and of the 40 ns step limit in lin ended the same
+  way, with steps near 1e-20 s. lin keeps its 50 ps edges and 10 ns limit.

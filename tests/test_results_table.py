@@ -23,6 +23,12 @@ max = 0.5
 unit = "LSB"
 
 [[spec]]
+name = "model_agree"
+figure = "agree.err_max_lsb"
+max = 0.1
+unit = "LSB"
+
+[[spec]]
 name = "emitter_min"
 figure = "hdrm.ve_min_v"
 min = 0.5
@@ -44,13 +50,13 @@ def test_worst_follows_the_limit_direction(tmp_path, order):
                ("emitter_min", "slow_cold temp=85 vdd=1.89", 0.93)][::order]
     lines = write(tmp_path, records)
     assert lines[2] == "| settle | at most 2 | ns | 1.9 |  |  | met | schematic |"
-    assert lines[4] == "| emitter_min | at least 0.5 | V |  | 0.61 |  | met | schematic |"
+    assert lines[5] == "| emitter_min | at least 0.5 | V |  | 0.61 |  | met | schematic |"
 
 
 def test_a_value_over_the_limit_is_missed(tmp_path):
     lines = write(tmp_path, [("settle", "fast_hot", 2.4), ("settle", "tt", 0.5)])
     assert lines[2] == "| settle | at most 2 | ns | 0.5 |  | 2.4 | missed | schematic |"
-    assert lines[4] == "| emitter_min | at least 0.5 | V |  |  |  | not measured | none |"
+    assert lines[5] == "| emitter_min | at least 0.5 | V |  |  |  | not measured | none |"
 
 
 def test_missing_values_file_fails(tmp_path):
@@ -62,7 +68,7 @@ def test_missing_values_file_fails(tmp_path):
 def test_source_names_the_extracted_array_only_for_its_benches(tmp_path):
     lines = write(tmp_path, [("settle", "tt", 0.8), ("emitter_min", "tt temp=85 vdd=1.89", 0.9)], extracted=["settle"])
     assert lines[2].endswith("| met | extracted array |")
-    assert lines[4].endswith("| met | schematic |")
+    assert lines[5].endswith("| met | schematic |")
 
 
 def test_a_drawn_block_reads_extracted(tmp_path):
@@ -80,3 +86,9 @@ def test_a_statistic_row_keys_on_its_corner(tmp_path):
 def test_a_two_sided_row_shows_the_value_nearest_a_bound(tmp_path, order):
     lines = write(tmp_path, [("carry", "tt", -0.41), ("carry", "tt", 0.3)][::order])
     assert lines[3] == "| carry | at least -0.5 and at most 0.5 | LSB | -0.41 |  |  | met | schematic |"
+
+
+def test_model_rows_name_the_model_and_its_netlist(tmp_path):
+    lines = write(tmp_path, [("model_agree", "tt sample 1", 0.004), ("settle", "tt", 0.8)], extracted=("agree",))
+    assert lines[4] == "| model_agree | at most 0.1 | LSB | 0.004 |  |  | met | model, from extracted array |"
+    assert lines[2] == "| settle | at most 2 | ns | 0.8 |  |  | met | schematic |"

@@ -94,6 +94,40 @@ configurations simulate that netlist (`extracted` in their `dac_array` cell). Th
 BP0 up to 120 fF on BP5 (3.8 to 9.3 fF per unit), 31.7 fF between BP5 and BP4 and
 between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
 
+## Error model
+
+`model/dac_model.py` describes the output as the sum of the bit currents in the two
+loads. Bit k carries I_k into OUTN when it is set and into OUTP when it is clear, and
+leaks L_k into the other output. Its current follows the voltage of the output it flows
+into, I_k + G_k (V - V_REF), so each output is the solution of one linear equation,
+
+    V_N = (VDDA - R_N (sum over set bits of I_k - G_k V_REF + sum over clear bits of L_k))
+          / (1 + R_N x sum over set bits of G_k)
+
+and likewise for V_P with the bits reversed. The model also shapes each bit's change by
+its own rise and fall response, adds noise from a .noise density as a seeded sequence
+(an estimate, because ngspice's devices are silent in transient), and gives the SFDR of
+coherent tones. Its tests cover an ideal DAC, known weight errors, a known delay on one
+bit and damaged parameter files.
+
+The agree bench (`benches/agree.py`, a command bench) runs the core once with the
+mismatch seed of its sample, through the 64 codes as lin does and then four more holds in
+which a 50 uA test current is drawn from one output. The holds give the model its
+parameters: R_P and R_N from the test current on the output that carries no bit, the
+units' total conductance from the test current on the output that carries all 63, the
+total leakage from the drop on the output that carries no bit, and each bit's current
+from the codes in which it is alone on OUTN and alone on OUTP, averaged. Conductance and
+leakage are shared among the bits by unit count. The model's 64 levels are then held
+against the transistors' own, and agree.err_max_lsb is the largest difference. The
+total conductance read this way came out between -1.3 and +0.1 uS over the five samples
+at tt. A negative total cannot be the units' own; the rppd loads' dependence on their
+voltage, which the model does not hold, is the likely cause and was not checked. The
+step responses and the noise, which the sfdr bench needs, are not extracted yet.
+
+The planted fault `tests/faults/bias_on_output.patch` puts the bias cell's supply pin
+on OUTP, so every bit's current follows the code of the others. In a trial run at tt
+without mismatch the model built from single bits missed the transistors by 7.3 LSB.
+
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
@@ -254,9 +288,9 @@ present, and calls `make test`.
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
 | `layout/` | `dac_array.py`, the array's layout script, `plot_array.py`, its picture, and `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate |
-| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script and the table writers |
+| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script, `agree.py` (the agree bench's command) and the table writers |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
 | `corners/` | `crossed.toml`, the crossed corners, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
-| `model/` | `dac_model.py`, the Python model of the DAC's static errors, step responses and noise, with its SFDR and linearity figures; the benches that feed it block figures are not written yet |
+| `model/` | `dac_model.py`, the Python model of the DAC's static errors, step responses and noise, with its SFDR and linearity figures |
 | `tests/` | pytest tests of the project's own measurements, stimulus and table writers, the model, and the planted faults |
 | `doc/` | design review table, the record of design failures, the crossed corners and the array's picture |
