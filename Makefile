@@ -1,6 +1,6 @@
 CELLS    := dac_unit dac_bias dac_latch dac_driver dac_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-STIMULI  := $(patsubst %,build/stim/%.inc,func settle power hdrm lin agree)
+STIMULI  := $(patsubst %,build/stim/%.inc,func settle power hdrm lin agree sfdr)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/dac.toml
 XSCHEM    = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 ARRAY    := signoff/dac_array.toml
-BENCHES  := func lin settle wake pdcur power hdrm noise mismatch agree
+BENCHES  := func lin settle wake pdcur power hdrm noise mismatch agree sfdr
 
 .PHONY: all netlist test clean
 

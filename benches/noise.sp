@@ -64,6 +64,9 @@ foreach bit 0 1 2 3 4
   alter vinb$bit dc = $&vddd_level
 end
 noise v(outp,outn) vhost dec 20 1k 125meg
+setplot previous
+wrdata noise.dat onoise_spectrum
+setplot next
 let vn_rms_uv = onoise_total * 1e6
 let vn_rms_lsb = onoise_total * 63 / (high - low)
 print vn_rms_uv vn_rms_lsb

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Elapsed ngspice time of every bench run of one or more sign-offs, from the rusage line of each run.log."""
+"""Elapsed ngspice time of every bench run of one or more sign-offs, from the rusage line of each deck's log."""
 import re
 import sys
 from collections import defaultdict
@@ -27,8 +27,11 @@ def collect(folder):
             continue
         where = [part for part in parts[:-3] if part != "spec"]
         group = f"{folder.name} {'/'.join(where)}" if where else folder.name
-        times = ELAPSED.findall(log.read_text(errors="replace"))
-        found[(group, parts[-3], corner_of(parts[-2]))].append(float(times[-1]) if times else None)
+        # a command bench may run more decks beside run.sp, each logging to its own NAME.log
+        logs = [log] + [deck.with_suffix(".log") for deck in sorted(log.parent.glob("*.sp")) if deck.stem != "run"]
+        last = [ELAPSED.findall(path.read_text(errors="replace"))[-1:] if path.exists() else [] for path in logs]
+        total = sum(float(times[0]) for times in last) if all(last) else None
+        found[(group, parts[-3], corner_of(parts[-2]))].append(total)
     return found
 
 

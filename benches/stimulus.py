@@ -19,7 +19,13 @@ SEQUENCES = {
     # two periods of each static code and three of full-scale toggling, where four and
     # six gave the same ve_min and vce_max within 0.01 % at tt, -40 and 85 C, 1.71 and 1.89 V
     "hdrm": [0] * 2 + [63] * 2 + [0, 63] * 3 + [31, 32] * 3,
+    # each bit set alone for a period and cleared again, then full scale and zero, each
+    # held a second period with a test current drawn from the output that carries no bit
+    "sfdr": [0] + [code for bit in range(6) for code in (1 << bit, 0)] + [63, 63, 0, 0],
 }
+
+# periods of the sfdr sequence with a test current, and the output that it is drawn from
+SFDR_TESTS = {14: "p", 16: "n"}
 
 
 def func_codes():
@@ -91,6 +97,16 @@ def agree_lines(hold=STATIC_HOLD):
     return lines
 
 
+def test_lines(codes, tests):
+    """Test current sources that draw TEST_CURRENT from an output in the periods given."""
+    lines = [f".param test_current={TEST_CURRENT:g}"]
+    for side in "pn":
+        drawn = [int(tests.get(period) == side) for period in range(len(codes))]
+        points = pwl(drawn, 0.0).replace("vddd", "test_current")
+        lines.append(f"itest{side} out{side} 0 pwl({points})")
+    return lines
+
+
 def main(argv):
     if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] not in ("lin", "agree"):
         sys.exit("usage: stimulus.py BENCH OUTPUT")
@@ -102,7 +118,10 @@ def main(argv):
 
     # hdrm's clock stays low after its last period; its power-down points are
     # operating points, which see the clock and data at their levels at time zero
-    Path(argv[2]).write_text("\n".join(deck_lines(codes, held=argv[1] == "hdrm")) + "\n")
+    lines = deck_lines(codes, held=argv[1] == "hdrm")
+    if argv[1] == "sfdr":
+        lines += test_lines(codes, SFDR_TESTS)
+    Path(argv[2]).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

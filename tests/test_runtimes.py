@@ -65,3 +65,13 @@ def test_a_log_beside_no_deck_is_not_an_ngspice_run(tmp_path):
     (fault / "run.log").write_text("patching file spice/dac_array.spice\n")
     found = runtimes.collect(tmp_path)
     assert list(found) == [(tmp_path.name, "func", "tt")]
+
+
+def test_a_command_bench_adds_the_time_of_each_deck(tmp_path):
+    write_run(tmp_path, "sfdr", "tt_sample_1", "Total elapsed time (seconds) = 2 \nTotal elapsed time (seconds) = 80 \n")
+    run = tmp_path / "spec" / "sfdr" / "tt_sample_1"
+    (run / "noise.sp").write_text("* deck\n")
+    (run / "noise.log").write_text("Total elapsed time (seconds) = 9.5 \n")
+    assert runtimes.collect(tmp_path)[(tmp_path.name, "sfdr", "tt")] == [89.5]
+    (run / "noise.log").unlink()
+    assert runtimes.collect(tmp_path)[(tmp_path.name, "sfdr", "tt")] == [None]

@@ -121,8 +121,20 @@ leakage are shared among the bits by unit count. The model's 64 levels are then 
 against the transistors' own, and agree.err_max_lsb is the largest difference. The
 total conductance read this way came out between -1.3 and +0.1 uS over the five samples
 at tt. A negative total cannot be the units' own; the rppd loads' dependence on their
-voltage, which the model does not hold, is the likely cause and was not checked. The
-step responses and the noise, which the sfdr bench needs, are not extracted yet.
+voltage, which the model does not hold, is the likely cause and was not checked.
+
+The sfdr bench (`benches/sfdr.py`) runs the whole macro at 250 MS/s with the mismatch seed
+of its sample, setting each bit alone for one clock period and clearing it again, then
+holding full scale and zero with the test current as above. Each bit's rise and fall
+response is read from the clock edge that takes it to the end of its period, so the
+latch, driver and switch delays, the skew between bits and the output pole all enter the
+model. The bit currents come from the periods in which each bit is alone. A second run,
+the noise bench's deck, gives the output noise density of the core at midscale from
+.noise. The model then plays coherent full-scale sines of 1024 samples near 5, 15, 30,
+45 and 60 MHz (sfdr.sfdr_60_dbc) and near 80, 100 and 120 MHz as well
+(sfdr.sfdr_nyq_dbc), each with a seeded noise sequence, and reads the largest spur from
+DC to 125 MHz. The model omits the output conductance in this bench, which the agree
+bench shows to be small.
 
 The planted fault `tests/faults/bias_on_output.patch` puts the bias cell's supply pin
 on OUTP, so every bit's current follows the code of the others. In a trial run at tt
