@@ -104,3 +104,24 @@ array-png: gds
 extracted: gds
 	signoff extract layout/extract.toml dac_array
 	python3 layout/extracted.py build/extracted/dac_array.spice build/netlist/dac_array_extracted.spice
+
+# long model records, outside CI: the linearity yield from the unit sigma that the
+# mismatch bench measures at each corner, and the SFDR against output frequency from
+# one sfdr run at each corner
+LONG    := build/long
+CORNERS := tt slow_cold fast_hot
+
+.PHONY: yield spectrum
+
+yield: netlist extracted
+	@mkdir -p $(LONG)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) mismatch --corner $$corner --out $(LONG)/mismatch_$$corner || exit 1; done
+	python3 model/long_records.py yield $(CORNERS:%=$(LONG)/mismatch_%/spec/values.csv) -o doc/yield.rst
+
+spectrum: netlist extracted
+	@mkdir -p $(LONG)
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0 --out $(LONG)/sfdr_tt
+	signoff sim $(CONFIG) sfdr --corner slow_cold --samples 0 --out $(LONG)/sfdr_slow_cold
+	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
+	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst

@@ -143,13 +143,15 @@ without mismatch the model built from single bits missed the transistors by 7.3 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit 76044e7 on 2026-12-20, and was written by
+`.ci/run` (`make test`) in a clean clone of commit bbd699a on 2026-12-20, and was written by
 `benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`. Every row
 of the macro is simulated with the array extracted from its layout (capacitance only, the
 switches' self-heating off as in the schematic) and
 the other blocks as schematics with estimated wire loads, except unit_sigma, which
-simulates separate unit cells from the schematic. Rows with samples give the worst of their
-30 (or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma
+simulates separate unit cells from the schematic. model_agree, sfdr_60 and sfdr_nyquist
+come from the error model, built in each run from that run's transistor simulation with
+the array extracted. Rows with samples give the worst of their
+30 (or 5, or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma
 of the signed carry DNL over the 30 seeds, and the headroom rows give the worst of their
 four supply and temperature ends.
 
@@ -173,9 +175,9 @@ headroom point with mismatch. base_skew and noise are design targets that gate n
 | power | at most 5 | mW | 3.904 |  |  | met | extracted array |
 | emitter_min | at least 0.5 | V | 0.6474 | 0.645 | 0.6639 | met | extracted array |
 | vce_max | at most 1.4 | V | 1.066 | 1.067 | 1.053 | met | extracted array |
-| model_agree | at most 0.1 | LSB |  |  |  | not measured | none |
-| sfdr_60 | at least 35 | dBc |  |  |  | not measured | none |
-| sfdr_nyquist | at least 35 | dBc |  |  |  | not measured (stretch) | none |
+| model_agree | at most 0.1 | LSB | 0.008869 |  |  | met | model, from extracted array |
+| sfdr_60 | at least 35 | dBc | 51.53 | 50.84 | 51.53 | met | model, from extracted array |
+| sfdr_nyquist | at least 35 | dBc | 49.56 | 47.79 | 49.6 | met (stretch) | model, from extracted array |
 | full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.014 | met | extracted array |
 | unit_sigma | at most 1.5 | % | 0.8155 | 0.9934 | 0.7031 | met | schematic |
 | dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | -0.2009 | -0.2473 | -0.173 | met | extracted array |
@@ -186,90 +188,110 @@ headroom point with mismatch. base_skew and noise are design targets that gate n
 | noise | at most 0.01 | LSB | 0.004261 | 0.003889 | 0.004529 | met (stretch) | extracted array |
 | emitter_min_mismatch | at least 0.5 | V |  | 0.6289 |  | met | extracted array |
 
-The verdicts of that run were `SIGNOFF PASS` for `signoff/dac_array.toml` and `SIGNOFF OPEN` for `signoff/dac.toml`, with every locked transistor row met at every corner. model_agree and sfdr_60 are not measured because the error model is not
-written yet, and they stand in `signoff/pending` with the model, its planted fault and the
-datasheet. The planted circuit fault (`tests/faults/msb_31_units.patch`, applied to the
-array netlist and the layout script, with the GDS and the extracted netlist made again)
-failed function_tt, and the planted layout fault (`tests/faults/layout_base_swap.patch`,
-with the GDS drawn again) failed lvs. The base skew misses its 30 ps target at every
-corner with the extracted array. hdrm's code pattern carries a 1 nS node shunt, which its
-operating point needed at tt, 85 C, 1.89 V while the extracted switches ran with
-self-heating on; its power-down points are operating points without the shunt, the state
-a long power-down ends in. With the clock and data moving during power-down, the drains of the drivers'
-input pairs were lifted above 1.65 V in a trial run, a case that no row judges yet. All
-three are described in the failure record.
+The verdicts of that run were `SIGNOFF PASS` for both `signoff/dac_array.toml` and
+`signoff/dac.toml`, with every locked row met at every corner. The error model agrees with
+the transistors within 0.0089 LSB over the five seeds at tt, and gives an SFDR of at least
+50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz at every corner, both near the 51.6 and
+49.7 dBc of an ideal 6-bit converter for the same tones, so the quantisation sets the
+spurs. The planted circuit faults failed their rows: `tests/faults/msb_31_units.patch`
+(applied to the array netlist and the layout script, with the GDS and the extracted
+netlist made again) failed function_tt, and `tests/faults/bias_on_output.patch` failed
+model_agree with 7.2 to 7.8 LSB. The planted layout fault
+(`tests/faults/layout_base_swap.patch`, with the GDS drawn again) failed lvs.
+`signoff/pending` still holds the model's long records and the datasheet, which no row
+of signoff judges.
+
+The base skew misses its 30 ps target at every corner with the extracted array. hdrm's
+code pattern carries a 1 nS node shunt, which its operating point needed at tt, 85 C,
+1.89 V while the extracted switches ran with self-heating on; its power-down points are
+operating points without the shunt, the state a long power-down ends in. With the clock
+and data moving during power-down, the drains of the drivers' input pairs were lifted
+above 1.65 V in a trial run, a case that no row judges yet. All three are described in
+the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
 violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
 the major-carry step settled in 0.837, 1.002 and 0.723 ns at tt, slow_cold and fast_hot.
 
-Against the CI run of cc1ac8a, two changes of 76044e7 move figures. The extracted switches
-now run without self-heating, as the schematic has them: that moved function at slow_cold
-from 0.0309 to 0.0378 LSB and emitter_min at fast_hot from 0.657 to 0.664 V. Together
-with the step limits and tolerances of the benches, every other figure moved by at most
-0.7 %, base_skew aside, which the settle bench's tolerance moved by 2.2 %. The
-power-down points now read the resting levels of the floating nodes: lv_stress rose from
-1.378, 1.316 and 1.439 V to 1.509, 1.489 and 1.530 V, and hbt_reverse from 0 to at most
-0.6 mV. Both are described in the failure record.
+Against the CI run of 76044e7, every row that both runs hold reads the same to the four
+digits of the table, so hdrm's shorter code pattern (failure record on CI time) moved none
+of them.
+
+Outside CI, `make yield` drew 10,000 sets of 63 unit currents at each corner with the unit
+sigma that the mismatch bench measured there (0.76 %, 0.92 % and 0.66 % at tt, slow_cold and
+fast_hot), and every draw held DNL and INL within 0.5 LSB (`doc/yield.rst`). The largest
+DNL over the draws, 0.29 LSB at slow_cold, is near the 0.22 LSB worst of lin's 30
+transistor seeds there, but the model's 99th percentile (0.19 LSB) lies below that worst.
+The draws hold only the units' mismatch, and the transistors' seeds also move the
+switches, the drivers and the loads, so the model's yield is likely optimistic; this was
+not checked further. `make spectrum` played 21 tones from 1 to 124 MHz
+through the model of one sfdr run at each corner, without mismatch, and read 48.7 to
+54.3 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
 ### Run time
 
 ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
 printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
 eight runs shared the eight cores, with nothing else running on the machine. The whole
-`.ci/run` took 26 minutes of wall time.
+`.ci/run` took 30 minutes of wall time.
 
 | runs of | bench | corner | runs | seconds |
 |---|---|---|---|---|
-| dac | func | fast_hot | 1 | 398 |
-| dac | func | slow_cold | 1 | 352 |
-| dac | func | tt | 1 | 391 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 98 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 100 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 132 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 107 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 297 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 92 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 96 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 102 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 109 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 124 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 105 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 105 |
-| dac | lin | fast_hot | 30 | 1130 |
-| dac | lin | slow_cold | 30 | 1199 |
-| dac | lin | tt | 30 | 1170 |
+| dac | agree | tt | 5 | 233 |
+| dac | func | fast_hot | 1 | 400 |
+| dac | func | slow_cold | 1 | 360 |
+| dac | func | tt | 1 | 407 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 91 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 93 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 119 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 90 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 283 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 84 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 85 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 95 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 91 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 94 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 84 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 92 |
+| dac | lin | fast_hot | 30 | 1370 |
+| dac | lin | slow_cold | 30 | 1344 |
+| dac | lin | tt | 30 | 1201 |
 | dac | mismatch | fast_hot | 2 | 2 |
 | dac | mismatch | slow_cold | 2 | 4 |
-| dac | mismatch | tt | 2 | 2 |
-| dac | noise | fast_hot | 1 | 10 |
-| dac | noise | slow_cold | 1 | 10 |
-| dac | noise | tt | 1 | 11 |
-| dac | pdcur | fast_hot | 1 | 40 |
-| dac | power | tt | 1 | 107 |
-| dac | settle | fast_hot | 1 | 118 |
-| dac | settle | slow_cold | 1 | 100 |
-| dac | settle | tt | 1 | 106 |
-| dac | wake | fast_hot | 1 | 171 |
-| dac | wake | slow_cold | 1 | 165 |
-| dac | wake | tt | 1 | 179 |
-| dac faults/msb_31_units/run | func | tt | 1 | 408 |
-| dac_array | settle | fast_hot | 1 | 114 |
-| dac_array | settle | slow_cold | 1 | 117 |
-| dac_array | settle | tt | 1 | 118 |
-| total | | | 128 | 7892 |
+| dac | mismatch | tt | 2 | 3 |
+| dac | noise | fast_hot | 1 | 13 |
+| dac | noise | slow_cold | 1 | 14 |
+| dac | noise | tt | 1 | 16 |
+| dac | pdcur | fast_hot | 1 | 41 |
+| dac | power | tt | 1 | 123 |
+| dac | settle | fast_hot | 1 | 134 |
+| dac | settle | slow_cold | 1 | 116 |
+| dac | settle | tt | 1 | 119 |
+| dac | sfdr | fast_hot | 5 | 632 |
+| dac | sfdr | slow_cold | 5 | 440 |
+| dac | sfdr | tt | 5 | 472 |
+| dac | wake | fast_hot | 1 | 199 |
+| dac | wake | slow_cold | 1 | 201 |
+| dac | wake | tt | 1 | 198 |
+| dac faults/bias_on_output/run | agree | tt | 5 | 196 |
+| dac faults/msb_31_units/run | func | tt | 1 | 354 |
+| dac_array | settle | fast_hot | 1 | 112 |
+| dac_array | settle | slow_cold | 1 | 114 |
+| dac_array | settle | tt | 1 | 117 |
+| total | | | 153 | 10237 |
 
-The 128 runs took 7,892 s, 132 CPU minutes of ngspice, against 356 CPU minutes and 59
-minutes of wall time in the CI run of cc1ac8a. That still misses the aim of 75 CPU
-minutes and 20 minutes of wall time for both configurations. A Newton iteration of the
-core with the extracted array takes about 6 ms on this machine, 70 % of it in loading
-about 250 PSP MOSFETs and 198 VBIC HBTs. lin's 90 mismatch runs are now 44 % of the total
-at about 39 s a run, near the floor of a transient that steps through 64 codes (about 20
-time points a code after each 50 ps edge); func and its planted fault take 1,549 s, and
-the 14 hdrm runs 1,467 s. The rows, corners, samples and codes are all kept. The failure
-record on CI time lists each cut with the figures it moved. On a machine four times slower
-per core this CI would take about 105 minutes on eight cores, close to CI's 120-minute
-limit, and on two such cores it would run far past it.
+The 153 runs took 10,237 s, 171 CPU minutes of ngspice, in 30 minutes of wall time. That
+misses the aims of 75 CPU minutes and 20 minutes for the macro without the model, and of
+110 CPU minutes and 30 minutes with it. The model's benches and their fault take 1,973 s
+(agree 233 s, sfdr 1,544 s, the bias fault 196 s). A Newton iteration of the core with the
+extracted array takes about 6 ms on this machine, 70 % of it in loading about 250 PSP
+MOSFETs and 198 VBIC HBTs. lin's 90 mismatch runs are 38 % of the total at about 43 s a
+run, near the floor of a transient that steps through 64 codes (about 20 time points a
+code after each 50 ps edge); func and its planted fault take 1,521 s, and the 14 hdrm
+runs 1,301 s. The rows, corners, samples and codes are all kept. The failure records on
+CI time list each cut with the figures it moved, and the cuts tried that failed. On a
+machine four times slower per core this CI would take about two hours on eight cores,
+at CI's 120-minute limit, and on two such cores it would run far past it.
 
 ## Building and testing
 
@@ -288,6 +310,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
 | `make array-png` | writes `doc/dac_array.png` from the GDS |
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
+| `make yield` | runs the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the measured unit sigma |
+| `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
 
 `.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
 the simulators, the layout tools, KLayout's Python module, the kit and `signoff` are
@@ -305,4 +329,4 @@ present, and calls `make test`.
 | `corners/` | `crossed.toml`, the crossed corners, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
 | `model/` | `dac_model.py`, the Python model of the DAC's static errors, step responses and noise, with its SFDR and linearity figures |
 | `tests/` | pytest tests of the project's own measurements, stimulus and table writers, the model, and the planted faults |
-| `doc/` | design review table, the record of design failures, the crossed corners and the array's picture |
+| `doc/` | design review table, the record of design failures, the crossed corners, the model's long records and the array's picture |
