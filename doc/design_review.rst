@@ -62,7 +62,8 @@ reviewed, and the design carries the fix. The last column names the run in
      - budget does not close
      - sfdr samples cut to 5, the superposition fault aimed at model_agree, run times
        measured from the CI log and listed in the README.
-     - CI log, README run-time table
+     - sfdr at 5 samples a corner, the bias_on_output fault failing model_agree, CI log and
+       README run-time table
    * - R7
      - Gating VDDD to the latches needs about 2 mm of hv PMOS and loses the code while
        the clock is held.

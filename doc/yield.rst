@@ -6,7 +6,7 @@ Linearity yield
 Each draw gives the 63 unit currents an independent Gaussian error with the unit's sigma
 measured by the mismatch bench at the corner (the mean of its two seeds), and the model
 reads the DNL and INL of the draw against the endpoint line. Only the units' mismatch is
-drawn; the loads, drivers and switches are ideal here.
+drawn, and the loads, drivers and switches are ideal here.
 
 .. list-table::
    :header-rows: 1

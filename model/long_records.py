@@ -118,7 +118,7 @@ def main(argv):
                     f"Each draw gives the 63 unit currents an independent Gaussian error with the unit's sigma",
                     "measured by the mismatch bench at the corner (the mean of its two seeds), and the model",
                     "reads the DNL and INL of the draw against the endpoint line. Only the units' mismatch is",
-                    "drawn; the loads, drivers and switches are ideal here.", ""]
+                    "drawn, and the loads, drivers and switches are ideal here.", ""]
             text += list_table(["corner", "sigma (%)", "draws", "DNL within 0.5 LSB (%)",
                                 "INL within 0.5 LSB (%)", "both (%)", "99th percentile DNL (LSB)",
                                 "99th percentile INL (LSB)", "largest DNL (LSB)", "largest INL (LSB)"], rows)

@@ -120,7 +120,7 @@ from the codes in which it is alone on OUTN and alone on OUTP, averaged. Conduct
 leakage are shared among the bits by unit count. The model's 64 levels are then held
 against the transistors' own, and agree.err_max_lsb is the largest difference. The
 total conductance read this way came out between -1.3 and +0.1 uS over the five samples
-at tt. A negative total cannot be the units' own; the rppd loads' dependence on their
+at tt. A negative total cannot be the units' own. The rppd loads' dependence on their
 voltage, which the model does not hold, is the likely cause and was not checked.
 
 The sfdr bench (`benches/sfdr.py`) runs the whole macro at 250 MS/s with the mismatch seed
@@ -223,7 +223,7 @@ fast_hot), and every draw held DNL and INL within 0.5 LSB (`doc/yield.rst`). The
 DNL over the draws, 0.29 LSB at slow_cold, is near the 0.22 LSB worst of lin's 30
 transistor seeds there, but the model's 99th percentile (0.19 LSB) lies below that worst.
 The draws hold only the units' mismatch, and the transistors' seeds also move the
-switches, the drivers and the loads, so the model's yield is likely optimistic; this was
+switches, the drivers and the loads, so the model's yield is likely optimistic. This was
 not checked further. `make spectrum` played 21 tones from 1 to 124 MHz
 through the model of one sfdr run at each corner, without mismatch, and read 48.7 to
 54.3 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
