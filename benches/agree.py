@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import command_deck  # noqa: E402
 import dac_model  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -24,21 +24,6 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 class AgreeError(Exception):
     pass
-
-
-# deck
-
-def compose_deck(header, netlist):
-    """The bench deck with the run's models and cells in place of its own includes."""
-    bench = (ROOT / "benches" / "agree.sp").read_text().splitlines()
-    core = (ROOT / "spice" / "dac_core.spice").read_text().splitlines()
-    lines = [bench[0], f".include {header}", f".include {netlist}"]
-    lines += [line for line in core if not line.lower().startswith(".include")]
-    for line in bench[1:]:
-        if line.startswith(".include ../spice/"):
-            continue
-        lines.append(line.replace(".include ../build/", f".include {ROOT}/build/"))
-    return "\n".join(lines) + "\n"
 
 
 # transistor readings
@@ -132,25 +117,18 @@ def figures(drop_p, drop_n, vdda):
 # command line
 
 def main(argv):
-    if len(argv) == 2:
-        folder = Path(argv[1])
-    else:
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            deck = compose_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        except KeyError as error:
-            print(f"agree: {error.args[0]} is not set", file=sys.stderr)
-            return 2
-        (folder / "run.sp").write_text(deck)
-        with open(folder / "run.log", "w") as log:
-            run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        if run.returncode != 0:
-            print(f"agree: ngspice exited with {run.returncode}, see {folder / 'run.log'}", file=sys.stderr)
-            return 1
-
     try:
+        if len(argv) == 2:
+            folder = Path(argv[1])
+        else:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            deck = command_deck.compose("agree.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            command_deck.run(folder, "run", deck)
         found = figures(*read_holds(folder / "agree.dat"))
-    except (AgreeError, ValueError) as error:
+    except KeyError as error:
+        print(f"agree: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (AgreeError, command_deck.DeckError, ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -2,8 +2,6 @@
 """sfdr: the error model built from one transistor run of the macro, through coherent tones."""
 import dataclasses
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import command_deck  # noqa: E402
 import dac_model  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -26,46 +25,10 @@ TONES_60 = [5e6, 15e6, 30e6, 45e6, 60e6]
 TONES_NYQUIST = [80e6, 100e6, 120e6]
 RECORD = 1024
 POINTS_PER_PERIOD = 64
-INCLUDE = re.compile(r"\.include\s+(\S+)", re.I)
 
 
 class SfdrError(Exception):
     pass
-
-
-# decks
-
-def inline(path, header, netlist, seen):
-    """A deck with its project includes written out, the cells left to signoff's netlist and
-    the stimulus files kept as includes."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            lines.append(line)
-            continue
-        target = (path.parent / match.group(1)).resolve()
-        if target in seen or target.parent == ROOT / "build" / "netlist" or target.name == "dac_array.spice":
-            continue
-        if target.parent == ROOT / "build" / "stim":
-            lines.append(f".include {target}")
-            continue
-        seen.add(target)
-        lines += inline(target, header, netlist, seen)
-    return lines
-
-
-def compose(deck, header, netlist):
-    lines = inline(ROOT / "benches" / deck, header, netlist, set())
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-
-
-def run_deck(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        raise SfdrError(f"ngspice exited with {run.returncode} on {name}.sp")
 
 
 # transistor readings
@@ -167,13 +130,13 @@ def main(argv):
         else:
             folder = Path(os.environ["SIGNOFF_DIR"])
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            run_deck(folder, "run", compose("sfdr.sp", header, netlist))
-            run_deck(folder, "noise", compose("noise.sp", header, netlist))
+            command_deck.run(folder, "run", command_deck.compose("sfdr.sp", header, netlist))
+            command_deck.run(folder, "noise", command_deck.compose("noise.sp", header, netlist))
         found = figures(parameters_from(*read_run(folder)), seed)
     except KeyError as error:
         print(f"sfdr: {error.args[0]} is not set", file=sys.stderr)
         return 2
-    except (SfdrError, ValueError) as error:
+    except (SfdrError, command_deck.DeckError, ValueError) as error:
         print(f"sfdr: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -138,3 +138,14 @@ def test_damaged_run_fails(tmp_path, damage, message):
     result = run_cli(tmp_path)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def test_each_test_current_follows_a_hold_of_the_same_code():
+    # the load resistance is the step between a test period and the one before it, so both
+    # must hold the code that leaves that output without bits
+    codes = sfdr.CODES
+    tests = {side: period for period, side in sfdr.stimulus.SFDR_TESTS.items()}
+    assert codes[tests["p"]] == codes[tests["p"] - 1] == 63
+    assert codes[tests["n"]] == codes[tests["n"] - 1] == 0
+    assert [codes.index(1 << bit) for bit in range(6)] == [1, 3, 5, 7, 9, 11]
+    assert all(codes[2 + 2 * bit] == 0 for bit in range(6))
