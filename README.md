@@ -293,6 +293,10 @@ CI time list each cut with the figures it moved, and the cuts tried that failed.
 machine four times slower per core this CI would take about two hours on eight cores,
 at CI's 120-minute limit, and on two such cores it would run far past it.
 
+The same benches vary from run to run on this machine: a later clean-clone CI run of
+c00d059, whose benches are those of bbd699a, took 40 minutes and 14,264 s of ngspice for
+the same 153 runs, with nothing else running, and read the same results table.
+
 ## Building and testing
 
 The project needs the machine image's ngspice 45 (with the kit's OSDI models), xschem,
