@@ -105,9 +105,9 @@ extracted: gds
 	signoff extract layout/extract.toml dac_array
 	python3 layout/extracted.py build/extracted/dac_array.spice build/netlist/dac_array_extracted.spice
 
-# long model records, outside CI: the linearity yield from the unit sigma that the
-# mismatch bench measures at each corner, and the SFDR against output frequency from
-# one sfdr run at each corner
+# long model records, outside CI: the linearity yield from the unit sigma measured in
+# the array by lin's mismatch samples at each corner, with the mismatch bench's separate
+# units beside it, and the SFDR against output frequency from one sfdr run at each corner
 LONG    := build/long
 CORNERS := tt slow_cold fast_hot
 
@@ -115,9 +115,18 @@ CORNERS := tt slow_cold fast_hot
 
 yield: netlist extracted
 	@mkdir -p $(LONG)
+	@{ echo "date = $$(date '+%Y-%m-%d %H:%M %Z')"; \
+	   echo "commit = $$(git rev-parse --short HEAD)"; \
+	   git status --porcelain -- $(TRACKED) layout signoff model | sed 's/^/changed = /'; } > $(LONG)/lin_record.tmp
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) mismatch --corner $$corner --out $(LONG)/mismatch_$$corner || exit 1; done
-	python3 model/long_records.py yield $(CORNERS:%=$(LONG)/mismatch_%/spec/values.csv) -o doc/yield.rst
+	  echo "command = signoff sim $(CONFIG) lin --corner $$corner -j 3 --out $(LONG)/lin_$$corner" >> $(LONG)/lin_record.tmp; \
+	  signoff sim $(CONFIG) lin --corner $$corner -j 3 --out $(LONG)/lin_$$corner || exit 1; done
+	mv $(LONG)/lin_record.tmp $(LONG)/lin_record.txt
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) mismatch --corner $$corner -j 2 --out $(LONG)/mismatch_$$corner || exit 1; done
+	python3 model/long_records.py yield $(CORNERS:%=$(LONG)/mismatch_%/spec/values.csv) \
+	  $(foreach corner,$(CORNERS),--in-array $(corner)=$(LONG)/lin_$(corner)) \
+	  --record $(LONG)/lin_record.txt -o doc/yield.rst
 
 spectrum: netlist extracted
 	@mkdir -p $(LONG)

@@ -373,6 +373,50 @@ def test_lin_without_applied_codes(tmp_path):
     assert_fails(run_cli("lin", tmp_path), "no column applied")
 
 
+
+def write_bit_weights(folder, errors, gain=1.0):
+    # bit k carries 2^k units times (1 + its error), each unit 1 LSB on the endpoint scale
+    codes = np.arange(64)
+    weights = 2 ** np.arange(6) * (1 + np.asarray(errors))
+    vdiff = gain * LSB * np.array([np.sum(weights[(code >> np.arange(6)) & 1 == 1]) for code in codes]) - 0.3
+    write_wrdata(folder / "lin.dat", {"code": codes, "vdiff": vdiff, "applied": codes})
+    unit = np.sum(weights) / 63
+    return 100 * (weights / (2 ** np.arange(6) * unit) - 1)
+
+
+@pytest.mark.parametrize("errors", [
+    [0.02, 0, 0, 0, 0, -0.01],
+    [-0.01, 0, 0, 0, 0, 0.02],
+    [0.004, -0.003, 0.002, 0.001, -0.002, 0.0015],
+])
+@pytest.mark.parametrize("gain", [1.0, -1.7])
+def test_lin_bit_errors_known(tmp_path, errors, gain):
+    expected = write_bit_weights(tmp_path, errors, gain)
+    found = figures(run_cli("lin", tmp_path))
+    for bit in range(6):
+        assert found[f"bit{bit}_err_pct"] == pytest.approx(expected[bit], abs=1e-5)
+    # the major carry is the MSB's error against the rest, so 64 times its relative error
+    assert found["dnl_carry_lsb"] == pytest.approx(0.64 * expected[5], abs=1e-5)
+
+
+def test_lin_bit_errors_sign_and_scale(tmp_path):
+    # one bit 1 % heavy among otherwise exact bits: near +1 % on that bit, the others a
+    # little light by the bit's share of full scale
+    expected = write_bit_weights(tmp_path, [0, 0, 0, 0.01, 0, 0])
+    found = figures(run_cli("lin", tmp_path))
+    assert found["bit3_err_pct"] == pytest.approx(100 * (1.01 / (1 + 0.08 / 63) - 1), abs=1e-5)
+    assert found["bit3_err_pct"] == pytest.approx(expected[3], abs=1e-5)
+    assert found["bit0_err_pct"] == pytest.approx(100 * (1 / (1 + 0.08 / 63) - 1), abs=1e-5)
+    assert 0.8 < found["bit3_err_pct"] < 1.0 and found["bit5_err_pct"] < 0
+
+
+def test_lin_ideal_bits_have_no_error(tmp_path):
+    write_lin(tmp_path, {})
+    found = figures(run_cli("lin", tmp_path))
+    for bit in range(6):
+        assert abs(found[f"bit{bit}_err_pct"]) < 1e-6
+
+
 # settle
 
 SETTLE_CODES = [0, 0, 63, 63] + [31] * 4 + [32] * 4 + [31] * 4 + [32] * 4 + [31] * 4 + [5, 5]

@@ -251,12 +251,25 @@ def lin_figures(table):
         raise MeasureError(f"{table.path}: codes 0 and 63 give the same output")
     inl = (level - level[0]) / lsb - np.arange(TOP_CODE + 1)
     dnl = np.diff(level) / lsb - 1
-    return {
+    figures = {
         "dnl_max_lsb": np.max(np.abs(dnl)),
         "inl_max_lsb": np.max(np.abs(inl)),
         "dnl_carry_lsb": dnl[MAJOR_CARRY],
         "lsb_mv": lsb * 1e3,
     }
+    for bit, error in enumerate(bit_errors(level)):
+        figures[f"bit{bit}_err_pct"] = error * 100
+    return figures
+
+
+def bit_errors(level):
+    """Each bit's weight, fitted over all codes, against its share of full scale."""
+    codes = np.arange(TOP_CODE + 1)
+    weights = 2 ** np.arange(BITS)
+    design = np.column_stack([np.ones(len(codes))] + [(codes >> bit) & 1 for bit in range(BITS)])
+    fitted = np.linalg.lstsq(design, level, rcond=None)[0][1:]
+    unit = np.sum(fitted) / TOP_CODE
+    return fitted / (weights * unit) - 1
 
 
 def settle_figures(table):
