@@ -339,3 +339,114 @@ and the circuit unchanged unless named:
   unable to converge at any step, and the cause inside the simulator was not found. The
   failures of trtol 400 and 100 in func and of the 40 ns step limit in lin ended the same
   way, with steps near 1e-20 s. lin keeps its 50 ps edges and 10 ns limit.
+
+Carry DNL spread above the unit sigma
+-------------------------------------
+
+A lin run of 30 mismatch samples at slow_cold, with seeds other than CI's, gave a carry DNL
+sigma of 0.106 LSB and a worst DNL of 0.33 LSB, where sqrt(63) times the mismatch bench's
+0.92 % predicts 0.073 LSB. To find what the separate units leave out, lin now prints each
+bit's relative error, from a fit of the six bit weights over the 64 codes. Each error
+scaled by sqrt(2^k) has the unit's variance, so 30 samples give the unit sigma in the
+array with 145 degrees of freedom (about 6 % standard error), against 29 (13 %) for the
+carry DNL alone. In every sample at slow_cold the fit left at most 0.0022 LSB, and the carry DNL equals
+64 times the MSB's relative error within 1e-4 LSB. Device groups had their mismatch
+switched off by the kit's instance parameter mm_ok=0 in scratch copies of the netlists
+and decks. With every group off, the mismatch bench read 1.6e-11 %.
+
+The runs below are at slow_cold. lin simulates the core with the extracted array, 30
+samples a run (``signoff sim ... lin --corner slow_cold --samples 30 --seed N -j 3``), and
+the mismatch bench ten samples of 100 units (``--samples 10 --seed 11``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - mismatch on
+     - unit sigma (%)
+     - standard error (%)
+     - carry DNL sigma (LSB)
+     - worst DNL (LSB)
+   * - lin, CI's seeds (``make yield``)
+     - every device
+     - 1.047
+     - 0.061
+     - 0.074
+     - 0.219
+   * - lin, seed 11
+     - every device
+     - 1.042
+     - 0.061
+     - 0.070
+     - 0.176
+   * - lin, seed 12
+     - every device
+     - 0.927
+     - 0.054
+     - 0.084
+     - 0.157
+   * - lin, seed 1
+     - every device
+     - 1.006
+     - 0.059
+     - 0.079
+     - 0.213
+   * - lin, seed 11, schematic array
+     - every device
+     - 1.009
+     - 0.059
+     - 0.093
+     - 0.191
+   * - lin, seed 11
+     - unit sources alone
+     - 1.011
+     - 0.059
+     - 0.081
+     - 0.184
+   * - lin, seed 11
+     - all but the unit sources (cascodes, switches, drivers, bias, host mirror, loads)
+     - 0.152
+     - 0.009
+     - 0.013
+     - 0.026
+   * - mismatch bench, seed 11
+     - every device
+     - 0.985
+     - 0.022
+     -
+     -
+   * - mismatch bench, seed 11
+     - unit sources alone
+     - 0.986
+     - 0.022
+     -
+     -
+   * - mismatch bench, seed 11
+     - cascodes and switches alone
+     - 0.140
+     - 0.003
+     -
+     -
+
+Cause: no contributor is missing from the separate units. The unit source carries the
+mismatch in the array as it does alone, and the cascode and switches add 0.15 % in
+quadrature in both. The drivers, bias, reference and loads add nothing measurable, because
+each acts on every unit of a bit, or of the array, alike, and the cascode holds the
+source's drain against a bit's base level. The extraction changes none of it. The gap is
+the draw. The bench's 0.92 % is the mean of CI's two seeds (0.85 and 0.99 %), low against
+0.985 % over ten other seeds, and over the 120 lin samples above with every device on, the
+unit sigma is 1.007 % (standard error 0.030 %) and the carry DNL sigma 0.077 LSB, near the
+0.080 LSB that sqrt(63) times that sigma predicts. At that sigma a carry DNL sigma of
+0.106 LSB or more comes from 30 samples about once in 140 runs. A worst DNL of 0.33 LSB is
+rarer still: the largest of the model's 20,000 draws at 1.007 % is 0.31 LSB, and of its
+10,000 draws at 1.047 % 0.331 LSB (Linearity yield), while the worst of the 120 transistor
+samples is 0.219 LSB. The seeds of the run that read 0.33 LSB are not known here, so it
+was not repeated. A run that reproduces it should be searched for one sample far out,
+because Gaussian unit mismatch gives that figure in well under one run of 30 samples in
+100.
+
+Fix: ``make yield`` now draws from the unit sigma measured in the array. It runs lin's 30
+samples at each corner, pools the bits' scaled errors into one sigma with its standard
+error, and states the source run and the separate units' figure beside it
+(Linearity yield). No circuit change is needed. At 1.0 % the carry DNL is 0.24 LSB at
+three sigma, within the 0.5 LSB limit.

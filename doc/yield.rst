@@ -1,12 +1,58 @@
-.. written by model/long_records.py yield from build/long/mismatch_tt/spec/values.csv, build/long/mismatch_slow_cold/spec/values.csv, build/long/mismatch_fast_hot/spec/values.csv, seed 20261220
+.. written by model/long_records.py yield from the lin runs in build/long/lin_tt, build/long/lin_slow_cold, build/long/lin_fast_hot
+   and the mismatch runs in build/long/mismatch_tt/spec/values.csv, build/long/mismatch_slow_cold/spec/values.csv, build/long/mismatch_fast_hot/spec/values.csv, seed 20261220
 
 Linearity yield
 ---------------
 
-Each draw gives the 63 unit currents an independent Gaussian error with the unit's sigma
-measured by the mismatch bench at the corner (the mean of its two seeds), and the model
-reads the DNL and INL of the draw against the endpoint line. Only the units' mismatch is
-drawn, and the loads, drivers and switches are ideal here.
+Each draw gives the 63 unit currents an independent Gaussian error with the unit sigma
+measured in the array at the corner, and the model reads the DNL and INL of the draw
+against the endpoint line. Only the units' mismatch is drawn, and the loads, drivers and
+switches are ideal here.
+
+Unit sigma in the array
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sigma drawn is the in-array figure, from the lin bench's mismatch samples of the core
+with the extracted array. In each sample the six bit weights are fitted over the 64 codes,
+and each bit's error against its share of full scale is scaled by sqrt(2^k). The scaled
+errors of every bit and sample are pooled after each bit's mean over the samples is
+removed, with five degrees of freedom a sample because the errors are taken against their
+own sum, and the standard error follows from those degrees of freedom. The separate
+units' figure is the mismatch bench's (100 unit cells, the mean of its two seeds) and is
+given for comparison only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - sigma in the array (%)
+     - standard error (%)
+     - separate units (%)
+   * - tt
+     - 30
+     - 0.851
+     - 0.050
+     - 0.759
+   * - slow_cold
+     - 30
+     - 1.047
+     - 0.061
+     - 0.924
+   * - fast_hot
+     - 30
+     - 0.714
+     - 0.042
+     - 0.664
+
+The lin runs were made at commit f64ca25 on 2026-12-20 23:41 UTC with these commands:
+
+- ``signoff sim signoff/dac.toml lin --corner tt -j 3 --out build/long/lin_tt``
+- ``signoff sim signoff/dac.toml lin --corner slow_cold -j 3 --out build/long/lin_slow_cold``
+- ``signoff sim signoff/dac.toml lin --corner fast_hot -j 3 --out build/long/lin_fast_hot``
+
+Yield over the draws
+~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -22,32 +68,33 @@ drawn, and the loads, drivers and switches are ideal here.
      - largest DNL (LSB)
      - largest INL (LSB)
    * - tt
-     - 0.759
+     - 0.851
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.155
-     - 0.091
-     - 0.240
-     - 0.120
+     - 0.174
+     - 0.102
+     - 0.269
+     - 0.134
    * - slow_cold
-     - 0.924
+     - 1.05
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.189
-     - 0.110
-     - 0.292
-     - 0.146
+     - 0.214
+     - 0.125
+     - 0.331
+     - 0.165
    * - fast_hot
-     - 0.664
+     - 0.714
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.136
-     - 0.079
-     - 0.210
-     - 0.105
+     - 0.146
+     - 0.085
+     - 0.226
+     - 0.113
+

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {9 um2 at W/L = 1 for low gm/ID: sigma(I)/I of 100 units measured 0.70 to 0.82 % tt, 0.85 to 0.99 % slow_cold, 0.62 to 0.70 % fast_hot (mismatch bench, two seeds)} 60 380 0 0 0.2 0.2 {}
+T {9 um2 at W/L = 1 for low gm/ID: sigma(I)/I of 100 units measured 0.70 to 0.82 % tt, 0.85 to 0.99 % slow_cold, 0.62 to 0.70 % fast_hot (mismatch bench, two seeds); in the array too this source sets it, 1.0 % at slow_cold over 120 lin samples} 60 380 0 0 0.2 0.2 {}
 T {hv cascode takes node E up to 1.6 V in power-down and blocks leakage} 60 220 0 0 0.2 0.2 {}
 T {one emitter finger each, far below peak ft current at 16 uA; self-heating off, since 14 uW heats a device by 0.2 K and its thermal node stalls ngspice at zero current} 140 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=OUTP}

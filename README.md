@@ -218,15 +218,17 @@ digits of the table, so hdrm's shorter code pattern (failure record on CI time) 
 of them.
 
 Outside CI, `make yield` drew 10,000 sets of 63 unit currents at each corner with the unit
-sigma that the mismatch bench measured there (0.76 %, 0.92 % and 0.66 % at tt, slow_cold and
-fast_hot), and every draw held DNL and INL within 0.5 LSB (`doc/yield.rst`). The largest
-DNL over the draws, 0.29 LSB at slow_cold, is near the 0.22 LSB worst of lin's 30
-transistor seeds there, but the model's 99th percentile (0.19 LSB) lies below that worst.
-The draws hold only the units' mismatch, and the transistors' seeds also move the
-switches, the drivers and the loads, so the model's yield is likely optimistic. This was
-not checked further. `make spectrum` played 21 tones from 1 to 124 MHz
-through the model of one sfdr run at each corner, without mismatch, and read 48.7 to
-54.3 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
+sigma measured in the array, pooled from the bit errors of lin's 30 mismatch samples there
+(0.85 %, 1.05 % and 0.71 % at tt, slow_cold and fast_hot, each with a standard error near
+6 %, against 0.76 %, 0.92 % and 0.66 % from the mismatch bench's two seeds of separate
+units), and every draw held DNL and INL within 0.5 LSB (Linearity yield). The largest DNL
+over the draws is 0.33 LSB at slow_cold, and the 99th percentile 0.21 LSB, against the
+0.22 LSB worst of lin's 30 transistor samples there. The separate units miss no
+contributor: at slow_cold 120 lin samples give 1.007 % in the array and ten seeds of the
+mismatch bench 0.985 %, and the devices outside the unit sources add 0.15 % in quadrature
+in both (Design failures, carry DNL spread above the unit sigma). `make spectrum` played
+21 tones from 1 to 124 MHz through the model of one sfdr run at each corner, without
+mismatch, and read 48.7 to 54.3 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
 ### Run time
 
@@ -314,7 +316,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
 | `make array-png` | writes `doc/dac_array.png` from the GDS |
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
-| `make yield` | runs the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the measured unit sigma |
+| `make yield` | runs lin's 30 mismatch samples and the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the unit sigma measured in the array |
 | `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
 
 `.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
