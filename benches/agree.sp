@@ -9,8 +9,8 @@ vsa vdda_src vdda 0
 vhost vhost 0 {vdd}
 .param iref_scale=1
 ihost mirror 0 {31.75u * iref_scale}
-xhost1 mirror mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
-xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
+xhost1 mirror mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
+xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
 viref iref_h iref 0
 
 vpd pd_src 0 0

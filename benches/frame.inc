@@ -5,14 +5,17 @@ vdda vdda_src 0 {vdd}
 vsa vdda_src vdda 0
 vsd vddd_src vddd 0
 
-* host reference: pmos mirror on its own supply
+* host reference: pmos mirror on its own supply, sized to the pin table's compliance
+* (its current within 1.5 % with the pin at 1.35 V from a 1.71 V supply)
 vhost vhost 0 {vdd}
 * iref_scale moves the host current for the IREF crossings
 .param iref_scale=1
 ihost mirror 0 {31.75u * iref_scale}
-xhost1 mirror mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
-xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
+xhost1 mirror mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
+xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
 viref iref_h iref 0
+* pin capacitance at the host's limit
+ciref iref 0 2p
 
 * clock and data through kit buffers on the bench's own supply
 vbench vbench 0 {vddd}

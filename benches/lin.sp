@@ -10,8 +10,8 @@ vhost vhost 0 {vdd}
 * iref_scale moves the host current for the IREF crossings
 .param iref_scale=1
 ihost mirror 0 {31.75u * iref_scale}
-xhost1 mirror mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
-xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
+xhost1 mirror mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
+xhost2 iref_h mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
 viref iref_h iref 0
 
 * power-down held low through the driver's 50 ohm

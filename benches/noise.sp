@@ -6,8 +6,8 @@ vhost vhost 0 {vdd} ac 1
 * iref_scale moves the host current for the IREF crossings
 .param iref_scale=1
 ihost mirror 0 {31.75u * iref_scale}
-xhost1 mirror mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
-xhost2 iref mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
+xhost1 mirror mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
+xhost2 iref mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
 rpd pd 0 50
 
 * code 32 on the driver inputs

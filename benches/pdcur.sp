@@ -22,6 +22,9 @@ vd0_in d0_in 0 pwl(0 0 1.25u 0 1.25005u {vddd} 2.08u {vddd} 2.08005u 0)
 set num_threads=1
 option method=gear reltol=1e-4 trtol=40
 save i(vsa) i(vsd) i(viref)
+
+* host at the top of its supply range, the highest level that the open pin rests at
+alter vhost dc = 1.89
 run
 let ia = abs(i(vsa))
 let id = abs(i(vsd))
@@ -42,11 +45,22 @@ let low63 = ia_low63 + id_low63
 let high63 = ia_high63 + id_high63
 let high0 = ia_high0 + id_high0
 let i_pd_ua = 1e6 * max(max(low0, low63), max(high63, high0))
+
+* with the host's current into IREF, which the pin table allows to keep running
+meas tran iref_low0 avg i(viref) from=1.005u to=1.205u
+meas tran iref_low63 avg i(viref) from=1.41u to=1.61u
+meas tran iref_high63 avg i(viref) from=1.81u to=2.01u
+meas tran iref_high0 avg i(viref) from=2.41u to=2.61u
+let total_low0 = low0 + abs(iref_low0)
+let total_low63 = low63 + abs(iref_low63)
+let total_high63 = high63 + abs(iref_high63)
+let total_high0 = high0 + abs(iref_high0)
+let i_pd_total_ua = 1e6 * max(max(total_low0, total_low63), max(total_high63, total_high0))
 let i_vdda_ua = 1e6 * max(max(ia_low0, ia_low63), max(ia_high63, ia_high0))
 let i_vddd_ua = 1e6 * max(max(id_low0, id_low63), max(id_high63, id_high0))
 let i_iref_na = 1e9 * iref_avg
 let i_pd_vddd_off_ua = 1e6 * ia_vddd_off
-print i_pd_ua i_vdda_ua i_vddd_ua i_iref_na i_pd_vddd_off_ua
+print i_pd_ua i_pd_total_ua i_vdda_ua i_vddd_ua i_iref_na i_pd_vddd_off_ua
 rusage
 .endc
 .end

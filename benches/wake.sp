@@ -17,9 +17,8 @@ vd0_in d0_in 0 {vddd}
 .param pd_held=0
 vpd pd_src 0 pwl(0 {vdd * pd_held} 20n {vdd * pd_held} 20.05n 0)
 
-* host side of IREF at its limits: 2 pF on the pin and a 1.89 V mirror supply,
-* so the pin's charge from power-down lands on VBN at release
-ciref iref 0 2p
+* the host's mirror keeps running through power-down at the top of its supply
+* range, so the open pin rests at 1.89 V with the frame's 2 pF on it
 .tran 20p 40n 0 200p
 
 .control

@@ -450,3 +450,51 @@ samples at each corner, pools the bits' scaled errors into one sigma with its st
 error, and states the source run and the separate units' figure beside it
 (Linearity yield). No circuit change is needed. At 1.0 % the carry DNL is 0.24 LSB at
 three sigma, within the 0.5 LSB limit.
+
+Wake-up overshoot and late settling at the temperature ends
+-----------------------------------------------------------
+
+With the bias as first built, wake at ss, wcs, 1.71 V and 85 C ended 0.87 LSB off 300 ns
+after the release of PD, and at slow_cold the output peaked 44.5 LSB above its final
+level 45 ns after the release. The bias nodes of the same wake deck, saved in a scratch
+copy, show the cause. IREF fed VBN through an hv NMOS switch, and the reference diode's
+cascodes sit at VCAS, which the hv PMOS mirror makes only once VBN drives the mirror's
+unit source. At the release the host's pin, charged to 1.89 V with 2 pF in power-down,
+dumped about 2.6 pC onto VBN within 20 ns, while VCAS was still under 0.5 V and the
+reference diode could not sink it. VBN rose 0.15 V above its final level at slow_cold
+(0.70 against 0.555 V at 45 ns), the mirror then drove VCAS and VBD high as well, and
+every unit ran at up to 2.4 times its current until the diode pulled VBN back. At ss and
+85 C the same excursion decayed slowly, because VCAS sat 0.30 V of rppd drop above the
+sources, at the knee of the 3/3 um source at 85 C, where a 50 mV lower drain voltage
+costs 2.4 % of current, so the reference and the units drifted with VCAS.
+
+Several fixes were run in scratch copies of the wake deck at ss and ff at -40 C and 85 C:
+
+* An hv PMOS pass device on IREF (gate on PD) keeps the host's pin capacitance off VBN
+  and holds the pin near 1.25 V, which halves the charge the pin gives up. A VCAS made
+  from VDDA through rppd then came up within 10 ns, but its level followed VDDA, and at
+  ss and 85 C the sources sat in triode (0.54 LSB off at 300 ns). A larger pass device
+  (pin near 1.0 V) gave up more charge and 15 LSB of overshoot at ff and -40 C.
+* A capacitor from the inverted PD onto VCAS brought VCAS up at once, but the pin's
+  charge still reached VBN: 2.9 LSB of overshoot at ff and -40 C.
+* A PMOS diode from the pin into VCAS could not pass the charge, because the hv PMOS
+  threshold with its well on VDDA left VCAS at 0.53 V.
+* The release window below with its valve devices in the order pin, PDW switch, PD
+  switch lost the operating point with PD high at ss and -40 C (gmin and source stepping
+  failed), because the node between two off devices floated. The order was swapped, so
+  that node sits at the pin in power-down.
+
+The bias now holds three changes. The hv PMOS pass device stays, with its gate on PD. A
+release window of about 15 to 25 ns, made by an rhigh resistor and a MIM capacitor on PD
+and an inverter, connects the pin to VCAS through two hv PMOS switches, so the pin's
+power-down charge goes to VCAS, which needs it, and the reference diode's cascodes are on
+before VBN rises. VCAS is made by three copies of the mirror current in a diode three
+times as wide, over 0.36 V of rppd, so it settles ahead of VBN and the sources sit clear
+of their knee at 85 C. In the same scratch decks the wake-up then took 83 to 120 ns at ss
+and ff at -40 C and 85 C and at tt, with at most 0.003 LSB of overshoot, and VBN rose
+to its level from below at every point.
+
+The pass device puts the pin at 1.24 to 1.33 V, against about 0.6 V before. The
+testbenches' host mirror of 4/1 um lost up to 6 % of its current there at a 1.71 V
+supply, so the pin table now states the pin voltage, and the host in every testbench is
+a 32/2 um hv PMOS mirror that holds its current within 1.5 % at 1.35 V.

@@ -573,6 +573,43 @@ def test_wake_late_excursion(tmp_path):
     assert found["t_wake_ns"] == pytest.approx(200 + 3 * math.log(4), abs=1e-3)
 
 
+def wake_with_bumps(bumps, tau=2e-9):
+    """A fast wake-up with excursions of the given heights in LSB, each at its time
+    after the release, decaying in 3 ns."""
+    columns = wake_record(tau)
+    for at, height in bumps:
+        bump = echo(columns["time"], PD_OFF + at, height * 2 * FULL / 63, 3e-9)
+        columns["outp"] += bump / 2
+        columns["outn"] -= bump / 2
+    return columns
+
+
+def test_wake_overshoot_known(tmp_path):
+    write_wake(tmp_path, wake_with_bumps([(100e-9, 3.0)]))
+    found = figures(run_cli("wake", tmp_path))
+    assert found["overshoot_lsb"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_wake_no_overshoot_from_below(tmp_path):
+    write_wake(tmp_path, wake_record(25e-9))
+    found = figures(run_cli("wake", tmp_path))
+    assert found["overshoot_lsb"] == 0.0
+
+
+def test_wake_dip_is_no_overshoot(tmp_path):
+    # an excursion below the level is not an overshoot, whatever its size
+    write_wake(tmp_path, wake_with_bumps([(100e-9, -3.0)]))
+    found = figures(run_cli("wake", tmp_path))
+    assert found["overshoot_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("heights", [(2.0, 5.0), (5.0, 2.0)])
+def test_wake_overshoot_largest_of_two(tmp_path, heights):
+    write_wake(tmp_path, wake_with_bumps([(60e-9, heights[0]), (150e-9, heights[1])]))
+    found = figures(run_cli("wake", tmp_path))
+    assert found["overshoot_lsb"] == pytest.approx(5.0, abs=0.01)
+
+
 def test_wake_record_stopped_early(tmp_path):
     # settled by 90 ns, but the record stops 200 ns after the release
     write_wake(tmp_path, wake_record(10e-9, end=PD_OFF + 200e-9))

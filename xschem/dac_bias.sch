@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {pd inverter, hv because PD swings to VDDA} -600 -560 0 0 0.2 0.2 {}
-T {IREF switch, wide so it drops under 50 mV at 31.75 uA} -300 -560 0 0 0.2 0.2 {}
+T {IREF pass device on PD: opens the pin in power-down and keeps the host's pin capacitance off VBN} -300 -600 0 0 0.2 0.2 {}
 T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF} -300 -340 0 0 0.2 0.2 {}
 T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode keeps VDDA off the lv drain in power-down} 300 -560 0 0 0.2 0.2 {}
-T {VCAS = hv diode at the cascode's density over 0.30 V of rppd, so the unit sources sit 0.3 V above VSS} 300 40 0 0 0.2 0.2 {}
+T {VCAS = hv diode at the cascode's density over 0.36 V of rppd, clear of the sources' knee at 85 C; three copies of 15.9 uA so VCAS settles ahead of VBN} 300 40 0 0 0.2 0.2 {}
 T {VBD: three 5.3 uA tail cells as a diode} 700 40 0 0 0.2 0.2 {}
-T {pmos mirror 4/1 um: long for output resistance, 1:1 copies of 15.9 uA} 300 -20 0 0 0.2 0.2 {}
+T {pmos mirror 4/1 um: long for output resistance, copies of 15.9 uA} 300 -20 0 0 0.2 0.2 {}
 T {pulldowns and pullup hold every branch off in power-down} -600 260 0 0 0.2 0.2 {}
 T {no decoupling on VBN, VCAS or VBD, to keep wake-up short} -600 290 0 0 0.2 0.2 {}
 C {iopin.sym} -800 -500 0 0 {name=p1 lab=IREF}
@@ -30,11 +30,11 @@ C {lab_pin.sym} -560 -370 0 1 {name=l5 lab=PDB}
 C {lab_pin.sym} -600 -340 0 0 {name=l6 lab=PD}
 C {lab_pin.sym} -560 -310 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -560 -340 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -480 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -480 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -510 0 1 {name=l9 lab=IREF}
-C {lab_pin.sym} -320 -480 0 0 {name=l10 lab=PDB}
+C {lab_pin.sym} -320 -480 0 0 {name=l10 lab=PD}
 C {lab_pin.sym} -280 -450 0 1 {name=l11 lab=VBN}
-C {lab_pin.sym} -280 -480 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} -280 -480 0 1 {name=l12 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -260 0 0 {name=MRC1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -290 0 1 {name=l13 lab=VBN}
 C {lab_pin.sym} -320 -260 0 0 {name=l14 lab=VCAS}
@@ -75,17 +75,17 @@ C {lab_pin.sym} 520 -510 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 480 -480 0 0 {name=l42 lab=PDB}
 C {lab_pin.sym} 520 -450 0 1 {name=l43 lab=PG}
 C {lab_pin.sym} 520 -480 0 1 {name=l44 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1 l=1u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 280 -100 0 0 {name=l46 lab=PG}
 C {lab_pin.sym} 320 -70 0 1 {name=l47 lab=VCAS}
 C {lab_pin.sym} 320 -100 0 1 {name=l48 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MCD l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MCD l=0.45u w=3u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l49 lab=VCAS}
 C {lab_pin.sym} 280 100 0 0 {name=l50 lab=VCAS}
 C {lab_pin.sym} 320 130 0 1 {name=l51 lab=X}
 C {lab_pin.sym} 320 100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/rppd.sym} 320 220 0 0 {name=RX w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 220 0 0 {name=RX w=0.5e-6 l=15.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 190 0 0 {name=l53 lab=X}
 C {lab_pin.sym} 320 250 0 0 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -117,3 +117,31 @@ C {capa.sym} 0 360 0 0 {name=CWB value=20f}
 C {lab_pin.sym} 0 330 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 0 390 0 0 {name=l76 lab=VSS}
 T {wire estimate: bias lines to the array 20 fF} -40 420 0 0 0.2 0.2 {}
+T {release window: PD delayed by about 20 ns through rhigh and a MIM cap, then inverted (PDW)} -600 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -580 570 0 0 {name=RD w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -580 540 0 0 {name=l77 lab=PD}
+C {lab_pin.sym} -580 600 0 0 {name=l78 lab=PDD}
+C {sg13g2_pr/cap_cmim.sym} -480 570 0 0 {name=CD model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -480 540 0 0 {name=l79 lab=PDD}
+C {lab_pin.sym} -480 600 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -360 540 0 0 {name=MWP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 510 0 1 {name=l81 lab=VDDA}
+C {lab_pin.sym} -380 540 0 0 {name=l82 lab=PDD}
+C {lab_pin.sym} -340 570 0 1 {name=l83 lab=PDW}
+C {lab_pin.sym} -340 540 0 1 {name=l84 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 640 0 0 {name=MWN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -340 610 0 1 {name=l85 lab=PDW}
+C {lab_pin.sym} -380 640 0 0 {name=l86 lab=PDD}
+C {lab_pin.sym} -340 670 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} -340 640 0 1 {name=l88 lab=VSS}
+T {during the window the pin's power-down charge goes to VCAS, which needs it, and not to VBN; the order keeps PV at the pin in power-down} -200 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 540 0 0 {name=MV1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 510 0 1 {name=l89 lab=IREF}
+C {lab_pin.sym} -200 540 0 0 {name=l90 lab=PDW}
+C {lab_pin.sym} -160 570 0 1 {name=l91 lab=PV}
+C {lab_pin.sym} -160 540 0 1 {name=l92 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 640 0 0 {name=MV2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 610 0 1 {name=l93 lab=PV}
+C {lab_pin.sym} -200 640 0 0 {name=l94 lab=PD}
+C {lab_pin.sym} -160 670 0 1 {name=l95 lab=VCAS}
+C {lab_pin.sym} -160 640 0 1 {name=l96 lab=VDDA}

@@ -349,9 +349,16 @@ def wake_figures(before, table):
 
     if abs(vdiff[-1] - full) > band:
         raise MeasureError(f"{table.path}: output not within 0.5 LSB at the end of the record")
-    exit_time = last_exit(*window(time, vdiff, t_fall, time[-1]), full, band)
+    after_time, after = window(time, vdiff, t_fall, time[-1])
+    exit_time = last_exit(after_time, after, full, band)
+
+    # overshoot is counted in the direction of the level, so an output that only
+    # approaches from zero has none
+    lsb = 2 * full / TOP_CODE
+    overshoot = max(0.0, float(np.max(after) - full)) / lsb
     return {
         "t_wake_ns": 0.0 if exit_time is None else (exit_time - t_fall) * 1e9,
+        "overshoot_lsb": overshoot,
         "level_v": full,
     }
 

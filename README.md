@@ -35,12 +35,23 @@ by current-mode drivers on VDDA.
 | CLK | VDDD CMOS | D is sampled on the rising edge |
 | D[5:0] | VDDD CMOS | code, D5 is the MSB |
 | PD | VDDA CMOS | high powers the macro down; works while VDDD is absent |
-| IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror, whose supply is at most 1.89 V, with at most 2 pF on the pin; open in power-down |
+| IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror; see below |
 | OUTP, OUTN | analog outputs | across the loads, each loaded by 0.2 pF of next stage |
 
 Code c sends c units into OUTN and 63 - c into OUTP, so v(OUTP) - v(OUTN) =
 (2c - 63) x 6.35 mV and one LSB is 12.70 mV differential. Full scale follows IREF.
 PD must be high while either supply ramps.
+
+The host drives IREF as follows, and every testbench models it so:
+
+| condition | value |
+|---|---|
+| host | PMOS mirror sourcing 31.75 uA into the pin, from a supply of 1.71 to 1.89 V |
+| pin voltage in operation | 1.24 to 1.33 V (extracted array, wake at ss and ff, -40 and 85 C, and tt) |
+| compliance | the mirror must hold its current with the pin at 1.35 V from its lowest supply; the testbenches' 32/2 um hv PMOS mirror loses under 1.5 % there |
+| capacitance on the pin | at most 2 pF |
+| power-down | the mirror may keep running; the pin is then open and rests at the host supply, and the current into it counts in the power-down current |
+| release of PD | the mirror must be running |
 
 ## Design
 
@@ -48,7 +59,7 @@ PD must be high while either supply ramps.
 |---|---|---|
 | unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
 | array | `spice/dac_array.spice`, `layout/dac_array.py` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS; drawn from the kit's PCells |
-| bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd) and the VBD diode, PD switches |
+| bias | `xschem/dac_bias.sch` | IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd) and the VBD diode, PD switches, and a release window that sends the pin's power-down charge to VCAS |
 | latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
 | driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
 | loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
@@ -59,13 +70,24 @@ it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.70 to 0.82 % at
 0.85 to 0.99 % at slow_cold, measured on two seeds of 100 separate units (`mismatch`
 bench). Three sigma of the DNL at the major carry is then about 0.24 LSB. The reference
 sources sit under their own cascodes at VCAS, so their drains sit at the unit's source
-voltage (0.30 V) and full scale follows IREF within about 1 %. The drivers put the base-high level 0.10 V under VDDA and swing the
+voltage (0.34 to 0.38 V) and full scale follows IREF within about 1.5 %. The drivers put the base-high level 0.10 V under VDDA and swing the
 bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
 resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
 bit 0 up. The lower bits get more tail than their weight, because the base line does not
 scale with the bit, and the split lines up the six base crossings. Power-down pulls VBN,
 VCAS and VBD to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no
 current flows. No decoupling sits on VBN, VCAS or VBD, which keeps wake-up short.
+
+The host's pin rests at its supply in power-down, and its capacitance holds up to 2.7 pC
+more than in operation. That charge must not reach VBN, which it would lift above its
+level before the reference diode can sink it. IREF therefore reaches VBN through an hv
+PMOS pass device whose gate is PD, which keeps the pin's capacitance off VBN, and for the
+first 15 to 25 ns after the release a window (PD delayed through rhigh and a MIM
+capacitor, then inverted) connects the pin to VCAS instead. VCAS takes the charge, and
+the reference diode's cascodes are on before VBN rises. VBN is then charged by the host
+current alone and reaches its level from below, so the output does not overshoot. VCAS
+carries three copies of the mirror current, so it settles ahead of VBN, and it sits 0.36 V
+of rppd above VSS, clear of the 3/3 um source's knee at 85 C.
 
 ## Array layout
 
