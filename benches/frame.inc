@@ -30,6 +30,7 @@ rpd pd_src pd 50
 * solver start on the bias and base lines, so the operating point converges
 * before the transient and leaves no latch undecided
 .nodeset v(xdut.xcore.vbn)=0.53 v(xdut.xcore.vcas)=1.16 v(xdut.xcore.vbd)=0.41 v(xdut.xcore.xbias.pg)=0.64
+.nodeset v(xdut.xcore.vcg)=1.5
 .nodeset v(outp)=1.4 v(outn)=1.4
 .nodeset v(xdut.xcore.bp5)=1.45 v(xdut.xcore.bn5)=1.45 v(xdut.xcore.bp4)=1.45 v(xdut.xcore.bn4)=1.45
 .nodeset v(xdut.xcore.bp3)=1.45 v(xdut.xcore.bn3)=1.45 v(xdut.xcore.bp2)=1.45 v(xdut.xcore.bn2)=1.45

@@ -1,4 +1,4 @@
-hdrm: switch headroom over codes 0, 63 and toggling, then power-down with and without VDDD
+hdrm: switch headroom over codes 0, 63 and toggling, then lv device stress in power-down and at static codes
 .include frame.inc
 .include ../build/stim/hdrm.inc
 
@@ -9,6 +9,17 @@ hdrm: switch headroom over codes 0, 63 and toggling, then power-down with and wi
 vpd pd_src 0 {vdd * pd_held}
 vddd vddd_src 0 {vddd * vddd_on}
 .tran 10p {stim_end} 0 200p
+.csparam move_end={move_end}
+
+* latch state for the operating points, code 0 as the code pattern starts or 63 with
+* code_hi; the clock is low, so the slave holds and its state would be left to the solver
+.param code_hi=0
+.nodeset v(xdut.xlat5.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat5.sb)={vddd*vddd_on*code_hi}
+.nodeset v(xdut.xlat4.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat4.sb)={vddd*vddd_on*code_hi}
+.nodeset v(xdut.xlat3.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat3.sb)={vddd*vddd_on*code_hi}
+.nodeset v(xdut.xlat2.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat2.sb)={vddd*vddd_on*code_hi}
+.nodeset v(xdut.xlat1.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat1.sb)={vddd*vddd_on*code_hi}
+.nodeset v(xdut.xlat0.s)={vddd*vddd_on*(1-code_hi)} v(xdut.xlat0.sb)={vddd*vddd_on*code_hi}
 
 * IREF at the top of its 3 % range, where the base drops are largest; a corner that
 * names its own IREF end sets iref_scale after this line, and its value is taken
@@ -25,7 +36,7 @@ foreach bit 0 1 2 3 4 5
     save xdut.xcore.xarray.xb{$bit}_{$&unit}_e xdut.xcore.xarray.xb{$bit}_{$&unit}_s1
     let unit = unit + 1
   end
-  save xdut.xcore.bp$bit xdut.xcore.bn$bit
+  save xdut.xcore.bp$bit xdut.xcore.bn$bit xdut.q$bit xdut.qb$bit
   save xdut.xcore.xdrv{$bit}.d1 xdut.xcore.xdrv{$bit}.d2 xdut.xcore.xdrv{$bit}.cs
 end
 let unit = 0
@@ -65,76 +76,142 @@ foreach bit 0 1 2 3 4 5
 end
 print ve_min_v vce_max_v
 
-* power-down points: the operating point with PD high is the state that a long
-* power-down ends in, once the nodes that float have reached their resting level,
-* first with VDDD present and then with it absent. The clock and data are low, as
-* at the start of the code pattern. The shunt is switched off, because it would
-* drain those nodes: ngspice warns that it ignores rshunt=0, but after the reset
-* below the drivers' drains read 1.508 V at tt, 85 C, 1.89 V as without any shunt,
-* against 1.343 V with it. Results pass between the two points as variables
-option rshunt=0
+* lv stress points, all without the shunt, which would drain the nodes that float:
+* power-down at rest with VDDD present and absent (vlv_max_v), power-down with the
+* clock and codes 0 and 63 moving (vlv_moving_v) and active mode at codes 0 and 63
+* (vlv_active_v). The rest points are the operating points with PD high, the state a
+* long power-down ends in, and the moving run starts from the same state. Each reset
+* below drops the options set before it, the shunt included, so every point runs with
+* the defaults unless it sets its own. Results pass between the points as variables
+define larger(a, b) (a + b + abs(a - b)) / 2
 set vlv_max = 0
+set vlv_moving = 0
+set vlv_active = 0
 set vbe_rev_max = 0
-foreach supply 1 0
-  alterparam pd_held=1
-  alterparam vddd_on=$supply
+foreach point rest_vddd moving rest_no_vddd code_0 code_63
+  strcmp moving $point moving
+  strcmp active $point code_0
+  strcmp code_hi $point code_63
+  if $active = 0 | $code_hi = 0
+    alterparam pd_held=0
+  else
+    alterparam pd_held=1
+  end
+  strcmp supply $point rest_no_vddd
+  if $supply = 0
+    alterparam vddd_on=0
+  else
+    alterparam vddd_on=1
+  end
+  if $moving = 0
+    alterparam moving=1
+  else
+    alterparam moving=0
+  end
+  if $code_hi = 0
+    alterparam code_hi=1
+  else
+    alterparam code_hi=0
+  end
   reset
-  op
-  * should the operating point make no plot of its own, the code pattern's plot,
-  * whose node vectors are waveforms, would still be current: the run then stops
-  * with exit status 1 and no figure
-  if length(v(vddd)) > 1
-    echo "power-down point with VDDD at $supply x VDDD: no operating point"
-    quit 1
+
+  * gear with trtol 40 took 16 % fewer iterations than the defaults and moved the
+  * figure by 0.1 mV (1.7614 V, before VCG, at fast_hot, 85 C, 1.89 V)
+  if $moving = 0
+    option method=gear trtol=40
+    tran 10p $&move_end 0 500p
+    if time[length(time) - 1] < move_end * 0.999
+      echo "$point: the run stopped early"
+      quit 1
+    end
+  else
+    op
+    * should the operating point make no plot of its own, an earlier transient plot,
+    * whose node vectors are waveforms, would still be current: the run then stops
+    * with exit status 1 and no figure
+    if length(v(vddd)) > 1
+      echo "$point: no operating point"
+      quit 1
+    end
   end
 
-  * a forward-biased junction counts as no reverse bias, so this starts at zero
-  let vbe_rev_max_v = 0
-  let vlv_max_v = v(vddd)
+  * the largest lv device voltage over every node an lv device touches outside the
+  * latches, against VSS: unit and dummy sources (s1), driver pairs (d1, d2, cs),
+  * reference and mirror sources (sr, nb); latches see VDDD. The driver pairs' gates
+  * move, and a drain kicked under VSS would hide its gate-drain voltage from a reading
+  * against VSS, so each pair is also read terminal to terminal
+  let vlv = vecmax(v(vddd))
   foreach bit 0 1 2 3 4 5
     let unit = 0
     while unit < 2^$bit
-      let e = v(xdut.xcore.xarray.xb{$bit}_{$&unit}_e)
-      let high = e - v(xdut.xcore.bp$bit)
-      let vbe_rev_max_v = (vbe_rev_max_v + high + abs(vbe_rev_max_v - high)) / 2
-      let high = e - v(xdut.xcore.bn$bit)
-      let vbe_rev_max_v = (vbe_rev_max_v + high + abs(vbe_rev_max_v - high)) / 2
-      let high = v(xdut.xcore.xarray.xb{$bit}_{$&unit}_s1)
-      let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
+      let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.xb{$bit}_{$&unit}_s1))))
       let unit = unit + 1
     end
-    foreach node d1 d2 cs
-      let high = v(xdut.xcore.xdrv{$bit}.{$node})
-      let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
+    let source = v(xdut.xcore.xdrv{$bit}.cs)
+    let vlv = larger(vlv, vecmax(abs(source)))
+    foreach side 1 2
+      if $side = 1
+        let gate = v(xdut.q$bit)
+      else
+        let gate = v(xdut.qb$bit)
+      end
+      let drain = v(xdut.xcore.xdrv{$bit}.d{$side})
+      let vlv = larger(vlv, vecmax(abs(drain)))
+      let vlv = larger(vlv, vecmax(abs(drain - source)))
+      let vlv = larger(vlv, vecmax(abs(drain - gate)))
+      let vlv = larger(vlv, vecmax(abs(gate - source)))
     end
   end
-
-  * dummies have base and gate at VSS
   let unit = 0
   while unit < 36
-    let high = v(xdut.xcore.xarray.xd{$&unit}_e)
-    let vbe_rev_max_v = (vbe_rev_max_v + high + abs(vbe_rev_max_v - high)) / 2
-    let high = v(xdut.xcore.xarray.xd{$&unit}_s1)
-    let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
+    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.xd{$&unit}_s1))))
     let unit = unit + 1
   end
-
-  * the largest lv device voltage is taken as the highest node against VSS over every
-  * node an lv device touches outside the latches: unit and dummy sources (s1), driver
-  * pairs (d1, d2, cs), reference and mirror sources (sr, nb); latches see VDDD
   foreach node sr nb
-    let high = v(xdut.xcore.xbias.$node)
-    let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
+    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xbias.$node))))
   end
-  echo "power-down point with VDDD at $supply x VDDD: vlv $&vlv_max_v, vbe_rev $&vbe_rev_max_v"
-  let high = $vlv_max
-  let vlv_max_v = (vlv_max_v + high + abs(vlv_max_v - high)) / 2
-  let high = $vbe_rev_max
-  let vbe_rev_max_v = (vbe_rev_max_v + high + abs(vbe_rev_max_v - high)) / 2
-  set vlv_max = "$&vlv_max_v"
-  set vbe_rev_max = "$&vbe_rev_max_v"
+
+  if $moving = 0
+    let vlv_moving_v = larger(vlv, $vlv_moving)
+    set vlv_moving = "$&vlv_moving_v"
+    echo "$point: vlv $&vlv"
+  end
+  if $active = 0 | $code_hi = 0
+    let vlv_active_v = larger(vlv, $vlv_active)
+    set vlv_active = "$&vlv_active_v"
+    echo "$point: vlv $&vlv"
+  end
+
+  * HBT reverse bias at the rest points; a forward-biased junction counts as none, so
+  * this starts at zero, and dummies have base and gate at VSS
+  if $moving ne 0 & $active ne 0 & $code_hi ne 0
+    let vbe_rev = 0
+    foreach bit 0 1 2 3 4 5
+      let unit = 0
+      while unit < 2^$bit
+        let e = v(xdut.xcore.xarray.xb{$bit}_{$&unit}_e)
+        let vbe_rev = larger(vbe_rev, e - v(xdut.xcore.bp$bit))
+        let vbe_rev = larger(vbe_rev, e - v(xdut.xcore.bn$bit))
+        let unit = unit + 1
+      end
+    end
+    let unit = 0
+    while unit < 36
+      let vbe_rev = larger(vbe_rev, v(xdut.xcore.xarray.xd{$&unit}_e))
+      let unit = unit + 1
+    end
+    echo "$point: vlv $&vlv, vbe_rev $&vbe_rev"
+    let vlv_max_v = larger(vlv, $vlv_max)
+    set vlv_max = "$&vlv_max_v"
+    let vbe_rev_max_v = larger(vbe_rev, $vbe_rev_max)
+    set vbe_rev_max = "$&vbe_rev_max_v"
+  end
 end
-print vlv_max_v vbe_rev_max_v
+let vlv_max_v = $vlv_max
+let vbe_rev_max_v = $vbe_rev_max
+let vlv_moving_v = $vlv_moving
+let vlv_active_v = $vlv_active
+print vlv_max_v vbe_rev_max_v vlv_moving_v vlv_active_v
 rusage
 .endc
 .end

@@ -8,7 +8,7 @@ ihost mirror 0 31.75u
 xhost1 mirror mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
 xhost2 iref mirror vhost vhost sg13_hv_pmos w=4u l=1u ng=1 m=1
 vpd pd 0 0
-xbias iref pd vbn vcas vbd vdda 0 dac_bias
+xbias iref pd vbn vcas vbd vcg vdda 0 dac_bias
 .nodeset v(vbn)=0.53 v(vcas)=1.16 v(vbd)=0.41 v(xbias.pg)=0.64
 
 * driver levels, base-high 0.10 V under VDDA with a 0.30 V swing; every unit

@@ -27,6 +27,9 @@ SEQUENCES = {
 # periods of the sfdr sequence with a test current, and the output that it is drawn from
 SFDR_TESTS = {14: "p", 16: "n"}
 
+# 51 periods give hdrm's power-down run with moving data 50 clock edges, 200 ns of codes 0 and 63
+MOVING_PERIODS = 51
+
 
 def func_codes():
     draw = random.Random(20261219)
@@ -51,13 +54,30 @@ def clock(periods, held):
     return f"pwl({pwl(levels, PERIOD / 2, PERIOD / 2)})"
 
 
-def deck_lines(codes, held=False):
+def deck_lines(codes, held=False, moving=False):
+    """Clock and data sources; with moving, each sits on a source of moving_lines and is
+    silenced when the parameter moving is 1."""
+    below = "{}_mv" if moving else "0"
     lines = [f"* {len(codes)} periods of {PERIOD * 1e9:g} ns, written by benches/stimulus.py",
              f".param stim_end={len(codes) * PERIOD:.4e}",
-             f"vclk_in clk_in 0 {clock(len(codes), held)}"]
+             f"vclk_in clk_in {below.format('clk')} {clock(len(codes), held)}"]
     for bit in range(5, -1, -1):
         levels = [(code >> bit) & 1 for code in codes]
-        lines.append(f"vd{bit}_in d{bit}_in 0 pwl({pwl(levels, -PERIOD / 2)})")
+        lines.append(f"vd{bit}_in d{bit}_in {below.format(f'd{bit}')} pwl({pwl(levels, -PERIOD / 2)})")
+    if moving:
+        lines = [line.replace("{vddd*", "{vddd*(1-moving)*") for line in lines]
+    return lines
+
+
+def moving_lines(periods=MOVING_PERIODS):
+    """Clock and codes 0 and 63 in turn from the first edge, on while the parameter moving is 1."""
+    high = PERIOD / 2 - EDGE
+    lines = [f"* clock and codes 0 and 63 in turn, {periods} periods",
+             f".param moving=0 move_end={periods * PERIOD:.4e}",
+             f"vclk_mv clk_mv 0 pulse(0 {{vddd*moving}} {PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} {PERIOD:.4e})"]
+    for bit in range(5, -1, -1):
+        lines.append(f"vd{bit}_mv d{bit}_mv 0 pulse(0 {{vddd*moving}} {PERIOD / 2:.4e} {EDGE:.4e} "
+                     f"{EDGE:.4e} {PERIOD - EDGE:.4e} {2 * PERIOD:.4e})")
     return lines
 
 
@@ -118,7 +138,9 @@ def main(argv):
 
     # hdrm's clock stays low after its last period; its power-down points are
     # operating points, which see the clock and data at their levels at time zero
-    lines = deck_lines(codes, held=argv[1] == "hdrm")
+    lines = deck_lines(codes, held=argv[1] == "hdrm", moving=argv[1] == "hdrm")
+    if argv[1] == "hdrm":
+        lines += moving_lines()
     if argv[1] == "sfdr":
         lines += test_lines(codes, SFDR_TESTS)
     Path(argv[2]).write_text("\n".join(lines) + "\n")

@@ -229,7 +229,8 @@ next change the other way, so with data moving during power-down the input pairs
 1.65 V for as long as such a code stays. lv_stress
 holds the resting level with the clock and data held low, as the old run also did, so no
 row judges this case yet; a power-down level on the drivers' cascode gates, which now sit
-at VDDA, is the fix to try.
+at VDDA, is the fix to try. The record on lv drains lifted by data moving in power-down
+closes it.
 
 CI time still four times its aim
 --------------------------------
@@ -339,3 +340,111 @@ and the circuit unchanged unless named:
   unable to converge at any step, and the cause inside the simulator was not found. The
   failures of trtol 400 and 100 in func and of the 40 ns step limit in lin ended the same
   way, with steps near 1e-20 s. lin keeps its 50 ps edges and 10 ns limit.
+
+lv drains lifted by data moving in power-down
+---------------------------------------------
+
+The drivers' hv cascodes had their gates at VDDA. In power-down the tails are off and the
+drains of the lv input pairs (d1, d2) float, so every code change coupled through the
+input devices' gate-drain capacitance into them. In active mode the off side's drain,
+held by leakage alone, rested about 0.37 V under VDDA at fast_hot, with its gate at 0 V.
+hdrm now reads both cases. vlv_moving_v is the largest lv device voltage in a 204 ns
+transient from the power-down operating point with the clock at 250 MS/s and the code
+alternating between 0 and 63 (50 clock edges), and vlv_active_v is the largest at the
+operating points of codes 0 and 63 with PD low and without the node shunt. With the old
+circuit they read 1.7615 V and 1.5273 V at fast_hot, 85 C, 1.89 V, and the moving figure
+was over the 1.65 V limit at slow_cold, 85 C, 1.89 V as well (1.6659 V).
+
+The cascodes' gates now sit at a new bias line, VCG. The bias cell makes it from a fifth
+copy of the 15.9 uA mirror current (MPG, hv PMOS 4/1 um on PG) into the hv NMOS diode
+MCG of 1.5/0.45 um, which runs at the on-side cascode's 10.6 uA/um, over the rppd RG of
+0.5/68 um to VSS. The on-side drain then sits near the drop on RG at every corner, and
+the off-side drain follows the cascode's threshold down at the fast corner. In
+power-down PG at VDDA turns MPG off and MDG (hv NMOS 1/0.45 um, gate PD) holds VCG at
+VSS, so the cascodes are off and the line draws no current. Operating points of the core
+with its driver inputs held at VDDD and VSS gave these levels in the MSB driver:
+
+==========================  =======  ===========  ==============  ===============
+point                       VCG (V)  RG drop (V)  on-side d1 (V)  off-side d2 (V)
+==========================  =======  ===========  ==============  ===============
+tt, 27 C, 1.80 V            1.502    0.546        0.498           1.129
+ss, -40 C, 1.71 V           1.510    0.518        0.446           1.019
+ss, 85 C, 1.71 V            1.493    0.492        0.439           1.175
+ss, 85 C, 1.89 V            1.607    0.571        0.526           1.264
+ff, -40 C, 1.71 V           1.380    0.516        0.455           0.975
+ff, -40 C, 1.89 V           1.419    0.545        0.485           1.009
+ff, 85 C, 1.89 V            1.450    0.547        0.515           1.182
+ff, 85 C, 1.89 V, rppd wcs  1.536    0.629        0.585           1.246
+==========================  =======  ===========  ==============  ===============
+
+A line at VDDA less a fixed rppd drop was tried first, with the cascode gate forced by a
+source in scratch runs of the same kind. At ff, 85 C, 1.89 V the off side's drain stays
+under 1.32 V only with the gate at about 1.63 V or less, and at slow_cold the base swing
+falls by 1.2 % with the gate at 1.5 V and by 6 % at 1.3 V. A drop that leaves 0.07 V of
+margin at the fast end (0.36 V with bcs rppd) grows to 0.44 V with wcs rppd, which puts
+the gate at 1.27 V at slow_cold and cuts the swing there by about 7 %. The diode stack
+tracks the cascode's own threshold instead, and its rppd corner moves the level the
+helpful way. It charges the cascode gates from the mirror current once PG has settled,
+and the wake time moved by less than 1 ns.
+
+hdrm with the extracted array, before (cascode gates at VDDA) and after (VCG), both with
+the new bench (``signoff sim signoff/dac.toml hdrm --corner X --samples 0``):
+
+========================  ================  ================  ================  ================  ================
+point                     vlv_max_v         vlv_moving_v      vlv_active_v      ve_min_v          vce_max_v
+========================  ================  ================  ================  ================  ================
+fast_hot, -40 C, 1.71 V   1.320 to 1.320    1.4895 to 1.320   1.320 to 1.320    0.6639 to 0.6782  1.0439 to 1.0182
+fast_hot, -40 C, 1.89 V   1.4089 to 1.333   1.6333 to 1.333   1.3919 to 1.320   0.8279 to 0.8468  1.0527 to 1.0333
+fast_hot, 85 C, 1.71 V    1.3875 to 1.320   1.6206 to 1.320   1.3852 to 1.320   0.8102 to 0.8249  0.8894 to 0.8732
+fast_hot, 85 C, 1.89 V    1.5296 to 1.320   1.7615 to 1.320   1.5273 to 1.320   0.9800 to 0.9958  0.9012 to 0.8757
+slow_cold, -40 C, 1.71 V  1.2095 to 1.1201  1.3680 to 1.1202  1.1839 to 1.080   0.6450 to 0.6507  1.0592 to 1.0547
+slow_cold, -40 C, 1.89 V  1.3639 to 1.2736  1.5095 to 1.2736  1.3270 to 1.1160  0.8133 to 0.8190  1.0671 to 1.0665
+slow_cold, 85 C, 1.71 V   1.3503 to 1.0934  1.5287 to 1.0934  1.3478 to 1.1844  0.7805 to 0.7885  0.9179 to 0.9123
+slow_cold, 85 C, 1.89 V   1.4886 to 1.2464  1.6659 to 1.2464  1.4863 to 1.2738  0.9523 to 0.9562  0.9246 to 0.9194
+========================  ================  ================  ================  ================  ================
+
+Each lv figure starts from VDDD, because the latches and the drivers' gates see it, so
+1.320 V at the fast corner means that no other lv node is higher. The 1.333 V at ff,
+-40 C, 1.89 V in power-down is node nb of the bias cell, the source of the hv cascode
+MBC, whose gate stays at VDDA in power-down. At an operating point every node an lv
+device touches is at or above VSS, so the highest node against VSS bounds the voltage
+between any two of its terminals, gate to drain included. In the moving run a drain can
+be kicked under VSS, so the driver pairs are also read terminal to terminal there.
+
+The other benches, with the extracted array and without mismatch (``--samples 0``):
+
+=====================================  ======  ======
+figure and point                       before  after
+=====================================  ======  ======
+settle.t_settle_ns, tt                 0.8357  0.8807
+settle.t_settle_ns, slow_cold          1.0020  1.0209
+settle.t_settle_ns, fast_hot           0.7238  0.7740
+settle.t_settle_ns, ss, 85 C, 1.71 V   1.0456  1.0869
+settle.t_settle_ns, ss, 85 C, 1.89 V   1.0351  1.0584
+settle.t_settle_ns, ff, -40 C, 1.71 V  0.6859  0.7390
+settle.t_settle_ns, ff, -40 C, 1.89 V  0.6775  0.7319
+settle.skew_ps, tt                     95.81   104.76
+settle.skew_ps, slow_cold              111.43  113.56
+settle.skew_ps, fast_hot               83.03   93.99
+power.p_active_mw, tt                  3.9044  3.8875
+wake.t_wake_ns, tt, -40 C              137.21  137.88
+wake.t_wake_ns, tt, 85 C               195.85  196.64
+=====================================  ======  ======
+
+The settling time grew by up to 8 %, most at the fast corner. With VCG near 1.45 V at
+fast_hot the on-side input device is close to its linear region and the tail node sits
+0.19 V lower, so the short hv tail cells carry about 5 % less current and the base swing
+falls from 0.305 to 0.288 V. At slow_cold the swing falls by 1 %. The skew grew by 2 to
+11 ps against its 30 ps target, which it missed before. The lin and mismatch benches at
+tt ran through with the new line, lin without a nodeset on it.
+
+hdrm took 48.2 s alone at fast_hot, 85 C, 1.89 V before, with its old figures, and
+114.0 s after. The moving run is most of the difference. It crosses 50 clock
+edges, and each edge of the clock, the data and the latch outputs sets the step. It runs
+with gear integration and trtol 40, which took 9,809 iterations against 11,867 with the
+defaults and moved its figure by 0.1 mV on the old circuit. The operating points start
+from a nodeset on every latch's slave, which also fixes the latch state that they would
+otherwise leave to the solver. Nodesets on the driver nodes saved no iterations. A reset
+in ngspice drops every option set before it, so the power-down points never ran with the
+code pattern's options or its shunt. The bench's comment that credited ``option
+rshunt=0`` with removing the shunt was wrong, and the line is gone.

@@ -93,3 +93,18 @@ def test_static_codes_hold_in_order_with_complements():
         assert found == code
         assert complement == 63 - code
     assert f".param stim_end={64 * hold:.4e}" in lines
+
+
+def test_moving_sources_alternate_and_silence_the_pattern():
+    pattern = stimulus.deck_lines([0, 63, 0], held=True, moving=True)
+    assert pattern[2].startswith("vclk_in clk_in clk_mv pwl(")
+    assert all("{vddd*(1-moving)*" in line for line in pattern[2:])
+    moving = stimulus.moving_lines(4)
+    assert "move_end=1.6000e-08" in moving[1]
+    clock = moving[2].split()
+    assert clock[:3] == ["vclk_mv", "clk_mv", "0"] and float(clock[5]) == pytest.approx(stimulus.PERIOD)
+    for line in moving[3:]:
+        delay, rise, fall, width, period = (float(value.rstrip(")")) for value in line.split()[5:10])
+        assert delay == pytest.approx(stimulus.PERIOD / 2)
+        assert rise + width == pytest.approx(stimulus.PERIOD)
+        assert period == pytest.approx(2 * stimulus.PERIOD)

@@ -117,3 +117,27 @@ C {capa.sym} 0 360 0 0 {name=CWB value=20f}
 C {lab_pin.sym} 0 330 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 0 390 0 0 {name=l76 lab=VSS}
 T {wire estimate: bias lines to the array 20 fF} -40 420 0 0 0.2 0.2 {}
+T {VCG, the drivers' cascode gate level, at VSS in power-down} 950 -240 0 0 0.2 0.2 {}
+C {opin.sym} 900 -200 0 0 {name=p8 lab=VCG}
+T {4/1 um, a 1:1 copy of 15.9 uA like the other mirror outputs; PD turns it off through PG} 950 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MPG l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=lg1 lab=VDDA}
+C {lab_pin.sym} 980 -100 0 0 {name=lg2 lab=PG}
+C {lab_pin.sym} 1020 -70 0 1 {name=lg3 lab=VCG}
+C {lab_pin.sym} 1020 -100 0 1 {name=lg4 lab=VDDA}
+T {hv diode 1.5/0.45 um at the on-side cascode's 10.6 uA/um, so the on-side drains sit near the drop on RG at every corner} 950 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MCG l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=lg5 lab=VCG}
+C {lab_pin.sym} 980 100 0 0 {name=lg6 lab=VCG}
+C {lab_pin.sym} 1020 130 0 1 {name=lg7 lab=XG}
+C {lab_pin.sym} 1020 100 0 1 {name=lg8 lab=VSS}
+T {RG 0.5/68 um drops 0.49 to 0.63 V over the corners, so the off-side lv drain rests at 1.27 V at most and the on-side input device keeps 0.14 V at slow_cold} 1050 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=RG w=0.5e-6 l=68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 190 0 0 {name=lg9 lab=XG}
+C {lab_pin.sym} 1020 250 0 0 {name=lg10 lab=VSS}
+T {holds VCG at VSS in power-down, so the cascodes are off and the lv drains stay low while the clock and data run} 950 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 360 0 0 {name=MDG l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 1 {name=lg11 lab=VCG}
+C {lab_pin.sym} 980 360 0 0 {name=lg12 lab=PD}
+C {lab_pin.sym} 1020 390 0 1 {name=lg13 lab=VSS}
+C {lab_pin.sym} 1020 360 0 1 {name=lg14 lab=VSS}

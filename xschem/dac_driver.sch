@@ -7,7 +7,7 @@ E {}
 T {mt tail cells of 5.3 uA; each bit sets mt from its own base-line load so the bits cross together} -300 -420 0 0 0.2 0.2 {}
 T {RC sets the base-high level 0.10 V under VDDA, RL the 0.30 V swing; both rppd so they follow the resistor corner} -300 -390 0 0 0.2 0.2 {}
 T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
-T {gates at VDDA, 0.5 um a tail cell; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
+T {gates at VCG, 0.5 um a tail cell; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
 T {lv pair, 0.125 um a tail cell (10.25 um on the MSB); small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
 T {hv tail cells: an lv tail leaks about 10 nA/um at fast_hot with VBD at VSS, 2.4 uA over 202 cells} 200 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
@@ -15,6 +15,7 @@ C {ipin.sym} -400 -270 0 0 {name=p2 lab=INB}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=BP}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=BN}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=VBD}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=VCG}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RC w=\{rcw\} l=\{rcl\} model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -28,12 +29,12 @@ C {lab_pin.sym} 200 -230 0 0 {name=l5 lab=H}
 C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=BN}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -60 0 0 {name=MC1 l=0.45u w=\{wcas\} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -90 0 1 {name=l7 lab=BP}
-C {lab_pin.sym} -40 -60 0 0 {name=l8 lab=VDDA}
+C {lab_pin.sym} -40 -60 0 0 {name=l8 lab=VCG}
 C {lab_pin.sym} 0 -30 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} 0 -60 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 -60 0 0 {name=MC2 l=0.45u w=\{wcas\} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -90 0 1 {name=l11 lab=BN}
-C {lab_pin.sym} 160 -60 0 0 {name=l12 lab=VDDA}
+C {lab_pin.sym} 160 -60 0 0 {name=l12 lab=VCG}
 C {lab_pin.sym} 200 -30 0 1 {name=l13 lab=D2}
 C {lab_pin.sym} 200 -60 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=M1 l=0.13u w=\{win\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

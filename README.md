@@ -16,9 +16,9 @@ by current-mode drivers on VDDA.
              VDDD                              VDDA
               |                                 |
   D[5:0] --> dac_latch x6 --Q/QB--> dac_driver x6 --BP/BN[5:0]--+
-  CLK  ----->   (VDDD)                (VBD tail)                 |
+  CLK  ----->   (VDDD)                (VBD, VCG)                 |
                                           ^                      v
-  IREF ---> dac_bias --VBD---------------+          dac_array: 63 units + 36 dummies
+  IREF ---> dac_bias --VBD, VCG----------+          dac_array: 63 units + 36 dummies
   PD   --->  (VDDA)  --VBN, VCAS---------------------->   (lv source, hv cascode,
                                                             npn13G2 pair)
                                                                  |
@@ -48,9 +48,9 @@ PD must be high while either supply ramps.
 |---|---|---|
 | unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
 | array | `spice/dac_array.spice`, `layout/dac_array.py` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS; drawn from the kit's PCells |
-| bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd) and the VBD diode, PD switches |
+| bias | `xschem/dac_bias.sch` | IREF into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (hv diode over 0.30 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches |
 | latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
-| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VDDA, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
+| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VCG, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
 | loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
 | core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
 
@@ -63,9 +63,15 @@ voltage (0.30 V) and full scale follows IREF within about 1 %. The drivers put t
 bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
 resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
 bit 0 up. The lower bits get more tail than their weight, because the base line does not
-scale with the bit, and the split lines up the six base crossings. Power-down pulls VBN,
-VCAS and VBD to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no
-current flows. No decoupling sits on VBN, VCAS or VBD, which keeps wake-up short.
+scale with the bit, and the split lines up the six base crossings. The cascodes of the
+drivers sit at VCG, an hv diode at the on-side cascode's current density over the drop
+of 15.9 uA in the rppd RG. The on-side lv drain therefore sits near that drop at every
+corner, and the off-side drain, which only leakage holds, rests at 0.97 to 1.27 V, under
+the 1.32 V design target for thin-oxide devices. Power-down pulls VBN, VCAS, VBD and VCG
+to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no current
+flows. With VCG at VSS the driver cascodes are off, so clock and data that keep running
+during power-down cannot lift the lv drains. No decoupling sits on VBN, VCAS, VBD or
+VCG, which keeps wake-up short.
 
 ## Array layout
 
@@ -160,8 +166,10 @@ project's own: full_scale holds the full-scale current at 31.5 x IREF and catche
 outputs, unit_sigma holds the unit's measured mismatch to its design value,
 dnl_carry_3sigma holds the yield at the major carry, pd_current_vddd_off holds the
 power-down current with VDDD absent, lv_stress and hbt_reverse hold device stress in
-power-down with VDDD present and absent, and emitter_min_mismatch repeats the least
-headroom point with mismatch. base_skew and noise are design targets that gate nothing.
+power-down with VDDD present and absent, lv_stress_moving and lv_stress_active hold it
+with the clock and codes moving in power-down and at static codes in active mode, and
+emitter_min_mismatch repeats the least headroom point with mismatch. base_skew and noise
+are design targets that gate nothing.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
@@ -205,9 +213,10 @@ The base skew misses its 30 ps target at every corner with the extracted array. 
 code pattern carries a 1 nS node shunt, which its operating point needed at tt, 85 C,
 1.89 V while the extracted switches ran with self-heating on; its power-down points are
 operating points without the shunt, the state a long power-down ends in. With the clock
-and data moving during power-down, the drains of the drivers' input pairs were lifted
-above 1.65 V in a trial run, a case that no row judges yet. All three are described in
-the failure record.
+and data moving during power-down, the drains of the drivers' input pairs rose to 1.76 V
+while the cascode gates sat at VDDA. The rows lv_stress_moving and lv_stress_active,
+which the table above predates, now judge that case, and VCG holds those drains under
+VDDD. All three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
 violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
