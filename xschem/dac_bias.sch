@@ -7,7 +7,7 @@ E {}
 T {pd inverter, hv because PD swings to VDDA} -600 -560 0 0 0.2 0.2 {}
 T {IREF pass device on PD: opens the pin in power-down and keeps the host's pin capacitance off VBN} -300 -600 0 0 0.2 0.2 {}
 T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF} -300 -340 0 0 0.2 0.2 {}
-T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode keeps VDDA off the lv drain in power-down} 300 -560 0 0 0.2 0.2 {}
+T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode, gated by PDB, keeps the lv drain near VSS in power-down} 300 -560 0 0 0.2 0.2 {}
 T {VCAS = hv diode at the cascode's density over 0.36 V of rppd, clear of the sources' knee at 85 C; three copies of 15.9 uA so VCAS settles ahead of VBN} 300 40 0 0 0.2 0.2 {}
 T {VBD: three 5.3 uA tail cells as a diode} 700 40 0 0 0.2 0.2 {}
 T {pmos mirror 4/1 um: long for output resistance, copies of 15.9 uA} 300 -20 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 320 -450 0 1 {name=l31 lab=PG}
 C {lab_pin.sym} 320 -480 0 1 {name=l32 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -340 0 0 {name=MBC l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -370 0 1 {name=l33 lab=PG}
-C {lab_pin.sym} 280 -340 0 0 {name=l34 lab=VDDA}
+C {lab_pin.sym} 280 -340 0 0 {name=l34 lab=PDB}
 C {lab_pin.sym} 320 -310 0 1 {name=l35 lab=NB}
 C {lab_pin.sym} 320 -340 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MB l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,3 +145,27 @@ C {lab_pin.sym} -160 610 0 1 {name=l93 lab=PV}
 C {lab_pin.sym} -200 640 0 0 {name=l94 lab=PD}
 C {lab_pin.sym} -160 670 0 1 {name=l95 lab=VCAS}
 C {lab_pin.sym} -160 640 0 1 {name=l96 lab=VDDA}
+T {VCG, the drivers' cascode gate level, at VSS in power-down} 950 -240 0 0 0.2 0.2 {}
+C {opin.sym} 900 -200 0 0 {name=p8 lab=VCG}
+T {4/1 um, a 1:1 copy of 15.9 uA like the other mirror outputs; PD turns it off through PG} 950 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MPG l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=lg1 lab=VDDA}
+C {lab_pin.sym} 980 -100 0 0 {name=lg2 lab=PG}
+C {lab_pin.sym} 1020 -70 0 1 {name=lg3 lab=VCG}
+C {lab_pin.sym} 1020 -100 0 1 {name=lg4 lab=VDDA}
+T {hv diode 1.5/0.45 um at the on-side cascode's 10.6 uA/um, so the on-side drains sit near the drop on RG at every corner} 950 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MCG l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=lg5 lab=VCG}
+C {lab_pin.sym} 980 100 0 0 {name=lg6 lab=VCG}
+C {lab_pin.sym} 1020 130 0 1 {name=lg7 lab=XG}
+C {lab_pin.sym} 1020 100 0 1 {name=lg8 lab=VSS}
+T {RG 0.5/68 um drops 0.49 to 0.63 V over the corners, so the off-side lv drain rests at 1.27 V at most and the on-side input device keeps 0.14 V at slow_cold} 1050 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 220 0 0 {name=RG w=0.5e-6 l=68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 190 0 0 {name=lg9 lab=XG}
+C {lab_pin.sym} 1020 250 0 0 {name=lg10 lab=VSS}
+T {holds VCG at VSS in power-down, so the cascodes are off and the lv drains stay low while the clock and data run} 950 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 360 0 0 {name=MDG l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 1 {name=lg11 lab=VCG}
+C {lab_pin.sym} 980 360 0 0 {name=lg12 lab=PD}
+C {lab_pin.sym} 1020 390 0 1 {name=lg13 lab=VSS}
+C {lab_pin.sym} 1020 360 0 1 {name=lg14 lab=VSS}
