@@ -13,9 +13,9 @@ vd0_in d0_in 0 {vddd}
 
 * PD low in the first run, which gives the level before power-down; the second
 * run starts from the operating point with PD high, the state that a long
-* power-down ends in, and releases PD at 20 ns
+* power-down ends in, releases PD at 5 ns and runs 260 ns past the release
 .param pd_held=0
-vpd pd_src 0 pwl(0 {vdd * pd_held} 20n {vdd * pd_held} 20.05n 0)
+vpd pd_src 0 pwl(0 {vdd * pd_held} 5n {vdd * pd_held} 5.05n 0)
 
 * the host's mirror keeps running through power-down at the top of its supply
 * range, so the open pin rests at 1.89 V with the frame's 2 pF on it
@@ -34,7 +34,7 @@ wrdata wake_before.dat pd outp outn
 alterparam pd_held=1
 reset
 alter vhost dc = 1.89
-tran 20p 320n 0 200p
+tran 20p 265n 0 200p
 wrdata wake.dat pd outp outn
 rusage
 .endc

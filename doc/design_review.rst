@@ -5,9 +5,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 specification and the plan. They worked by hand calculation and from the kit's model
 cards. A second review of the plan added cases S1 to S3. The first landing of the whole
 macro on schematics was then read block by block, with the major-carry step at slow_cold
-simulated again, which added cases L1 to L5. Each finding below held for the design as
-reviewed, and the design carries the fix. The last column names the run in
-``signoff run signoff/dac.toml`` that covers it.
+simulated again, which added cases L1 to L5. The drawn and modelled macro was run again
+at points that the locked corners do not combine, which added cases T1 to T5. Each
+finding below held for the design as reviewed, and the design carries the fix. The last
+column names the run in ``signoff run signoff/dac.toml`` that covers it, or the make
+target outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +102,9 @@ reviewed, and the design carries the fix. The last column names the run in
        charge into VBN at release, which can stretch wake-up beyond 250 ns.
      - locked row at risk
      - The pin table allows at most 2 pF on IREF and a host mirror supply of at most
-       1.89 V. The wake bench runs with both at every corner, so the pin's charge from
-       power-down lands on VBN at release.
+       1.89 V, and the wake bench runs with both at every corner. The pin's charge from
+       power-down first went to VBN at release and overshot the output (see T2). It now
+       goes to VCAS during a release window.
      - wake at every corner
    * - L1
      - The dnl and inl rows drew their 30 samples at tt alone, although the
@@ -143,3 +146,47 @@ reviewed, and the design carries the fix. The last column names the run in
      - No change, because power is 3.9 mW against 5 mW and the extracted array slowed
        the major-carry step.
      - power at tt
+   * - T1
+     - Wake-up is not within 0.5 LSB at 300 ns at ss, wcs, 1.71 V and 85 C (0.87 LSB
+       off), a point inside the specification's range that the locked corners do not
+       reach. The reference sources sat at the knee of their drain voltage at 85 C and
+       drifted with VCAS.
+     - locked row fails
+     - VCAS sits 0.36 V of rppd above VSS and settles ahead of VBN (see the failure
+       record on wake-up). The wake row runs at both temperature ends of every corner,
+       and make crossed adds ss at 85 C and IREF at -3 and +3 % at both ends.
+     - wake at both temperature ends of every corner
+   * - T2
+     - At slow_cold the output reaches 2.4 times full scale 45 ns after the release, from
+       the host pin's charge landing on VBN before the reference diode's cascodes are
+       biased. The output sets a PA supply.
+     - output out of range
+     - An hv PMOS pass device on IREF, and a release window that sends the pin's charge
+       to VCAS. VBN now rises from below at every corner.
+     - wake_overshoot (wake.overshoot_lsb) wherever the wake row runs
+   * - T3
+     - With the clock and data moving in power-down, the drains of the drivers' lv input
+       pairs reach 1.76 V through the gate-drain capacitance.
+     - device over its limit
+     - The drivers' cascode gates sit at a new bias line, VCG, one hv diode over an rppd
+       drop fed by a mirror copy, which keeps the off side's drain under 1.32 V in active
+       mode and is held at VSS in power-down. The bias cell's mirror cascode MBC now has
+       its gate on PDB, so its lv drain stays low in power-down as well.
+     - lv_stress_moving (hdrm.vlv_moving_v) and lv_stress_active (hdrm.vlv_active_v)
+   * - T4
+     - A host mirror that keeps running in power-down drives its current into IREF, and
+       pd_current sums only the macro's supply pins.
+     - current not judged
+     - The pin table states the host's conditions. The pin is open in power-down and
+       rests at the host supply, and pdcur adds the current into IREF.
+     - pd_total (pdcur.i_pd_total_ua) at fast_hot
+   * - T5
+     - A 30-seed lin run at slow_cold gave a carry DNL spread 45 % above the prediction
+       from the separate units' sigma, so make yield, which drew from that sigma, was
+       optimistic.
+     - yield overstated
+     - Runs with mismatch switched off by device group found no contributor beyond the
+       unit source. The gap came from the draw and from the two seeds of the mismatch
+       bench (see the failure record on the carry DNL spread). make yield now draws from
+       the unit sigma measured in the array by lin's samples.
+     - make yield (doc/yield.rst)
