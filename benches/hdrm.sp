@@ -116,9 +116,10 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
   reset
 
   * gear with trtol 40 took 16 % fewer iterations than the defaults and moved the
-  * figure by 0.1 mV (1.7614 V, before VCG, at fast_hot, 85 C, 1.89 V)
+  * figure by 0.1 mV (1.7614 V, before VCG, at fast_hot, 85 C, 1.89 V). Without
+  * reltol 1e-4 it stopped with a step too small in an array HBT at tt, 85 C, 1.71 V
   if $moving = 0
-    option method=gear trtol=40
+    option method=gear reltol=1e-4 trtol=40
     tran 10p $&move_end 0 500p
     if time[length(time) - 1] < move_end * 0.999
       echo "$point: the run stopped early"
