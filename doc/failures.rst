@@ -500,6 +500,10 @@ testbenches' host mirror of 4/1 um lost up to 6 % of its current there at a 1.71
 supply, so the pin table now states the pin voltage, and the host in every testbench is
 a 32/2 um hv PMOS mirror that holds its current within 1.5 % at 1.35 V.
 
+The wake row now runs at both temperature ends of every corner, six runs where there were
+three. The second run of the wake deck now releases PD at 5 ns and ends 260 ns after the
+release, 305 ns in all against 360, which still leaves 140 ns past the slowest wake-up.
+
 lv drains lifted by data moving in power-down
 ---------------------------------------------
 
