@@ -9,10 +9,11 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.]+(?:[eE][-+]?\d
 
 
 def corner_of(run):
-    """tt_sample_3 -> tt, slow_cold_temp_-40_vdd_1.71 -> slow_cold at -40 C 1.71 V."""
+    """tt_sample_3 -> tt, slow_cold_temp_-40_vdd_1.71 -> slow_cold -40 C 1.71 V, tt_temp_85 -> tt 85 C."""
     corner = re.sub(r"_sample_\d+$", "", run)
-    match = re.fullmatch(r"(.+?)_temp_(-?[\d.]+)_vdd_([\d.]+)", corner)
-    return f"{match[1]} {match[2]} C {match[3]} V" if match else corner
+    match = re.fullmatch(r"(.+?)(?:_temp_(-?[\d.]+))?(?:_vdd_([\d.]+))?", corner)
+    words = [match[1]] + ([f"{match[2]} C"] if match[2] else []) + ([f"{match[3]} V"] if match[3] else [])
+    return " ".join(words)
 
 
 def collect(folder):

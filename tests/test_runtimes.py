@@ -31,6 +31,17 @@ def test_times_are_summed_per_bench_and_corner(tmp_path):
     assert "| total | | | 3 | 290 |" in text
 
 
+def test_temperature_alone_and_supply_alone(tmp_path):
+    write_run(tmp_path, "wake", "fast_hot_temp_-40", "Total elapsed time (seconds) = 100 \n")
+    write_run(tmp_path, "wake", "fast_hot_temp_85", "Total elapsed time (seconds) = 90 \n")
+    write_run(tmp_path, "settle", "tt_vdd_1.71", "Total elapsed time (seconds) = 30 \n")
+    found = runtimes.collect(tmp_path)
+    group = tmp_path.name
+    assert found[(group, "wake", "fast_hot -40 C")] == [100.0]
+    assert found[(group, "wake", "fast_hot 85 C")] == [90.0]
+    assert found[(group, "settle", "tt 1.71 V")] == [30.0]
+
+
 def test_fault_runs_are_kept_apart_and_counted(tmp_path):
     write_run(tmp_path, "func", "tt", "Total elapsed time (seconds) = 100 \n")
     write_run(tmp_path, "func", "tt", "Total elapsed time (seconds) = 60 \n", under="faults/msb/spec")

@@ -47,7 +47,7 @@ The host drives IREF as follows, and every testbench models it so:
 | condition | value |
 |---|---|
 | host | PMOS mirror sourcing 31.75 uA into the pin, from a supply of 1.71 to 1.89 V |
-| pin voltage in operation | 1.24 to 1.33 V (extracted array, wake at ss and ff, -40 and 85 C, and tt) |
+| pin voltage in operation | 1.24 to 1.33 V (settled end of scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt, extracted array) |
 | compliance | the mirror must hold its current with the pin at 1.35 V from its lowest supply; the testbenches' 32/2 um hv PMOS mirror loses under 1.5 % there |
 | capacitance on the pin | at most 2 pF |
 | power-down | the mirror may keep running; the pin is then open and rests at the host supply, and the current into it counts in the power-down current |
@@ -68,7 +68,9 @@ The host drives IREF as follows, and every testbench models it so:
 The unit current is IREF/2 (15.9 uA). The unit source is sized for matching: at W/L = 1
 it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.70 to 0.82 % at tt and
 0.85 to 0.99 % at slow_cold, measured on two seeds of 100 separate units (`mismatch`
-bench). Three sigma of the DNL at the major carry is then about 0.24 LSB. The reference
+bench), and 0.85 % at tt and 1.05 % at slow_cold in the array, pooled over lin's 30
+mismatch samples (`make yield`). Three sigma of the DNL at the major carry is then about
+0.25 LSB. The reference
 sources sit under their own cascodes at VCAS, so their drains sit at the unit's source
 voltage (0.34 to 0.38 V) and full scale follows IREF within about 1.5 %. The drivers put the base-high level 0.10 V under VDDA and swing the
 bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
@@ -84,7 +86,7 @@ flows. With VCG at VSS the driver cascodes are off, so clock and data that keep 
 during power-down cannot lift the lv drains. No decoupling sits on VBN, VCAS, VBD or
 VCG, which keeps wake-up short.
 
-The host's pin rests at its supply in power-down, and its capacitance holds up to 2.7 pC
+The host's pin rests at its supply in power-down, and its 2 pF then hold up to 1.3 pC
 more than in operation. That charge must not reach VBN, which it would lift above its
 level before the reference diode can sink it. IREF therefore reaches VBN through an hv
 PMOS pass device whose gate is PD, which keeps the pin's capacitance off VBN, and for the
