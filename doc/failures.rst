@@ -568,8 +568,9 @@ slow_cold, 85 C, 1.89 V   1.4886 to 1.2464  1.6659 to 1.2464  1.4863 to 1.2738  
 
 Each lv figure starts from VDDD, because the latches and the drivers' gates see it, so
 1.320 V at the fast corner means that no other lv node is higher. The 1.333 V at ff,
--40 C, 1.89 V in power-down is node nb of the bias cell, the source of the hv cascode
-MBC, whose gate stays at VDDA in power-down. At an operating point every node an lv
+-40 C, 1.89 V in power-down was node nb of the bias cell, the source of the hv cascode
+MBC, whose gate stayed at VDDA in power-down. MBC's gate is now on PDB, so nb rests near
+VSS in power-down, and the CI run of db673ea read 1.32 V there, the latch supply. At an operating point every node an lv
 device touches is at or above VSS, so the highest node against VSS bounds the voltage
 between any two of its terminals, gate to drain included. In the moving run a drain can
 be kicked under VSS, so the driver pairs are also read terminal to terminal there.

@@ -173,164 +173,157 @@ without mismatch the model built from single bits missed the transistors by 7.3 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit bbd699a on 2026-12-20, and was written by
-`benches/results_table.py` from that run's `build/signoff/dac/spec/values.csv`. Every row
-of the macro is simulated with the array extracted from its layout (capacitance only, the
-switches' self-heating off as in the schematic) and
-the other blocks as schematics with estimated wire loads, except unit_sigma, which
-simulates separate unit cells from the schematic. model_agree, sfdr_60 and sfdr_nyquist
-come from the error model, built in each run from that run's transistor simulation with
-the array extracted. Rows with samples give the worst of their
-30 (or 5, or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma
-of the signed carry DNL over the 30 seeds, and the headroom rows give the worst of their
-four supply and temperature ends.
+`.ci/run` (`make test`) in a clean clone of commit db673ea on 2026-12-21, with an empty
+HOME and CI=true, and was written by `benches/results_table.py` from that run's
+`build/signoff/dac/spec/values.csv`. Every row of the macro is simulated with the array
+extracted from its layout (capacitance only, the switches' self-heating off as in the
+schematic) and the other blocks as schematics with estimated wire loads, except
+unit_sigma, which simulates separate unit cells from the schematic. model_agree, sfdr_60
+and sfdr_nyquist come from the error model, built in each run from that run's transistor
+simulation with the array extracted. Rows with samples give the worst of their 30 (or 5,
+or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma of
+the signed carry DNL over the 30 seeds, the headroom and stress rows give the worst of
+their four supply and temperature ends, and the wake rows the worse of -40 C and 85 C.
 
 The rows up to sfdr_nyquist are the specification's. The rows below them are the
 project's own: full_scale holds the full-scale current at 31.5 x IREF and catches swapped
 outputs, unit_sigma holds the unit's measured mismatch to its design value,
 dnl_carry_3sigma holds the yield at the major carry, pd_current_vddd_off holds the
-power-down current with VDDD absent, lv_stress and hbt_reverse hold device stress in
-power-down with VDDD present and absent, lv_stress_moving and lv_stress_active hold it
-with the clock and codes moving in power-down and at static codes in active mode, and
-emitter_min_mismatch repeats the least headroom point with mismatch. base_skew and noise
-are design targets that gate nothing.
+power-down current with VDDD absent, pd_total adds the host's current into IREF to the
+power-down current, wake_overshoot holds the output's excursion beyond its level after
+the release of PD, lv_stress and hbt_reverse hold device stress in power-down with VDDD
+present and absent, lv_stress_moving and lv_stress_active hold it with the clock and
+codes moving in power-down and at static codes in active mode, and emitter_min_mismatch
+repeats the least headroom point with mismatch. base_skew and noise are design targets
+that gate nothing.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 0.5 | LSB | 0.02576 |  |  | met | extracted array |
-| function | at most 0.5 | LSB | 0.02576 | 0.03775 | 0.02249 | met | extracted array |
-| dnl | at most 0.5 | LSB | 0.1779 | 0.2189 | 0.1456 | met | extracted array |
-| inl | at most 0.5 | LSB | 0.102 | 0.1214 | 0.09199 | met | extracted array |
-| settle | at most 2 | ns | 0.8357 | 1.002 | 0.7238 | met | extracted array |
-| wake | at most 250 | ns | 171.4 | 198.5 | 175.1 | met | extracted array |
-| pd_current | at most 2 | uA |  |  | 0.1517 | met | extracted array |
-| power | at most 5 | mW | 3.904 |  |  | met | extracted array |
-| emitter_min | at least 0.5 | V | 0.6474 | 0.645 | 0.6639 | met | extracted array |
-| vce_max | at most 1.4 | V | 1.066 | 1.067 | 1.053 | met | extracted array |
-| model_agree | at most 0.1 | LSB | 0.008869 |  |  | met | model, from extracted array |
-| sfdr_60 | at least 35 | dBc | 51.53 | 50.84 | 51.53 | met | model, from extracted array |
-| sfdr_nyquist | at least 35 | dBc | 49.56 | 47.79 | 49.6 | met (stretch) | model, from extracted array |
-| full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.014 | met | extracted array |
-| unit_sigma | at most 1.5 | % | 0.8155 | 0.9934 | 0.7031 | met | schematic |
-| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | -0.2009 | -0.2473 | -0.173 | met | extracted array |
-| pd_current_vddd_off | at most 2 | uA |  |  | 0.02773 | met | extracted array |
-| lv_stress | at most 1.65 | V | 1.509 | 1.489 | 1.53 | met | extracted array |
+| function_tt | at most 0.5 | LSB | 0.02764 |  |  | met | extracted array |
+| function | at most 0.5 | LSB | 0.02764 | 0.03476 | 0.01746 | met | extracted array |
+| dnl | at most 0.5 | LSB | 0.1762 | 0.2078 | 0.154 | met | extracted array |
+| inl | at most 0.5 | LSB | 0.1132 | 0.136 | 0.09813 | met | extracted array |
+| settle | at most 2 | ns | 0.8854 | 1.025 | 0.7828 | met | extracted array |
+| wake | at most 250 | ns | 104.7 | 117.3 | 89.6 | met | extracted array |
+| pd_current | at most 2 | uA |  |  | 0.1267 | met | extracted array |
+| power | at most 5 | mW | 3.899 |  |  | met | extracted array |
+| emitter_min | at least 0.5 | V | 0.6663 | 0.6557 | 0.6836 | met | extracted array |
+| vce_max | at most 1.4 | V | 1.052 | 1.061 | 1.024 | met | extracted array |
+| model_agree | at most 0.1 | LSB | 0.003054 |  |  | met | model, from extracted array |
+| sfdr_60 | at least 35 | dBc | 51.55 | 50.79 | 51.56 | met | model, from extracted array |
+| sfdr_nyquist | at least 35 | dBc | 49.56 | 47.8 | 49.59 | met (stretch) | model, from extracted array |
+| full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.007 | met | extracted array |
+| unit_sigma | at most 1.5 | % | 0.9007 | 1.091 | 0.7742 | met | schematic |
+| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | 0.2478 | 0.2982 | 0.21 | met | extracted array |
+| pd_current_vddd_off | at most 2 | uA |  |  | 0.004488 | met | extracted array |
+| pd_total | at most 2 | uA |  |  | 0.1268 | met | extracted array |
+| wake_overshoot | at most 1 | LSB | 0.0009591 | 0.006931 | 0.001878 | met | extracted array |
+| lv_stress | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
+| lv_stress_moving | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
+| lv_stress_active | at most 1.65 | V | 1.234 | 1.268 | 1.32 | met | extracted array |
 | hbt_reverse | at most 1 | V | 0.0001927 | 0.0005952 | 5.142e-05 | met | extracted array |
-| base_skew | at most 30 | ps | 95.81 | 111.4 | 83.03 | missed (stretch) | extracted array |
-| noise | at most 0.01 | LSB | 0.004261 | 0.003889 | 0.004529 | met (stretch) | extracted array |
-| emitter_min_mismatch | at least 0.5 | V |  | 0.6289 |  | met | extracted array |
+| base_skew | at most 30 | ps | 105 | 113.7 | 94.24 | missed (stretch) | extracted array |
+| noise | at most 0.01 | LSB | 0.004293 | 0.003916 | 0.004608 | met (stretch) | extracted array |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.6264 |  | met | extracted array |
 
 The verdicts of that run were `SIGNOFF PASS` for both `signoff/dac_array.toml` and
-`signoff/dac.toml`, with every locked row met at every corner. The error model agrees with
-the transistors within 0.0089 LSB over the five seeds at tt, and gives an SFDR of at least
-50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz at every corner, both near the 51.6 and
-49.7 dBc of an ideal 6-bit converter for the same tones, so the quantisation sets the
-spurs. The planted circuit faults failed their rows: `tests/faults/msb_31_units.patch`
-(applied to the array netlist and the layout script, with the GDS and the extracted
-netlist made again) failed function_tt, and `tests/faults/bias_on_output.patch` failed
-model_agree with 7.2 to 7.8 LSB. The planted layout fault
-(`tests/faults/layout_base_swap.patch`, with the GDS drawn again) failed lvs.
-`signoff/pending` still holds the model's long records and the datasheet, which no row
-of signoff judges.
+`signoff/dac.toml`, with every locked row met at every corner. The wake-up takes 89.6 to
+117.3 ns at both temperature ends of the three corners, and the output overshoots its
+level by at most 0.007 LSB. Every lv device stays at or under 1.32 V, the thin-oxide
+supply plus 10 %, in every mode. The stress rows read the latch supply (1.08, 1.2 and
+1.32 V), which every lv figure starts from, except in active mode at tt and slow_cold,
+where they read 1.23 and 1.27 V. The error model agrees
+with the transistors within 0.0031 LSB over the five seeds at tt, and gives an SFDR of at
+least 50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz at every corner, both near the
+51.6 and 49.7 dBc of an ideal 6-bit converter for the same tones, so the quantisation
+sets the spurs. The planted circuit faults failed their rows:
+`tests/faults/msb_31_units.patch` (applied to the array netlist and the layout script,
+with the GDS and the extracted netlist made again) failed function_tt with 1.03 LSB, and
+`tests/faults/bias_on_output.patch` failed model_agree with 4.8 to 5.2 LSB. The planted
+layout fault (`tests/faults/layout_base_swap.patch`, with the GDS drawn again) failed
+lvs. `signoff/pending` holds only the datasheet, which no row of signoff judges.
 
-The base skew misses its 30 ps target at every corner with the extracted array. hdrm's
-code pattern carries a 1 nS node shunt, which its operating point needed at tt, 85 C,
-1.89 V while the extracted switches ran with self-heating on; its power-down points are
-operating points without the shunt, the state a long power-down ends in. With the clock
-and data moving during power-down, the drains of the drivers' input pairs rose to 1.76 V
-while the cascode gates sat at VDDA. The rows lv_stress_moving and lv_stress_active,
-which the table above predates, now judge that case, and VCG holds those drains under
-VDDD. All three are described in the failure record.
+The base skew misses its 30 ps target at every corner with the extracted array, and the
+drivers' cascode gate line VCG added 2 to 11 ps to it. hdrm's code pattern carries a
+1 nS node shunt, which its operating point needed at tt, 85 C, 1.89 V while the extracted
+switches ran with self-heating on. Its lv stress points run without the shunt, and its
+run with the clock and codes moving in power-down needs reltol 1e-4 at tt, 85 C, 1.71 V.
+All three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
 violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
-the major-carry step settled in 0.837, 1.002 and 0.723 ns at tt, slow_cold and fast_hot.
+the major-carry step settled in 0.887, 1.025 and 0.784 ns at tt, slow_cold and fast_hot.
 
-Against the CI run of 76044e7, every row that both runs hold reads the same to the four
-digits of the table, so hdrm's shorter code pattern (failure record on CI time) moved none
-of them.
-
-Outside CI, `make yield` drew 10,000 sets of 63 unit currents at each corner with the unit
-sigma measured in the array, pooled from the bit errors of lin's 30 mismatch samples there
-(0.85 %, 1.05 % and 0.71 % at tt, slow_cold and fast_hot, each with a standard error near
-6 %, against 0.76 %, 0.92 % and 0.66 % from the mismatch bench's two seeds of separate
-units), and every draw held DNL and INL within 0.5 LSB (Linearity yield). The largest DNL
-over the draws is 0.33 LSB at slow_cold, and the 99th percentile 0.21 LSB, against the
-0.22 LSB worst of lin's 30 transistor samples there. The separate units miss no
-contributor: at slow_cold 120 lin samples give 1.007 % in the array and ten seeds of the
-mismatch bench 0.985 %, and the devices outside the unit sources add 0.15 % in quadrature
-in both (Design failures, carry DNL spread above the unit sigma). `make spectrum` played
-21 tones from 1 to 124 MHz through the model of one sfdr run at each corner, without
-mismatch, and read 48.7 to 54.3 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
+Outside CI, `make crossed` ran every testbench at 19 crossed corners, ss at 85 C among
+them, and wake at both temperature ends with IREF at -3 and +3 % at each locked corner,
+and no figure missed its limit (`doc/corners.rst`). YIELD_PARAGRAPH
 
 ### Run time
 
 ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
 printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
 eight runs shared the eight cores, with nothing else running on the machine. The whole
-`.ci/run` took 30 minutes of wall time.
+`.ci/run` took 25 minutes of wall time.
 
 | runs of | bench | corner | runs | seconds |
 |---|---|---|---|---|
-| dac | agree | tt | 5 | 233 |
-| dac | func | fast_hot | 1 | 400 |
-| dac | func | slow_cold | 1 | 360 |
-| dac | func | tt | 1 | 407 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 91 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 93 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 119 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 90 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 283 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 84 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 85 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 95 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 91 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 94 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 84 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 92 |
-| dac | lin | fast_hot | 30 | 1370 |
-| dac | lin | slow_cold | 30 | 1344 |
-| dac | lin | tt | 30 | 1201 |
-| dac | mismatch | fast_hot | 2 | 2 |
-| dac | mismatch | slow_cold | 2 | 4 |
-| dac | mismatch | tt | 2 | 3 |
-| dac | noise | fast_hot | 1 | 13 |
-| dac | noise | slow_cold | 1 | 14 |
-| dac | noise | tt | 1 | 16 |
-| dac | pdcur | fast_hot | 1 | 41 |
-| dac | power | tt | 1 | 123 |
-| dac | settle | fast_hot | 1 | 134 |
-| dac | settle | slow_cold | 1 | 116 |
-| dac | settle | tt | 1 | 119 |
-| dac | sfdr | fast_hot | 5 | 632 |
-| dac | sfdr | slow_cold | 5 | 440 |
-| dac | sfdr | tt | 5 | 472 |
-| dac | wake | fast_hot | 1 | 199 |
-| dac | wake | slow_cold | 1 | 201 |
-| dac | wake | tt | 1 | 198 |
-| dac faults/bias_on_output/run | agree | tt | 5 | 196 |
-| dac faults/msb_31_units/run | func | tt | 1 | 354 |
-| dac_array | settle | fast_hot | 1 | 112 |
-| dac_array | settle | slow_cold | 1 | 114 |
-| dac_array | settle | tt | 1 | 117 |
-| total | | | 153 | 10237 |
+| dac | agree | tt | 5 | 139 |
+| dac | func | fast_hot | 1 | 211 |
+| dac | func | slow_cold | 1 | 179 |
+| dac | func | tt | 1 | 199 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 229 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 236 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 217 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 218 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 591 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 177 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 190 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 193 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 188 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 196 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 174 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 178 |
+| dac | lin | fast_hot | 30 | 863 |
+| dac | lin | slow_cold | 30 | 662 |
+| dac | lin | tt | 30 | 520 |
+| dac | mismatch | fast_hot | 2 | 3 |
+| dac | mismatch | slow_cold | 2 | 5 |
+| dac | mismatch | tt | 2 | 4 |
+| dac | noise | fast_hot | 1 | 3 |
+| dac | noise | slow_cold | 1 | 12 |
+| dac | noise | tt | 1 | 9 |
+| dac | pdcur | fast_hot | 1 | 18 |
+| dac | power | tt | 1 | 70 |
+| dac | settle | fast_hot | 1 | 94 |
+| dac | settle | slow_cold | 1 | 91 |
+| dac | settle | tt | 1 | 93 |
+| dac | sfdr | fast_hot | 5 | 327 |
+| dac | sfdr | slow_cold | 5 | 322 |
+| dac | sfdr | tt | 5 | 318 |
+| dac | wake | fast_hot -40 C | 1 | 107 |
+| dac | wake | fast_hot 85 C | 1 | 93 |
+| dac | wake | slow_cold -40 C | 1 | 117 |
+| dac | wake | slow_cold 85 C | 1 | 113 |
+| dac | wake | tt -40 C | 1 | 116 |
+| dac | wake | tt 85 C | 1 | 117 |
+| dac faults/bias_on_output/run | agree | tt | 5 | 139 |
+| dac faults/msb_31_units/run | func | tt | 1 | 276 |
+| dac_array | settle | fast_hot | 1 | 54 |
+| dac_array | settle | slow_cold | 1 | 60 |
+| dac_array | settle | tt | 1 | 61 |
+| total | | | 156 | 8177 |
 
-The 153 runs took 10,237 s, 171 CPU minutes of ngspice, in 30 minutes of wall time. That
-misses the aims of 75 CPU minutes and 20 minutes for the macro without the model, and of
-110 CPU minutes and 30 minutes with it. The model's benches and their fault take 1,973 s
-(agree 233 s, sfdr 1,544 s, the bias fault 196 s). A Newton iteration of the core with the
-extracted array takes about 6 ms on this machine, 70 % of it in loading about 250 PSP
-MOSFETs and 198 VBIC HBTs. lin's 90 mismatch runs are 38 % of the total at about 43 s a
-run, near the floor of a transient that steps through 64 codes (about 20 time points a
-code after each 50 ps edge); func and its planted fault take 1,521 s, and the 14 hdrm
-runs 1,301 s. The rows, corners, samples and codes are all kept. The failure records on
-CI time list each cut with the figures it moved, and the cuts tried that failed. On a
-machine four times slower per core this CI would take about two hours on eight cores,
-at CI's 120-minute limit, and on two such cores it would run far past it.
-
-The same benches vary from run to run on this machine: a later clean-clone CI run of
-c00d059, whose benches are those of bbd699a, took 40 minutes and 14,264 s of ngspice for
-the same 153 runs, with nothing else running, and read the same results table.
+The 156 runs took 8,177 s, 136 CPU minutes of ngspice, in 25 minutes of wall time. The
+previous CI run, of bbd699a, took 10,237 s for 153 runs in 30 minutes, and a later run of
+the same benches took 14,264 s in 40 minutes, so the same runs vary by about a third from
+run to run on this machine. Against bbd699a, hdrm's 14 runs took 2,787 s against 1,301 s,
+because each now also crosses 204 ns of power-down with the clock and codes moving, and
+wake's six runs, at both temperature ends, took 663 s against 598 s for three. lin's 90
+mismatch runs took 2,045 s, 25 % of the total. The aims of 75 CPU minutes and 20
+minutes for the macro without the model, and of 110 CPU minutes and 30 minutes with it,
+are not met in CPU time, and the 30-minute wall time is met on this run only. The rows, corners, samples and
+codes are all kept. On a machine four times slower per core this CI would take about
+100 minutes on eight cores, close to CI's 120-minute limit.
 
 ## Building and testing
 
