@@ -15,25 +15,25 @@ the largest spur from DC to 125 MHz.
      - SFDR (dBc)
    * - tt
      - 1.038
-     - 51.9
+     - 52.0
    * - tt
      - 2.014
      - 54.3
    * - tt
      - 4.944
-     - 51.7
+     - 51.8
    * - tt
      - 9.949
-     - 52.2
+     - 52.3
    * - tt
      - 14.954
-     - 53.1
+     - 53.2
    * - tt
      - 19.958
      - 54.1
    * - tt
      - 24.963
-     - 53.4
+     - 53.3
    * - tt
      - 29.968
      - 52.5
@@ -42,43 +42,43 @@ the largest spur from DC to 125 MHz.
      - 52.1
    * - tt
      - 39.978
-     - 51.5
+     - 51.6
    * - tt
      - 44.983
-     - 51.0
-   * - tt
-     - 49.988
-     - 50.8
-   * - tt
-     - 54.993
-     - 50.8
-   * - tt
-     - 59.998
      - 51.1
    * - tt
+     - 49.988
+     - 50.9
+   * - tt
+     - 54.993
+     - 50.9
+   * - tt
+     - 59.998
+     - 51.2
+   * - tt
      - 70.007
-     - 51.3
+     - 51.2
    * - tt
      - 80.017
      - 51.6
    * - tt
      - 90.027
-     - 50.1
+     - 50.2
    * - tt
      - 100.037
-     - 48.9
+     - 49.0
    * - tt
      - 110.046
-     - 48.7
+     - 48.8
    * - tt
      - 120.056
-     - 49.6
+     - 49.7
    * - tt
      - 123.962
-     - 48.8
+     - 48.9
    * - slow_cold
      - 1.038
-     - 51.9
+     - 52.0
    * - slow_cold
      - 2.014
      - 54.3
@@ -87,7 +87,7 @@ the largest spur from DC to 125 MHz.
      - 51.7
    * - slow_cold
      - 9.949
-     - 52.2
+     - 52.3
    * - slow_cold
      - 14.954
      - 53.1
@@ -111,13 +111,13 @@ the largest spur from DC to 125 MHz.
      - 51.0
    * - slow_cold
      - 49.988
-     - 50.7
+     - 50.8
    * - slow_cold
      - 54.993
      - 50.8
    * - slow_cold
      - 59.998
-     - 51.1
+     - 51.2
    * - slow_cold
      - 70.007
      - 51.2
@@ -129,16 +129,16 @@ the largest spur from DC to 125 MHz.
      - 50.1
    * - slow_cold
      - 100.037
-     - 48.8
+     - 48.9
    * - slow_cold
      - 110.046
      - 48.7
    * - slow_cold
      - 120.056
-     - 49.6
+     - 49.7
    * - slow_cold
      - 123.962
-     - 48.8
+     - 48.9
    * - fast_hot
      - 1.038
      - 51.9
@@ -156,7 +156,7 @@ the largest spur from DC to 125 MHz.
      - 53.0
    * - fast_hot
      - 19.958
-     - 54.1
+     - 54.0
    * - fast_hot
      - 24.963
      - 53.4
@@ -165,7 +165,7 @@ the largest spur from DC to 125 MHz.
      - 52.5
    * - fast_hot
      - 34.973
-     - 52.1
+     - 52.2
    * - fast_hot
      - 39.978
      - 51.5
@@ -186,7 +186,7 @@ the largest spur from DC to 125 MHz.
      - 51.3
    * - fast_hot
      - 80.017
-     - 51.6
+     - 51.7
    * - fast_hot
      - 90.027
      - 50.1

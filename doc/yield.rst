@@ -31,21 +31,21 @@ given for comparison only.
      - separate units (%)
    * - tt
      - 30
-     - 0.851
-     - 0.050
-     - 0.759
+     - 0.840
+     - 0.049
+     - 0.865
    * - slow_cold
      - 30
-     - 1.047
-     - 0.061
-     - 0.924
+     - 1.017
+     - 0.060
+     - 1.049
    * - fast_hot
      - 30
-     - 0.714
+     - 0.715
      - 0.042
-     - 0.664
+     - 0.743
 
-The lin runs were made at commit f64ca25 on 2026-12-20 23:41 UTC with these commands:
+The lin runs were made at commit 8b9bfae on 2026-12-21 01:43 UTC with these commands:
 
 - ``signoff sim signoff/dac.toml lin --corner tt -j 3 --out build/long/lin_tt``
 - ``signoff sim signoff/dac.toml lin --corner slow_cold -j 3 --out build/long/lin_slow_cold``
@@ -68,27 +68,27 @@ Yield over the draws
      - largest DNL (LSB)
      - largest INL (LSB)
    * - tt
-     - 0.851
+     - 0.84
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.174
-     - 0.102
-     - 0.269
-     - 0.134
+     - 0.172
+     - 0.100
+     - 0.265
+     - 0.133
    * - slow_cold
-     - 1.05
+     - 1.02
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.214
-     - 0.125
-     - 0.331
-     - 0.165
+     - 0.208
+     - 0.122
+     - 0.321
+     - 0.161
    * - fast_hot
-     - 0.714
+     - 0.715
      - 10000
      - 100.00
      - 100.00

@@ -66,13 +66,14 @@ The host drives IREF as follows, and every testbench models it so:
 | core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
 
 The unit current is IREF/2 (15.9 uA). The unit source is sized for matching: at W/L = 1
-it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.70 to 0.82 % at tt and
-0.85 to 0.99 % at slow_cold, measured on two seeds of 100 separate units (`mismatch`
-bench), and 0.85 % at tt and 1.05 % at slow_cold in the array, pooled over lin's 30
-mismatch samples (`make yield`). Three sigma of the DNL at the major carry is then about
-0.25 LSB. The reference
+it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.83 to 0.90 % at tt and
+1.01 to 1.09 % at slow_cold, measured on two seeds of 100 separate units in the CI run of
+db673ea (`mismatch` bench), and 0.84 % at tt and 1.02 % at slow_cold in the array, pooled
+over lin's 30 mismatch samples (`make yield`). Three sigma of the DNL at the major carry
+is then about 0.24 LSB. The reference
 sources sit under their own cascodes at VCAS, so their drains sit at the unit's source
-voltage (0.34 to 0.38 V) and full scale follows IREF within about 1.5 %. The drivers put the base-high level 0.10 V under VDDA and swing the
+voltage (0.34 to 0.38 V) and full scale follows IREF within 0.7 % (full_scale at the
+locked and crossed corners). The drivers put the base-high level 0.10 V under VDDA and swing the
 bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
 resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
 bit 0 up. The lower bits get more tail than their weight, because the base line does not
@@ -256,7 +257,19 @@ the major-carry step settled in 0.887, 1.025 and 0.784 ns at tt, slow_cold and f
 
 Outside CI, `make crossed` ran every testbench at 19 crossed corners, ss at 85 C among
 them, and wake at both temperature ends with IREF at -3 and +3 % at each locked corner,
-and no figure missed its limit (`doc/corners.rst`). YIELD_PARAGRAPH
+and no figure missed its limit (`doc/corners.rst`). `make yield` at commit 8b9bfae
+drew 10,000 sets of 63 unit currents at each corner with the unit sigma measured in the
+array, pooled from the bit errors of lin's 30 mismatch samples there (0.84 %, 1.02 % and
+0.72 % at tt, slow_cold and fast_hot, each with a standard error near 6 %, against
+0.87 %, 1.05 % and 0.74 % from the mismatch bench's two seeds of separate units), and
+every draw held DNL and INL within 0.5 LSB (`doc/yield.rst`). The largest DNL over the
+draws is 0.32 LSB at slow_cold, and the 99th percentile 0.21 LSB. The separate units
+miss no contributor: at slow_cold 120 lin samples of an earlier commit gave 1.007 % in
+the array and ten seeds of the mismatch bench 0.985 %, and the devices outside the unit
+sources add 0.15 % in quadrature in both (failure record on the carry DNL spread).
+`make spectrum` at the same commit played 21 tones from 1 to 124 MHz through the model of
+one sfdr run at each corner, without mismatch, and read 48.7 to 54.3 dBc at every
+corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
 ### Run time
 
