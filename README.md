@@ -326,7 +326,10 @@ eight runs shared the eight cores, with nothing else running on the machine. The
 | dac_array | settle | tt | 1 | 61 |
 | total | | | 156 | 8177 |
 
-The 156 runs took 8,177 s, 136 CPU minutes of ngspice, in 25 minutes of wall time. The
+The 156 runs took 8,177 s, 136 CPU minutes of ngspice, in 25 minutes of wall time. A
+later clean-clone run of 2084245, whose commits after db673ea change only documents, the
+long model records and this table's labels, read the same results table in 23 minutes
+and 7,297 s. The
 previous CI run, of bbd699a, took 10,237 s for 153 runs in 30 minutes, and a later run of
 the same benches took 14,264 s in 40 minutes, so the same runs vary by about a third from
 run to run on this machine. Against bbd699a, hdrm's 14 runs took 2,787 s against 1,301 s,
