@@ -38,7 +38,6 @@ meas tran ia_high63 avg ia from=1.81u to=2.01u
 meas tran id_high63 avg id from=1.81u to=2.01u
 meas tran ia_high0 avg ia from=2.41u to=2.61u
 meas tran id_high0 avg id from=2.41u to=2.61u
-meas tran iref_avg avg i(viref) from=1.005u to=1.205u
 meas tran ia_vddd_off avg ia from=3.66u to=3.86u
 let low0 = ia_low0 + id_low0
 let low63 = ia_low63 + id_low63
@@ -58,7 +57,7 @@ let total_high0 = high0 + abs(iref_high0)
 let i_pd_total_ua = 1e6 * max(max(total_low0, total_low63), max(total_high63, total_high0))
 let i_vdda_ua = 1e6 * max(max(ia_low0, ia_low63), max(ia_high63, ia_high0))
 let i_vddd_ua = 1e6 * max(max(id_low0, id_low63), max(id_high63, id_high0))
-let i_iref_na = 1e9 * iref_avg
+let i_iref_na = 1e9 * iref_low0
 let i_pd_vddd_off_ua = 1e6 * ia_vddd_off
 print i_pd_ua i_pd_total_ua i_vdda_ua i_vddd_ua i_iref_na i_pd_vddd_off_ua
 rusage
