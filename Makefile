@@ -134,3 +134,15 @@ spectrum: netlist extracted
 	signoff sim $(CONFIG) sfdr --corner slow_cold --samples 0 --out $(LONG)/sfdr_slow_cold
 	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
 	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst
+
+# the datasheet's electrical characteristics, outside CI: power and power-down current
+# at every corner, beside the figures of a sign-off run of signoff/dac.toml, given as
+# RUN (the folder that holds its dac/spec) and RUN_NAME (what made it)
+.PHONY: characterise
+
+characterise: netlist extracted
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "characterise needs RUN and RUN_NAME"; exit 1; }
+	signoff sim corners/datasheet.toml power pdcur -j 3 --out build/characterise
+	python3 benches/characterise.py $(RUN)/dac/spec build/characterise/spec --run "$(RUN_NAME)" \
+	  --datasheet-run "signoff sim corners/datasheet.toml power pdcur, commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(TRACKED) | grep -q . && echo ' with local changes'), $$(date '+%Y-%m-%d')" \
+	  -o doc/characteristics.rst
