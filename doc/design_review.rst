@@ -49,8 +49,10 @@ target outside CI.
      - 2.5 um2 of source gate gave a unit sigma near 2 %, so a fixed set of 30 samples
        could fail DNL at a corner.
      - budget does not close
-     - Source gate of 4.5 um2 (w 3 um, l 1.5 um). Dummy gates are tied to VSS, so
-       VBN carries no dummy gate charge.
+     - Source gate of 4.5 um2 (w 3 um, l 1.5 um) at first. Separate units measured above
+       the estimate, so the source is now 3/3 um, 9 um2 (failure record, unit mismatch
+       above its estimate). Dummy gates are tied to VSS, so VBN carries no dummy gate
+       charge.
      - lin with 30 samples at every corner (dnl, inl)
    * - R5
      - An lv cascode leaks about 10 nA/um at 85 C, which with latch buffers sized for an
@@ -140,11 +142,12 @@ target outside CI.
        hdrm power-down point holds VDDD present and then absent.
      - pd_current_vddd_off (pdcur.i_pd_vddd_off_ua), lv_stress and hbt_reverse
    * - L5
-     - The drivers draw 1.07 mA, more than the full-scale current, while settle has 65 %
-       margin.
+     - The drivers draw 1.07 mA, more than the full-scale current, while settle had 65 %
+       margin on the schematic array.
      - none
-     - No change, because power is 3.9 mW against 5 mW and the extracted array slowed
-       the major-carry step.
+     - No change, because power is 3.9 mW against 5 mW at tt, and the extracted array
+       and the cascode gate line VCG slowed the major-carry step to 1.025 ns at
+       slow_cold, 49 % margin (CI run of 33f062d).
      - power at tt
    * - T1
      - Wake-up is not within 0.5 LSB at 300 ns at ss, wcs, 1.71 V and 85 C (0.87 LSB

@@ -83,9 +83,12 @@ crossed 216 ps after its latch and bit 0 115 ps after it. The tails were redistr
 from the lower bits to the upper ones at the same total of 202 tail cells (11, 14, 19,
 28, 48 and 82 cells from bit 0 up), with the input pairs scaled to 0.125 um a cell. The
 spread fell to 24 ps at tt in a scratch run of the settle sequence. With the hv tail cells
-described below, the CI run reads 25.5 ps at tt, 17.4 ps at fast_hot and 34.7 ps at
-slow_cold, so the target is still missed at slow_cold, where the stretch row base_skew
-prints it. The settle row is met at every corner (0.71 ns at slow_cold).
+described below, the CI run of that time, with the array as a schematic, read 25.5 ps at
+tt, 17.4 ps at fast_hot and 34.7 ps at slow_cold, and settle 0.71 ns at slow_cold. The
+extracted array's base lines and the cascode gate line VCG came later. In the clean-clone
+CI run of 33f062d the skew reads 105, 114 and 94 ps at tt, slow_cold and fast_hot, so the
+target is missed at every corner, where the stretch row base_skew prints it, and settle
+reads 0.885, 1.025 and 0.783 ns, within its limit at every corner.
 
 Power-down current over the limit at fast_hot
 ---------------------------------------------

@@ -9,7 +9,7 @@ T {RC sets the base-high level 0.10 V under VDDA, RL the 0.30 V swing; both rppd
 T {one resistor a branch, sized by w and l, never by count} -300 -360 0 0 0.2 0.2 {}
 T {gates at VCG, 0.5 um a tail cell; hv takes the swing so the lv pair stays small} 200 -130 0 0 0.2 0.2 {}
 T {lv pair, 0.125 um a tail cell (10.25 um on the MSB); small gates keep the latch load low} 200 70 0 0 0.2 0.2 {}
-T {hv tail cells: an lv tail leaks about 10 nA/um at fast_hot with VBD at VSS, 2.4 uA over 202 cells} 200 250 0 0 0.2 0.2 {}
+T {hv tail cells: an lv tail leaks about 10 nA/um at fast_hot with VBD at VSS, 2.0 uA over 202 cells} 200 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=INB}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=BP}
