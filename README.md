@@ -25,151 +25,9 @@ by current-mode drivers on VDDA.
                                           OUTP, OUTN <-- dac_load: 2 x 400 ohm rppd to VDDA
 ```
 
-## Pins
-
-| pin | domain | function |
-|---|---|---|
-| VDDA | 1.8 V (1.71 to 1.89 V) | bias, drivers, switches and output loads |
-| VDDD | 1.2 V (1.08 to 1.32 V) | input flip-flops only |
-| VSS | 0 V | common ground and substrate |
-| CLK | VDDD CMOS | D is sampled on the rising edge |
-| D[5:0] | VDDD CMOS | code, D5 is the MSB |
-| PD | VDDA CMOS | high powers the macro down; works while VDDD is absent |
-| IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror; see below |
-| OUTP, OUTN | analog outputs | across the loads, each loaded by 0.2 pF of next stage |
-
-Code c sends c units into OUTN and 63 - c into OUTP, so v(OUTP) - v(OUTN) =
-(2c - 63) x 6.35 mV and one LSB is 12.70 mV differential. Full scale follows IREF.
-PD must be high while either supply ramps.
-
-The host drives IREF as follows, and every testbench models it so:
-
-| condition | value |
-|---|---|
-| host | PMOS mirror sourcing 31.75 uA into the pin, from a supply of 1.71 to 1.89 V |
-| pin voltage in operation | 1.24 to 1.33 V (settled end of scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt, extracted array) |
-| compliance | the mirror must hold its current with the pin at 1.35 V from its lowest supply; the testbenches' 32/2 um hv PMOS mirror loses under 1.5 % there |
-| capacitance on the pin | at most 2 pF |
-| power-down | the mirror may keep running; the pin is then open and rests at the host supply, and the current into it counts in the power-down current |
-| release of PD | the mirror must be running |
-
-## Design
-
-| block | file | contents |
-|---|---|---|
-| unit cell | `xschem/dac_unit.sch` | source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E |
-| array | `spice/dac_array.spice`, `layout/dac_array.py` | 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS; drawn from the kit's PCells |
-| bias | `xschem/dac_bias.sch` | IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, and a release window that sends the pin's power-down charge to VCAS |
-| latch | `xschem/dac_latch.sch` | static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters |
-| driver | `xschem/dac_driver.sch` | lv input pair under hv cascodes with gates at VCG, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD |
-| loads | `xschem/dac_load.sch` | two rppd of 400 ohm, w = 2 um |
-| core, top | `spice/dac_core.spice`, `spice/dac6.spice` | bias, six drivers, array, loads and equalising gate loads; six latches and the core |
-
-The unit current is IREF/2 (15.9 uA). The unit source is sized for matching: at W/L = 1
-it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.83 to 0.90 % at tt and
-1.01 to 1.09 % at slow_cold, measured on two seeds of 100 separate units in the CI run of
-db673ea (`mismatch` bench), and 0.84 % at tt and 1.02 % at slow_cold in the array, pooled
-over lin's 30 mismatch samples (`make yield`). Three sigma of the DNL at the major carry
-is then about 0.24 LSB. The reference
-sources sit under their own cascodes at VCAS, so their drains sit at the unit's source
-voltage (0.34 to 0.38 V) and full scale follows IREF within 0.7 % (full_scale at the
-locked and crossed corners). The drivers put the base-high level 0.10 V under VDDA and swing the
-bases by 0.30 V. Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
-resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
-bit 0 up. The lower bits get more tail than their weight, because the base line does not
-scale with the bit, and the split lines up the six base crossings. The cascodes of the
-drivers sit at VCG, an hv diode at the on-side cascode's current density over the drop
-of 15.9 uA in the rppd RG. The on-side lv drain therefore sits near that drop at every
-corner, and the off-side drain, which only leakage holds, rests at 0.97 to 1.27 V, under
-the 1.32 V design target for thin-oxide devices. Power-down pulls VBN, VCAS, VBD and VCG
-to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no current
-flows. With VCG at VSS the driver cascodes are off, so clock and data that keep running
-during power-down cannot lift the lv drains. No decoupling sits on VBN, VCAS, VBD or
-VCG, which keeps wake-up short.
-
-The host's pin rests at its supply in power-down, and its 2 pF then hold up to 1.3 pC
-more than in operation. That charge must not reach VBN, which it would lift above its
-level before the reference diode can sink it. IREF therefore reaches VBN through an hv
-PMOS pass device whose gate is PD, which keeps the pin's capacitance off VBN, and for the
-first 15 to 25 ns after the release a window (PD delayed through rhigh and a MIM
-capacitor, then inverted) connects the pin to VCAS instead. VCAS takes the charge, and
-the reference diode's cascodes are on before VBN rises. VBN is then charged by the host
-current alone and reaches its level from below, so the output does not overshoot. VCAS
-carries three copies of the mirror current, so it settles ahead of VBN, and it sits 0.36 V
-of rppd above VSS, clear of the 3/3 um source's knee at 85 C.
-
-## Array layout
-
-![dac_array layout](doc/dac_array.png)
-
-`layout/dac_array.py` draws the array with the kit's PCells (npn13G2, nmosHV, nmos,
-ptap1) into `build/gds/dac_array.gds`, 165.80 x 125.80 um (20,858 um2). The 63 units sit
-on a 9 by 7 grid inside a ring of 36 dummy units, each site 13.4 x 13.0 um. Bit 0 is at
-the centre and every other bit is placed in point-symmetric pairs, so each bit's centroid
-is the centre. Every unit is drawn the same way, with QN turned by 180 degrees against QP
-and the cascode and source below the pair. Base lines run as Metal4 column tracks into
-Metal5 trunks, BP above the array and BN below, and the metal of every BN line and of
-OUTN is that of its BP line and of OUTP turned by 180 degrees about the centre. Output,
-VBN, VCAS and VSS lines run along the rows on Metal3 and Metal1 to trunks at both edges.
-Each unit has a substrate tie under its VSS rail. Each unit's nodes E and S1 are
-labelled with their schematic names (xb5_0/e), so the extracted netlist keeps them for
-the headroom bench. The picture is written by `layout/plot_array.py` (`make array-png`).
-
-Extraction is capacitance only. Magic's netlist cannot carry the instance parameter
-selft=0 that the unit schematic gives both switches, so its npn13G2 devices would run
-with the kit's default self-heating, which the schematic turns off (0.2 K at 14 uW) and
-which sent the macro's operating point into NaN at some corners. `layout/extracted.py`
-adds selft=0 to the 198 switches of Magic's netlist and changes nothing else, and both
-configurations simulate that netlist (`extracted` in their `dac_array` cell). The extracted netlist of the CI run under Results
-(`signoff run signoff/dac_array.toml`) holds 1,375 fF of wiring capacitance: 7.7 fF on
-BP0 up to 120 fF on BP5 (3.8 to 9.3 fF per unit), 31.7 fF between BP5 and BP4 and
-between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
-
-## Error model
-
-`model/dac_model.py` describes the output as the sum of the bit currents in the two
-loads. Bit k carries I_k into OUTN when it is set and into OUTP when it is clear, and
-leaks L_k into the other output. Its current follows the voltage of the output it flows
-into, I_k + G_k (V - V_REF), so each output is the solution of one linear equation,
-
-    V_N = (VDDA - R_N (sum over set bits of I_k - G_k V_REF + sum over clear bits of L_k))
-          / (1 + R_N x sum over set bits of G_k)
-
-and likewise for V_P with the bits reversed. The model also shapes each bit's change by
-its own rise and fall response, adds noise from a .noise density as a seeded sequence
-(an estimate, because ngspice's devices are silent in transient), and gives the SFDR of
-coherent tones. Its tests cover an ideal DAC, known weight errors, a known delay on one
-bit and damaged parameter files.
-
-The agree bench (`benches/agree.py`, a command bench) runs the core once with the
-mismatch seed of its sample, through the 64 codes as lin does and then four more holds in
-which a 50 uA test current is drawn from one output. The holds give the model its
-parameters: R_P and R_N from the test current on the output that carries no bit, the
-units' total conductance from the test current on the output that carries all 63, the
-total leakage from the drop on the output that carries no bit, and each bit's current
-from the codes in which it is alone on OUTN and alone on OUTP, averaged. Conductance and
-leakage are shared among the bits by unit count. The model's 64 levels are then held
-against the transistors' own, and agree.err_max_lsb is the largest difference. The
-total conductance read this way came out between -1.3 and +0.1 uS over the five samples
-at tt. A negative total cannot be the units' own. The rppd loads' dependence on their
-voltage, which the model does not hold, is the likely cause and was not checked.
-
-The sfdr bench (`benches/sfdr.py`) runs the whole macro at 250 MS/s with the mismatch seed
-of its sample, setting each bit alone for one clock period and clearing it again, then
-holding full scale and zero with the test current as above. Each bit's rise and fall
-response is read from the clock edge that takes it to the end of its period, so the
-latch, driver and switch delays, the skew between bits and the output pole all enter the
-model. The bit currents come from the periods in which each bit is alone. A second run,
-the noise bench's deck, gives the output noise density of the core at midscale from
-.noise. The model then plays coherent full-scale sines of 1024 samples near 5, 15, 30,
-45 and 60 MHz (sfdr.sfdr_60_dbc) and near 80, 100 and 120 MHz as well
-(sfdr.sfdr_nyq_dbc), each with a seeded noise sequence, and reads the largest spur from
-DC to 125 MHz. The model omits the output conductance in this bench, which the agree
-bench shows to be small.
-
-The planted fault `tests/faults/bias_on_output.patch` puts the bias cell's supply pin
-on OUTP, so every bit's current follows the code of the others. In a trial run at tt
-without mismatch the model built from single bits missed the transistors by 7.3 LSB.
+The [datasheet](doc/datasheet.rst) describes the macro for a chip team that integrates it. The
+design of each block is in [doc/design.rst](doc/design.rst) and the error model in
+[doc/error_model.rst](doc/error_model.rst).
 
 ## Results
 
@@ -271,6 +129,64 @@ sources add 0.15 % in quadrature in both (failure record on the carry DNL spread
 one sfdr run at each corner, without mismatch, and read 48.7 to 54.3 dBc at every
 corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
+## Pins
+
+| pin | domain | function |
+|---|---|---|
+| VDDA | 1.8 V (1.71 to 1.89 V) | bias, drivers, switches and output loads |
+| VDDD | 1.2 V (1.08 to 1.32 V) | input flip-flops only |
+| VSS | 0 V | common ground and substrate |
+| CLK | VDDD CMOS | D is sampled on the rising edge |
+| D[5:0] | VDDD CMOS | code, D5 is the MSB |
+| PD | VDDA CMOS | high powers the macro down; works while VDDD is absent |
+| IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror; see below |
+| OUTP, OUTN | analog outputs | across the loads, each loaded by 0.2 pF of next stage |
+
+Code c sends c units into OUTN and 63 - c into OUTP, so v(OUTP) - v(OUTN) =
+(2c - 63) x 6.35 mV and one LSB is 12.70 mV differential. Full scale follows IREF.
+PD must be high while either supply ramps.
+
+The host drives IREF as follows, and every testbench models it so:
+
+| condition | value |
+|---|---|
+| host | PMOS mirror sourcing 31.75 uA into the pin, from a supply of 1.71 to 1.89 V |
+| pin voltage in operation | 1.24 to 1.33 V (settled end of scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt, extracted array) |
+| compliance | the mirror must hold its current with the pin at 1.35 V from its lowest supply; the testbenches' 32/2 um hv PMOS mirror loses under 1.5 % there |
+| capacitance on the pin | at most 2 pF |
+| power-down | the mirror may keep running; the pin is then open and rests at the host supply, and the current into it counts in the power-down current |
+| release of PD | the mirror must be running |
+
+## Building and testing
+
+The project needs the machine image's ngspice 45 (with the kit's OSDI models), xschem,
+KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items,
+`signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists, the array's GDS and its extracted netlist and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
+| `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
+| `make gds` | draws `build/gds/dac_array.gds` and writes the array's LVS schematic |
+| `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
+| `make array-png` | writes `doc/dac_array.png` from the GDS |
+| `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
+| `make yield` | runs lin's 30 mismatch samples and the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the unit sigma measured in the array |
+| `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
+| `make characterise RUN=... RUN_NAME=...` | runs power and pdcur at each corner and writes `doc/characteristics.rst`, the datasheet's electrical characteristics, from those runs and the sign-off run in `RUN` (the folder holding its `dac/spec`), named by `RUN_NAME` |
+| `make timing` | runs the flip-flop and driver testbench at each corner and writes `doc/timing.rst`, the setup and hold of D against CLK and the input pins |
+| `make tone` | plays 128 codes of a 60.5 MHz tone through the whole macro and through the error model at each corner and writes `doc/tone.rst` and `doc/tone_spectrum.png` |
+| `make plots RUN=... RUN_NAME=...` | writes the datasheet's plots into `doc/` from the sign-off run in `RUN` and the `make spectrum` runs |
+
+`.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
+the simulators, the layout tools, KLayout's Python module, the kit and `signoff` are
+present, and calls `make test`. The plots of `make plots` and `make tone` need matplotlib
+(`python3 -m pip install matplotlib`), which CI does not install, because no test imports
+it.
+
 ### Run time
 
 ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
@@ -341,29 +257,20 @@ are not met in CPU time, and the 30-minute wall time is met on this run only. Th
 codes are all kept. On a machine four times slower per core this CI would take about
 100 minutes on eight cores, close to CI's 120-minute limit.
 
-## Building and testing
+## Documents
 
-The project needs the machine image's ngspice 45 (with the kit's OSDI models), xschem,
-KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the list of open items,
-`signoff/pending`.
-
-| command | what it does |
+| document | contents |
 |---|---|
-| `make` | builds the netlists, the array's GDS and its extracted netlist and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
-| `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
-| `make gds` | draws `build/gds/dac_array.gds` and writes the array's LVS schematic |
-| `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
-| `make array-png` | writes `doc/dac_array.png` from the GDS |
-| `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
-| `make yield` | runs lin's 30 mismatch samples and the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the unit sigma measured in the array |
-| `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
-
-`.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
-the simulators, the layout tools, KLayout's Python module, the kit and `signoff` are
-present, and calls `make test`.
+| [`doc/datasheet.rst`](doc/datasheet.rst) | the datasheet: pins, limits, operating conditions, electrical characteristics over the corners, timing, power-down and wake-up, layout and known limits |
+| [`doc/design.rst`](doc/design.rst) | the design of each block and of the array layout, and the reasons for its sizes |
+| [`doc/error_model.rst`](doc/error_model.rst) | the Python error model, how its parameters are taken from transistor runs, and how it is held against them |
+| [`doc/design_review.rst`](doc/design_review.rst) | the design review: failing cases, severity, fix and the run that covers each |
+| [`doc/failures.rst`](doc/failures.rst) | the record of design failures, each with its cause and fix |
+| [`doc/characteristics.rst`](doc/characteristics.rst) | the electrical characteristics table, written by `make characterise` |
+| [`doc/corners.rst`](doc/corners.rst) | every bench at the crossed corners, written by `make crossed` |
+| [`doc/yield.rst`](doc/yield.rst), [`doc/spectrum.rst`](doc/spectrum.rst) | the model's long records, written by `make yield` and `make spectrum` |
+| [`doc/timing.rst`](doc/timing.rst) | setup and hold of D against CLK and the input pins, written by `make timing` |
+| [`doc/tone.rst`](doc/tone.rst) | a 60.5 MHz tone through the transistors and through the model, written by `make tone` |
 
 ## Files
 
