@@ -134,3 +134,16 @@ spectrum: netlist extracted
 	signoff sim $(CONFIG) sfdr --corner slow_cold --samples 0 --out $(LONG)/sfdr_slow_cold
 	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
 	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst
+
+# the datasheet's figures from a named sign-off run and from make spectrum's runs,
+# outside CI; make spectrum keeps no record of its commit, so it is named here and
+# must be changed when the spectrum runs are made again
+SPECTRUM_NAME ?= make spectrum at commit 8b9bfae
+
+.PHONY: plots
+
+plots:
+	@test -n "$(RUN)" && test -n "$(RUN_NAME)" || { echo "make plots needs RUN=FOLDER and RUN_NAME=NAME"; exit 1; }
+	python3 benches/plots.py $(RUN) --name "$(RUN_NAME)" -o doc --spectrum-name "$(SPECTRUM_NAME)" \
+	  --spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner))
+	$(MAKE) array-png
