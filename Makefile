@@ -146,3 +146,16 @@ characterise: netlist extracted
 	python3 benches/characterise.py $(RUN)/dac/spec build/characterise/spec --run "$(RUN_NAME)" \
 	  --datasheet-run "signoff sim corners/datasheet.toml power pdcur, commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(TRACKED) | grep -q . && echo ' with local changes'), $$(date '+%Y-%m-%d')" \
 	  -o doc/characteristics.rst
+
+# the datasheet's figures from a named sign-off run and from make spectrum's runs,
+# outside CI; make spectrum keeps no record of its commit, so it is named here and
+# must be changed when the spectrum runs are made again
+SPECTRUM_NAME ?= make spectrum at commit 8b9bfae
+
+.PHONY: plots
+
+plots:
+	@test -n "$(RUN)" && test -n "$(RUN_NAME)" || { echo "make plots needs RUN=FOLDER and RUN_NAME=NAME"; exit 1; }
+	python3 benches/plots.py $(RUN) --name "$(RUN_NAME)" -o doc --spectrum-name "$(SPECTRUM_NAME)" \
+	  --spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner))
+	$(MAKE) array-png
