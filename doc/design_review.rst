@@ -3,13 +3,16 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. They worked by hand calculation and from the kit's model
-cards. A second review of the plan added cases S1 to S3. The first landing of the whole
-macro on schematics was then read block by block, with the major-carry step at slow_cold
-simulated again, which added cases L1 to L5. The drawn and modelled macro was run again
-at points that the locked corners do not combine, which added cases T1 to T5. Each
-finding below held for the design as reviewed, and the design carries the fix. The last
-column names the run in ``signoff run signoff/dac.toml`` that covers it, or the make
-target outside CI.
+cards. A second review of the plan added cases S1 to S3. The figures of cases R1 to R8 and
+S1 to S3 are these hand estimates, apart from the simulated ones in the fix column, which
+name their runs. The first landing of the whole macro on schematics was then read block by
+block, with the major-carry step at slow_cold simulated again, which added cases L1 to L5.
+Their figures come from the CI run of 83f2541, with the array as a schematic, unless the
+case names another source. The drawn and modelled macro was run again at points that the
+locked corners do not combine, which added cases T1 to T5, and each of these cases names
+its runs. Each finding below held for the design as reviewed, and the design carries the
+fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
+the make target outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,8 @@ target outside CI.
      - At slow_cold node E dips to about 0.48 V while the bases cross, because the
        base-high level sat 0.19 V under VDDA.
      - locked row fails
-     - Base-high drop first set to 0.15 V. The first simulation still found 0.44 V at tt,
+     - Base-high drop first set to 0.15 V. The first simulation, an hdrm run on the
+       schematics of commit b7b3285 that is not recorded further, still found 0.44 V at tt,
        -40 C and 1.71 V, because the lines cross below mid-swing, so the drivers now use a
        0.10 V drop and a 0.30 V swing. The bench takes the transient minimum over every
        unit and toggling codes.
@@ -96,7 +100,8 @@ target outside CI.
      - locked row at risk
      - Every hdrm run sets the host reference to IREF +3 %, and a project row repeats
        the worst point (slow_cold, 1.71 V, -40 C) with two fixed mismatch samples. The
-       drivers' 0.10 V drop and 0.30 V swing (see R1) leave E near 0.6 V there, so the
+       drivers' 0.10 V drop and 0.30 V swing (see R1) leave E near 0.6 V there (hdrm runs
+       on the schematics at the time of commit b461144, not recorded further), so the
        base-high level need not follow VBE.
      - hdrm at every corner (emitter_min) and emitter_min_mismatch
    * - S3
@@ -125,7 +130,7 @@ target outside CI.
      - dnl_carry_3sigma (lin.dnl_carry_lsb, 3 sigma over 30 samples) at every corner
    * - L3
      - CI took 213 CPU minutes of ngspice, four times the plan's estimate, and would miss
-       CI's limit on a machine four times slower per core.
+       CI's limit on a machine four times slower per core (a hand estimate).
      - CI at risk
      - Step limits set where the transient benches had them at the print step, lin
        stepped through the 64 codes in one transient, hdrm split into a run for the code
@@ -143,7 +148,8 @@ target outside CI.
      - pd_current_vddd_off (pdcur.i_pd_vddd_off_ua), lv_stress and hbt_reverse
    * - L5
      - The drivers draw 1.07 mA, more than the full-scale current, while settle had 65 %
-       margin on the schematic array.
+       margin on the schematic array. The source of the 1.07 mA is not recorded, and 202
+       tail cells of 5.3 uA give that current. The run behind the 65 % is not recorded.
      - none
      - No change, because power is 3.9 mW against 5 mW at tt, and the extracted array
        and the cascode gate line VCG slowed the major-carry step to 1.025 ns at
@@ -151,9 +157,10 @@ target outside CI.
      - power at tt
    * - T1
      - Wake-up is not within 0.5 LSB at 300 ns at ss, wcs, 1.71 V and 85 C (0.87 LSB
-       off), a point inside the specification's range that the locked corners do not
-       reach. The reference sources sat at the knee of their drain voltage at 85 C and
-       drifted with VCAS.
+       off in a run of the wake deck before commit 3b34e64, not recorded further), a
+       point inside the specification's range that the locked corners do not reach. The
+       reference sources sat at the knee of their drain voltage at 85 C and drifted with
+       VCAS.
      - locked row fails
      - VCAS sits 0.36 V of rppd above VSS and settles ahead of VBN (see the failure
        record on wake-up). The wake row runs at both temperature ends of every corner,
@@ -162,19 +169,22 @@ target outside CI.
    * - T2
      - At slow_cold the output reaches 2.4 times full scale 45 ns after the release, from
        the host pin's charge landing on VBN before the reference diode's cascodes are
-       biased. The output sets a PA supply.
+       biased. The output sets a PA supply. The figures come from the wake deck and its
+       scratch copy before commit 3b34e64, not recorded further.
      - output out of range
      - An hv PMOS pass device on IREF, and a release window that sends the pin's charge
        to VCAS. VBN now rises from below at every corner.
      - wake_overshoot (wake.overshoot_lsb) wherever the wake row runs
    * - T3
      - With the clock and data moving in power-down, the drains of the drivers' lv input
-       pairs reach 1.76 V through the gate-drain capacitance.
+       pairs reach 1.76 V through the gate-drain capacitance (hdrm on the circuit before
+       commit 78c15be, run at the time of that commit).
      - device over its limit
      - The drivers' cascode gates sit at a new bias line, VCG, one hv diode over an rppd
        drop fed by a mirror copy, which keeps the off side's drain under 1.32 V in active
-       mode and is held at VSS in power-down. The bias cell's mirror cascode MBC now has
-       its gate on PDB, so its lv drain stays low in power-down as well.
+       mode (hdrm at commit 78c15be) and is held at VSS in power-down. The bias cell's
+       mirror cascode MBC now has its gate on PDB, so its lv drain stays low in power-down
+       as well.
      - lv_stress_moving (hdrm.vlv_moving_v) and lv_stress_active (hdrm.vlv_active_v)
    * - T4
      - A host mirror that keeps running in power-down drives its current into IREF, and
@@ -186,7 +196,9 @@ target outside CI.
    * - T5
      - A 30-seed lin run at slow_cold gave a carry DNL spread 45 % above the prediction
        from the separate units' sigma, so make yield, which drew from that sigma, was
-       optimistic.
+       optimistic. The run's seeds and commit are not recorded, and the 45 % is a hand
+       comparison with the mismatch bench's sigma in the make yield record of commit
+       8130c02.
      - yield overstated
      - Runs with mismatch switched off by device group found no contributor beyond the
        unit source. The gap came from the draw and from the two seeds of the mismatch

@@ -1,18 +1,23 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and its fix. Figures
-come from schematic simulation at the corner named.
+Each entry is a failure met while the design was built, with its cause and its fix.
+Figures come from simulation at the corner named unless marked as a hand estimate, and
+each record names the run they came from. The testbenches simulated the array as a
+schematic up to commit 5131084 and extracted from its layout from commit f0e14e2 on. A run
+that left no record beyond the time of the commit named is marked as not recorded further.
 
 Full-scale current 5 to 7 % low
 -------------------------------
 
 With a plain diode of two unit sources on IREF, the unit current was 15.15 uA at tt and
 14.83 uA at slow_cold against 15.875 uA. The diode sat at VDS = VGS (0.45 to 0.50 V) while
-the unit sources sat at 0.30 V, close to the edge of saturation at gm/ID of 8. The two
-reference sources now have their own hv cascodes biased at VCAS, so their drains sit at
-the unit's source voltage. The unit current is within 1.4 % of nominal at all three
-corners, and func prints the full-scale ratio on every run.
+the unit sources sat at 0.30 V, close to the edge of saturation at gm/ID of 8. These
+figures come from runs at the time of commit b7b3285 with the array as a schematic and are
+not recorded further. The two reference sources now have their own hv cascodes biased at
+VCAS, so their drains sit at the unit's source voltage. The unit current is within 1.4 %
+of nominal at all three corners in the runs of that time and in the CI run of 83f2541, and
+func prints the full-scale ratio on every run.
 
 Every operating point fell back to gmin stepping
 ------------------------------------------------
@@ -20,23 +25,27 @@ Every operating point fell back to gmin stepping
 Each operating point of the core took about 0.8 s, and a DC sweep over the 64 codes took
 95 s, because Newton iteration from the zero start did not converge and ngspice went to
 gmin stepping at every point, Gray-code order included. The array alone with ideal bias
-and base levels converges, and so do the bias and the drivers alone; the combination
-does not. Nodesets on VBN, VCAS, VBD, the mirror gate, the base lines and the outputs
-give Newton a start it converges from. The lin bench then solved one operating point per
-code, in 18 s a run at tt, with results equal to the gmin-stepped ones within 1 uV.
+and base levels converges, and so do the bias and the drivers alone; the combination does
+not. Nodesets on VBN, VCAS, VBD, the mirror gate, the base lines and the outputs give
+Newton a start it converges from. The lin bench then solved one operating point per code,
+in 18 s a run at tt, with results equal to the gmin-stepped ones within 1 uV. These
+figures come from runs at the time of commit b7b3285 with the array as a schematic and are
+not recorded further.
 
-That held only without mismatch. With a mismatch seed plain Newton failed at every one
-of the 64 codes and each operating point went to gmin stepping, so a lin run took 60 s in
-CI and 270 s on a loaded machine. At slow_cold one seed needed true gmin stepping, source
-stepping and a transient operating point for a single code. A continued DC sweep of the
-codes in eighth steps took 22 s at tt, but at slow_cold with one mismatch seed it stopped
-with "timestep too small", and at ss, -40 C, VDDA 1.89 V it finished with the outputs up
-to 3 mV off the operating points of the same codes, which read as 0.31 LSB of DNL that
-the circuit does not have. lin now steps the core through the 64 codes in one transient,
-40 ns a code, and reads each code 1 ns before the next. Time steps carry the solution
-from code to code, so no point needs a fresh Newton start. At tt with one seed every code
-agrees with the operating points within 2 uV (0.0002 LSB), and the run takes about a
-quarter of the operating-point loop's time.
+That held only without mismatch. With a mismatch seed plain Newton failed at every one of
+the 64 codes and each operating point went to gmin stepping, so a lin run took 60 s in the
+CI run of 83f2541 and 270 s on a loaded machine. At slow_cold one seed needed true gmin
+stepping, source stepping and a transient operating point for a single code. A continued
+DC sweep of the codes in eighth steps took 22 s at tt, but at slow_cold with one mismatch
+seed it stopped with "timestep too small", and at ss, -40 C, VDDA 1.89 V it finished with
+the outputs up to 3 mV off the operating points of the same codes, which read as 0.31 LSB
+of DNL that the circuit does not have. lin now steps the core through the 64 codes in one
+transient, 40 ns a code, and reads each code 1 ns before the next. Time steps carry the
+solution from code to code, so no point needs a fresh Newton start. At tt with one seed
+every code agrees with the operating points within 2 uV (0.0002 LSB), and the run takes
+about a quarter of the operating-point loop's time. Apart from the CI figure, this
+paragraph's figures come from runs between commits 106ace1 and f0e14e2 with the array as a
+schematic, and are not recorded further.
 
 HBT thermal nodes
 -----------------
@@ -44,7 +53,8 @@ HBT thermal nodes
 The npn13G2 card carries a self-heating node. Eight unit switch pairs sharing a resistor
 load needed gmin stepping for their operating point with self-heating on, and converged
 directly with it off. A unit dissipates about 14 uW, which heats the device by 0.2 K, so
-self-heating is switched off on the unit switches (selft=0).
+self-heating is switched off on the unit switches (selft=0). The source of these two
+figures, written at commit b7b3285, is not recorded.
 
 Resistor bodies left floating
 -----------------------------
@@ -57,21 +67,24 @@ Noise analysis aborted
 ----------------------
 
 The noise run stopped with "Too many iterations without convergence" and no output. The
-cause was the input source of the analysis, which had no AC value. The host supply used
-as the noise input now has ac 1. Output noise at tt is 59 uV rms over 1 kHz to 125 MHz,
-0.0046 LSB.
+cause was the input source of the analysis, which had no AC value. The host supply used as
+the noise input now has ac 1. Output noise at tt is 59 uV rms over 1 kHz to 125 MHz,
+0.0046 LSB, in a noise run at the time of commit b7b3285 (not recorded further) and again
+in the CI run of 83f2541, both with the array as a schematic.
 
 Emitter node under 0.5 V at the base crossing
 ---------------------------------------------
 
-With the planned levels (base-high 0.15 V under VDDA, 0.40 V swing), hdrm at tt, -40 C
-and 1.71 V found node E of the MSB units at 0.439 V. The base lines do not cross at the
-middle of the swing: the falling line is pulled by the tail current while the rising one
-recovers through RL, so the crossing sits about 0.1 V low and E follows it down. A swing
-of 0.30 V still steers all but 1e-4 of a unit's current at fast_hot, and OFF leakage
-only scales the full-scale current, since every unit leaks alike. The drivers now set the
-base-high level 0.10 V under VDDA with a 0.30 V swing. E at the same point rose to
-0.599 V, and the ON-switch base-collector forward bias at full scale grew to about 0.3 V.
+With the planned levels (base-high 0.15 V under VDDA, 0.40 V swing), hdrm at tt, -40 C and
+1.71 V found node E of the MSB units at 0.439 V. The base lines do not cross at the middle
+of the swing: the falling line is pulled by the tail current while the rising one recovers
+through RL, so the crossing sits about 0.1 V low and E follows it down. A swing of 0.30 V
+still steers all but 1e-4 of a unit's current at fast_hot, and OFF leakage only scales the
+full-scale current, since every unit leaks alike. The drivers now set the base-high level
+0.10 V under VDDA with a 0.30 V swing. E at the same point rose to 0.599 V, and the
+ON-switch base-collector forward bias at full scale grew to about 0.3 V. The hdrm runs on
+the levels before and after commit cdc2565 had the array as a schematic and are not
+recorded further, nor is the source of the 1e-4 figure.
 
 Base skew over budget
 ---------------------
@@ -79,110 +92,128 @@ Base skew over budget
 The spread of the six bits' base crossing times at the midscale step was 102 ps at tt
 against a design target of 30 ps. The latch outputs cross within 3 ps of each other, so
 the spread came from the drivers: with tails sized from an RL x C estimate, the MSB driver
-crossed 216 ps after its latch and bit 0 115 ps after it. The tails were redistributed
-from the lower bits to the upper ones at the same total of 202 tail cells (11, 14, 19,
-28, 48 and 82 cells from bit 0 up), with the input pairs scaled to 0.125 um a cell. The
-spread fell to 24 ps at tt in a scratch run of the settle sequence. With the hv tail cells
-described below, the CI run of that time, with the array as a schematic, read 25.5 ps at
-tt, 17.4 ps at fast_hot and 34.7 ps at slow_cold, and settle 0.71 ns at slow_cold. The
-extracted array's base lines and the cascode gate line VCG came later. In the clean-clone
-CI run of 33f062d the skew reads 105, 114 and 94 ps at tt, slow_cold and fast_hot, so the
-target is missed at every corner, where the stretch row base_skew prints it, and settle
-reads 0.885, 1.025 and 0.783 ns, within its limit at every corner.
+crossed 216 ps after its latch and bit 0 115 ps after it. These figures come from settle
+runs at the time of commit b7b3285 with the array as a schematic and are not recorded
+further. The tails were redistributed from the lower bits to the upper ones at the same
+total of 202 tail cells (11, 14, 19, 28, 48 and 82 cells from bit 0 up), with the input
+pairs scaled to 0.125 um a cell. The spread fell to 24 ps at tt in a scratch run of the
+settle sequence at the time of commit d9c3fc2, with the array as a schematic. With the hv
+tail cells described below, the CI run of 83f2541, with the array as a schematic, read
+25.5 ps at tt, 17.4 ps at fast_hot and 34.7 ps at slow_cold, and settle 0.71 ns at
+slow_cold. The extracted array's base lines and the cascode gate line VCG came later. In
+the clean-clone CI run of 33f062d the skew reads 105, 114 and 94 ps at tt, slow_cold and
+fast_hot, so the target is missed at every corner, where the stretch row base_skew prints
+it, and settle reads 0.885, 1.025 and 0.783 ns, within its limit at every corner.
 
 Power-down current over the limit at fast_hot
 ---------------------------------------------
 
-The first full run read 2.48 uA in power-down at fast_hot, 2.37 uA of it from VDDA. In
-power-down the driver cascodes stay on with their gates at VDDA and one input device of
-each pair is on, so the lv tail cells, with VBD pulled to VSS, carried the subthreshold
-leakage of 202 um of lv NMOS (about 12 nA/um at 85 C). The tail cells and the VBD diode
-are now sg13_hv_nmos (1/0.45 um a cell), and pdcur reads 0.165 uA at fast_hot, most of it
-latch leakage from VDDD. Active power at tt moved from 4.20 mW to 3.96 mW with this
-change.
+The first full run read 2.48 uA in power-down at fast_hot, 2.37 uA of it from VDDA. That
+run was made before commit b461144 with the array as a schematic and is not recorded
+further, nor is the source of the 12 nA/um figure below. In power-down the driver cascodes
+stay on with their gates at VDDA and one input device of each pair is on, so the lv tail
+cells, with VBD pulled to VSS, carried the subthreshold leakage of 202 um of lv NMOS
+(about 12 nA/um at 85 C). The tail cells and the VBD diode are now sg13_hv_nmos (1/0.45 um
+a cell), and pdcur reads 0.165 uA at fast_hot, most of it latch leakage from VDDD, in the
+CI run of 83f2541. With this change, active power at tt moved from 4.20 mW in a run before
+it (not recorded further) to 3.96 mW in the same CI run.
 
 A planted fault on the row's bound
 ----------------------------------
 
 Dropping the 32nd MSB unit leaves 62 units, and the endpoint line then puts codes 31 and
-32 exactly 0.5 LSB off, which is the row's bound, so whether function_tt catches it
-depends on the last digit of the simulation. The planted slip instead wires the 32nd MSB
-unit to the base lines of bit 4. The MSB still has 31 units, full scale keeps 63, and
-codes 16 and 32 move by one LSB.
+32 exactly 0.5 LSB off (a hand calculation), which is the row's bound, so whether
+function_tt catches it depends on the last digit of the simulation. The planted slip
+instead wires the 32nd MSB unit to the base lines of bit 4. The MSB still has 31 units,
+full scale keeps 63, and codes 16 and 32 move by one LSB.
 
 Unit mismatch above its estimate
 --------------------------------
 
 The unit source of 3/1.5 um (4.5 um2) was meant to hold sigma(I)/I to 1.5 %. Runs of 100
-separate units at a fixed cascode bias, three seeds each, gave 1.57 % at tt, 1.86 % at
-slow_cold and 1.34 % at fast_hot, so three sigma of the DNL at the major carry,
-3 x sqrt(63) x sigma, reached 0.44 LSB at slow_cold. The same runs at 4/2, 4.5/2.25,
-6/3, 3/3 and 2/4 um gave a Pelgrom figure of 3.3 %um at tt and 3.9 %um at slow_cold at
-W/L = 2, and 2.6 and 3.1 %um at W/L = 1, where the source runs at lower gm/ID. The source
-is now 3/3 um (9 um2). The mismatch bench measures 0.70 to 0.82 % at tt, 0.85 to 0.99 % at
-slow_cold and 0.62 to 0.70 % at fast_hot on two seeds of 100 units at the macro's own
-bias, which puts three sigma of the carry DNL near 0.24 LSB. The width stays 3 um, so the
-source's drain capacitance is unchanged. The gate area on VBN doubled, and the wake-up
-time rose from 99 to 164 ns at tt and from 123 to 187 ns at slow_cold on the schematic,
-because the output overshoots by up to 36 LSB when the host's IREF charge reaches VBN
-and then decays with the time constant of VBN. The source still sits 0.27 V above VSS at
-slow_cold, where 0.08 V less would cost 4 % of its current, which the reference copies.
+separate schematic units at a fixed cascode bias, three seeds each, gave 1.57 % at tt,
+1.86 % at slow_cold and 1.34 % at fast_hot, so three sigma of the DNL at the major carry,
+3 x sqrt(63) x sigma, reached 0.44 LSB at slow_cold (a hand calculation). These runs and
+the Pelgrom runs below were made before commit 106ace1 resized the source and are not
+recorded further. The same runs at 4/2, 4.5/2.25, 6/3, 3/3 and 2/4 um gave a Pelgrom
+figure of 3.3 %um at tt and 3.9 %um at slow_cold at W/L = 2, and 2.6 and 3.1 %um at
+W/L = 1, where the source runs at lower gm/ID. The source is now 3/3 um (9 um2). The
+mismatch bench, on separate schematic units at commit f0e14e2, measures 0.70 to 0.82 % at
+tt, 0.85 to 0.99 % at slow_cold and 0.62 to 0.70 % at fast_hot on two seeds of 100 units
+at the macro's own bias, and the CI run of cc1ac8a read the same upper ends. By hand that
+puts three sigma of the carry DNL near 0.24 LSB. The width stays 3 um, so the source's
+drain capacitance is unchanged. The gate area on VBN doubled, and the wake-up time rose
+from 99 to 164 ns at tt and from 123 to 187 ns at slow_cold on the schematic, because the
+output overshoots by up to 36 LSB when the host's IREF charge reaches VBN and then decays
+with the time constant of VBN. The earlier times are those of the CI run of 83f2541, and
+the later ones and the overshoot come from wake runs after commit 106ace1 that are not
+recorded further. The source still sits 0.27 V above VSS at slow_cold, where 0.08 V less
+would cost 4 % of its current, which the reference copies (runs of the same time, not
+recorded further).
 
 Transient benches held to their print step
 ------------------------------------------
 
-Every transient bench gave ngspice only a print step (``.tran 10p ...``), and ngspice
-then takes the smaller of that step and a fiftieth of the run as its largest time step.
-hdrm crossed its 600 ns power-down tail in 10 ps steps (71,000 points), wake crossed
-940 ns in 20 ps steps, and func, power and settle were held at 5 to 10 ps while nothing
-switched. On this machine the old func and wake decks did not finish within signoff's
-30 minutes. Each deck now names its largest step, and func, power, wake and lin loosen the
-step-size tolerance (trtol 40) while keeping reltol at 1e-4, which holds every sampled
-level, average and crossing that the figures read. A default reltol of 1e-3 halved the
-run times but stopped func at ff, 85 C, 1.71 V with "timestep too small". hdrm runs twice:
-the code pattern with a 50 ps limit, because the emitter dip at each base crossing lasts
-tens of picoseconds and a 1 ns limit read vce_max 1.5 % low, then the power-down point
-alone with 2 ns steps. At tt the speed-up moved func.err_max_lsb from 0.01555 to 0.01527
-LSB (4 uV, the solver's tolerance on a sampled level), hdrm.vce_max_v from 1.0749 to
-1.0717 V, settle.t_settle_ns from 0.5966 to 0.5979 ns, power and wake by less than 0.1 %,
-and nothing else by more than 0.1 %.
+Every transient bench gave ngspice only a print step (``.tran 10p ...``), and ngspice then
+takes the smaller of that step and a fiftieth of the run as its largest time step. hdrm
+crossed its 600 ns power-down tail in 10 ps steps (71,000 points), wake crossed 940 ns in
+20 ps steps, and func, power and settle were held at 5 to 10 ps while nothing switched. On
+this machine the old func and wake decks did not finish within signoff's 30 minutes. Each
+deck now names its largest step, and func, power, wake and lin loosen the step-size
+tolerance (trtol 40) while keeping reltol at 1e-4, which holds every sampled level,
+average and crossing that the figures read. A default reltol of 1e-3 halved the run times
+but stopped func at ff, 85 C, 1.71 V with "timestep too small". hdrm runs twice: the code
+pattern with a 50 ps limit, because the emitter dip at each base crossing lasts tens of
+picoseconds and a 1 ns limit read vce_max 1.5 % low, then the power-down point alone with
+2 ns steps. At tt the speed-up moved func.err_max_lsb from 0.01555 to 0.01527 LSB (4 uV,
+the solver's tolerance on a sampled level), hdrm.vce_max_v from 1.0749 to 1.0717 V,
+settle.t_settle_ns from 0.5966 to 0.5979 ns, power and wake by less than 0.1 %, and
+nothing else by more than 0.1 %. The figures of this record come from runs of the decks
+before and after the change, at the time of commit f0e14e2 with the array as a schematic,
+and are not recorded further.
 
 Base skew with the extracted array
 ----------------------------------
 
 The driver tails were split across the bits to line up the six base crossings, with
-base-line loads estimated at 10 to 25 fF a bit. The drawn array carries 7.7, 9.3, 7.8,
-6.9, 6.0 and 3.8 fF of base wiring per unit from bit 0 to bit 5, so bit 5's lines carry
-about 120 fF of wiring, and BP5 couples to BP4 by 31.7 fF. With the array extracted, bit 0
-crosses first and bits 4 and 5 about 95 ps later at tt, and the spread of the crossings at
-the major-carry step is 98 ps at tt, 113 ps at slow_cold and 84 ps at fast_hot against a
-design target of 30 ps. The settle row still holds with margin (1.00 ns at slow_cold
-against 2 ns). The tails have not been resized from the extracted loads yet, so the
-stretch row base_skew prints the miss.
+base-line loads estimated by hand at 10 to 25 fF a bit, the wire estimates that the
+schematic array carried up to commit 106ace1. The drawn array, as extracted in the CI run
+of cc1ac8a, carries 7.7, 9.3, 7.8, 6.9, 6.0 and 3.8 fF of base wiring per unit from bit 0
+to bit 5, so bit 5's lines carry about 120 fF of wiring, and BP5 couples to BP4 by
+31.7 fF. With the array extracted, bit 0 crosses first and bits 4 and 5 about 95 ps later
+at tt, and the spread of the crossings at the major-carry step is 98 ps at tt, 113 ps at
+slow_cold and 84 ps at fast_hot against a design target of 30 ps. The settle row still
+holds with margin (1.00 ns at slow_cold against 2 ns). These settle figures come from runs
+at the time of commit cc1ac8a that are not recorded further, and the CI run of cc1ac8a
+read the same to the digits given. The tails have not been resized from the extracted
+loads yet, so the stretch row base_skew prints the miss.
 
 Operating point lost with the extracted array
 ---------------------------------------------
 
 With the array extracted, the first operating point of hdrm at tt, 85 C, 1.89 V failed
 through dynamic gmin, true gmin and source stepping and a transient operating point, each
-ending in NaN at an npn13G2 of the array, and CI failed on the four headroom rows there.
-On the schematic the same point needed source stepping. A 1 nS shunt from every node to
-VSS (ngspice option rshunt) let it converge, and hdrm carried that shunt. At fast_hot,
-85 C, 1.89 V, where the point converged without it, the shunt moved ve_min and vce_max by
-at most 0.04 %, but it drains the nodes that float in power-down, so lv_stress read
-1.439 V with it against 1.483 V without it. The same failure stopped func at ff, 85 C,
-1.71 V and sf, 85 C, 1.89 V and hdrm at both, crossed corners outside CI.
+ending in NaN at an npn13G2 of the array, and CI failed on the four headroom rows there,
+in a CI run after commit f0e14e2 whose commit is not recorded. On the schematic the same
+point needed source stepping. A 1 nS shunt from every node to VSS (ngspice option rshunt)
+let it converge, and hdrm carried that shunt. At fast_hot, 85 C, 1.89 V, where the point
+converged without it, the shunt moved ve_min and vce_max by at most 0.04 % in runs at the
+time of commit cc1ac8a (not recorded further), but it drains the nodes that float in
+power-down, so lv_stress read 1.439 V with it in the CI run of cc1ac8a against 1.483 V
+without it in an earlier run (not recorded further). The same failure stopped func at ff,
+85 C, 1.71 V and sf, 85 C, 1.89 V and hdrm at both, crossed corners outside CI, in make
+crossed runs before commit 76044e7.
 
-Cause: Magic's netlist cannot carry the instance parameter selft=0 that the unit
-schematic gives both switches (see HBT thermal nodes), so every extracted npn13G2 ran
-with the kit's default self-heating on. The failing runs print "The temperature limiting
-function received NaN" at their first iterations, and from there every node stays NaN
-through each fallback, source stepping included. With selft=0 added to the extracted
-switches, func's operating point at sf, 85 C, 1.89 V converged by dynamic gmin stepping
-in 826 iterations, and hdrm's at tt, 85 C, 1.89 V by source stepping without the shunt.
-An earlier trial that turned self-heating off had not helped at that point, so the
-shunt stays in hdrm's code-pattern run, where it moves the figures by 0.04 % at most;
-the power-down points run without it (see the next record).
+Cause: Magic's netlist cannot carry the instance parameter selft=0 that the unit schematic
+gives both switches (see HBT thermal nodes), so every extracted npn13G2 ran with the kit's
+default self-heating on. The failing runs print "The temperature limiting function
+received NaN" at their first iterations, and from there every node stays NaN through each
+fallback, source stepping included. With selft=0 added to the extracted switches, func's
+operating point at sf, 85 C, 1.89 V converged by dynamic gmin stepping in 826 iterations,
+and hdrm's at tt, 85 C, 1.89 V by source stepping without the shunt (runs at the time of
+commit 76044e7, not recorded further). An earlier trial that turned self-heating off had
+not helped at that point, so the shunt stays in hdrm's code-pattern run, where it moves
+the figures by 0.04 % at most; the power-down points run without it (see the next record).
 
 Fix: both sign-off configurations simulate ``build/netlist/dac_array_extracted.spice``
 (``extracted`` in signoff/dac.toml and signoff/dac_array.toml), which ``make extracted``
@@ -190,61 +221,67 @@ writes from Magic's netlist (``signoff extract`` with ``layout/extract.toml``, w
 matches it against the schematic) through ``layout/extracted.py``. That script adds
 selft=0 to each of the 198 switches and changes nothing else; every capacitor stays. With
 it, hdrm gives figures at ff, 85 C, 1.71 V and sf, 85 C, 1.89 V, and func, which stopped
-there, runs through with trtol 40; in the next pass of ``make crossed`` every one of its 85
-runs gave figures (see Crossed corners). In CI the change moved function at slow_cold from
-0.0309 to 0.0378 LSB, the static error near code 16: the same func run at slow_cold with
-self-heating put back reads 0.0309 LSB again. It moved emitter_min at fast_hot from 0.657
-to 0.664 V; together with the bench changes of the record on CI time, no other figure
-moved by more than 0.7 % apart from the three that record explains. The switches' own heating is thus worth
-about 0.007 LSB of static error at slow_cold, far inside the 0.5 LSB limit, and the
+there, runs through with trtol 40; in the next pass of ``make crossed``, at commit
+76044e7, every one of its 85 runs gave figures (see Crossed corners). From the CI run of
+cc1ac8a to that of 76044e7 the change moved function at slow_cold from 0.0309 to
+0.0378 LSB, the static error near code 16: the same func run at slow_cold with
+self-heating put back reads 0.0309 LSB again (a scratch run, not recorded further). It
+moved emitter_min at fast_hot from 0.657 to 0.664 V; together with the bench changes of
+the record on CI time, no other figure moved by more than 0.7 % apart from the three that
+record explains. The switches' own heating is thus worth about 0.007 LSB of static error
+at slow_cold (the difference of the two CI figures), far inside the 0.5 LSB limit, and the
 schematic's choice stands.
 
 What was tried before the cause was found: with the array extracted, every operating point
-of the core and of the macro goes through dynamic gmin stepping, at tt too. A continued
-DC sweep of the 64 codes fell back to gmin stepping at 55 of 63 steps, with the iteration
+of the core and of the macro goes through dynamic gmin stepping, at tt too. A continued DC
+sweep of the 64 codes fell back to gmin stepping at 55 of 63 steps, with the iteration
 limit raised from 50 to 400, with the dummies' floating nodes tied to VSS, with
 self-heating off, with the 1 nS shunt, and on the schematic array as well; a sweep of one
 driver input in 0.05 V steps continued in about 8 iterations a point. In one transient,
 codes changed with 1 ns edges in place of 50 ps stopped with "timestep too small" 0.3 ns
 into an edge, where the schematic array and the netlist without self-heating passed the
 same single step. ngspice names xb4_3_xqn in each of these failures because it is the
-first HBT of the extracted netlist, so the name does not point at the cause.
+first HBT of the extracted netlist, so the name does not point at the cause. These trials
+were run before commit 76044e7 and are not recorded further.
 
 Power-down stress read before the nodes came to rest
 ----------------------------------------------------
 
-hdrm's power-down run entered power-down from the code pattern and read device stress
-from 500 ns to 900 ns after PD, with the 1 nS shunt on every node. In power-down the
-driver tails are off, and the drains of the input pairs (d1, d2) float up through the
-cascodes' leakage over microseconds, so the run read them on the way up and the shunt held
-them lower still: lv_stress read 1.378 V at tt, 85 C, 1.89 V. The operating point with PD
-high, which is the state a long power-down ends in, puts those drains at 1.509 V there
-and at 1.530 V at fast_hot, 85 C, 1.89 V, with VDDD present; with VDDD absent they rest
-about 0.02 V lower. hdrm now reads the power-down stress from two operating points
-without the shunt, VDDD present and absent, which also takes out the 400 ns transient.
-The row still holds, with 0.12 V of margin at fast_hot.
+hdrm's power-down run entered power-down from the code pattern and read device stress from
+500 ns to 900 ns after PD, with the 1 nS shunt on every node. In power-down the driver
+tails are off, and the drains of the input pairs (d1, d2) float up through the cascodes'
+leakage over microseconds, so the run read them on the way up and the shunt held them
+lower still: lv_stress read 1.378 V at tt, 85 C, 1.89 V in the CI run of cc1ac8a. The
+operating point with PD high, which is the state a long power-down ends in, puts those
+drains at 1.509 V there and at 1.530 V at fast_hot, 85 C, 1.89 V, with VDDD present; with
+VDDD absent they rest about 0.02 V lower. These operating points were run at the time of
+commit 76044e7 with the array extracted and are not recorded further, and the CI run of
+76044e7 read lv_stress at 1.509 and 1.530 V. hdrm now reads the power-down stress from two
+operating points without the shunt, VDDD present and absent, which also takes out the
+400 ns transient. The row still holds, with 0.12 V of margin at fast_hot.
 
-Open: in a trial run from the power-down operating point at tt, 85 C, 1.89 V in which the
+Open: in a trial run at the time of commit 76044e7, with the array extracted and not
+recorded further, from the power-down operating point at tt, 85 C, 1.89 V in which the
 clock and data kept running the code pattern, the code changes coupled through the input
 devices' gate-drain capacitance into those floating drains. The first change lifted d2 of
-every driver from 1.508 V to 1.69 to 1.72 V, and the drains held that level until the
-next change the other way, so with data moving during power-down the input pairs sit above
-1.65 V for as long as such a code stays. lv_stress
-holds the resting level with the clock and data held low, as the old run also did, so no
-row judges this case yet; a power-down level on the drivers' cascode gates, which now sit
-at VDDA, is the fix to try. The record on lv drains lifted by data moving in power-down
-closes it.
+every driver from 1.508 V to 1.69 to 1.72 V, and the drains held that level until the next
+change the other way, so with data moving during power-down the input pairs sit above
+1.65 V for as long as such a code stays. lv_stress holds the resting level with the clock
+and data held low, as the old run also did, so no row judges this case yet; a power-down
+level on the drivers' cascode gates, which now sit at VDDA, is the fix to try. The record
+on lv drains lifted by data moving in power-down closes it.
 
 CI time still four times its aim
 --------------------------------
 
-With the array extracted, a clean-clone CI run took 59 minutes and 356 CPU minutes of
-ngspice, against an aim of 20 minutes and 75 CPU minutes. A Newton iteration of the core
-with the extracted array takes about 6 ms on this machine with one run, and more when all cores are
-busy. ngspice's own count puts 70 % of a lin run in loading the devices (33.7 s of 48 s),
-about 250 PSP MOSFETs and 198 VBIC HBTs, a third of them in the dummies; without the 1986
-extracted capacitors a short run of the same steps took 17 % less. Each bench's time went
-to steps that its figures do not read:
+With the array extracted, the clean-clone CI run of cc1ac8a took 59 minutes and 356 CPU
+minutes of ngspice, against an aim of 20 minutes and 75 CPU minutes. A Newton iteration of
+the core with the extracted array takes about 6 ms on this machine with one run, and more
+when all cores are busy. ngspice's own count puts 70 % of a lin run in loading the devices
+(33.7 s of 48 s), about 250 PSP MOSFETs and 198 VBIC HBTs, a third of them in the dummies;
+without the 1986 extracted capacitors a short run of the same steps took 17 % less. These
+figures and those below come from runs at the time of commit 76044e7 that are not recorded
+further. Each bench's time went to steps that its figures do not read:
 
 - lin spent about 29 time points on each code, 21 of them in the first 5 ns after a 50 ps
   edge, and 8 in the settled hold under a 5 ns step limit. Its truncation tolerance is now
@@ -290,12 +327,14 @@ against 112 s, a lin run 5,589 Newton iterations against 8,101 and hdrm's code p
 CI time: further cuts tried
 ---------------------------
 
-After the cuts of the previous record, a clean-clone CI run still took 26 to 28 minutes
-and 124 to 144 CPU minutes of ngspice, against an aim of 20 minutes and 75 CPU minutes. A
-profile of one lin run (perf, 35 s at tt) put 30 % of the time in the PSP model's compiled
-evaluation, 15 % in the maths library and half in ngspice itself, which holds VBIC, the
-matrix and the step control. These cuts were tried, each at tt with the extracted array
-and the circuit unchanged unless named:
+After the cuts of the previous record, clean-clone CI runs still took 26 to 28 minutes and
+124 to 144 CPU minutes of ngspice, against an aim of 20 minutes and 75 CPU minutes. The CI
+run of 76044e7 is one of them, and the others' commits are not recorded. A profile of one
+lin run (perf, 35 s at tt) put 30 % of the time in the PSP model's compiled evaluation,
+15 % in the maths library and half in ngspice itself, which holds VBIC, the matrix and the
+step control. The profile and the trials below were run at the time of commits 775b426 and
+98e61bc and are not recorded further. These cuts were tried, each at tt with the extracted
+array and the circuit unchanged unless named:
 
 - lin as the DC sweep that the plan names: the 64 codes in Gray order along a swept
   source, each change a straight ramp of one input pair, so that each operating point
@@ -347,20 +386,25 @@ and the circuit unchanged unless named:
 Carry DNL spread above the unit sigma
 -------------------------------------
 
-A lin run of 30 mismatch samples at slow_cold, with seeds other than CI's, gave a carry DNL
-sigma of 0.106 LSB and a worst DNL of 0.33 LSB, where sqrt(63) times the mismatch bench's
-0.92 % predicts 0.073 LSB. To find what the separate units leave out, lin now prints each
-bit's relative error, from a fit of the six bit weights over the 64 codes. Each error
-scaled by sqrt(2^k) has the unit's variance, so 30 samples give the unit sigma in the
-array with 145 degrees of freedom (about 6 % standard error), against 29 (13 %) for the
-carry DNL alone. In every sample at slow_cold the fit left at most 0.0022 LSB, and the carry DNL equals
-64 times the MSB's relative error within 1e-4 LSB. Device groups had their mismatch
-switched off by the kit's instance parameter mm_ok=0 in scratch copies of the netlists
-and decks. With every group off, the mismatch bench read 1.6e-11 %.
+A lin run of 30 mismatch samples at slow_cold, with seeds other than CI's, gave a carry
+DNL sigma of 0.106 LSB and a worst DNL of 0.33 LSB. That run was made before commit
+f64ca25, and its seeds and commit are not recorded. By hand, sqrt(63) times the mismatch
+bench's 0.92 % (the ``make yield`` record of commit 8130c02) predicts 0.073 LSB. To find
+what the separate units leave out, lin now prints each bit's relative error, from a fit of
+the six bit weights over the 64 codes. Each error scaled by sqrt(2^k) has the unit's
+variance, so 30 samples give the unit sigma in the array with 145 degrees of freedom
+(about 6 % standard error, by hand), against 29 (13 %) for the carry DNL alone. In every
+sample at slow_cold the fit left at most 0.0022 LSB, and the carry DNL equals 64 times the
+MSB's relative error within 1e-4 LSB (the lin runs below). Device groups had their
+mismatch switched off by the kit's instance parameter mm_ok=0 in scratch copies of the
+netlists and decks. With every group off, the mismatch bench read 1.6e-11 %.
 
-The runs below are at slow_cold. lin simulates the core with the extracted array, 30
-samples a run (``signoff sim ... lin --corner slow_cold --samples 30 --seed N -j 3``), and
-the mismatch bench ten samples of 100 units (``--samples 10 --seed 11``).
+The runs below are at slow_cold, with the benches of commit f64ca25. lin simulates the
+core with the extracted array, 30 samples a run
+(``signoff sim ... lin --corner slow_cold --samples 30 --seed N -j 3``), and the mismatch
+bench ten samples of 100 units (``--samples 10 --seed 11``). The first row is
+``make yield`` at commit f64ca25, and the rows with part of the mismatch off ran in the
+scratch copies named above.
 
 .. list-table::
    :header-rows: 1
@@ -437,13 +481,15 @@ mismatch in the array as it does alone, and the cascode and switches add 0.15 % 
 quadrature in both. The drivers, bias, reference and loads add nothing measurable, because
 each acts on every unit of a bit, or of the array, alike, and the cascode holds the
 source's drain against a bit's base level. The extraction changes none of it. The gap is
-the draw. The bench's 0.92 % is the mean of CI's two seeds (0.85 and 0.99 %), low against
-0.985 % over ten other seeds, and over the 120 lin samples above with every device on, the
-unit sigma is 1.007 % (standard error 0.030 %) and the carry DNL sigma 0.077 LSB, near the
-0.080 LSB that sqrt(63) times that sigma predicts. At that sigma a carry DNL sigma of
-0.106 LSB or more comes from 30 samples about once in 140 runs. A worst DNL of 0.33 LSB is
-rarer still: the largest of the model's 20,000 draws at 1.007 % is 0.31 LSB, and of its
-10,000 draws at 1.047 % 0.331 LSB (Linearity yield), while the worst of the 120 transistor
+the draw. The bench's 0.92 % is the mean of CI's two seeds (0.85 and 0.99 %, the seeds of
+the CI runs of cc1ac8a to bbd699a), low against 0.985 % over ten other seeds, and over the
+120 lin samples above with every device on, the unit sigma is 1.007 % (standard error
+0.030 %) and the carry DNL sigma 0.077 LSB, near the 0.080 LSB that sqrt(63) times that
+sigma predicts. At that sigma a carry DNL sigma of 0.106 LSB or more comes from 30 samples
+about once in 140 runs, by hand from the chi-square distribution. A worst DNL of 0.33 LSB
+is rarer still: the largest of the model's 20,000 draws at 1.007 % is 0.31 LSB (a model
+run of that time, not recorded further), and of its 10,000 draws at 1.047 % 0.331 LSB
+(``make yield`` at commit f64ca25, Linearity yield), while the worst of the 120 transistor
 samples is 0.219 LSB. The seeds of the run that read 0.33 LSB are not known here, so it
 was not repeated. A run that reproduces it should be searched for one sample far out,
 because Gaussian unit mismatch gives that figure in well under one run of 30 samples in
@@ -451,26 +497,27 @@ because Gaussian unit mismatch gives that figure in well under one run of 30 sam
 
 Fix: ``make yield`` now draws from the unit sigma measured in the array. It runs lin's 30
 samples at each corner, pools the bits' scaled errors into one sigma with its standard
-error, and states the source run and the separate units' figure beside it
-(Linearity yield). No circuit change is needed. At 1.0 % the carry DNL is 0.24 LSB at
-three sigma, within the 0.5 LSB limit.
+error, and states the source run and the separate units' figure beside it (Linearity
+yield). No circuit change is needed. At 1.0 % the carry DNL is 0.24 LSB at three sigma (a
+hand calculation), within the 0.5 LSB limit.
 
 Wake-up overshoot and late settling at the temperature ends
 -----------------------------------------------------------
 
 With the bias as first built, wake at ss, wcs, 1.71 V and 85 C ended 0.87 LSB off 300 ns
-after the release of PD, and at slow_cold the output peaked 44.5 LSB above its final
-level 45 ns after the release. The bias nodes of the same wake deck, saved in a scratch
-copy, show the cause. IREF fed VBN through an hv NMOS switch, and the reference diode's
-cascodes sit at VCAS, which the hv PMOS mirror makes only once VBN drives the mirror's
-unit source. At the release the host's pin, charged to 1.89 V with 2 pF in power-down,
-dumped about 2.6 pC onto VBN within 20 ns, while VCAS was still under 0.5 V and the
-reference diode could not sink it. VBN rose 0.15 V above its final level at slow_cold
-(0.70 against 0.555 V at 45 ns), the mirror then drove VCAS and VBD high as well, and
-every unit ran at up to 2.4 times its current until the diode pulled VBN back. At ss and
-85 C the same excursion decayed slowly, because VCAS sat 0.30 V of rppd drop above the
-sources, at the knee of the 3/3 um source at 85 C, where a 50 mV lower drain voltage
-costs 2.4 % of current, so the reference and the units drifted with VCAS.
+after the release of PD, and at slow_cold the output peaked 44.5 LSB above its final level
+45 ns after the release. These wake runs had the array extracted, were made before commit
+3b34e64 and are not recorded further. The bias nodes of the same wake deck, saved in a
+scratch copy, show the cause. IREF fed VBN through an hv NMOS switch, and the reference
+diode's cascodes sit at VCAS, which the hv PMOS mirror makes only once VBN drives the
+mirror's unit source. At the release the host's pin, charged to 1.89 V with 2 pF in
+power-down, dumped about 2.6 pC onto VBN within 20 ns, while VCAS was still under 0.5 V
+and the reference diode could not sink it. VBN rose 0.15 V above its final level at
+slow_cold (0.70 against 0.555 V at 45 ns), the mirror then drove VCAS and VBD high as
+well, and every unit ran at up to 2.4 times its current until the diode pulled VBN back.
+At ss and 85 C the same excursion decayed slowly, because VCAS sat 0.30 V of rppd drop
+above the sources, at the knee of the 3/3 um source at 85 C, where a 50 mV lower drain
+voltage costs 2.4 % of current, so the reference and the units drifted with VCAS.
 
 Several fixes were run in scratch copies of the wake deck at ss and ff at -40 C and 85 C:
 
@@ -499,36 +546,40 @@ and ff at -40 C and 85 C and at tt, with at most 0.003 LSB of overshoot, and VBN
 to its level from below at every point.
 
 The pass device puts the pin at 1.24 to 1.33 V, against about 0.6 V before. The
-testbenches' host mirror of 4/1 um lost up to 6 % of its current there at a 1.71 V
-supply, so the pin table now states the pin voltage, and the host in every testbench is
-a 32/2 um hv PMOS mirror that holds its current within 1.5 % at 1.35 V.
+testbenches' host mirror of 4/1 um lost up to 6 % of its current there at a 1.71 V supply,
+so the pin table now states the pin voltage, and the host in every testbench is a 32/2 um
+hv PMOS mirror that holds its current within 1.5 % at 1.35 V. These figures come from
+scratch runs of that time, not recorded further.
 
 The wake row now runs at both temperature ends of every corner, six runs where there were
 three. The second run of the wake deck now releases PD at 5 ns and ends 260 ns after the
-release, 305 ns in all against 360, which still leaves 140 ns past the slowest wake-up.
+release, 305 ns in all against 360, which still leaves 140 ns past the slowest wake-up of
+the scratch decks above.
 
 lv drains lifted by data moving in power-down
 ---------------------------------------------
 
 The drivers' hv cascodes had their gates at VDDA. In power-down the tails are off and the
 drains of the lv input pairs (d1, d2) float, so every code change coupled through the
-input devices' gate-drain capacitance into them. In active mode the off side's drain,
-held by leakage alone, rested about 0.37 V under VDDA at fast_hot, with its gate at 0 V.
-hdrm now reads both cases. vlv_moving_v is the largest lv device voltage in a 204 ns
-transient from the power-down operating point with the clock at 250 MS/s and the code
-alternating between 0 and 63 (50 clock edges), and vlv_active_v is the largest at the
-operating points of codes 0 and 63 with PD low and without the node shunt. With the old
-circuit they read 1.7615 V and 1.5273 V at fast_hot, 85 C, 1.89 V, and the moving figure
-was over the 1.65 V limit at slow_cold, 85 C, 1.89 V as well (1.6659 V).
+input devices' gate-drain capacitance into them. In active mode the off side's drain, held
+by leakage alone, rested about 0.37 V under VDDA at fast_hot, with its gate at 0 V (a run
+at the time of commit 78c15be, not recorded further). hdrm now reads both cases.
+vlv_moving_v is the largest lv device voltage in a 204 ns transient from the power-down
+operating point with the clock at 250 MS/s and the code alternating between 0 and 63 (50
+clock edges), and vlv_active_v is the largest at the operating points of codes 0 and 63
+with PD low and without the node shunt. With the old circuit they read 1.7615 V and
+1.5273 V at fast_hot, 85 C, 1.89 V, and the moving figure was over the 1.65 V limit at
+slow_cold, 85 C, 1.89 V as well (1.6659 V), in the hdrm runs of the second table below.
 
 The cascodes' gates now sit at a new bias line, VCG. The bias cell makes it from a fifth
-copy of the 15.9 uA mirror current (MPG, hv PMOS 4/1 um on PG) into the hv NMOS diode
-MCG of 1.5/0.45 um, which runs at the on-side cascode's 10.6 uA/um, over the rppd RG of
-0.5/68 um to VSS. The on-side drain then sits near the drop on RG at every corner, and
-the off-side drain follows the cascode's threshold down at the fast corner. In
-power-down PG at VDDA turns MPG off and MDG (hv NMOS 1/0.45 um, gate PD) holds VCG at
-VSS, so the cascodes are off and the line draws no current. Operating points of the core
-with its driver inputs held at VDDD and VSS gave these levels in the MSB driver:
+copy of the 15.9 uA mirror current (MPG, hv PMOS 4/1 um on PG) into the hv NMOS diode MCG
+of 1.5/0.45 um, which runs at the on-side cascode's 10.6 uA/um, over the rppd RG of
+0.5/68 um to VSS. The on-side drain then sits near the drop on RG at every corner, and the
+off-side drain follows the cascode's threshold down at the fast corner. In power-down PG
+at VDDA turns MPG off and MDG (hv NMOS 1/0.45 um, gate PD) holds VCG at VSS, so the
+cascodes are off and the line draws no current. Operating points of the core with its
+driver inputs held at VDDD and VSS gave these levels in the MSB driver, in runs at the
+time of commit 78c15be that are not recorded further:
 
 ==========================  =======  ===========  ==============  ===============
 point                       VCG (V)  RG drop (V)  on-side d1 (V)  off-side d2 (V)
@@ -550,11 +601,12 @@ falls by 1.2 % with the gate at 1.5 V and by 6 % at 1.3 V. A drop that leaves 0.
 margin at the fast end (0.36 V with bcs rppd) grows to 0.44 V with wcs rppd, which puts
 the gate at 1.27 V at slow_cold and cuts the swing there by about 7 %. The diode stack
 tracks the cascode's own threshold instead, and its rppd corner moves the level the
-helpful way. It charges the cascode gates from the mirror current once PG has settled,
-and the wake time moved by less than 1 ns.
+helpful way. It charges the cascode gates from the mirror current once PG has settled, and
+the wake time moved by less than 1 ns (the table of the other benches below).
 
 hdrm with the extracted array, before (cascode gates at VDDA) and after (VCG), both with
-the new bench (``signoff sim signoff/dac.toml hdrm --corner X --samples 0``):
+the new bench (``signoff sim signoff/dac.toml hdrm --corner X --samples 0``, run at the
+time of commit 78c15be):
 
 ========================  ================  ================  ================  ================  ================
 point                     vlv_max_v         vlv_moving_v      vlv_active_v      ve_min_v          vce_max_v
@@ -578,7 +630,8 @@ device touches is at or above VSS, so the highest node against VSS bounds the vo
 between any two of its terminals, gate to drain included. In the moving run a drain can
 be kicked under VSS, so the driver pairs are also read terminal to terminal there.
 
-The other benches, with the extracted array and without mismatch (``--samples 0``):
+The other benches, with the extracted array and without mismatch (``signoff sim`` with
+``--samples 0`` at the time of commit 78c15be):
 
 =====================================  ======  ======
 figure and point                       before  after
@@ -601,17 +654,20 @@ wake.t_wake_ns, tt, 85 C               195.85  196.64
 The settling time grew by up to 8 %, most at the fast corner. With VCG near 1.45 V at
 fast_hot the on-side input device is close to its linear region and the tail node sits
 0.19 V lower, so the short hv tail cells carry about 5 % less current and the base swing
-falls from 0.305 to 0.288 V. At slow_cold the swing falls by 1 %. The skew grew by 2 to
-11 ps against its 30 ps target, which it missed before. The lin and mismatch benches at
-tt ran through with the new line, lin without a nodeset on it.
+falls from 0.305 to 0.288 V. At slow_cold the swing falls by 1 %. The VCG level is that of
+the operating points above, and the other figures of these two sentences come from
+operating points of the same time that are not recorded further. The skew grew by 2 to
+11 ps against its 30 ps target, which it missed before. The lin and mismatch benches at tt
+ran through with the new line, lin without a nodeset on it.
 
-hdrm took 48.2 s alone at fast_hot, 85 C, 1.89 V before, with its old figures, and
-114.0 s after. The moving run is most of the difference. It crosses 50 clock
-edges, and each edge of the clock, the data and the latch outputs sets the step. It runs
-with gear integration and trtol 40, which took 9,809 iterations against 11,867 with the
-defaults and moved its figure by 0.1 mV on the old circuit. The operating points start
-from a nodeset on every latch's slave, which also fixes the latch state that they would
-otherwise leave to the solver. Nodesets on the driver nodes saved no iterations. A reset
-in ngspice drops every option set before it, so the power-down points never ran with the
-code pattern's options or its shunt. The bench's comment that credited ``option
-rshunt=0`` with removing the shunt was wrong, and the line is gone.
+hdrm took 48.2 s alone at fast_hot, 85 C, 1.89 V before, with its old figures, and 114.0 s
+after. These times and the iteration counts below come from runs at the time of commit
+78c15be that are not recorded further. The moving run is most of the difference. It
+crosses 50 clock edges, and each edge of the clock, the data and the latch outputs sets
+the step. It runs with gear integration and trtol 40, which took 9,809 iterations against
+11,867 with the defaults and moved its figure by 0.1 mV on the old circuit. The operating
+points start from a nodeset on every latch's slave, which also fixes the latch state that
+they would otherwise leave to the solver. Nodesets on the driver nodes saved no
+iterations. A reset in ngspice drops every option set before it, so the power-down points
+never ran with the code pattern's options or its shunt. The bench's comment that credited
+``option rshunt=0`` with removing the shunt was wrong, and the line is gone.
