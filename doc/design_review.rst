@@ -147,9 +147,9 @@ the make target outside CI.
        hdrm power-down point holds VDDD present and then absent.
      - pd_current_vddd_off (pdcur.i_pd_vddd_off_ua), lv_stress and hbt_reverse
    * - L5
-     - The drivers draw 1.07 mA, more than the full-scale current, while settle had 65 %
-       margin on the schematic array. The source of the 1.07 mA is not recorded, and 202
-       tail cells of 5.3 uA give that current. The run behind the 65 % is not recorded.
+     - The drivers draw 1.07 mA (202 tail cells of 5.3 uA, a hand estimate), more than the
+       full-scale current, while settle had 64 % margin on the schematic array (0.71 ns
+       at slow_cold, CI run of 83f2541).
      - none
      - No change, because power is 3.9 mW against 5 mW at tt, and the extracted array
        and the cascode gate line VCG slowed the major-carry step to 1.025 ns at
