@@ -71,59 +71,57 @@ def output_levels(table):
 
 # timing
 
-def step_delays(table, pair):
-    """Clock-to-output delay of every step between the codes of pair in a clocked record: from
-    the clock's rising crossing of its midpoint to the output's crossing of the midpoint between
-    the two settled levels."""
-    time = dacmeas.time_column(table)
-    vdiff = dacmeas.differential(table)
-    edges, codes = dacmeas.latched_codes(table)
-    delays = []
-    for n in range(1, len(edges) - 1):
-        if (int(codes[n - 1]), int(codes[n])) not in (pair, pair[::-1]):
-            continue
-        before = dacmeas.value_at(time, vdiff, edges[n] - dacmeas.SAMPLE_LEAD)
-        after = dacmeas.value_at(time, vdiff, edges[n + 1] - dacmeas.SAMPLE_LEAD)
-        direction = "rise" if after > before else "fall"
-        found = dacmeas.crossings(*dacmeas.window(time, vdiff, edges[n], edges[n + 1]),
-                                  (before + after) / 2, direction)
-        if len(found) == 0:
-            raise MeasureError(f"{table.path}: the step at {edges[n]:.4e} s does not cross its midpoint")
-        delays.append(found[0] - edges[n])
-    if not delays:
-        raise MeasureError(f"{table.path}: no step between codes {pair[0]} and {pair[1]}")
-    return delays
-
-
-def glitch(table, pair=CARRY):
-    """Glitch of each step between the codes of pair: the area between the output and an ideal
-    step at the output's first crossing of its midpoint, from the clock edge to the next,
-    signed in the direction of the step and absolute, in V s, and the largest excursion beyond the two levels in volts."""
+def steps_between(table, pair):
+    """Each step between the codes of pair in a clocked record: its clock edge, the next
+    edge less the sample lead, and the settled levels before and after it."""
     time = dacmeas.time_column(table)
     vdiff = dacmeas.differential(table)
     edges, codes = dacmeas.latched_codes(table)
     found = []
     for n in range(1, len(edges) - 1):
-        if (int(codes[n - 1]), int(codes[n])) not in (pair, pair[::-1]):
-            continue
-        before = dacmeas.value_at(time, vdiff, edges[n] - dacmeas.SAMPLE_LEAD)
-        after = dacmeas.value_at(time, vdiff, edges[n + 1] - dacmeas.SAMPLE_LEAD)
-        stop = edges[n + 1] - dacmeas.SAMPLE_LEAD
-        t, v = dacmeas.window(time, vdiff, edges[n], stop)
-        cross = dacmeas.crossings(t, v, (before + after) / 2, "any")
-        if len(cross) == 0:
-            raise MeasureError(f"{table.path}: the step at {edges[n]:.4e} s does not cross its midpoint")
+        if (int(codes[n - 1]), int(codes[n])) in (pair, pair[::-1]):
+            stop = edges[n + 1] - dacmeas.SAMPLE_LEAD
+            before = dacmeas.value_at(time, vdiff, edges[n] - dacmeas.SAMPLE_LEAD)
+            found.append((edges[n], stop, before, dacmeas.value_at(time, vdiff, stop)))
+    if not found:
+        raise MeasureError(f"{table.path}: no step between codes {pair[0]} and {pair[1]}")
+    return time, vdiff, found
+
+
+def midpoint_crossing(table, time, vdiff, start, stop, before, after):
+    found = dacmeas.crossings(*dacmeas.window(time, vdiff, start, stop), (before + after) / 2, "any")
+    if len(found) == 0:
+        raise MeasureError(f"{table.path}: the step at {start:.4e} s does not cross its midpoint")
+    return found[0]
+
+
+def step_delays(table, pair):
+    """Clock-to-output delay of every step between the codes of pair in a clocked record: from
+    the clock's rising crossing of its midpoint to the output's first crossing of the midpoint
+    between the two settled levels."""
+    time, vdiff, steps = steps_between(table, pair)
+    return [midpoint_crossing(table, time, vdiff, *step) - step[0] for step in steps]
+
+
+def glitch(table, pair=CARRY):
+    """Glitch of each step between the codes of pair: the area between the output and an ideal
+    step at the output's first crossing of its midpoint, from the clock edge to the next,
+    signed in the direction of the step and absolute, in V s, and the largest excursion beyond
+    the two levels in volts."""
+    time, vdiff, steps = steps_between(table, pair)
+    found = []
+    for start, stop, before, after in steps:
+        cross = midpoint_crossing(table, time, vdiff, start, stop, before, after)
         net = absolute = 0.0
-        for start, end, level in ((edges[n], cross[0], before), (cross[0], stop, after)):
-            part_t, part_v = dacmeas.window(time, vdiff, start, end)
+        for begin, end, level in ((start, cross, before), (cross, stop, after)):
+            part_t, part_v = dacmeas.window(time, vdiff, begin, end)
             error = part_v - level
             net += np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(part_t))
             absolute += np.sum(0.5 * (np.abs(error[1:]) + np.abs(error[:-1])) * np.diff(part_t))
+        _, values = dacmeas.window(time, vdiff, start, stop)
         low, high = min(before, after), max(before, after)
-        excursion = max(0.0, low - float(np.min(v)), float(np.max(v)) - high)
+        excursion = max(0.0, low - float(np.min(values)), float(np.max(values)) - high)
         found.append({"net_vs": net * np.sign(after - before), "area_vs": absolute, "excursion_v": excursion})
-    if not found:
-        raise MeasureError(f"{table.path}: no step between codes {pair[0]} and {pair[1]}")
     return found
 
 

@@ -8,26 +8,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
 from characterise import MeasureError  # noqa: E402
+from waveforms import ramp  # noqa: E402
 
 PERIOD = 4e-9
 STEP = 2e-12
 VDDD = 1.2
 LSB = 0.0127
-EDGE = 40e-12
 
 
 def table(columns, path="record.dat"):
     return characterise.dacmeas.Table(path, columns)
-
-
-def ramp(time, initial, changes, width=EDGE):
-    points, levels = [time[0]], [initial]
-    for at, level in changes:
-        points += [at - width / 2, at + width / 2]
-        levels += [levels[-1], level]
-    points.append(time[-1])
-    levels.append(levels[-1])
-    return np.interp(time, points, levels)
 
 
 def clocked(codes, vdiff_of, common=1.6):

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from waveforms import ramp
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "dacmeas.py"
 
@@ -71,16 +73,6 @@ def assert_fails(result, text=None):
 
 
 # waveform builders
-
-def ramp(time, initial, changes, width=EDGE_TIME):
-    points, levels = [time[0]], [initial]
-    for at, level in changes:
-        points += [at - width / 2, at + width / 2]
-        levels += [levels[-1], level]
-    points.append(time[-1])
-    levels.append(levels[-1])
-    return np.interp(time, points, levels)
-
 
 def settling(time, initial, switches):
     # each switch is (time, target, tau, kick); a kick of None keeps the output continuous
