@@ -134,3 +134,24 @@ spectrum: netlist extracted
 	signoff sim $(CONFIG) sfdr --corner slow_cold --samples 0 --out $(LONG)/sfdr_slow_cold
 	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
 	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst
+
+# the datasheet's input timing of the MSB's flip-flop and driver and its input pins at
+# the locked corners, outside CI; each bench and corner is its own signoff sim call,
+# one at a time, and the record keeps the wall time of each
+DATASHEET := corners/datasheet.toml
+TIMING    := build/timing
+
+.PHONY: timing
+
+timing: netlist extracted
+	@rm -rf $(TIMING) && mkdir -p $(TIMING)
+	@{ echo "date = $$(date '+%Y-%m-%d %H:%M %Z')"; \
+	   echo "commit = $$(git rev-parse --short HEAD)"; \
+	   git status --porcelain -- $(TRACKED) layout corners | sed 's/^/changed = /'; } > $(TIMING)/record.tmp
+	for corner in $(CORNERS); do for bench in timing pins; do \
+	  echo "command = signoff sim $(DATASHEET) $$bench --corner $$corner --samples 0 --out $(TIMING)/$${bench}_$$corner" >> $(TIMING)/record.tmp; \
+	  start=$$(date +%s); \
+	  signoff sim $(DATASHEET) $$bench --corner $$corner --samples 0 --out $(TIMING)/$${bench}_$$corner || exit 1; \
+	  echo "wall = $$bench $$corner $$(( $$(date +%s) - start ))" >> $(TIMING)/record.tmp; done; done
+	mv $(TIMING)/record.tmp $(TIMING)/record.txt
+	python3 benches/timing_record.py $(TIMING) --record $(TIMING)/record.txt --corners $(CORNERS) -o doc/timing.rst
