@@ -1,0 +1,269 @@
+.. written by benches/timing_record.py (make timing) from the timing and pins runs listed
+   under Runs
+
+Input timing and input pins
+===========================
+
+Each code bit is sampled by its static master-slave flip-flop (dac_latch) on the rising
+edge of CLK. The flip-flop drives the bit's current-mode driver (dac_driver), whose base
+lines BP and BN steer the bit's switches. The figures below are those of the MSB, bit 5,
+whose driver carries the heaviest base-line load (120.1 fF of wiring on BP5 and
+120.5 fF on BN5 with the bases of 32 unit cells). Every time is taken from
+the 50 % points of CLK and D at the flip-flop's pins, and the output event is the
+crossing of BP5 and BN5 at the driver's output.
+
+Timing
+------
+
+The clock-to-output delay is read from CLK to the base crossing with D at its new level
+from the start. The setup time is the least lead of D before CLK at which the new value
+reaches the base lines at that edge with a delay at most 10 % longer than
+this one. The hold time is the least time that D must stay after CLK for the old value
+to be kept, with v(BP5) - v(BN5) moving by at most 10 % of its swing
+(552 mV at tt). A negative setup or hold time means that D may change after or
+before the clock edge by that much. Each table gives D rising, D falling and the worse
+of the two.
+
+Setup time
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - setup time (ps)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - D rising
+     - 173.9
+     - 255.9
+     - 133.0
+   * - D falling
+     - 379.6
+     - 546.1
+     - 281.3
+   * - worst
+     - 379.6
+     - 546.1
+     - 281.3
+
+Hold time
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold time (ps)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - D rising
+     - -96.9
+     - -143.9
+     - -78.3
+   * - D falling
+     - -276.1
+     - -381.8
+     - -207.7
+   * - worst
+     - -96.9
+     - -143.9
+     - -78.3
+
+Clock-to-output delay
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock-to-output delay (ps)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - D rising
+     - 401.4
+     - 520.5
+     - 336.3
+   * - D falling
+     - 401.1
+     - 520.2
+     - 335.9
+   * - worst
+     - 401.4
+     - 520.5
+     - 336.3
+
+Method
+~~~~~~
+
+The testbench (benches/timing.sp, run by benches/timing.py) holds one flip-flop and the
+MSB's driver with the core's sizes, biased by a dac_bias cell that the host's PMOS mirror
+feeds as in the bench frame. CLK and D come from the kit's sg13g2_buf_4 and sg13g2_buf_1
+on VDDD with 50 ps edges at their inputs. The clock line also carries the other
+5 flip-flops of the macro and its 15 fF wire estimate. The base lines are loaded by
+bit 5's 32 unit cells and every capacitor on BP5, BN5 and the units' inner nodes, taken
+from the extracted array. Capacitors to nets outside bit 5 (other base lines, dummies)
+are tied to VSS, because those nets are held in this bench. The other 31 units sit at
+code 0 and are replaced by their current into OUTP. The flip-flop, driver and bias are
+schematics.
+
+Each run is one clock edge from the operating point, with the flip-flop holding the old
+value, so the bias and base lines start settled. D's edge is moved against CLK's edge,
+and each boundary is bisected to 1 ps of edge time, for setup and for hold and
+for each direction of D. The step limit is 20 ps. Two scratch checks at tt, outside
+these runs, bound the method. Against a 5 ps step limit the delays, setup leads and
+hold lags moved by at most 0.6 ps. In a run where the flip-flop had switched 3.5 ns
+before the measured edge, VCG was still 14 mV under its settled level and the delay was
+22 ps shorter, so the delay depends on the data history by about that much.
+
+Input pins
+----------
+
+The switching threshold is the input voltage at which the first stage's output crosses
+half its supply in a DC sweep (DN for D, CKB for CLK and PDB for PD, which is on VDDA).
+The capacitance is the imaginary part of the pin current at 10 MHz divided by
+2 pi f, with the pin at its low level and at its high level. D and CLK are one flip-flop's
+inputs, and the macro's CLK pin adds the 6 flip-flops and the 15 fF wire estimate.
+PD and IREF are read on the core at code 32 with the bias running. PD also reaches the
+release window's rhigh resistor and MIM capacitor, which follow the pin only at low
+frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level
+with an ideal current source in place of the host's mirror, so that only the pin's own
+capacitance is counted.
+
+Switching threshold
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, threshold (V)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - CLK
+     - 0.493
+     - 0.510
+     - 0.468
+   * - D
+     - 0.560
+     - 0.549
+     - 0.561
+   * - PD (VDDA domain)
+     - 0.848
+     - 0.817
+     - 0.888
+
+Capacitance
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, level (fF)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - CLK, one flip-flop, low
+     - 4.13
+     - 4.07
+     - 4.39
+   * - CLK, one flip-flop, high
+     - 5.63
+     - 5.48
+     - 5.84
+   * - D, low
+     - 1.50
+     - 1.47
+     - 1.52
+   * - D, high
+     - 1.03
+     - 1.00
+     - 1.06
+   * - PD, low
+     - 89.7
+     - 62.9
+     - 120.8
+   * - PD, high
+     - 86.0
+     - 59.2
+     - 117.1
+   * - CLK pin of the macro, low
+     - 39.8
+     - 39.4
+     - 41.3
+   * - CLK pin of the macro, high
+     - 48.8
+     - 47.9
+     - 50.0
+   * - PD at 100 kHz, low
+     - 186.7
+     - 200.9
+     - 172.6
+   * - PD at 100 kHz, high
+     - 182.4
+     - 196.5
+     - 168.3
+   * - IREF in operation
+     - 29.6
+     - 25.8
+     - 33.5
+
+IREF sat at 1.284 V at tt, 1.328 V at slow_cold, 1.236 V at fast_hot during its reading.
+
+Runs
+----
+
+The runs were made at commit 87517f9 on 2026-12-21 03:40 UTC with these
+commands, each on the schematics of the flip-flop, driver and bias and on the extracted
+array:
+
+- ``signoff sim corners/datasheet.toml timing --corner tt --samples 0 --out build/timing/timing_tt``
+- ``signoff sim corners/datasheet.toml pins --corner tt --samples 0 --out build/timing/pins_tt``
+- ``signoff sim corners/datasheet.toml timing --corner slow_cold --samples 0 --out build/timing/timing_slow_cold``
+- ``signoff sim corners/datasheet.toml pins --corner slow_cold --samples 0 --out build/timing/pins_slow_cold``
+- ``signoff sim corners/datasheet.toml timing --corner fast_hot --samples 0 --out build/timing/timing_fast_hot``
+- ``signoff sim corners/datasheet.toml pins --corner fast_hot --samples 0 --out build/timing/pins_fast_hot``
+
+The calls ran one after another, each with one ngspice process at a time, on a machine
+that other work shared. The ngspice time is the sum of the elapsed times in the runs'
+logs, and the wall time is that of the whole signoff sim call.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - ngspice runs
+     - ngspice (s)
+     - wall (s)
+   * - timing
+     - tt
+     - 44
+     - 118
+     - 123
+   * - pins
+     - tt
+     - 1
+     - 30
+     - 33
+   * - timing
+     - slow_cold
+     - 44
+     - 110
+     - 115
+   * - pins
+     - slow_cold
+     - 1
+     - 36
+     - 40
+   * - timing
+     - fast_hot
+     - 41
+     - 104
+     - 110
+   * - pins
+     - fast_hot
+     - 1
+     - 24
+     - 29
+
