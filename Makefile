@@ -134,3 +134,29 @@ spectrum: netlist extracted
 	signoff sim $(CONFIG) sfdr --corner slow_cold --samples 0 --out $(LONG)/sfdr_slow_cold
 	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
 	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst
+
+# a coherent tone near 60 MHz through the transistors of the whole macro at each locked
+# corner, beside the error model from the sfdr run of the same corner, outside CI. The
+# corners run at once, each one ngspice at a time
+DATASHEET := corners/datasheet.toml
+TONE      := build/tone
+TONE_RUNS := $(foreach corner,$(CORNERS),$(corner)=$(TONE)/$(corner)/spec/tone/$(corner))
+
+.PHONY: tone
+
+build/stim/tone.inc: model/dac_model.py
+
+tone: netlist extracted build/stim/tone.inc
+	@mkdir -p $(TONE)
+	@{ echo "date = $$(date '+%Y-%m-%d %H:%M %Z')"; \
+	   echo "commit = $$(git rev-parse --short HEAD)"; \
+	   git status --porcelain -- $(TRACKED) layout signoff model corners | sed 's/^/changed = /'; } > $(TONE)/record.tmp
+	pids=; for corner in $(CORNERS); do \
+	  echo "command = signoff sim $(DATASHEET) tone --corner $$corner --samples 0 --out $(TONE)/$$corner" >> $(TONE)/record.tmp; \
+	  signoff sim $(DATASHEET) tone --corner $$corner --samples 0 --out $(TONE)/$$corner > $(TONE)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for corner in $(CORNERS); do tail -n 12 $(TONE)/$$corner.log; done; exit $$failed
+	mv $(TONE)/record.tmp $(TONE)/record.txt
+	python3 benches/tone_record.py $(TONE_RUNS) --record $(TONE)/record.txt -o doc/tone.rst
+	python3 benches/tone_plot.py $(TONE_RUNS) --record $(TONE)/record.txt -o doc/tone_spectrum.png

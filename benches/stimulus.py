@@ -4,6 +4,9 @@ import random
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import dac_model  # noqa: E402
+
 PERIOD = 4e-9
 EDGE = 50e-12
 
@@ -31,9 +34,22 @@ SFDR_TESTS = {14: "p", 16: "n"}
 MOVING_PERIODS = 51
 
 
+# tone plays the last TONE_WARMUP codes of its record ahead of the record itself, so the
+# output is periodic from the first clock edge of the record
+TONE_HZ = 60.5e6
+TONE_RECORD = 128
+TONE_WARMUP = 16
+
+
 def func_codes():
     draw = random.Random(20261219)
     return SEQUENCES["func"] + [draw.randrange(64) for _ in range(16)] + [0, 0]
+
+
+def tone_codes():
+    record, _ = dac_model.coherent_codes(TONE_HZ, TONE_RECORD, 1 / PERIOD)
+    record = [int(code) for code in record]
+    return record[-TONE_WARMUP:] + record
 
 
 def pwl(levels, delay, step=PERIOD):
@@ -128,13 +144,18 @@ def test_lines(codes, tests):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] not in ("lin", "agree"):
+    if len(argv) != 3 or argv[1] not in SEQUENCES and argv[1] not in ("lin", "agree", "tone"):
         sys.exit("usage: stimulus.py BENCH OUTPUT")
     if argv[1] in ("lin", "agree"):
         lines = static_lines() if argv[1] == "lin" else agree_lines()
         Path(argv[2]).write_text("\n".join(lines) + "\n")
         return
-    codes = func_codes() if argv[1] == "func" else SEQUENCES[argv[1]]
+    if argv[1] == "func":
+        codes = func_codes()
+    elif argv[1] == "tone":
+        codes = tone_codes()
+    else:
+        codes = SEQUENCES[argv[1]]
 
     # hdrm's clock stays low after its last period; its power-down points are
     # operating points, which see the clock and data at their levels at time zero

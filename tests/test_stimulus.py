@@ -108,3 +108,16 @@ def test_moving_sources_alternate_and_silence_the_pattern():
         assert delay == pytest.approx(stimulus.PERIOD / 2)
         assert rise + width == pytest.approx(stimulus.PERIOD)
         assert period == pytest.approx(2 * stimulus.PERIOD)
+
+
+def test_tone_plays_the_end_of_its_record_first():
+    record, frequency = stimulus.dac_model.coherent_codes(60.5e6, 128)
+    codes = stimulus.tone_codes()
+    assert frequency == pytest.approx(60.546875e6)
+    assert len(codes) == 144
+    assert codes[:16] == list(record[-16:])
+    assert codes[16:] == list(record)
+    lines = stimulus.deck_lines(codes)
+    for period in (16, 17, 100, 143):
+        assert code_at(lines, period * stimulus.PERIOD) == record[period - 16]
+    assert ".param stim_end=5.7600e-07" in lines

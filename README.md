@@ -360,6 +360,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
 | `make yield` | runs lin's 30 mismatch samples and the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the unit sigma measured in the array |
 | `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
+| `make tone` | plays a coherent 60.5 MHz sine through the whole macro at each locked corner (`corners/datasheet.toml`) beside the model built from that corner's sfdr run, and writes `doc/tone.rst` and `doc/tone_spectrum.png` |
 
 `.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
 the simulators, the layout tools, KLayout's Python module, the kit and `signoff` are
