@@ -38,6 +38,8 @@ class Spectrum:
     spur_hz: float
     frequency: np.ndarray
     level_dbc: np.ndarray
+    relative: np.ndarray
+    fundamental_bin: int
     fundamental: complex
 
 
@@ -77,14 +79,28 @@ def read_spectrum(time, vdiff, frequency_hz):
     fundamental = round(frequency_hz * duration)
     top = min(math.floor(BAND_HZ * duration + 1e-6), len(time) // 2)
     lines = np.fft.rfft(vdiff)[:top + 1]
+    relative = lines / lines[fundamental]
     with np.errstate(divide="ignore"):
-        level = np.maximum(20 * np.log10(np.abs(lines / lines[fundamental])), FLOOR_DBC)
+        level = np.maximum(20 * np.log10(np.abs(relative)), FLOOR_DBC)
 
     spurs = level.copy()
     spurs[[0, fundamental]] = -np.inf
     spur = int(np.argmax(spurs))
     return Spectrum(sfdr_dbc=found, spur_hz=spur / duration, frequency=np.arange(top + 1) / duration,
-                    level_dbc=level, fundamental=complex(lines[fundamental]))
+                    level_dbc=level, relative=relative, fundamental_bin=fundamental,
+                    fundamental=complex(lines[fundamental]))
+
+
+def residual(first, second):
+    """Largest bin of the difference of two spectra, each against its own fundamental, in dBc
+    and Hz, with DC and the fundamental left out."""
+    if len(first.relative) != len(second.relative) or first.fundamental_bin != second.fundamental_bin:
+        raise ToneError("the spectra do not share their bins")
+    difference = np.abs(first.relative - second.relative)
+    difference[[0, first.fundamental_bin]] = 0
+    worst = int(np.argmax(difference))
+    level = 20 * math.log10(difference[worst]) if difference[worst] > 0 else FLOOR_DBC
+    return max(level, FLOOR_DBC), first.frequency[worst]
 
 
 def compare_spectra(parameters, time, vdiff):
@@ -98,8 +114,10 @@ def compare_spectra(parameters, time, vdiff):
     model = read_spectrum(model_time, model_vdiff, frequency)
     noise = dac_model.noise_sequence(parameters, len(model_time), PERIOD / POINTS_PER_PERIOD, NOISE_SEED)
     noisy = dac_model.sfdr_dbc(model_time, model_vdiff + noise, frequency, BAND_HZ)
-    ideal = dac_model.sfdr_dbc(*dac_model.waveform(dac_model.ideal_parameters(), codes, CLOCK_HZ, POINTS_PER_PERIOD),
-                               frequency, BAND_HZ)
+    ideal = read_spectrum(*dac_model.waveform(dac_model.ideal_parameters(), codes, CLOCK_HZ, POINTS_PER_PERIOD),
+                          frequency)
+    missed, missed_at = residual(transistor, model)
+    beyond_ideal, _ = residual(transistor, ideal)
 
     # both records start at the clock edge of the first code, so the fundamentals share a phase
     ratio = transistor.fundamental / model.fundamental
@@ -114,7 +132,10 @@ def compare_spectra(parameters, time, vdiff):
         "model_spur_mhz": model.spur_hz / 1e6,
         "difference_db": transistor.sfdr_dbc - model.sfdr_dbc,
         "model_noise_sfdr_dbc": noisy,
-        "ideal_sfdr_dbc": ideal,
+        "ideal_sfdr_dbc": ideal.sfdr_dbc,
+        "residual_dbc": missed,
+        "residual_mhz": missed_at / 1e6,
+        "ideal_residual_dbc": beyond_ideal,
         "tone_mhz": frequency / 1e6,
         "fundamental_db": 20 * math.log10(abs(ratio)),
         "fundamental_deg": math.degrees(np.angle(ratio)),

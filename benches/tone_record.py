@@ -39,8 +39,10 @@ def rows(folders):
                         f"{figures['difference_db']:+.2f}", f"{figures['spur_mhz']:.3f}",
                         f"{figures['model_spur_mhz']:.3f}", f"{figures['model_noise_sfdr_dbc']:.2f}",
                         f"{figures['ideal_sfdr_dbc']:.2f}"])
-        checks.append([corner, f"{figures['fundamental_db']:+.4f}", f"{figures['fundamental_deg']:+.3f}",
-                       f"{figures['warmup_lsb']:.4f}", f"{elapsed(folder, 'tone'):.0f}",
+        checks.append([corner, f"{figures['residual_dbc']:.1f}", f"{figures['residual_mhz']:.3f}",
+                       f"{figures['ideal_residual_dbc']:.1f}", f"{figures['fundamental_db']:+.4f}",
+                       f"{figures['fundamental_deg']:+.3f}", f"{figures['warmup_lsb']:.4f}",
+                       f"{elapsed(folder, 'tone'):.0f}",
                        f"{elapsed(folder, 'run') + elapsed(folder, 'noise'):.0f}"])
     return spectra, checks
 
@@ -81,6 +83,11 @@ def text(folders, record):
               f"interpolated onto an even grid of {tone.POINTS_PER_PERIOD} points a period from that clock edge, and the",
               "model's waveform is made on the same grid from the same edge.",
               "",
+              "The spectra are also compared bin by bin. Each is divided by its own fundamental, and",
+              "the largest bin of the transistors' spectrum less the model's (DC and the fundamental",
+              "left out) is what the model misses. The same against the ideal 6-bit converter gives",
+              "all that the transistors add to the quantisation.",
+              "",
               "The window is checked as follows. The fundamental of the transistors is divided by the",
               "model's, and its phase must stay near zero because both records start at the same",
               "clock edge (a window one period late turns it by -87 degrees, swapped outputs by 180).",
@@ -88,7 +95,8 @@ def text(folders, record):
               "the same codes at the end of the record, in LSB of the model. The times are ngspice's",
               "elapsed time from each deck's log, with the three corners running at once.",
               ""]
-    lines += long_records.list_table(["corner", "fundamental against model (dB)",
+    lines += long_records.list_table(["corner", "transistors less model, largest bin (dBc)", "at (MHz)",
+                                      "transistors less ideal, largest bin (dBc)", "fundamental against model (dB)",
                                       "fundamental against model (degrees)", "warm-up against record (LSB)",
                                       "tone deck (s)", "sfdr and noise decks (s)"], checks)
     lines += ["Runs",

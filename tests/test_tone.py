@@ -78,6 +78,24 @@ def test_transistor_run_that_is_the_model_agrees_exactly():
     assert transistor.level_dbc == pytest.approx(model.level_dbc, abs=1e-6)
 
 
+@pytest.mark.parametrize("levels, worst", [((-50.0, -55.0), 10), ((-55.0, -50.0), 45)])
+def test_residual_finds_what_the_model_misses(levels, worst):
+    time, vdiff = transistor_run()
+    clean = tone.read_spectrum(*tone.resample(time, vdiff, tone.WARMUP, tone.RECORD), 31 * BIN_HZ)
+    amplitude = 2 * abs(clean.fundamental) / (tone.RECORD * tone.POINTS_PER_PERIOD)
+    for spur, level in zip((10, 45), levels):
+        vdiff = vdiff + amplitude * 10 ** (level / 20) * np.cos(2 * np.pi * spur * BIN_HZ * time)
+    figures, _, _ = tone.compare_spectra(parameters(), time, vdiff)
+    assert figures["residual_dbc"] == pytest.approx(-50.0, abs=0.01)
+    assert figures["residual_mhz"] * 1e6 == pytest.approx(worst * BIN_HZ)
+    assert figures["ideal_residual_dbc"] > figures["residual_dbc"] - 0.01
+
+
+def test_residual_against_itself_is_at_the_floor():
+    figures, _, _ = tone.compare_spectra(parameters(), *transistor_run())
+    assert figures["residual_dbc"] < -150
+
+
 def test_noise_sequence_only_moves_the_noisy_figure():
     quiet = dataclasses.replace(parameters(), noise_density=np.zeros(2))
     figures, _, _ = tone.compare_spectra(quiet, *transistor_run(quiet))

@@ -53,12 +53,13 @@ def test_record_names_its_runs_and_holds_each_corner(tmp_path):
     assert "abc1234" in text and "``signoff sim corners/datasheet.toml tone --corner tt``" in text
     rows = table_rows(text)
     spectra = {row[0]: row for row in rows if len(row) == 8}
-    checks = {row[0]: row for row in rows if len(row) == 6}
+    checks = {row[0]: row for row in rows if len(row) == 9}
     assert abs(float(spectra["tt"][3])) < 0.005
     assert spectra["tt"][1] == spectra["tt"][2]
-    assert abs(float(checks["tt"][2])) < 0.001
-    assert float(checks["fast_hot"][2]) == pytest.approx(-87.19, abs=0.01)
-    assert checks["tt"][4:] == ["232", "37"]
+    assert float(checks["tt"][1]) < -150
+    assert abs(float(checks["tt"][5])) < 0.001
+    assert float(checks["fast_hot"][5]) == pytest.approx(-87.19, abs=0.01)
+    assert checks["tt"][7:] == ["232", "37"]
 
 
 def test_missing_log_fails(tmp_path):
