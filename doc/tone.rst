@@ -62,6 +62,11 @@ The differential output v(OUTP) - v(OUTN) over the record's 128 periods is
 interpolated onto an even grid of 64 points a period from that clock edge, and the
 model's waveform is made on the same grid from the same edge.
 
+The spectra are also compared bin by bin. Each is divided by its own fundamental, and
+the largest bin of the transistors' spectrum less the model's (DC and the fundamental
+left out) is what the model misses. The same against the ideal 6-bit converter gives
+all that the transistors add to the quantisation.
+
 The window is checked as follows. The fundamental of the transistors is divided by the
 model's, and its phase must stay near zero because both records start at the same
 clock edge (a window one period late turns it by -87 degrees, swapped outputs by 180).
@@ -73,34 +78,46 @@ elapsed time from each deck's log, with the three corners running at once.
    :header-rows: 1
 
    * - corner
+     - transistors less model, largest bin (dBc)
+     - at (MHz)
+     - transistors less ideal, largest bin (dBc)
      - fundamental against model (dB)
      - fundamental against model (degrees)
      - warm-up against record (LSB)
      - tone deck (s)
      - sfdr and noise decks (s)
    * - tt
+     - -57.1
+     - 76.172
+     - -57.2
      - +0.0041
      - +0.050
      - 0.0022
-     - 352
-     - 43
+     - 345
+     - 44
    * - slow_cold
+     - -57.4
+     - 76.172
+     - -57.1
      - +0.0023
      - +0.013
      - 0.0023
-     - 316
-     - 42
+     - 325
+     - 44
    * - fast_hot
+     - -55.2
+     - 121.094
+     - -56.6
      - +0.0061
      - +0.258
      - 0.0046
-     - 329
-     - 36
+     - 350
+     - 39
 
 Runs
 ~~~~
 
-The runs were made at commit 43d1d4e on 2026-12-21 03:27 UTC by ``make tone``,
+The runs were made at commit 0e4e98b on 2026-12-21 03:43 UTC by ``make tone``,
 with these commands:
 
 - ``signoff sim corners/datasheet.toml tone --corner tt --samples 0 --out build/tone/tt``
