@@ -135,6 +135,8 @@ spectrum: netlist extracted
 	signoff sim $(CONFIG) sfdr --corner fast_hot --samples 0 --out $(LONG)/sfdr_fast_hot
 	python3 model/long_records.py spectrum $(foreach corner,$(CORNERS),$(corner)=$(LONG)/sfdr_$(corner)/spec/sfdr/$(corner)) -o doc/spectrum.rst
 
+DATASHEET := corners/datasheet.toml
+
 # the datasheet's electrical characteristics, outside CI: power and power-down current
 # at every corner, beside the figures of a sign-off run of signoff/dac.toml, given as
 # RUN (the folder that holds its dac/spec) and RUN_NAME (what made it)
@@ -142,9 +144,9 @@ spectrum: netlist extracted
 
 characterise: netlist extracted
 	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "characterise needs RUN and RUN_NAME"; exit 1; }
-	signoff sim corners/datasheet.toml power pdcur -j 3 --out build/characterise
+	signoff sim $(DATASHEET) power pdcur -j 3 --out build/characterise
 	python3 benches/characterise.py $(RUN)/dac/spec build/characterise/spec --run "$(RUN_NAME)" \
-	  --datasheet-run "signoff sim corners/datasheet.toml power pdcur, commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(TRACKED) | grep -q . && echo ' with local changes'), $$(date '+%Y-%m-%d')" \
+	  --datasheet-run "signoff sim $(DATASHEET) power pdcur, commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(TRACKED) | grep -q . && echo ' with local changes'), $$(date '+%Y-%m-%d')" \
 	  -o doc/characteristics.rst
 
 # the datasheet's figures from a named sign-off run and from make spectrum's runs,
@@ -163,7 +165,6 @@ plots:
 # the datasheet's input timing of the MSB's flip-flop and driver and its input pins at
 # the locked corners, outside CI; each bench and corner is its own signoff sim call,
 # one at a time, and the record keeps the wall time of each
-DATASHEET := corners/datasheet.toml
 TIMING    := build/timing
 
 .PHONY: timing
@@ -180,3 +181,28 @@ timing: netlist extracted
 	  echo "wall = $$bench $$corner $$(( $$(date +%s) - start ))" >> $(TIMING)/record.tmp; done; done
 	mv $(TIMING)/record.tmp $(TIMING)/record.txt
 	python3 benches/timing_record.py $(TIMING) --record $(TIMING)/record.txt --corners $(CORNERS) -o doc/timing.rst
+
+# a coherent tone near 60 MHz through the transistors of the whole macro at each locked
+# corner, beside the error model from the sfdr run of the same corner, outside CI. The
+# corners run at once, each one ngspice at a time
+TONE      := build/tone
+TONE_RUNS := $(foreach corner,$(CORNERS),$(corner)=$(TONE)/$(corner)/spec/tone/$(corner))
+
+.PHONY: tone
+
+build/stim/tone.inc: model/dac_model.py
+
+tone: netlist extracted build/stim/tone.inc
+	@mkdir -p $(TONE)
+	@{ echo "date = $$(date '+%Y-%m-%d %H:%M %Z')"; \
+	   echo "commit = $$(git rev-parse --short HEAD)"; \
+	   git status --porcelain -- $(TRACKED) layout signoff model corners | sed 's/^/changed = /'; } > $(TONE)/record.tmp
+	pids=; for corner in $(CORNERS); do \
+	  echo "command = signoff sim $(DATASHEET) tone --corner $$corner --samples 0 --out $(TONE)/$$corner" >> $(TONE)/record.tmp; \
+	  signoff sim $(DATASHEET) tone --corner $$corner --samples 0 --out $(TONE)/$$corner > $(TONE)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for corner in $(CORNERS); do tail -n 12 $(TONE)/$$corner.log; done; exit $$failed
+	mv $(TONE)/record.tmp $(TONE)/record.txt
+	python3 benches/tone_record.py $(TONE_RUNS) --record $(TONE)/record.txt -o doc/tone.rst
+	python3 benches/tone_plot.py $(TONE_RUNS) --record $(TONE)/record.txt -o doc/tone_spectrum.png
