@@ -1,0 +1,826 @@
+skomer-dac datasheet
+====================
+
+skomer-dac is a 6-bit, 250 MS/s binary-weighted current-steering DAC hard macro for IHP
+SG13G2. It sets the envelope reference of the supply modulator of an RF power amplifier,
+sits in power-down between transmit bursts and returns to a settled output within 250 ns
+of the release of PD.
+
+Sixty-three equal unit cells steer 1.0 mA of full-scale current into two 400 ohm rppd
+loads tied to VDDA. Each unit has an sg13_lv NMOS source, an sg13_hv NMOS cascode and an
+npn13G2 differential switch, which keeps the source's drain still while the current is
+steered. Bit k drives 2^k units, so no decoder is needed. The code is retimed by static
+flip-flops on VDDD and shifted to the switch levels by current-mode drivers on VDDA. The
+bias takes its reference from a current that the host's mirror sources into IREF, so the full-scale
+current follows the host's reference.
+
+::
+
+               VDDD                              VDDA
+                |                                 |
+    D[5:0] --> dac_latch x6 --Q/QB--> dac_driver x6 --BP/BN[5:0]--+
+    CLK  ----->   (VDDD)                (VBD, VCG)                 |
+                                            ^                      v
+    IREF ---> dac_bias --VBD, VCG----------+          dac_array: 63 units + 36 dummies
+    PD   --->  (VDDA)  --VBN, VCAS---------------------->   (lv source, hv cascode,
+                                                              npn13G2 pair)
+                                                                   |
+                                            OUTP, OUTN <-- dac_load: 2 x 400 ohm rppd to VDDA
+
+Every figure in this datasheet comes from a transistor simulation in ngspice 45 with the
+kit's models, or from the error model built from one, and each names its run. Unless
+stated otherwise, the array is simulated as extracted from its layout (capacitance only),
+and the bias, drivers, flip-flops and loads as schematics with estimated wire loads,
+because only the array is drawn. "CI run of 33f062d" is ``.ci/run`` (``make test``) in a
+clean clone of commit 33f062d on 2026-12-21, with an empty HOME. The corners are those
+of the sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - resistors, capacitors, HBT
+     - VDDA (V)
+     - VDDD (V)
+     - temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.80
+     - 1.20
+     - 27
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.71
+     - 1.08
+     - -40
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.89
+     - 1.32
+     - 85
+
+Summary
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - conditions and source
+   * - resolution
+     - 6 bits, binary weighted
+     -
+   * - update rate
+     - 250 MS/s
+     - the only rate simulated
+   * - full-scale current
+     - 1.0 mA (31.5 x IREF, within 0.7 %)
+     - IREF 31.75 uA, func at every corner
+   * - differential output
+     - -0.40 to +0.40 V, 12.70 mV a step
+     - typical resistors; the span follows the rppd loads (0.73 to 0.89 V)
+   * - DNL, INL
+     - at most 0.21 and 0.14 LSB
+     - 30 mismatch samples at each corner, lin
+   * - major-carry settling to 0.5 LSB
+     - at most 1.025 ns from CLK
+     - settle, every corner
+   * - wake-up to 0.5 LSB
+     - at most 117.3 ns from PD falling
+     - wake, every corner at -40 and 85 C
+   * - active power
+     - 3.90 mW at tt, 3.45 to 4.30 mW over the corners
+     - power, 250 MS/s, full-scale toggling
+   * - power-down current
+     - 0.13 uA at fast_hot
+     - pdcur, clock held, host current into IREF included
+   * - SFDR to 60 MHz, 125 MHz
+     - at least 50.8 and 47.8 dBc
+     - error model, 5 mismatch samples at each corner
+   * - array area
+     - 165.80 x 125.80 um (20,858 um2)
+     - drawn array; the other blocks are not drawn yet
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - VDDA
+     - supply
+     - 1.8 V
+     - bias, drivers, switches and output loads
+   * - VDDD
+     - supply
+     - 1.2 V
+     - input flip-flops only
+   * - VSS
+     - supply
+     - 0 V
+     - common ground and substrate, one net for both domains
+   * - CLK
+     - input
+     - VDDD CMOS
+     - D is sampled on the rising edge
+   * - D[5:0]
+     - input
+     - VDDD CMOS
+     - code, D5 is the MSB
+   * - PD
+     - input
+     - VDDA CMOS
+     - high powers the macro down; works while VDDD is absent
+   * - IREF
+     - analog input
+     - VDDA
+     - reference current of 31.75 uA sunk from the pin by the macro, sourced by the
+       host's PMOS mirror
+   * - OUTP, OUTN
+     - analog outputs
+     - VDDA
+     - the two load nodes; v(OUTP) - v(OUTN) = (2c - 63) x 6.35 mV for code c at
+       typical resistors
+
+Code c sends c units into OUTN and 63 - c into OUTP, so the differential output rises
+with the code. The outputs carry their own loads to VDDA, and the next stage must draw no
+DC current from them.
+
+The input thresholds are the input voltages at which each input's first stage crosses half
+its supply (DC sweep), and the capacitance is the imaginary part of the pin current at
+10 MHz at the low and the high logic level, both from ``make timing`` at commit 87517f9
+(``doc/timing.rst``, schematic flip-flops and bias, core with the extracted array for PD
+and IREF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - threshold, tt (V)
+     - threshold over the corners (V)
+     - capacitance, tt, low / high (fF)
+     - capacitance over the corners (fF)
+   * - CLK
+     - 0.493
+     - 0.468 to 0.510
+     - 39.8 / 48.8
+     - 39.4 to 50.0
+   * - D[5:0], each
+     - 0.560
+     - 0.549 to 0.561
+     - 1.50 / 1.03
+     - 1.00 to 1.52
+   * - PD
+     - 0.848
+     - 0.817 to 0.888
+     - 89.7 / 86.0
+     - 59.2 to 120.8; 168 to 201 at 100 kHz
+   * - IREF, in operation
+     -
+     -
+     - 29.6
+     - 25.8 to 33.5
+
+The CLK figure is the whole pin: six flip-flops and 15 fF of estimated wire. PD's
+capacitance rises at low frequency, because the release window's rhigh resistor and MIM
+capacitor reach the pin there. IREF was read with the pin at its operating level (1.24 to
+1.33 V over the corners).
+
+Absolute limits
+---------------
+
+The runs below bound the voltages that the devices see. Nothing outside them was
+simulated, so they are the limits for which the design is shown to work, not breakdown
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - simulated range or worst figure
+     - limit held
+     - run
+   * - VDDA
+     - 1.71 to 1.89 V
+     -
+     - every bench, at its corners
+   * - VDDD
+     - 1.08 to 1.32 V, and 0 V with PD high
+     -
+     - every bench; pdcur and hdrm with VDDD absent
+   * - temperature
+     - -40 to 85 C
+     -
+     - hdrm and wake at both ends of every corner
+   * - largest voltage across an sg13_lv device, every mode
+     - 1.32 V
+     - 1.65 V (lv_stress rows)
+     - hdrm, power-down with VDDD present and absent, with clock and codes moving, and
+       active at static codes, CI run of 33f062d
+   * - largest Vce of a switch
+     - 1.061 V
+     - 1.4 V (vce_max)
+     - hdrm, CI run of 33f062d
+   * - least emitter voltage of a unit
+     - 0.656 V
+     - 0.5 V (emitter_min)
+     - hdrm, CI run of 33f062d
+   * - largest reverse VBE of a switch, power-down
+     - 0.6 mV
+     - 1 V (hbt_reverse)
+     - hdrm, CI run of 33f062d
+   * - IREF pin
+     - 1.24 to 1.33 V in operation, up to the host supply (1.89 V) in power-down
+     -
+     - wake and pdcur
+
+Every node lies between VSS and VDDA or the host's supply, so the sg13_hv devices see at
+most 1.89 V between any two terminals (a hand estimate, because no row reads them). Not
+simulated: supply ramps, VDDA absent while
+VDDD is present, inputs beyond their supply, electrostatic discharge, latch-up, and
+device ageing.
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - VDDA
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - VDDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     -
+     - 85
+     - C
+   * - IREF, the host's current into the pin
+     - 30.80
+     - 31.75
+     - 32.70
+     - uA
+   * - host mirror compliance, pin voltage at which it must hold its current
+     - 1.35
+     -
+     -
+     - V
+   * - capacitance on IREF, host side
+     -
+     -
+     - 2
+     - pF
+   * - load on each output, capacitive, no DC path
+     -
+     - 0.2
+     -
+     - pF
+   * - clock rate
+     -
+     - 250
+     -
+     - MHz
+   * - clock duty cycle
+     -
+     - 50
+     -
+     - %
+
+The host drives IREF from a PMOS mirror on its own supply of 1.71 to 1.89 V, and every
+testbench models it so (an hv PMOS mirror of 32/2 um, which loses under 1.5 % of its
+current with the pin at 1.35 V from 1.71 V). The tolerance of IREF is that of the
+crossed-corner runs: wake-up with IREF at -3 and +3 % took 81 to 118 ns at every locked
+corner at both temperature ends (``make crossed`` at cb9b6ac, ``doc/corners.rst``). In power-down the host's mirror
+may keep running; the pin is then open and rests at the host supply, and the mirror
+must be running when PD falls. CLK is driven by a kit buffer of drive 4 and each D by
+one of drive 1 on 1.2 V in every testbench, with 50 ps edges at their inputs. Only
+250 MS/s with a 50 % clock was simulated.
+
+Electrical characteristics
+--------------------------
+
+The table below was written by ``benches/characterise.py`` (``make characterise``) from
+the CI run of 33f062d and from power and pdcur runs of the same circuit at the three
+corners (``doc/characteristics.rst``). Minimum and maximum are over the three corners and
+their samples. Typical is the tt corner, the median of its samples, or for the wake-up its
+worse temperature end, or for SFDR its worst sample. DNL, INL, offset and the output span
+come from the core with mismatch (lin, 30 samples a corner), the SFDR from the error
+model, and the noise is an estimate from .noise. Every other figure is a transistor run
+without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - bench
+   * - DNL, largest over the codes
+     - 30 mismatch samples a corner
+     -
+     - 0.07142
+     - 0.2078
+     - LSB
+     - lin
+   * - INL, largest over the codes
+     - 30 mismatch samples a corner
+     -
+     - 0.04852
+     - 0.136
+     - LSB
+     - lin
+   * - Offset, midpoint of codes 0 and 63
+     - 30 mismatch samples a corner
+     - -0.2403
+     - 0.02025
+     - 0.2357
+     - LSB
+     - lin
+   * - Full-scale current over 31.5 x IREF
+     - no mismatch
+     - 1.001
+     - 1.003
+     - 1.007
+     -
+     - func
+   * - Differential full-scale span, v(63) - v(0)
+     - 30 mismatch samples a corner, follows rppd
+     - 0.7268
+     - 0.799
+     - 0.8907
+     - V
+     - lin
+   * - Output common mode
+     - codes 0 and 63, no mismatch
+     - 1.494
+     - 1.601
+     - 1.707
+     - V
+     - func
+   * - Swing of each output
+     - codes 0 and 63, no mismatch
+     - 0.3659
+     - 0.3984
+     - 0.4312
+     - V
+     - func
+   * - Output resistance, each output
+     - 50 uA test current, 5 mismatch samples a corner
+     - 359
+     - 401.3
+     - 442.3
+     - ohm
+     - sfdr
+   * - Clock to output, CLK rising to the midpoint of the output
+     - full-scale steps 0 to 63 and back
+     - 0.4641
+     - 0.5409
+     - 0.6755
+     - ns
+     - func
+   * - Settling of the major carry to 0.5 LSB
+     - 31 to 32 and back, from CLK rising
+     -
+     - 0.8854
+     - 1.025
+     - ns
+     - settle
+   * - Glitch area at the major carry, absolute
+     - 31 to 32 and back
+     -
+     - 7.025
+     - 7.932
+     - pV s
+     - settle
+   * - Glitch area at the major carry, net
+     - 31 to 32 and back
+     - -6.786
+     - -6.027
+     - -4.567
+     - pV s
+     - settle
+   * - Glitch excursion at the major carry
+     - beyond the two levels, 31 to 32 and back
+     -
+     - 22.59
+     - 25.16
+     - mV
+     - settle
+   * - Base skew between the bits
+     - at the major carry
+     -
+     - 105
+     - 113.7
+     - ps
+     - settle
+   * - Wake-up to 0.5 LSB of full scale
+     - from PD falling, -40 and 85 C
+     -
+     - 104.7
+     - 117.3
+     - ns
+     - wake
+   * - Overshoot after wake-up
+     - -40 and 85 C
+     -
+     - 0.0009591
+     - 0.006931
+     - LSB
+     - wake
+   * - Active power, both supplies
+     - 250 MS/s, D toggling 0 and 63
+     -
+     - 3.899
+     - 4.297
+     - mW
+     - power
+   * - Active power from VDDA
+     - 250 MS/s, D toggling 0 and 63
+     -
+     - 3.747
+     - 4.096
+     - mW
+     - power
+   * - Active power from VDDD
+     - 250 MS/s, D toggling 0 and 63
+     -
+     - 0.1517
+     - 0.2013
+     - mW
+     - power
+   * - Power-down current, VDDA and VDDD
+     - PD high, clock held high or low, codes 0 and 63
+     -
+     - 0.0105
+     - 0.1267
+     - uA
+     - pdcur
+   * - Power-down current from VDDA, VDDD absent
+     - PD high
+     -
+     - 0.00182
+     - 0.004488
+     - uA
+     - pdcur
+   * - Host current into IREF in power-down
+     - host mirror running
+     -
+     - 0.01793
+     - 0.1172
+     - nA
+     - pdcur
+   * - Output noise, 0 to 125 MHz, estimate from .noise
+     - midscale
+     -
+     - 0.004293
+     - 0.004608
+     - LSB rms
+     - noise
+   * - SFDR up to 60 MHz, model
+     - 5 mismatch samples a corner
+     - 50.79
+     - 51.55
+     -
+     - dBc
+     - sfdr
+   * - SFDR up to 125 MHz, model
+     - 5 mismatch samples a corner
+     - 47.8
+     - 49.56
+     -
+     - dBc
+     - sfdr
+
+The differential span is set by the full-scale current and the rppd loads, so it
+follows the resistor corner (0.727 V at wcs and 0.891 V at bcs), while the full-scale
+current follows IREF within 0.7 %. The active power rises to 4.30 mW at fast_hot, where
+both supplies are at their highest. The power-down current with VDDD
+present is the flip-flops' leakage; with VDDD absent the macro draws 4.5 nA from VDDA
+at fast_hot.
+
+Timing
+------
+
+::
+
+                  |<- tS -->|<- tH -->|
+    D      XXXXXXX====== code n ======XXXXXXXXXXXXXXXXXXXXXXXXXXXX
+                             _________________          ____________
+    CLK    _________________/                 \________/
+                            |<-- tCO -->|
+                            |<------- tSETTLE ------->|
+    OUT    ==== n-1 ========XXXXXXXXXXXXXXXXXXXXXXXXXX===== n ======
+
+The code on D is sampled on the rising edge of CLK. The output moves to the new code after
+the clock-to-output delay tCO and is within 0.5 LSB of it after tSETTLE, both measured from
+the same edge, so the latency is one clock edge and no more. A negative setup or hold
+time means that D may change that much after or before the edge.
+
+Setup and hold come from a testbench of the MSB's flip-flop and driver, biased by the
+bias cell from the host mirror and loaded by bit 5's 32 unit cells and base lines cut from
+the extracted array (``make timing`` at commit 87517f9, ``doc/timing.rst``). CLK and D
+reach the flip-flop through kit buffers on 1.2 V, and the times are taken from their 50 %
+points to the crossing of the driver's BP5 and BN5. The setup time is the least lead of D
+that gives a delay at most 10 % longer than with a long setup, and the hold time the least
+time D must stay after CLK with the base lines moving by at most 10 % of their swing. Each
+boundary was bisected to 1 ps, for D rising and falling, and the table gives the worse.
+The figures of func and settle are the worst of the steps in each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - unit
+     - source
+   * - setup time tS, D to CLK rising
+     - 380
+     - 546
+     - 281
+     - ps
+     - timing, D falling
+   * - hold time tH, CLK rising to D
+     - -97
+     - -144
+     - -78
+     - ps
+     - timing, D rising
+   * - CLK rising to the MSB's base crossing, long setup
+     - 401
+     - 521
+     - 336
+     - ps
+     - timing
+   * - clock to output tCO, CLK rising to the output's midpoint, full-scale step
+     - 0.544
+     - 0.675
+     - 0.486
+     - ns
+     - func, CI run of 33f062d
+   * - settling tSETTLE of the major carry to 0.5 LSB
+     - 0.885
+     - 1.025
+     - 0.783
+     - ns
+     - settle, CI run of 33f062d
+   * - glitch area at the major carry, absolute
+     - 7.2
+     - 7.9
+     - 6.0
+     - pV s
+     - settle, CI run of 33f062d
+   * - latency
+     - 1
+     - 1
+     - 1
+     - clock edge
+     -
+
+D falling needs about twice the setup of D rising, because the input inverter's PMOS
+pulls its output up more slowly than its NMOS pulls it down. The worst setup, 546 ps at
+slow_cold, leaves 3.45 ns of the 4 ns clock period for D to change after the hold time.
+The delay depends a little on the data before it: with the flip-flop switched 3.5 ns
+earlier, VCG was 14 mV below its settled level and the delay was 22 ps shorter (a scratch
+run at tt). The lower bits' setup and hold were not simulated. The glitch area is the
+area between the differential output and an ideal step at the output's first crossing of
+its midpoint, from the clock edge to the next.
+
+At the major carry the six bits switch together. Their base crossings spread by 94 to
+114 ps (settle, CI run of 33f062d), and the output makes an excursion of up to 25 mV
+(2 LSB) beyond the two codes before it settles, with an absolute glitch area of 5.4 to
+7.9 pV s. The figure shows the step at the three corners on the extracted array.
+
+.. image:: carry_step.png
+   :alt: major-carry step at the three corners
+
+Power-down and wake-up
+----------------------
+
+PD is a VDDA-level input and needs no VDDD. While PD is high, IREF is opened by an hv PMOS
+pass device, the bias lines VBN, VCAS, VBD and VCG are pulled to VSS, and every branch
+stops, so the bases rise to VDDA and no current flows in the array, the drivers or the
+bias. The flip-flops stay on VDDD and keep their code while the clock is held; the clock
+and codes may also keep running, and no lv device then exceeds 1.32 V (lv_stress_moving).
+With VDDD absent the flip-flops lose their code, and it is undefined until the first
+rising edge of CLK after VDDD returns (the return of VDDD was not simulated).
+
+When PD falls, the host's current charges VBN from below, and for the first 15 to 25 ns
+(scratch runs of the wake testbench) a window sends the charge that the pin's capacitance
+held in power-down into VCAS instead of VBN. The output therefore reaches its level from
+below, with at most 0.007 LSB of overshoot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wake-up at -40 C (ns)
+     - wake-up at 85 C (ns)
+     - overshoot, worse end (LSB)
+   * - tt
+     - 90.4
+     - 104.7
+     - 0.0010
+   * - slow_cold
+     - 98.1
+     - 117.3
+     - 0.0069
+   * - fast_hot
+     - 81.8
+     - 89.6
+     - 0.0019
+
+The wake-up is the time from PD's fall to the last exit from 0.5 LSB of the full-scale
+level held before power-down, with code 63 and the clock running (wake, CI run of 33f062d,
+limit 250 ns). The figure shows the output after the release at both temperature ends.
+
+.. image:: wake.png
+   :alt: output after the release of PD
+
+PD must be high while either supply ramps, and the host's mirror must be running before
+PD falls. Supply ramps were not simulated.
+
+Dynamic performance
+-------------------
+
+One tone was played through the transistors of the whole macro at each corner and through
+the error model for the same codes: a coherent full-scale sine of 128 samples at bin 31
+(60.55 MHz), after 16 warm-up periods, with the array extracted and no mismatch (``make
+tone`` at commit 0e4e98b, ``doc/tone.rst``). The model takes its parameters from an sfdr
+run of the same corner in the same bench folder and is compared without its noise
+sequence, because ngspice's devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR, transistors (dBc)
+     - SFDR, model (dBc)
+     - difference (dB)
+     - SFDR, ideal 6-bit converter (dBc)
+   * - tt
+     - 46.01
+     - 46.06
+     - -0.05
+     - 46.06
+   * - slow_cold
+     - 45.98
+     - 46.06
+     - -0.08
+     - 46.06
+   * - fast_hot
+     - 45.98
+     - 46.06
+     - -0.08
+     - 46.06
+
+In a record of 128 samples the quantisation spurs sit near 46 dBc, and the transistors
+and the model both land within 0.1 dB of the ideal converter. What the transistors add
+beyond the quantisation lies at -55 to -57 dBc, bin by bin, and the model does not
+reproduce that part. The largest spur is at 48.83 MHz in every spectrum.
+
+.. image:: tone_spectrum.png
+   :alt: transistor and model spectra of a 60.5 MHz tone
+
+The SFDR comes from the error model, built in each run from that run's transistor
+simulation of the whole macro with the extracted array: each bit's current, its rise and
+fall through the flip-flop, driver and switch, the load resistances and the .noise
+estimate. The model reads the largest spur from DC to 125 MHz for coherent full-scale
+sines. In the CI run of 33f062d, with 5 mismatch samples a corner, it gives at least
+50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz, close to the 51.6 and 49.7 dBc of an
+ideal 6-bit converter for the same tones (the model with ideal parameters), so the
+quantisation sets the spurs. Against
+output frequency, without mismatch, the SFDR stays between 48.7 and 54.3 dBc from 1 to
+124 MHz and is lowest near 110 MHz (``make spectrum`` at 8b9bfae, ``doc/spectrum.rst``).
+
+.. image:: sfdr_frequency.png
+   :alt: SFDR against output frequency, model
+
+Static performance
+------------------
+
+The DNL and INL are read against the endpoint line of each sample, on the core with the
+extracted array and bench levels on the driver inputs (lin, 64 operating points). Over the
+30 mismatch samples at slow_cold, the corner with the largest unit mismatch, the worst
+DNL is -0.208 LSB at the major carry (code 31 to 32) and the worst INL -0.136 LSB at code
+22. The carry DNL has a mean of +0.039 LSB and a sigma of 0.086 LSB there. The figure
+shows every sample (lin, CI run of 33f062d).
+
+.. image:: transfer.png
+   :alt: transfer, DNL and INL at slow_cold
+
+The linearity yield over 10,000 draws of 63 unit currents, with the unit sigma measured in
+the array at each corner, is 100 % within 0.5 LSB of DNL and INL at every corner, with a
+largest DNL of 0.32 LSB at slow_cold (error model, ``make yield`` at 8b9bfae,
+``doc/yield.rst``).
+
+Layout
+------
+
+.. image:: dac_array.png
+   :alt: the array's layout
+
+Only the array of unit cells is drawn. ``layout/dac_array.py`` places the 63 units on a
+9 by 7 grid inside a ring of 36 dummy units, with bit 0 at the centre and every other bit
+in point-symmetric pairs, so each bit's centroid is the centre. The array measures
+165.80 x 125.80 um (20,858 um2) and is DRC clean and matches its schematic in LVS
+(``signoff run signoff/dac_array.toml``, CI run of 33f062d). Its pins are labels on the
+metal of their trunks, with positions in um from the array's centre:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position
+   * - BP0 to BP5
+     - Metal5
+     - top edge, trunks at y = 62.6 (BP0) down to 56.6 (BP5)
+   * - BN0 to BN5
+     - Metal5
+     - bottom edge, trunks at y = -62.6 (BN0) up to -56.6 (BN5)
+   * - OUTP
+     - Metal4
+     - left edge trunk, x = -75.5
+   * - OUTN
+     - Metal4
+     - right edge trunk, x = 75.5
+   * - VBN, VCAS, VSS
+     - Metal4
+     - left edge trunks at x = -77.8, -79.6 and -81.9, with twins at the right edge
+
+Known limits
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - figure
+     - run
+   * - The bits' base crossings at the major carry spread by more than the design target
+       of 30 ps, which sets the glitch at the carry.
+     - 94 to 114 ps; glitch excursion up to 25 mV (2 LSB), 7.9 pV s
+     - settle, CI run of 33f062d (base_skew, a design target that gates nothing)
+   * - The output span follows the rppd loads, because the full-scale current follows IREF
+       and nothing trims the loads. A gain error in volts is the resistor's tolerance.
+     - span 0.727 to 0.891 V against 0.800 V at typical
+     - lin, CI run of 33f062d
+   * - The IREF pin sits high, so the host's mirror needs compliance to 1.35 V.
+     - pin at 1.24 to 1.33 V in operation
+     - scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt
+   * - Only the array is drawn. The bias, drivers, flip-flops and loads are schematics with
+       estimated wire loads, and the macro has no drawn top level or pin frame.
+     - array 20,858 um2
+     - ``signoff run signoff/dac_array.toml``, CI run of 33f062d
+   * - Extraction holds capacitance only, so the drop on VSS between unit and reference
+       sources is not simulated.
+     - 1,375 fF of wiring capacitance and no resistor
+     - CI run of 33f062d
+   * - The output noise is an estimate from .noise at midscale, because ngspice's devices
+       are silent in transient and it has no periodic noise analysis.
+     - 0.0039 to 0.0046 LSB rms, 0 to 125 MHz
+     - noise, CI run of 33f062d
+   * - The SFDR comes from the error model, held against the transistors at one tone only.
+     - transistors within 0.08 dB of the model at 60.55 MHz; their own spurs beyond
+       the quantisation at -55 to -57 dBc, which the model misses
+     - ``make tone``
+   * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
+     - 4.30 mW at fast_hot
+     - power, ``make characterise``
+   * - Only 250 MS/s with a 50 % clock was simulated, and no supply ramp, no VDDA absent
+       with VDDD present, and no ESD or latch-up case.
+     -
+     -
+   * - Setup and hold come from a testbench of one flip-flop and the MSB driver, not from
+       the whole macro.
+     - setup up to 546 ps at slow_cold for the MSB
+     - ``make timing``
+   * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
+       and in the array from 30 lin samples a corner.
+     - 0.71 to 1.09 % separate, 0.72 to 1.02 % in the array
+     - mismatch, CI run of 33f062d; ``make yield`` at 8b9bfae
