@@ -100,7 +100,7 @@ sets the spurs. The planted circuit faults failed their rows:
 with the GDS and the extracted netlist made again) failed function_tt with 1.03 LSB, and
 `tests/faults/bias_on_output.patch` failed model_agree with 4.8 to 5.2 LSB. The planted
 layout fault (`tests/faults/layout_base_swap.patch`, with the GDS drawn again) failed
-lvs. `signoff/pending` holds only the datasheet, which no row of signoff judges.
+lvs. `signoff/pending` is empty.
 
 The base skew misses its 30 ps target at every corner with the extracted array, and the
 drivers' cascode gate line VCG added 2 to 11 ps to it. hdrm's code pattern carries a
@@ -279,9 +279,9 @@ codes are all kept. On a machine four times slower per core this CI would take a
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
 | `layout/` | `dac_array.py`, the array's layout script, `plot_array.py`, its picture, and `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate |
-| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script, `agree.py` (the agree bench's command) and the table writers |
+| `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script, the command benches (`agree.py`, `sfdr.py`, `timing.py`, `tone.py`), the table and record writers, and the datasheet's characterisation and plot scripts |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
-| `corners/` | `crossed.toml`, the crossed corners, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
+| `corners/` | `crossed.toml`, the crossed corners, and `datasheet.toml`, the locked corners of the datasheet's own benches, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
 | `model/` | `dac_model.py`, the Python model of the DAC's static errors, step responses and noise, with its SFDR and linearity figures |
 | `tests/` | pytest tests of the project's own measurements, stimulus and table writers, the model, and the planted faults |
-| `doc/` | design review table, the record of design failures, the crossed corners, the model's long records and the array's picture |
+| `doc/` | the datasheet with its plots and records, the design and error model descriptions, the design review table, the record of design failures, the crossed corners and the model's long records |
