@@ -129,6 +129,14 @@ sources add 0.15 % in quadrature in both (failure record on the carry DNL spread
 one sfdr run at each corner, without mismatch, and read 48.7 to 54.3 dBc at every
 corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
+For the datasheet, `make tone` at commit 0e4e98b played 128 codes of a 60.55 MHz tone
+through the transistors of the whole macro at each corner, with the array extracted, and
+read an SFDR within 0.08 dB of the model's for the same codes (`doc/tone.rst`). `make
+timing` at 87517f9 found a setup time of at most 546 ps and a hold time of at most -78 ps
+for the MSB's flip-flop and driver (`doc/timing.rst`), and `make characterise` ran power
+and pdcur at every corner beside the figures of the CI run of 33f062d
+(`doc/characteristics.rst`).
+
 ## Pins
 
 | pin | domain | function |
