@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """agree: the error model built from one transistor run of the core, against that run's 64 codes."""
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
@@ -117,23 +116,8 @@ def figures(drop_p, drop_n, vdda):
 # command line
 
 def main(argv):
-    try:
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            deck = command_deck.compose("agree.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-            command_deck.run(folder, "run", deck)
-        found = figures(*read_holds(folder / "agree.dat"))
-    except KeyError as error:
-        print(f"agree: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (AgreeError, command_deck.DeckError, ValueError) as error:
-        print(f"agree: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_deck.bench_main("agree", argv, [("run", "agree.sp")],
+                                   lambda folder: figures(*read_holds(folder / "agree.dat")), (AgreeError,))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Decks of the command benches: a bench deck with the run's models and cells in place of its own."""
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,3 +45,27 @@ def run(folder, name, text):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise DeckError(f"ngspice exited with {result.returncode} on {name}.sp, see {folder / (name + '.log')}")
+
+
+def bench_main(name, argv, decks, measure, errors=()):
+    """A command bench's command line: runs each (run name, deck) of decks with the run's
+    models and cells, or with a folder as its one argument only reads that folder again,
+    then prints the figures that measure(folder) returns."""
+    try:
+        if len(argv) == 2:
+            folder = Path(argv[1])
+        else:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            for run_name, deck in decks:
+                run(folder, run_name, compose(deck, header, netlist))
+        found = measure(folder)
+    except KeyError as error:
+        print(f"{name}: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (DeckError, ValueError) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in found.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

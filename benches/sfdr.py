@@ -124,24 +124,8 @@ def read_run(folder):
 
 def main(argv):
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    try:
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            command_deck.run(folder, "run", command_deck.compose("sfdr.sp", header, netlist))
-            command_deck.run(folder, "noise", command_deck.compose("noise.sp", header, netlist))
-        found = figures(parameters_from(*read_run(folder)), seed)
-    except KeyError as error:
-        print(f"sfdr: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (SfdrError, command_deck.DeckError, ValueError) as error:
-        print(f"sfdr: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_deck.bench_main("sfdr", argv, [("run", "sfdr.sp"), ("noise", "noise.sp")],
+                                   lambda folder: figures(parameters_from(*read_run(folder)), seed), (SfdrError,))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """tone: a coherent sine through the transistors of the whole macro, beside the error model of the same corner."""
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -157,25 +156,8 @@ def compare(folder):
 # command line
 
 def main(argv):
-    try:
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            command_deck.run(folder, "run", command_deck.compose("sfdr.sp", header, netlist))
-            command_deck.run(folder, "noise", command_deck.compose("noise.sp", header, netlist))
-            command_deck.run(folder, "tone", command_deck.compose("tone.sp", header, netlist))
-        figures, _, _ = compare(folder)
-    except KeyError as error:
-        print(f"tone: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (ToneError, command_deck.DeckError, ValueError) as error:
-        print(f"tone: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_deck.bench_main("tone", argv, [("run", "sfdr.sp"), ("noise", "noise.sp"), ("tone", "tone.sp")],
+                                   lambda folder: compare(folder)[0], (ToneError,))
 
 
 if __name__ == "__main__":
