@@ -32,9 +32,11 @@ design of each block is in [doc/design.rst](doc/design.rst) and the error model 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit db673ea on 2026-12-21, with an empty
+`.ci/run` (`make test`) in a clean clone of commit 17aafb1 on 2026-12-21, with an empty
 HOME and CI=true, and was written by `benches/results_table.py` from that run's
-`build/signoff/dac/spec/values.csv`. Every row of the macro is simulated with the array
+`build/signoff/dac/spec/values.csv`. The clean-clone CI runs of db673ea and 33f062d, on
+the same circuit, read the same table, and the datasheet takes its figures from the run
+of 33f062d. Every row of the macro is simulated with the array
 extracted from its layout (capacitance only, the switches' self-heating off as in the
 schematic) and the other blocks as schematics with estimated wire loads, except
 unit_sigma, which simulates separate unit cells from the schematic. model_agree, sfdr_60
@@ -200,68 +202,65 @@ it.
 ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
 printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
 eight runs shared the eight cores, with nothing else running on the machine. The whole
-`.ci/run` took 25 minutes of wall time.
+`.ci/run` took 24 minutes of wall time.
 
 | runs of | bench | corner | runs | seconds |
 |---|---|---|---|---|
-| dac | agree | tt | 5 | 139 |
-| dac | func | fast_hot | 1 | 211 |
-| dac | func | slow_cold | 1 | 179 |
-| dac | func | tt | 1 | 199 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 229 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 236 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 217 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 218 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 591 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 177 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 190 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 193 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 188 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 196 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 174 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 178 |
-| dac | lin | fast_hot | 30 | 863 |
-| dac | lin | slow_cold | 30 | 662 |
-| dac | lin | tt | 30 | 520 |
+| dac | agree | tt | 5 | 110 |
+| dac | func | fast_hot | 1 | 264 |
+| dac | func | slow_cold | 1 | 227 |
+| dac | func | tt | 1 | 249 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 194 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 206 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 192 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 185 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 600 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 172 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 189 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 180 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 183 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 185 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 161 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 171 |
+| dac | lin | fast_hot | 30 | 598 |
+| dac | lin | slow_cold | 30 | 681 |
+| dac | lin | tt | 30 | 711 |
 | dac | mismatch | fast_hot | 2 | 3 |
-| dac | mismatch | slow_cold | 2 | 5 |
-| dac | mismatch | tt | 2 | 4 |
+| dac | mismatch | slow_cold | 2 | 6 |
+| dac | mismatch | tt | 2 | 3 |
 | dac | noise | fast_hot | 1 | 3 |
-| dac | noise | slow_cold | 1 | 12 |
-| dac | noise | tt | 1 | 9 |
-| dac | pdcur | fast_hot | 1 | 18 |
-| dac | power | tt | 1 | 70 |
-| dac | settle | fast_hot | 1 | 94 |
-| dac | settle | slow_cold | 1 | 91 |
-| dac | settle | tt | 1 | 93 |
-| dac | sfdr | fast_hot | 5 | 327 |
-| dac | sfdr | slow_cold | 5 | 322 |
-| dac | sfdr | tt | 5 | 318 |
-| dac | wake | fast_hot -40 C | 1 | 107 |
-| dac | wake | fast_hot 85 C | 1 | 93 |
-| dac | wake | slow_cold -40 C | 1 | 117 |
-| dac | wake | slow_cold 85 C | 1 | 113 |
-| dac | wake | tt -40 C | 1 | 116 |
-| dac | wake | tt 85 C | 1 | 117 |
-| dac faults/bias_on_output/run | agree | tt | 5 | 139 |
-| dac faults/msb_31_units/run | func | tt | 1 | 276 |
-| dac_array | settle | fast_hot | 1 | 54 |
-| dac_array | settle | slow_cold | 1 | 60 |
-| dac_array | settle | tt | 1 | 61 |
-| total | | | 156 | 8177 |
+| dac | noise | slow_cold | 1 | 10 |
+| dac | noise | tt | 1 | 8 |
+| dac | pdcur | fast_hot | 1 | 22 |
+| dac | power | tt | 1 | 72 |
+| dac | settle | fast_hot | 1 | 70 |
+| dac | settle | slow_cold | 1 | 63 |
+| dac | settle | tt | 1 | 72 |
+| dac | sfdr | fast_hot | 5 | 280 |
+| dac | sfdr | slow_cold | 5 | 277 |
+| dac | sfdr | tt | 5 | 273 |
+| dac | wake | fast_hot -40 C | 1 | 102 |
+| dac | wake | fast_hot 85 C | 1 | 100 |
+| dac | wake | slow_cold -40 C | 1 | 100 |
+| dac | wake | slow_cold 85 C | 1 | 94 |
+| dac | wake | tt -40 C | 1 | 100 |
+| dac | wake | tt 85 C | 1 | 98 |
+| dac faults/bias_on_output/run | agree | tt | 5 | 144 |
+| dac faults/msb_31_units/run | func | tt | 1 | 231 |
+| dac_array | settle | fast_hot | 1 | 51 |
+| dac_array | settle | slow_cold | 1 | 61 |
+| dac_array | settle | tt | 1 | 52 |
+| total | | | 156 | 7750 |
 
-The 156 runs took 8,177 s, 136 CPU minutes of ngspice, in 25 minutes of wall time. A
-later clean-clone run of 2084245, whose commits after db673ea change only documents, the
-long model records and this table's labels, read the same results table in 23 minutes
-and 7,297 s. The
-previous CI run, of bbd699a, took 10,237 s for 153 runs in 30 minutes, and a later run of
-the same benches took 14,264 s in 40 minutes, so the same runs vary by about a third from
-run to run on this machine. Against bbd699a, hdrm's 14 runs took 2,787 s against 1,301 s,
-because each now also crosses 204 ns of power-down with the clock and codes moving, and
-wake's six runs, at both temperature ends, took 663 s against 598 s for three. lin's 90
-mismatch runs took 2,045 s, 25 % of the total. The aims of 75 CPU minutes and 20
-minutes for the macro without the model, and of 110 CPU minutes and 30 minutes with it,
-are not met in CPU time, and the 30-minute wall time is met on this run only. The rows, corners, samples and
+The 156 runs took 7,750 s, 129 CPU minutes of ngspice, in 24 minutes of wall time. The
+clean-clone runs of db673ea and 33f062d took 8,177 s in 25 minutes and 6,723 s in 21
+minutes for the same 156 runs, so the same runs vary by about a fifth from run to run on
+this machine, and an earlier pair of runs of one commit differed by a third. hdrm's 14
+runs took 2,618 s, because each also crosses 204 ns of power-down with the clock and
+codes moving, lin's 90 mismatch runs 1,990 s and wake's six runs, at both temperature
+ends, 594 s. The aims of 75 CPU minutes and 20 minutes for the macro without the model,
+and of 110 CPU minutes and 30 minutes with it, are not met in CPU time, and the
+30-minute wall time is met in the last three runs. The rows, corners, samples and
 codes are all kept. On a machine four times slower per core this CI would take about
 100 minutes on eight cores, close to CI's 120-minute limit.
 
