@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""timing: setup, hold and clock-to-output delay of the MSB's flip-flop and driver, by bisection
-of D's edge against the clock's."""
+"""timing: setup, hold and clock-to-output delay of the MSB's flip-flop and driver in the whole
+macro, by bisection of D5's edge against the clock's."""
 import csv
 import os
 import re
@@ -24,10 +24,7 @@ CLOCK_EDGE = 1.2e-9
 SETUP_RANGE = (-0.4e-9, 1.0e-9)
 HOLD_RANGE = (-1.0e-9, 0.4e-9)
 DIRECTIONS = {"rise": (0, 1), "fall": (1, 0)}
-LOAD_PORTS = ["outp", "outn", "bp5", "bn5", "vbn", "vcas", "vss"]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class TimingError(Exception):
@@ -128,106 +125,16 @@ def worst(values):
     return max(values)
 
 
-# load of the base lines
-
-def spice_value(text):
-    match = SPICE_VALUE.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def array_body(netlist):
-    """Ports and element lines of the dac_array subcircuit, lower case."""
-    body, ports = None, None
-    for line in logical_lines(netlist.lower()):
-        fields = line.split()
-        if fields[:2] == [".subckt", "dac_array"]:
-            ports, body = [field for field in fields[2:] if "=" not in field], []
-        elif body is not None and fields[0] == ".ends":
-            return ports, body
-        elif body is not None:
-            body.append(fields)
-    raise TimingError("no complete dac_array subcircuit in the netlist")
-
-
-def msb_load(netlist):
-    """Subcircuit msb_load (OUTP OUTN BP5 BN5 VBN VCAS VSS): every device reached from bit 5's
-    base lines through nodes inside the array, and every capacitor on the nodes reached, with
-    the far ends on other nets of the array taken to VSS. Returns its text, the number of
-    devices on BP5 and the wiring capacitance of BP5 and BN5."""
-    ports, body = array_body(netlist)
-    if not set(LOAD_PORTS) <= set(ports):
-        raise TimingError(f"dac_array lacks ports {sorted(set(LOAD_PORTS) - set(ports))}")
-    devices, capacitors = [], []
-    for fields in body:
-        if fields[0][0] == "x":
-            nodes = [field for field in fields[1:] if "=" not in field][:-1]
-            devices.append((fields, nodes))
-        elif fields[0][0] == "c" and len(fields) >= 4:
-            capacitors.append(fields)
-        else:
-            raise TimingError(f"dac_array: element {fields[0]} that the load cannot take")
-
-    reached = {"bp5", "bn5"}
-    chosen = []
-    while True:
-        found = [(fields, nodes) for fields, nodes in devices
-                 if (fields, nodes) not in chosen and reached & set(nodes)]
-        if not found:
-            break
-        chosen += found
-        reached |= {node for _, nodes in found for node in nodes if node not in ports}
-    if not chosen:
-        raise TimingError("no device on BP5 or BN5 in dac_array")
-
-    kept_nodes = reached | set(LOAD_PORTS)
-    lines = [".subckt msb_load " + " ".join(LOAD_PORTS)]
-    for fields, nodes in chosen:
-        foreign = set(nodes) - kept_nodes
-        if foreign:
-            raise TimingError(f"{fields[0]} reaches {sorted(foreign)} outside bit 5's lines")
-        lines.append(" ".join(fields))
-    wiring = {"bp5": 0.0, "bn5": 0.0}
-    for fields in capacitors:
-        ends = fields[1:3]
-        if not reached & set(ends):
-            continue
-        try:
-            farad = spice_value(fields[3])
-        except ValueError:
-            raise TimingError(f"{fields[0]}: value {fields[3]} is not a number") from None
-        for line in wiring:
-            wiring[line] += farad if line in ends else 0.0
-        ends = [node if node in kept_nodes else "vss" for node in ends]
-        if ends[0] != ends[1]:
-            lines.append(" ".join([fields[0]] + ends + fields[3:]))
-    lines.append(".ends msb_load")
-    on_bp = sum("bp5" in nodes for _, nodes in chosen)
-    return "\n".join(lines) + "\n", on_bp, wiring
-
-
 # runs
 
 def deck_text(header, netlist, name, state, d_start, d_end, d_edge):
-    lines = DECK.read_text().splitlines()
     body = []
-    for line in lines[1:]:
+    for line in command_deck.compose(DECK.name, header, netlist).splitlines():
         if line.startswith(".param state="):
             line = (f".param state={state} d_start={d_start} d_end={d_end} "
                     f"d_edge={d_edge:.6e} clk_edge={CLOCK_EDGE:.6e}")
         body.append(line.replace("wrdata timing.dat", f"wrdata {name}.dat"))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return "\n".join(body) + "\n"
 
 
 class Bench:
@@ -299,8 +206,6 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vddd = float(os.environ["SIGNOFF_VDDD"])
-        load, on_bp, wiring = msb_load(Path(netlist).read_text())
-        (folder / "msb_load.spice").write_text(load)
         bench = Bench(folder, header, netlist, vddd)
         try:
             figures = search(bench)
@@ -312,8 +217,7 @@ def main():
     except (TimingError, command_deck.DeckError, OSError, ValueError) as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
-    figures.update({"msb_units": on_bp, "bp5_wire_ff": wiring["bp5"] * 1e15,
-                    "bn5_wire_ff": wiring["bn5"] * 1e15, "runs": len(bench.rows)})
+    figures["runs"] = len(bench.rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

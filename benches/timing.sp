@@ -1,49 +1,24 @@
-timing: one clock edge through the MSB's flip-flop and driver into bit 5's switches
-.include msb_load.spice
+timing: one clock edge through the whole macro, D5 moving against CLK
+.include frame.inc
+vddd vddd_src 0 {vddd}
+vpd pd_src 0 0
 
-* the flip-flop starts holding state, D moves from d_start to d_end with its edge at
-* d_edge, and the clock rises at clk_edge, both at the buffer inputs
+* bit 5's flip-flop starts holding state, D5 moves from d_start to d_end with its edge at
+* d_edge, and the clock rises at clk_edge, both at the buffer inputs; bits 0 to 4 hold 0
 .param state=0 d_start=0 d_end=1 d_edge=0.5n clk_edge=1n
-
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vbench vbench 0 {vddd}
-
-* host reference and PD as in the bench frame
-vhost vhost 0 {vdd}
-ihost mirror 0 31.75u
-xhost1 mirror mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
-xhost2 iref mirror vhost vhost sg13_hv_pmos w=32u l=2u ng=1 m=1
-ciref iref 0 2p
-rpd pd 0 50
-xbias iref pd vbn vcas vbd vcg vdda 0 dac_bias
-
-* clock and data through the frame's kit buffers
 vclk_in clk_in 0 pwl(0 0 {clk_edge} 0 {clk_edge + 50p} {vddd})
-vd_in d_in 0 pwl(0 {vddd * d_start} {d_edge} {vddd * d_start} {d_edge + 50p} {vddd * d_end})
-xbclk clk clk_in vbench 0 sg13g2_buf_4
-xbd d d_in vbench 0 sg13g2_buf_1
+vd5_in d5_in 0 pwl(0 {vddd * d_start} {d_edge} {vddd * d_start} {d_edge + 50p} {vddd * d_end})
+vd4_in d4_in 0 0
+vd3_in d3_in 0 0
+vd2_in d2_in 0 0
+vd1_in d1_in 0 0
+vd0_in d0_in 0 0
 
-* the clock line carries its wire estimate and the other five flip-flops of the macro
-cwclk clk 0 15f
-xothers 0 clk q_others qb_others vddd 0 dac_latch m=5
-
-* the MSB as in the core
-xlat d clk q qb vddd 0 dac_latch
-xdrv q qb bp bn vbd vcg vdda 0 dac_driver mt=82 win=10.25u wcas=41.0u rlw=2u rll=5.07u rcw=2u rcl=1.51u
-
-* bit 5's 32 units and the wiring of its base lines, from the extracted array; the
-* other bits rest at 0, so their 31 units' current flows in OUTP
-xunits outp outn bp bn vbn vcas 0 msb_load
-iothers outp 0 {31 * 31.75u / 2}
-xload outp outn vdda 0 dac_load
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-
-* the slave holds state through the operating point, and the master follows D
-.ic v(xlat.s)={vddd * (1 - state)} v(xlat.sb)={vddd * state}
-.nodeset v(vbn)=0.53 v(vcas)=1.16 v(vbd)=0.41 v(xbias.pg)=0.64 v(vcg)=1.5
+* the slaves hold their state through the operating point, and the masters follow D
+.ic v(xdut.xlat5.s)={vddd * (1 - state)} v(xdut.xlat5.sb)={vddd * state}
+.ic v(xdut.xlat4.s)={vddd} v(xdut.xlat4.sb)=0 v(xdut.xlat3.s)={vddd} v(xdut.xlat3.sb)=0
+.ic v(xdut.xlat2.s)={vddd} v(xdut.xlat2.sb)=0 v(xdut.xlat1.s)={vddd} v(xdut.xlat1.sb)=0
+.ic v(xdut.xlat0.s)={vddd} v(xdut.xlat0.sb)=0
 
 .tran 2p {clk_edge + 1.5n} 0 20p
 
@@ -52,8 +27,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save clk d bp bn
+save clk d5 xdut.xcore.bp5 xdut.xcore.bn5
 run
+let d = v(d5)
+let bp = v(xdut.xcore.bp5)
+let bn = v(xdut.xcore.bn5)
 wrdata timing.dat clk d bp bn
 rusage
 .endc

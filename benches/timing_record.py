@@ -19,7 +19,7 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.]+(?:[eE][-+]?\d
 CLOCK_WIRE = re.compile(r"^cwclk\s+clk\s+vss\s+(\d+\.?\d*)f\s*$", re.M | re.I)
 FLIP_FLOPS = re.compile(r"^xlat\d\s+\w+\s+clk\s", re.M | re.I)
 TIMING_FIGURES = [f"{figure}_{edge}_ps" for figure in ("delay", "setup", "hold") for edge in ("rise", "fall")]
-TIMING_FIGURES += ["delay_ps", "setup_ps", "hold_ps", "swing_mv", "msb_units", "bp5_wire_ff", "bn5_wire_ff", "runs"]
+TIMING_FIGURES += ["delay_ps", "setup_ps", "hold_ps", "swing_mv", "runs"]
 PINS_FIGURES = ["d_threshold_v", "clk_threshold_v", "pd_threshold_v", "iref_v", "iref_cap_ff"]
 PINS_FIGURES += [f"{pin}_cap_{level}_ff" for pin in ("d", "clk", "pd") for level in ("low", "high")]
 PINS_FIGURES += ["pd_cap_low_100k_ff", "pd_cap_high_100k_ff"]
@@ -115,10 +115,9 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
             "Each code bit is sampled by its static master-slave flip-flop (dac_latch) on the rising",
             "edge of CLK. The flip-flop drives the bit's current-mode driver (dac_driver), whose base",
             "lines BP and BN steer the bit's switches. The figures below are those of the MSB, bit 5,",
-            f"whose driver carries the heaviest base-line load ({number(first['bp5_wire_ff'])} fF of wiring on BP5 and",
-            f"{number(first['bn5_wire_ff'])} fF on BN5 with the bases of {first['msb_units']:.0f} unit cells). Every time is taken from",
-            "the 50 % points of CLK and D at the flip-flop's pins, and the output event is the",
-            "crossing of BP5 and BN5 at the driver's output.", "",
+            "whose driver carries the heaviest base-line load, the bases of 32 unit cells. Every time",
+            "is taken from the 50 % points of CLK and D5 at the flip-flop's pins, and the output event",
+            "is the crossing of BP5 and BN5 at the driver's output.", "",
             "Timing", "------", "",
             "The clock-to-output delay is read from CLK to the base crossing with D at its new level",
             "from the start. The setup time is the least lead of D before CLK at which the new value",
@@ -135,21 +134,20 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
         text += corner_table(f"{title.lower()} (ps)", rows, corners)
 
     text += ["Method", "~~~~~~", "",
-             "The testbench (benches/timing.sp, run by benches/timing.py) holds one flip-flop and the",
-             "MSB's driver with the core's sizes, biased by a dac_bias cell that the host's PMOS mirror",
-             "feeds as in the bench frame. CLK and D come from the kit's sg13g2_buf_4 and sg13g2_buf_1",
-             "on VDDD with 50 ps edges at their inputs. The clock line also carries the other",
-             f"{flip_flops - 1} flip-flops of the macro and its {wire_ff:g} fF wire estimate. The base lines are loaded by",
-             "bit 5's 32 unit cells and every capacitor on BP5, BN5 and the units' inner nodes, taken",
-             "from the extracted array. Capacitors to nets outside bit 5 (other base lines, dummies)",
-             "are tied to VSS, because those nets are held in this bench. The other 31 units sit at",
-             "code 0 and are replaced by their current into OUTP. The flip-flop, driver and bias are",
-             "schematics.", "",
+             "The testbench (benches/timing.sp, run by benches/timing.py) is the whole macro in the",
+             "bench frame of the sign-off benches: the six flip-flops with the clock line's",
+             f"{wire_ff:g} fF wire estimate, the bias fed by the host's PMOS mirror, the six drivers, the",
+             "array extracted from its layout and the loads, with 0.2 pF on each output. CLK and D",
+             "come from the kit's sg13g2_buf_4 and sg13g2_buf_1 on VDDD with 50 ps edges at their",
+             "inputs. Only D5 moves, and bits 0 to 4 hold code 0. The flip-flops, drivers, bias and",
+             "loads are schematics.", "",
              "Each run is one clock edge from the operating point, with the flip-flop holding the old",
              "value, so the bias and base lines start settled. D's edge is moved against CLK's edge,",
              f"and each boundary is bisected to {timing.RESOLUTION * 1e12:g} ps of edge time, for setup and for hold and",
              "for each direction of D. The step limit is 20 ps. Two scratch checks at tt, outside",
-             "these runs, bound the method. Against a 5 ps step limit the delays, setup leads and",
+             "these runs and on an earlier form of this testbench (one flip-flop and the MSB's driver",
+             "into bit 5's units cut from the extracted array, with the other units' current drawn by",
+             "a source), bound the method. Against a 5 ps step limit the delays, setup leads and",
              "hold lags moved by at most 0.6 ps. In a run where the flip-flop had switched 3.5 ns",
              "before the measured edge, VCG was still 14 mV under its settled level and the delay was",
              "22 ps shorter, so the delay depends on the data history by about that much.", ""]
@@ -159,7 +157,8 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
              "half its supply in a DC sweep (DN for D, CKB for CLK and PDB for PD, which is on VDDA).",
              "The capacitance is the imaginary part of the pin current at 10 MHz divided by",
              "2 pi f, with the pin at its low level and at its high level. D and CLK are one flip-flop's",
-             f"inputs, and the macro's CLK pin adds the {flip_flops} flip-flops and the {wire_ff:g} fF wire estimate.",
+             f"inputs. The macro's CLK pin is computed as {flip_flops} times one flip-flop's CLK and the {wire_ff:g} fF wire",
+             "estimate.",
              "PD and IREF are read on the core at code 32 with the bias running. PD also reaches the",
              "release window's rhigh resistor and MIM capacitor, which follow the pin only at low",
              "frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level",

@@ -208,68 +208,6 @@ def test_search_fails_when_held_data_never_reaches_the_output():
         timing.search(bench)
 
 
-# load of the base lines
-
-ARRAY = """* dac_array, extracted
-.subckt dac_array OUTP OUTN BP5 BP4 BN5 BN4 VBN VCAS VSS
-X0 xb5_0_s1 VBN VSS VSS sg13_lv_nmos w=3u l=3u
-X1 xb5_0_e VCAS xb5_0_s1 VSS sg13_hv_nmos w=3u l=0.45u
-Xb5_0_XQP OUTP BP5 xb5_0_e VSS npn13g2 nx=1 selft=0
-Xb5_0_XQN OUTN BN5 xb5_0_e VSS npn13g2 nx=1 selft=0
-Xb5_1_XQP OUTP BP5 xb5_1_e VSS npn13g2 nx=1
-+ selft=0
-Xb5_1_XQN OUTN BN5 xb5_1_e VSS npn13g2 nx=1 selft=0
-Xb4_0_XQP OUTP BP4 xb4_0_e VSS npn13g2 nx=1 selft=0
-Xb4_0_XQN OUTN BN4 xb4_0_e VSS npn13g2 nx=1 selft=0
-X2 xb4_0_e VCAS xb4_0_s1 VSS sg13_hv_nmos w=3u l=0.45u
-Cw1 BP5 BN5 2f
-Cw2 BP5 BP4 30f
-Cw3 BN5 VSS 10f
-Cw4 xb5_0_e xb4_0_e 1f
-Cw5 BP4 VSS 50f
-Cw6 BP5 OUTP 8f
-.ends dac_array
-"""
-
-
-def test_load_keeps_bit_5_and_its_capacitors():
-    text, on_bp, wiring = timing.msb_load(ARRAY)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt msb_load outp outn bp5 bn5 vbn vcas vss"
-    assert lines[-1] == ".ends msb_load"
-    names = [line.split()[0] for line in lines[1:-1]]
-    assert {"x0", "x1", "xb5_0_xqp", "xb5_0_xqn", "xb5_1_xqp", "xb5_1_xqn"} <= set(names)
-    assert not {"xb4_0_xqp", "xb4_0_xqn", "x2", "cw5"} & set(names)
-    assert "cw1 bp5 bn5 2f" in lines
-    assert "cw2 bp5 vss 30f" in lines
-    assert "cw4 xb5_0_e vss 1f" in lines
-    assert "cw6 bp5 outp 8f" in lines
-    assert "xb5_1_xqp outp bp5 xb5_1_e vss npn13g2 nx=1 selft=0" in lines
-    assert on_bp == 2
-    assert wiring["bp5"] == pytest.approx(40e-15)
-    assert wiring["bn5"] == pytest.approx(12e-15)
-
-
-def test_load_without_the_array_fails():
-    with pytest.raises(timing.TimingError, match="no complete dac_array"):
-        timing.msb_load(ARRAY.replace(".ends dac_array", ""))
-
-
-def test_load_with_an_element_it_cannot_take_fails():
-    with pytest.raises(timing.TimingError, match="element r1"):
-        timing.msb_load(ARRAY.replace("Cw5 BP4 VSS 50f", "R1 BP5 VSS 1k"))
-
-
-def test_load_device_on_another_bit_fails():
-    with pytest.raises(timing.TimingError, match="outside bit 5"):
-        timing.msb_load(ARRAY.replace("Xb5_0_XQN OUTN BN5", "Xb5_0_XQN BP4 BN5"))
-
-
-def test_load_with_a_garbled_capacitor_fails():
-    with pytest.raises(timing.TimingError, match="not a number"):
-        timing.msb_load(ARRAY.replace("Cw1 BP5 BN5 2f", "Cw1 BP5 BN5 two"))
-
-
 # deck
 
 def test_deck_takes_the_run_files_and_its_parameters():
@@ -282,11 +220,14 @@ def test_deck_takes_the_run_files_and_its_parameters():
     assert not any("timing.dat" in line for line in lines)
 
 
-def test_deck_driver_is_the_core_msb_driver():
-    core = next(line for line in (ROOT / "spice" / "dac_core.spice").read_text().splitlines()
-                if line.startswith("xdrv5 "))
-    bench = next(line for line in timing.DECK.read_text().splitlines() if line.startswith("xdrv "))
-    assert bench.split()[9:] == core.split()[9:]
+def test_deck_is_the_whole_macro_with_bit_5_moving():
+    lines = timing.deck_text("/run/header.spice", "/run/cells.spice", "fall_00", 1, 1, 0, 0.5e-9).splitlines()
+    assert sum(line.lower().startswith(".subckt dac6 ") for line in lines) == 1
+    assert any(line.startswith("xdut clk d5 d4 d3 d2 d1 d0 pd iref outp outn") for line in lines)
+    sources = {line.split()[0]: line for line in lines if line.startswith("vd") and "_in " in line}
+    assert "d_start" in sources["vd5_in"]
+    assert all(sources[f"vd{bit}_in"].split()[3:] == ["0"] for bit in range(5))
+    assert not any(line.lower().startswith(("iothers", ".include msb_load")) for line in lines)
 
 
 def test_command_without_its_environment_fails(tmp_path):

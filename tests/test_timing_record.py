@@ -23,7 +23,7 @@ def write_corner(folder, corner, runs=3, pins_extra=""):
     figures = dict(TIMING[corner])
     for name in ("delay", "setup", "hold"):
         figures[f"{name}_ps"] = max(figures[f"{name}_rise_ps"], figures[f"{name}_fall_ps"])
-    figures.update(swing_mv=551.9, msb_units=32, bp5_wire_ff=120.1, bn5_wire_ff=120.5, runs=runs)
+    figures.update(swing_mv=551.9, runs=runs)
     timing_folder = folder / f"timing_{corner}" / "spec" / "timing" / corner
     timing_folder.mkdir(parents=True)
     (timing_folder / "command.log").write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
