@@ -38,15 +38,6 @@ def offset_and_span(level):
     return (level[0] + level[TOP_CODE]) / 2 / (span / TOP_CODE), span
 
 
-def lin_levels(table):
-    code = np.rint(dacmeas.column(table, "code")).astype(int)
-    if sorted(code.tolist()) != list(range(TOP_CODE + 1)):
-        raise MeasureError(f"{table.path}: codes are not 0 to 63 once each")
-    level = np.empty(TOP_CODE + 1)
-    level[code] = dacmeas.differential(table)
-    return level
-
-
 def output_levels(table):
     """Settled single-ended levels of a func record at codes 0 and 63: the output common mode
     and the swing of each output, in volts."""
@@ -203,7 +194,7 @@ def collect(spec, datasheet, config):
     for corner in CORNERS:
         offsets[corner], spans[corner] = [], []
         for folder in sample_folders(Path(spec), "lin", corner):
-            offset, span = offset_and_span(lin_levels(dacmeas.read_table(folder / "lin.dat")))
+            offset, span = offset_and_span(dacmeas.lin_levels(dacmeas.read_table(folder / "lin.dat")))
             offsets[corner].append(offset)
             spans[corner].append(span)
     rows.append(("Offset, midpoint of codes 0 and 63", "30 mismatch samples a corner", spread(offsets), "LSB", "lin"))

@@ -94,9 +94,7 @@ def worst(values):
 
 def lin_curves(table):
     figures = measured(dacmeas.lin_figures, table)
-    codes = np.rint(dacmeas.column(table, "code")).astype(int)
-    level = np.empty(dacmeas.TOP_CODE + 1)
-    level[codes] = dacmeas.differential(table)
+    level = dacmeas.lin_levels(table)
     lsb = (level[-1] - level[0]) / dacmeas.TOP_CODE
     dnl = np.diff(level) / lsb - 1
     inl = (level - level[0]) / lsb - np.arange(dacmeas.TOP_CODE + 1)

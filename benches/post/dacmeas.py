@@ -222,7 +222,9 @@ def func_figures(table, rload, iref):
     }
 
 
-def lin_figures(table):
+def lin_levels(table):
+    """The 64 differential levels of a lin record, by code, after checking that every code was
+    read once and with the inputs carrying it."""
     code = column(table, "code")
     vdiff = differential(table)
     rounded = np.rint(code)
@@ -246,6 +248,11 @@ def lin_figures(table):
 
     level = np.empty(TOP_CODE + 1)
     level[rounded] = vdiff
+    return level
+
+
+def lin_figures(table):
+    level = lin_levels(table)
     lsb = (level[TOP_CODE] - level[0]) / TOP_CODE
     if lsb == 0:
         raise MeasureError(f"{table.path}: codes 0 and 63 give the same output")
