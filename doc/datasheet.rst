@@ -157,7 +157,7 @@ DC current from them.
 
 The input thresholds are the input voltages at which each input's first stage crosses half
 its supply (DC sweep), and the capacitance is the imaginary part of the pin current at
-10 MHz at the low and the high logic level, both from ``make timing`` at commit 87517f9
+10 MHz at the low and the high logic level, both from ``make timing`` at commit fc47900
 (``doc/timing.rst``, schematic flip-flops and bias, core with the extracted array for PD
 and IREF).
 
@@ -190,9 +190,9 @@ and IREF).
      - 29.6
      - 25.8 to 33.5
 
-The CLK figure is the whole pin: six flip-flops and 15 fF of estimated wire. PD's
-capacitance rises at low frequency, because the release window's rhigh resistor and MIM
-capacitor reach the pin there. IREF was read with the pin at its operating level (1.24 to
+The CLK figure is the whole pin, computed as six times one flip-flop's CLK and 15 fF of
+estimated wire. PD's capacitance rises at low frequency, because the release window's
+rhigh resistor and MIM capacitor reach the pin there. IREF was read with the pin at its operating level (1.24 to
 1.33 V over the corners).
 
 Absolute limits
@@ -539,11 +539,11 @@ the clock-to-output delay tCO and is within 0.5 LSB of it after tSETTLE, both me
 the same edge, so the latency is one clock edge and no more. A negative setup or hold
 time means that D may change that much after or before the edge.
 
-Setup and hold come from a testbench of the MSB's flip-flop and driver, biased by the
-bias cell from the host mirror and loaded by bit 5's 32 unit cells and base lines cut from
-the extracted array (``make timing`` at commit 87517f9, ``doc/timing.rst``). CLK and D
-reach the flip-flop through kit buffers on 1.2 V, and the times are taken from their 50 %
-points to the crossing of the driver's BP5 and BN5. The setup time is the least lead of D
+Setup and hold come from a testbench of the whole macro, with the array extracted, in
+which only D5 moves against CLK and bits 0 to 4 hold code 0 (``make timing`` at commit
+fc47900, ``doc/timing.rst``). CLK and D reach the flip-flops through kit buffers on 1.2 V,
+and the times are taken from their 50 % points at the MSB's flip-flop to the crossing of
+its driver's BP5 and BN5. The setup time is the least lead of D
 that gives a delay at most 10 % longer than with a long setup, and the hold time the least
 time D must stay after CLK with the base lines moving by at most 10 % of their swing. Each
 boundary was bisected to 1 ps, for D rising and falling, and the table gives the worse.
@@ -559,21 +559,21 @@ The figures of func and settle are the worst of the steps in each run.
      - unit
      - source
    * - setup time tS, D to CLK rising
-     - 380
-     - 546
-     - 281
+     - 374
+     - 551
+     - 275
      - ps
      - timing, D falling
    * - hold time tH, CLK rising to D
      - -97
-     - -144
-     - -78
+     - -146
+     - -79
      - ps
      - timing, D rising
    * - CLK rising to the MSB's base crossing, long setup
-     - 401
-     - 521
-     - 336
+     - 385
+     - 497
+     - 323
      - ps
      - timing
    * - clock to output tCO, CLK rising to the output's midpoint, full-scale step
@@ -602,11 +602,12 @@ The figures of func and settle are the worst of the steps in each run.
      -
 
 D falling needs about twice the setup of D rising, because the input inverter's PMOS
-pulls its output up more slowly than its NMOS pulls it down. The worst setup, 546 ps at
-slow_cold, leaves 3.45 ns of the 4 ns clock period for D to change after the hold time.
+pulls its output up more slowly than its NMOS pulls it down. At slow_cold, setup and hold
+of 551 and -146 ps need D valid for 405 ps of the 4 ns clock period.
 The delay depends a little on the data before it: with the flip-flop switched 3.5 ns
 earlier, VCG was 14 mV below its settled level and the delay was 22 ps shorter (a scratch
-run at tt). The lower bits' setup and hold were not simulated. The glitch area is the
+run at tt on an earlier form of the testbench, the MSB's flip-flop and driver into bit 5's
+units cut from the extracted array). The lower bits' setup and hold were not simulated. The glitch area is the
 area between the differential output and an ideal step at the output's first crossing of
 its midpoint, from the clock edge to the next.
 
@@ -816,9 +817,9 @@ Known limits
        with VDDD present, and no ESD or latch-up case.
      -
      -
-   * - Setup and hold come from a testbench of one flip-flop and the MSB driver, not from
-       the whole macro.
-     - setup up to 546 ps at slow_cold for the MSB
+   * - Setup and hold were found for the MSB alone, with D5 moving and the other bits
+       held.
+     - setup up to 551 ps at slow_cold
      - ``make timing``
    * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
        and in the array from 30 lin samples a corner.

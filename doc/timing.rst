@@ -7,10 +7,9 @@ Input timing and input pins
 Each code bit is sampled by its static master-slave flip-flop (dac_latch) on the rising
 edge of CLK. The flip-flop drives the bit's current-mode driver (dac_driver), whose base
 lines BP and BN steer the bit's switches. The figures below are those of the MSB, bit 5,
-whose driver carries the heaviest base-line load (120.1 fF of wiring on BP5 and
-120.5 fF on BN5 with the bases of 32 unit cells). Every time is taken from
-the 50 % points of CLK and D at the flip-flop's pins, and the output event is the
-crossing of BP5 and BN5 at the driver's output.
+whose driver carries the heaviest base-line load, the bases of 32 unit cells. Every time
+is taken from the 50 % points of CLK and D5 at the flip-flop's pins, and the output event
+is the crossing of BP5 and BN5 at the driver's output.
 
 Timing
 ------
@@ -35,17 +34,17 @@ Setup time
      - slow_cold
      - fast_hot
    * - D rising
-     - 173.9
-     - 255.9
-     - 133.0
+     - 177.3
+     - 264.2
+     - 136.6
    * - D falling
-     - 379.6
-     - 546.1
-     - 281.3
+     - 373.8
+     - 551.2
+     - 275.4
    * - worst
-     - 379.6
-     - 546.1
-     - 281.3
+     - 373.8
+     - 551.2
+     - 275.4
 
 Hold time
 ~~~~~~~~~
@@ -59,16 +58,16 @@ Hold time
      - fast_hot
    * - D rising
      - -96.9
-     - -143.9
-     - -78.3
+     - -146.4
+     - -79.3
    * - D falling
      - -276.1
-     - -381.8
-     - -207.7
+     - -384.9
+     - -208.4
    * - worst
      - -96.9
-     - -143.9
-     - -78.3
+     - -146.4
+     - -79.3
 
 Clock-to-output delay
 ~~~~~~~~~~~~~~~~~~~~~
@@ -81,37 +80,36 @@ Clock-to-output delay
      - slow_cold
      - fast_hot
    * - D rising
-     - 401.4
-     - 520.5
-     - 336.3
+     - 383.6
+     - 496.2
+     - 321.7
    * - D falling
-     - 401.1
-     - 520.2
-     - 335.9
+     - 384.5
+     - 497.2
+     - 322.6
    * - worst
-     - 401.4
-     - 520.5
-     - 336.3
+     - 384.5
+     - 497.2
+     - 322.6
 
 Method
 ~~~~~~
 
-The testbench (benches/timing.sp, run by benches/timing.py) holds one flip-flop and the
-MSB's driver with the core's sizes, biased by a dac_bias cell that the host's PMOS mirror
-feeds as in the bench frame. CLK and D come from the kit's sg13g2_buf_4 and sg13g2_buf_1
-on VDDD with 50 ps edges at their inputs. The clock line also carries the other
-5 flip-flops of the macro and its 15 fF wire estimate. The base lines are loaded by
-bit 5's 32 unit cells and every capacitor on BP5, BN5 and the units' inner nodes, taken
-from the extracted array. Capacitors to nets outside bit 5 (other base lines, dummies)
-are tied to VSS, because those nets are held in this bench. The other 31 units sit at
-code 0 and are replaced by their current into OUTP. The flip-flop, driver and bias are
-schematics.
+The testbench (benches/timing.sp, run by benches/timing.py) is the whole macro in the
+bench frame of the sign-off benches: the six flip-flops with the clock line's
+15 fF wire estimate, the bias fed by the host's PMOS mirror, the six drivers, the
+array extracted from its layout and the loads, with 0.2 pF on each output. CLK and D
+come from the kit's sg13g2_buf_4 and sg13g2_buf_1 on VDDD with 50 ps edges at their
+inputs. Only D5 moves, and bits 0 to 4 hold code 0. The flip-flops, drivers, bias and
+loads are schematics.
 
 Each run is one clock edge from the operating point, with the flip-flop holding the old
 value, so the bias and base lines start settled. D's edge is moved against CLK's edge,
 and each boundary is bisected to 1 ps of edge time, for setup and for hold and
 for each direction of D. The step limit is 20 ps. Two scratch checks at tt, outside
-these runs, bound the method. Against a 5 ps step limit the delays, setup leads and
+these runs and on an earlier form of this testbench (one flip-flop and the MSB's driver
+into bit 5's units cut from the extracted array, with the other units' current drawn by
+a source), bound the method. Against a 5 ps step limit the delays, setup leads and
 hold lags moved by at most 0.6 ps. In a run where the flip-flop had switched 3.5 ns
 before the measured edge, VCG was still 14 mV under its settled level and the delay was
 22 ps shorter, so the delay depends on the data history by about that much.
@@ -123,7 +121,8 @@ The switching threshold is the input voltage at which the first stage's output c
 half its supply in a DC sweep (DN for D, CKB for CLK and PDB for PD, which is on VDDA).
 The capacitance is the imaginary part of the pin current at 10 MHz divided by
 2 pi f, with the pin at its low level and at its high level. D and CLK are one flip-flop's
-inputs, and the macro's CLK pin adds the 6 flip-flops and the 15 fF wire estimate.
+inputs. The macro's CLK pin is computed as 6 times one flip-flop's CLK and the 15 fF wire
+estimate.
 PD and IREF are read on the core at code 32 with the bias running. PD also reaches the
 release window's rhigh resistor and MIM capacitor, which follow the pin only at low
 frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level
@@ -213,7 +212,7 @@ IREF sat at 1.284 V at tt, 1.328 V at slow_cold, 1.236 V at fast_hot during its 
 Runs
 ----
 
-The runs were made at commit 87517f9 on 2026-12-21 03:40 UTC with these
+The runs were made at commit fc47900 on 2026-12-21 04:53 UTC with these
 commands, each on the schematics of the flip-flop, driver and bias and on the extracted
 array:
 
@@ -238,32 +237,32 @@ logs, and the wall time is that of the whole signoff sim call.
      - wall (s)
    * - timing
      - tt
-     - 44
-     - 118
-     - 123
+     - 46
+     - 531
+     - 538
    * - pins
      - tt
      - 1
-     - 30
-     - 33
+     - 40
+     - 44
    * - timing
      - slow_cold
      - 44
-     - 110
-     - 115
+     - 509
+     - 514
    * - pins
      - slow_cold
      - 1
-     - 36
-     - 40
+     - 34
+     - 39
    * - timing
      - fast_hot
      - 41
-     - 104
-     - 110
+     - 467
+     - 473
    * - pins
      - fast_hot
      - 1
-     - 24
-     - 29
+     - 32
+     - 36
 

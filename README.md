@@ -134,8 +134,8 @@ corner, lowest near 110 MHz (`doc/spectrum.rst`).
 For the datasheet, `make tone` at commit 0e4e98b played 128 codes of a 60.55 MHz tone
 through the transistors of the whole macro at each corner, with the array extracted, and
 read an SFDR within 0.08 dB of the model's for the same codes (`doc/tone.rst`). `make
-timing` at 87517f9 found a setup time of at most 546 ps and a hold time of at most -78 ps
-for the MSB's flip-flop and driver (`doc/timing.rst`), and `make characterise` ran power
+timing` at fc47900 found a setup time of at most 551 ps and a hold time of at most -79 ps
+for the MSB in the whole macro (`doc/timing.rst`), and `make characterise` ran power
 and pdcur at every corner beside the figures of the CI run of 33f062d
 (`doc/characteristics.rst`).
 
