@@ -79,8 +79,9 @@ build/crossed/%/spec/values.csv: $(CROSSED) | netlist
 	@mv build/crossed/$*.tmp/record.txt build/crossed/$*/record.txt && rm -rf build/crossed/$*.tmp
 	@test -f $@ || { echo "signoff sim left no $@"; exit 1; }
 
-# the drawn array of unit cells (layout/dac_array.py, KLayout with the kit's PCells),
-# its LVS schematic and a picture of it
+# the drawn array (layout/dac_array.py, KLayout with the kit's PCells): the source matrix
+# with its dummy ring and the switch strips; its LVS schematic and a picture of it. The
+# script prints the gradient table, the VSS drop estimate and the base lines over gates
 .PHONY: gds array-png
 
 gds: build/netlist/dac_array.spice
@@ -98,12 +99,14 @@ array-png: gds
 
 # the array's extracted netlist that both configurations simulate: Magic's (signoff
 # extract with layout/extract.toml, which names no netlist of its own) with the
-# switches' self-heating off, as in the unit schematic
+# switches' self-heating off, as in the unit schematic; then the outputs' coupling to
+# the emitter nodes and bias lines in it
 .PHONY: extracted
 
 extracted: gds
 	signoff extract layout/extract.toml dac_array
 	python3 layout/extracted.py build/extracted/dac_array.spice build/netlist/dac_array_extracted.spice
+	python3 layout/coupling.py build/netlist/dac_array_extracted.spice
 
 # long model records, outside CI: the linearity yield from the unit sigma measured in
 # the array by lin's mismatch samples at each corner, with the mismatch bench's separate

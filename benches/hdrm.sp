@@ -28,23 +28,20 @@ vddd vddd_src 0 {vddd * vddd_on}
 .control
 set num_threads=1
 
-* nodes of every unit, dummy, driver and the bias branches; unit nodes carry the
-* extracted array's flat names (xb5_0_e for xb5_0/E)
+* nodes of every unit, bit, driver and the bias branches; unit nodes carry the
+* extracted array's flat names (xb5_0_e for xb5_0/E), and each bit's sources share
+* one drain line (s5)
 foreach bit 0 1 2 3 4 5
   let unit = 0
   while unit < 2^$bit
-    save xdut.xcore.xarray.xb{$bit}_{$&unit}_e xdut.xcore.xarray.xb{$bit}_{$&unit}_s1
+    save xdut.xcore.xarray.xb{$bit}_{$&unit}_e
     let unit = unit + 1
   end
+  save xdut.xcore.xarray.s$bit
   save xdut.xcore.bp$bit xdut.xcore.bn$bit xdut.q$bit xdut.qb$bit
   save xdut.xcore.xdrv{$bit}.d1 xdut.xcore.xdrv{$bit}.d2 xdut.xcore.xdrv{$bit}.cs
 end
-let unit = 0
-while unit < 36
-  save xdut.xcore.xarray.xd{$&unit}_e xdut.xcore.xarray.xd{$&unit}_s1
-  let unit = unit + 1
-end
-save outp outn vddd xdut.xcore.xbias.sr xdut.xcore.xbias.nb
+save outp outn vddd xdut.xcore.sr xdut.xcore.xbias.nb
 
 * 1 nS from every node to VSS for the code pattern's operating point, which failed at
 * tt, 85 C, 1.89 V while the extracted switches ran with self-heating on; without it
@@ -137,17 +134,14 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
   end
 
   * the largest lv device voltage over every node an lv device touches outside the
-  * latches, against VSS: unit and dummy sources (s1), driver pairs (d1, d2, cs),
-  * reference and mirror sources (sr, nb); latches see VDDD. The driver pairs' gates
+  * latches, against VSS: unit sources (each bit's drain line), driver pairs (d1, d2,
+  * cs), reference and mirror sources (sr, nb); latches see VDDD, and the dummy
+  * sources have every terminal at VSS. The driver pairs' gates
   * move, and a drain kicked under VSS would hide its gate-drain voltage from a reading
   * against VSS, so each pair is also read terminal to terminal
   let vlv = vecmax(v(vddd))
   foreach bit 0 1 2 3 4 5
-    let unit = 0
-    while unit < 2^$bit
-      let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.xb{$bit}_{$&unit}_s1))))
-      let unit = unit + 1
-    end
+    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.s$bit))))
     let source = v(xdut.xcore.xdrv{$bit}.cs)
     let vlv = larger(vlv, vecmax(abs(source)))
     foreach side 1 2
@@ -163,14 +157,8 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
       let vlv = larger(vlv, vecmax(abs(gate - source)))
     end
   end
-  let unit = 0
-  while unit < 36
-    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.xd{$&unit}_s1))))
-    let unit = unit + 1
-  end
-  foreach node sr nb
-    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xbias.$node))))
-  end
+  let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.sr))))
+  let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xbias.nb))))
 
   if $moving = 0
     let vlv_moving_v = larger(vlv, $vlv_moving)
@@ -184,7 +172,7 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
   end
 
   * HBT reverse bias at the rest points; a forward-biased junction counts as none, so
-  * this starts at zero, and dummies have base and gate at VSS
+  * this starts at zero
   if $moving ne 0 & $active ne 0 & $code_hi ne 0
     let vbe_rev = 0
     foreach bit 0 1 2 3 4 5
@@ -195,11 +183,6 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
         let vbe_rev = larger(vbe_rev, e - v(xdut.xcore.bn$bit))
         let unit = unit + 1
       end
-    end
-    let unit = 0
-    while unit < 36
-      let vbe_rev = larger(vbe_rev, v(xdut.xcore.xarray.xd{$&unit}_e))
-      let unit = unit + 1
     end
     echo "$point: vlv $&vlv, vbe_rev $&vbe_rev"
     let vlv_max_v = larger(vlv, $vlv_max)

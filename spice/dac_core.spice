@@ -5,7 +5,7 @@
 
 .subckt dac_core IN5 IN4 IN3 IN2 IN1 IN0 INB5 INB4 INB3 INB2 INB1 INB0 PD IREF OUTP OUTN VDDA VSS
 
-xbias IREF PD VBN VCAS VBD VCG VDDA VSS dac_bias
+xbias IREF PD VBN VCAS VBD VCG VDDA VSS SR dac_bias
 
 * drivers: tail cells of 5.3 uA sized from each bit's base-line load, so the six
 * base crossings line up; the base line does not scale with the bit, so the lower
@@ -19,7 +19,7 @@ xdrv2 IN2 INB2 BP2 BN2 VBD VCG VDDA VSS dac_driver mt=19 win=2.37u wcas=9.5u rlw
 xdrv1 IN1 INB1 BP1 BN1 VBD VCG VDDA VSS dac_driver mt=14 win=1.75u wcas=7.0u rlw=0.5u rll=7.61u rcw=1u rcl=4.95u
 xdrv0 IN0 INB0 BP0 BN0 VBD VCG VDDA VSS dac_driver mt=11 win=1.5u wcas=5.5u rlw=0.5u rll=9.76u rcw=0.5u rcl=3.07u
 
-xarray OUTP OUTN BP5 BP4 BP3 BP2 BP1 BP0 BN5 BN4 BN3 BN2 BN1 BN0 VBN VCAS VSS dac_array
+xarray OUTP OUTN BP5 BP4 BP3 BP2 BP1 BP0 BN5 BN4 BN3 BN2 BN1 BN0 VBN VCAS SR VSS dac_array
 xload OUTP OUTN VDDA VSS dac_load
 
 * gate loads that give every latch output the MSB pair's 10.25 um of gate

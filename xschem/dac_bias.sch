@@ -6,7 +6,7 @@ S {}
 E {}
 T {pd inverter, hv because PD swings to VDDA} -600 -560 0 0 0.2 0.2 {}
 T {IREF pass device on PD: opens the pin in power-down and keeps the host's pin capacitance off VBN} -300 -600 0 0 0.2 0.2 {}
-T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF} -300 -340 0 0 0.2 0.2 {}
+T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF; the two sources sit in the array's source matrix, on its gradient and ground, and SR is their drain} -300 -340 0 0 0.2 0.2 {}
 T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode, gated by PDB, keeps the lv drain near VSS in power-down} 300 -560 0 0 0.2 0.2 {}
 T {VCAS = hv diode at the cascode's density over 0.36 V of rppd, clear of the sources' knee at 85 C; three copies of 15.9 uA so VCAS settles ahead of VBN} 300 40 0 0 0.2 0.2 {}
 T {VBD: three 5.3 uA tail cells as a diode} 700 40 0 0 0.2 0.2 {}
@@ -20,6 +20,7 @@ C {opin.sym} -800 -410 0 0 {name=p4 lab=VCAS}
 C {opin.sym} -800 -380 0 0 {name=p5 lab=VBD}
 C {iopin.sym} -800 -350 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -800 -320 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -800 -290 0 0 {name=p9 lab=SR}
 C {sg13g2_pr/sg13_hv_pmos.sym} -580 -480 0 0 {name=MIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -560 -510 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -600 -480 0 0 {name=l2 lab=PD}
@@ -45,16 +46,6 @@ C {lab_pin.sym} -120 -290 0 1 {name=l17 lab=VBN}
 C {lab_pin.sym} -160 -260 0 0 {name=l18 lab=VCAS}
 C {lab_pin.sym} -120 -230 0 1 {name=l19 lab=SR}
 C {lab_pin.sym} -120 -260 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -120 0 0 {name=MR1 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -150 0 1 {name=l21 lab=SR}
-C {lab_pin.sym} -320 -120 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} -280 -90 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} -280 -120 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -120 0 0 {name=MR2 l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 -150 0 1 {name=l25 lab=SR}
-C {lab_pin.sym} -160 -120 0 0 {name=l26 lab=VBN}
-C {lab_pin.sym} -120 -90 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} -120 -120 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -480 0 0 {name=MP0 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 280 -480 0 0 {name=l30 lab=PG}
