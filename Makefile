@@ -155,7 +155,7 @@ characterise: netlist extracted
 # the datasheet's figures from a named sign-off run and from make spectrum's runs,
 # outside CI; make spectrum keeps no record of its commit, so it is named here and
 # must be changed when the spectrum runs are made again
-SPECTRUM_NAME ?= make spectrum at commit 8b9bfae
+SPECTRUM_NAME ?= make spectrum at commit 5a3b061
 
 .PHONY: plots
 

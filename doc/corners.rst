@@ -263,366 +263,366 @@ for a design target), and a blank cell was not run at that corner.
      - at most 2
      - at most 2
    * - ``ss_cold_high_supply``
-     - 0.03672
-     - 1.003
-     - 0.001539
-     - 0.001458
-     - 0.9449
-     - **123.9**
-     - 97.5
-     - 0.004859
+     - 0.008863
+     - 1.002
+     - 0.0002277
+     - 0.0001468
+     - 0.6896
+     - **77.02**
+     - 106.3
+     - 0.001068
      -
      -
-     - 0.8041
-     - 1.081
+     - 0.8005
+     - 1.089
      - 1.32
      - 1.32
      - 1.32
-     - 1.999e-10
+     - 0
      -
      -
    * - ``ff_hot_low_supply``
-     - 0.01738
+     - 0.007836
      - 1.006
-     - 0.002186
-     - 0.002025
-     - 0.8294
-     - **89.47**
-     - 85.95
-     - 0.002101
+     - 0.0006512
+     - 0.000518
+     - 0.6292
+     - **49.55**
+     - 103.7
+     - 0.0001577
      -
      -
-     - 0.84
-     - 0.8622
+     - 0.8391
+     - 0.8629
      - 1.08
      - 1.08
      - 1.131
-     - 5.138e-05
-     - 0.09825
+     - 0
+     - 0.09822
      - 0.1363
    * - ``ss_hot``
-     - 0.02013
+     - 0.008275
      - 1
-     - 0.002319
-     - 0.001987
-     - 1.094
-     - **114.7**
-     - 117.3
+     - 0.0004344
+     - 0.0003802
+     - 0.8423
+     - **67.83**
+     - 132.1
      - 0
      -
      -
-     - 0.7944
-     - 0.9063
+     - 0.7902
+     - 0.9077
      - 1.08
      - 1.08
      - 1.181
-     - 0.0005948
-     - 0.01043
-     - 0.01403
+     - 0
+     - 0.01
+     - 0.0136
    * - ``ss_cold_passives_bcs``
-     - 0.02815
+     - 0.005629
      - 1.002
-     - 0.001125
-     - 0.001018
-     - 0.8749
-     - **83.56**
-     - 80.24
-     - 0.005508
+     - 0.0001878
+     - 0.0001252
+     - 0.6826
+     - **45.67**
+     - 89.9
+     - 0.001207
      -
      -
-     - 0.7196
-     - 0.9838
+     - 0.7217
+     - 0.9816
      - 1.08
      - 1.08
      - 1.08
-     - 1.669e-10
+     - 0
      -
      -
    * - ``ff_hot_passives_wcs``
-     - 0.02048
+     - 0.008647
      - 1.006
-     - 0.00276
-     - 0.002805
-     - 0.9488
-     - **124.6**
-     - 122.8
+     - 0.0002502
+     - 0.0002821
+     - 0.6853
+     - **78.43**
+     - 130.1
      - 0
      -
      -
-     - 0.9237
-     - 0.9578
+     - 0.9229
+     - 0.9609
      - 1.32
      - 1.32
      - 1.32
-     - 3.021e-05
-     - 0.126
-     - 0.1262
+     - 0
+     - 0.1257
+     - 0.1258
    * - ``sf_cold``
-     - 0.02614
+     - 0.006122
      - 1.002
-     - 0.001239
-     - 0.001177
-     - 0.8919
-     - **100.1**
-     - 87.56
-     - 0.006427
+     - 0.0002072
+     - 0.0001627
+     - 0.6827
+     - **57.03**
+     - 93.38
+     - 0.001521
      -
      -
-     - 0.6746
-     - 1.028
+     - 0.6709
+     - 1.03
      - 1.08
      - 1.08
      - 1.08
-     - 1.75e-10
+     - 0
      -
      -
    * - ``sf_hot``
-     - 0.02418
+     - 0.008333
      - 1.004
-     - 0.002182
-     - 0.002112
-     - 0.8939
-     - **107.6**
-     - 102.2
-     - 0.000187
-     -
-     -
-     - 0.9777
-     - 0.8991
-     - 1.32
-     - 1.32
-     - 1.32
-     - 0.0004021
-     - 0.03659
-     - 0.03665
-   * - ``fs_cold``
-     - 0.02654
-     - 1.003
-     - 0.001287
-     - 0.001234
-     - 0.899
-     - **100.6**
-     - 92.75
-     - 0.006746
-     -
-     -
-     - 0.6688
-     - 1.037
-     - 1.08
-     - 1.08
-     - 1.08
-     - 1.741e-10
-     -
-     -
-   * - ``fs_hot``
-     - 0.02397
-     - 1.005
-     - 0.002274
-     - 0.002335
-     - 0.8901
-     - **107.6**
-     - 109.8
+     - 0.000299
+     - 0.0003551
+     - 0.6627
+     - **65.83**
+     - 118.4
      - 0
      -
      -
-     - 0.9763
-     - 0.903
+     - 0.9828
+     - 0.9076
      - 1.32
      - 1.32
      - 1.32
-     - 8.921e-05
-     - 0.04391
-     - 0.04393
+     - 0
+     - 0.03622
+     - 0.03628
+   * - ``fs_cold``
+     - 0.006565
+     - 1.003
+     - 0.0002025
+     - 0.0001679
+     - 0.6786
+     - **57.48**
+     - 99.96
+     - 0.001356
+     -
+     -
+     - 0.665
+     - 1.042
+     - 1.08
+     - 1.08
+     - 1.08
+     - 0
+     -
+     -
+   * - ``fs_hot``
+     - 0.007789
+     - 1.005
+     - 0.0002366
+     - 0.0002267
+     - 0.6579
+     - **65.35**
+     - 126
+     - 0
+     -
+     -
+     - 0.9683
+     - 0.9109
+     - 1.32
+     - 1.32
+     - 1.32
+     - 0
+     - 0.04364
+     - 0.04366
    * - ``tt_cold_vdda_low_vddd_high``
-     - 0.02659
+     - 0.006965
      - 1.002
-     - 0.001413
-     - 0.001334
-     - 0.848
-     - **110.7**
-     - 90.34
-     - 0.006442
+     - 0.0002221
+     - 0.0001312
+     - 0.6231
+     - **66.94**
+     - 96.95
+     - 0.0008961
      -
      -
-     - 0.6596
-     - 1.037
+     - 0.6602
+     - 1.053
      - 1.32
      - 1.32
      - 1.32
-     - 1.748e-10
+     - 0
      -
      -
    * - ``tt_hot_vdda_low_vddd_high``
-     - 0.02394
+     - 0.01039
      - 1.003
-     - 0.002109
-     - 0.002031
-     - 0.9065
-     - **110.1**
-     - 103.5
-     - 0.0002458
+     - 0.0003314
+     - 0.0003664
+     - 0.6719
+     - **68.16**
+     - 119.7
+     - 0
      -
      -
-     - 0.8081
-     - 0.8889
+     - 0.8031
+     - 0.8953
      - 1.32
      - 1.32
      - 1.32
-     - 0.0001925
-     - 0.03308
-     - 0.04463
+     - 0
+     - 0.03286
+     - 0.0444
    * - ``tt_cold_vdda_high_vddd_low``
-     - 0.0332
+     - 0.005713
      - 1.004
-     - 0.001245
-     - 0.001324
-     - 0.8789
-     - **98.43**
-     - 90.31
-     - 0.007544
+     - 0.0002234
+     - 0.0001547
+     - 0.6688
+     - **56.23**
+     - 98.22
+     - 0.002019
      -
      -
-     - 0.8432
-     - 1.043
+     - 0.8415
+     - 1.048
      - 1.08
      - 1.08
      - 1.08
-     - 1.897e-10
+     - 0
      -
      -
    * - ``tt_hot_vdda_high_vddd_low``
-     - 0.02387
+     - 0.006385
      - 1.004
-     - 0.002461
-     - 0.002087
-     - 0.9301
-     - **98.54**
-     - 106.1
-     - 0.0002082
+     - 0.0005027
+     - 0.0003551
+     - 0.7116
+     - **56.29**
+     - 122.5
+     - 0
      -
      -
-     - 0.9855
-     - 0.8931
+     - 0.9839
+     - 0.8913
      - 1.08
      - 1.08
-     - 1.233
-     - 0.0001927
-     - 0.0256
-     - 0.02564
+     - 1.234
+     - 0
+     - 0.02532
+     - 0.02535
    * - ``tt_iref_low``
-     - 0.02734
+     - 0.007128
      - 1.003
-     - 0.001791
-     - 0.001833
-     - 0.891
-     - **105.3**
+     - 0.0001669
+     - 0.0001359
+     - 0.6648
+     - **61.58**
      -
      -
-     - 104.4
-     - 0.0008318
-     - 0.8406
-     - 0.9545
+     - 121.3
+     - 0.00153
+     - 0.8366
+     - 0.9588
      - 1.2
      - 1.2
      - 1.2
-     - 3.569e-06
+     - 0
      -
      -
    * - ``tt_iref_high``
-     - 0.02794
+     - 0.007269
      - 1.003
-     - 0.001692
-     - 0.001807
-     - 0.8813
-     - **104.8**
+     - 0.0002316
+     - 0.0001634
+     - 0.6564
+     - **60.89**
      -
      -
-     - 105
-     - 0.001131
-     - 0.8264
-     - 0.9703
+     - 120.7
+     - 0.001531
+     - 0.8195
+     - 0.9738
      - 1.2
      - 1.2
      - 1.2
-     - 3.569e-06
+     - 0
      -
      -
    * - ``slow_cold_iref_low``
-     - 0.03446
+     - 0.008527
      - 1.001
-     - 0.001362
-     - 0.001309
-     - 1.03
-     - **113.8**
+     - 0.0002189
+     - 0.0001112
+     - 0.7934
+     - **67.82**
      -
      -
-     - 116.8
-     - 0.007157
-     - 0.669
-     - 1.035
+     - 132.5
+     - 0.001517
+     - 0.6636
+     - 1.039
      - 1.08
      - 1.08
      - 1.08
-     - 1.832e-10
+     - 0
      -
      -
    * - ``slow_cold_iref_high``
-     - 0.03504
+     - 0.008642
      - 1.001
-     - 0.001251
-     - 0.001258
-     - 1.021
-     - **113.6**
+     - 0.0001848
+     - 0.0001386
+     - 0.7869
+     - **67.49**
      -
      -
-     - 117.7
-     - 0.006813
-     - 0.6557
-     - 1.049
+     - 131.7
+     - 0.001562
+     - 0.6501
+     - 1.054
      - 1.08
      - 1.08
      - 1.08
-     - 1.832e-10
+     - 0
      -
      -
    * - ``fast_hot_iref_low``
-     - 0.01734
+     - 0.007627
      - 1.007
-     - 0.002073
-     - 0.001991
-     - 0.7881
-     - **94.41**
+     - 0.0003
+     - 0.0002619
+     - 0.5833
+     - **55.93**
      -
      -
-     - 88.67
-     - 0.002418
-     - 1.02
-     - 0.855
+     - 107.9
+     - 0.002286
+     - 1.019
+     - 0.8622
      - 1.32
      - 1.32
      - 1.32
-     - 5.142e-05
-     - 0.1268
-     - 0.1269
+     - 0
+     - 0.1264
+     - 0.1265
    * - ``fast_hot_iref_high``
-     - 0.01761
+     - 0.006924
      - 1.007
-     - 0.002056
-     - 0.001926
-     - 0.7776
-     - **94.14**
+     - 0.0002189
+     - 0.0002229
+     - 0.5755
+     - **54.85**
      -
      -
-     - 90.45
-     - 0.001397
-     - 1.005
-     - 0.8713
+     - 108.5
+     - 0.002013
+     - 1.002
+     - 0.878
      - 1.32
      - 1.32
      - 1.32
-     - 5.142e-05
-     - 0.1266
-     - 0.1267
+     - 0
+     - 0.1262
+     - 0.1263
 
 These rows are left out at some corners:
 
@@ -664,8 +664,8 @@ The worst figure of each row over the corners at which it has one:
      - ``func.err_max_lsb``
      - at most 0.5
      - LSB
-     - 0.03672
-     - ``ss_cold_high_supply``
+     - 0.01039
+     - ``tt_hot_vdda_low_vddd_high``
      - met
    * - ``full_scale``
      - ``func.fs_ratio``
@@ -678,70 +678,70 @@ The worst figure of each row over the corners at which it has one:
      - ``lin.dnl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.00276
-     - ``ff_hot_passives_wcs``
+     - 0.0006512
+     - ``ff_hot_low_supply``
      - met
    * - ``inl``
      - ``lin.inl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.002805
-     - ``ff_hot_passives_wcs``
+     - 0.000518
+     - ``ff_hot_low_supply``
      - met
    * - ``settle``
      - ``settle.t_settle_ns``
      - at most 2
      - ns
-     - 1.094
+     - 0.8423
      - ``ss_hot``
      - met
    * - ``base_skew``
      - ``settle.skew_ps``
      - at most 30
      - ps
-     - 124.6
+     - 78.43
      - ``ff_hot_passives_wcs``
      - missed (target)
    * - ``wake``
      - ``wake.t_wake_ns``
      - at most 250
      - ns
-     - 122.8
-     - ``ff_hot_passives_wcs``
+     - 132.1
+     - ``ss_hot``
      - met
    * - ``wake_overshoot``
      - ``wake.overshoot_lsb``
      - at most 1
      - LSB
-     - 0.007544
+     - 0.002019
      - ``tt_cold_vdda_high_vddd_low``
      - met
    * - ``wake_iref``
      - ``wake.t_wake_ns``
      - at most 250
      - ns
-     - 117.7
-     - ``slow_cold_iref_high``
+     - 132.5
+     - ``slow_cold_iref_low``
      - met
    * - ``wake_iref_overshoot``
      - ``wake.overshoot_lsb``
      - at most 1
      - LSB
-     - 0.007157
-     - ``slow_cold_iref_low``
+     - 0.002286
+     - ``fast_hot_iref_low``
      - met
    * - ``emitter_min``
      - ``hdrm.ve_min_v``
      - at least 0.5
      - V
-     - 0.6557
+     - 0.6501
      - ``slow_cold_iref_high``
      - met
    * - ``vce_max``
      - ``hdrm.vce_max_v``
      - at most 1.4
      - V
-     - 1.081
+     - 1.089
      - ``ss_cold_high_supply``
      - met
    * - ``lv_stress``
@@ -769,14 +769,14 @@ The worst figure of each row over the corners at which it has one:
      - ``hdrm.vbe_rev_max_v``
      - at most 1
      - V
-     - 0.0005948
-     - ``ss_hot``
+     - 0
+     - 19 corners
      - met
    * - ``pd_current``
      - ``pdcur.i_pd_ua``
      - at most 2
      - uA
-     - 0.1268
+     - 0.1264
      - ``fast_hot_iref_low``
      - met
    * - ``pd_total``
@@ -791,7 +791,7 @@ Every figure that was obtained meets its limit.
 
 A design target gates nothing, and these rows are beyond theirs:
 
-* ``base_skew`` misses its target of at most 30 ps at 19 of 19 corners, with figures from 83.56 to 124.6 ps.
+* ``base_skew`` misses its target of at most 30 ps at 19 of 19 corners, with figures from 45.67 to 78.43 ps.
 
 Runs
 ----
@@ -813,46 +813,46 @@ figure misses its limit.
      - wall (min)
      - exit
    * - ``signoff sim corners/crossed.toml pdcur -j 3 --out build/crossed/pdcur``
-     - Mon Dec 21 00:39:54 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:16:05 UTC 2026
+     - 5a3b061
      - 9
-     - 470
-     - 3
+     - 235
+     - 1
      - 0
    * - ``signoff sim corners/crossed.toml lin -j 3 --out build/crossed/lin``
-     - Mon Dec 21 00:39:54 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:16:05 UTC 2026
+     - 5a3b061
      - 19
-     - 910
-     - 5
+     - 486
+     - 3
      - 0
    * - ``signoff sim corners/crossed.toml settle -j 3 --out build/crossed/settle``
-     - Mon Dec 21 00:24:29 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:17:32 UTC 2026
+     - 5a3b061
      - 19
-     - 2418
-     - 15
+     - 2144
+     - 13
      - 0
    * - ``signoff sim corners/crossed.toml func -j 3 --out build/crossed/func``
-     - Mon Dec 21 00:24:29 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:19:03 UTC 2026
+     - 5a3b061
      - 19
-     - 6874
-     - 41
+     - 6881
+     - 39
      - 0
    * - ``signoff sim corners/crossed.toml wake -j 3 --out build/crossed/wake``
-     - Mon Dec 21 00:24:29 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:30:34 UTC 2026
+     - 5a3b061
      - 25
-     - 4330
-     - 26
+     - 3989
+     - 23
      - 0
    * - ``signoff sim corners/crossed.toml hdrm -j 3 --out build/crossed/hdrm``
-     - Mon Dec 21 00:43:57 UTC 2026
-     - cb9b6ac
+     - Mon Dec 21 07:53:47 UTC 2026
+     - 5a3b061
      - 19
-     - 4134
-     - 25
+     - 2413
+     - 15
      - 0
 
-The 110 runs took 19138 s of ngspice time and 115 minutes of wall time in all.
+The 110 runs took 16148 s of ngspice time and 95 minutes of wall time in all.

@@ -21,9 +21,9 @@ current follows the host's reference.
     D[5:0] --> dac_latch x6 --Q/QB--> dac_driver x6 --BP/BN[5:0]--+
     CLK  ----->   (VDDD)                (VBD, VCG)                 |
                                             ^                      v
-    IREF ---> dac_bias --VBD, VCG----------+          dac_array: 63 units + 36 dummies
-    PD   --->  (VDDA)  --VBN, VCAS---------------------->   (lv source, hv cascode,
-                                                              npn13G2 pair)
+    IREF ---> dac_bias --VBD, VCG----------+          dac_array: source matrix
+    PD   --->  (VDDA)  --VBN, VCAS, SR----------------->   (63 units, 2 references),
+                                                              cascode and switch strips
                                                                    |
                                             OUTP, OUTN <-- dac_load: 2 x 400 ohm rppd to VDDA
 
@@ -31,8 +31,8 @@ Every figure in this datasheet comes from a transistor simulation in ngspice 45 
 kit's models, or from the error model built from one, and each names its run. Unless
 stated otherwise, the array is simulated as extracted from its layout (capacitance only),
 and the bias, drivers, flip-flops and loads as schematics with estimated wire loads,
-because only the array is drawn. "CI run of 33f062d" is ``.ci/run`` (``make test``) in a
-clean clone of commit 33f062d on 2026-12-21, with an empty HOME. The corners are those
+because only the array is drawn. "CI run of 5a3b061" is ``.ci/run`` (``make test``) in a
+clean clone of commit 5a3b061 on 2026-12-21, with an empty HOME. The corners are those
 of the sign-off:
 
 .. list-table::
@@ -83,15 +83,15 @@ Summary
      - IREF 31.75 uA, func at every corner
    * - differential output
      - -0.40 to +0.40 V, 12.70 mV a step
-     - typical resistors; the span follows the rppd loads (0.73 to 0.89 V)
+     - typical resistors; the span follows the rppd loads (0.72 to 0.89 V)
    * - DNL, INL
-     - at most 0.21 and 0.14 LSB
+     - at most 0.16 and 0.09 LSB
      - 30 mismatch samples at each corner, lin
    * - major-carry settling to 0.5 LSB
-     - at most 1.025 ns from CLK
+     - at most 0.790 ns from CLK
      - settle, every corner
    * - wake-up to 0.5 LSB
-     - at most 117.3 ns from PD falling
+     - at most 132.1 ns from PD falling
      - wake, every corner at -40 and 85 C
    * - active power
      - 3.90 mW at tt, 3.45 to 4.30 mW over the corners
@@ -100,10 +100,10 @@ Summary
      - 0.13 uA at fast_hot
      - pdcur, clock held, host current into IREF included
    * - SFDR to 60 MHz, 125 MHz
-     - at least 50.8 and 47.8 dBc
+     - at least 47.3 and 44.4 dBc
      - error model, 5 mismatch samples at each corner
    * - array area
-     - 165.80 x 125.80 um (20,858 um2)
+     - 165.65 x 75.56 um (12,517 um2)
      - drawn array; the other blocks are not drawn yet
 
 Pins
@@ -157,7 +157,7 @@ DC current from them.
 
 The input thresholds are the input voltages at which each input's first stage crosses half
 its supply (DC sweep), and the capacitance is the imaginary part of the pin current at
-10 MHz at the low and the high logic level, both from ``make timing`` at commit fc47900
+10 MHz at the low and the high logic level, both from ``make timing`` at commit 5a3b061
 (``doc/timing.rst``, schematic flip-flops and bias, core with the extracted array for PD
 and IREF).
 
@@ -183,12 +183,12 @@ and IREF).
      - 0.848
      - 0.817 to 0.888
      - 89.7 / 86.0
-     - 59.2 to 120.8; 168 to 201 at 100 kHz
+     - 59.2 to 120.9; 168 to 201 at 100 kHz
    * - IREF, in operation
      -
      -
-     - 29.6
-     - 25.8 to 33.5
+     - 28.6
+     - 24.8 to 32.5
 
 The CLK figure is the whole pin, computed as six times one flip-flop's CLK and 15 fF of
 estimated wire. PD's capacitance rises at low frequency, because the release window's
@@ -225,19 +225,19 @@ figures.
      - 1.32 V
      - 1.65 V (lv_stress rows)
      - hdrm, power-down with VDDD present and absent, with clock and codes moving, and
-       active at static codes, CI run of 33f062d
+       active at static codes, CI run of 5a3b061
    * - largest Vce of a switch
-     - 1.061 V
+     - 1.068 V
      - 1.4 V (vce_max)
-     - hdrm, CI run of 33f062d
+     - hdrm, CI run of 5a3b061
    * - least emitter voltage of a unit
-     - 0.656 V
+     - 0.650 V
      - 0.5 V (emitter_min)
-     - hdrm, CI run of 33f062d
+     - hdrm, CI run of 5a3b061
    * - largest reverse VBE of a switch, power-down
-     - 0.6 mV
+     - none (every junction at zero or forward bias)
      - 1 V (hbt_reverse)
-     - hdrm, CI run of 33f062d
+     - hdrm, CI run of 5a3b061
    * - IREF pin
      - 1.24 to 1.33 V in operation, up to the host supply (1.89 V) in power-down
      -
@@ -320,7 +320,7 @@ Electrical characteristics
 --------------------------
 
 The table below was written by ``benches/characterise.py`` (``make characterise``) from
-the CI run of 33f062d and from power and pdcur runs of the same circuit at the three
+the CI run of 5a3b061 and from power and pdcur runs of the same circuit at the three
 corners (``doc/characteristics.rst``). Minimum and maximum are over the three corners and
 their samples. Typical is the tt corner, the median of its samples, or for the wake-up its
 worse temperature end, or for SFDR its worst sample. DNL, INL, offset and the output span
@@ -341,22 +341,22 @@ without mismatch.
    * - DNL, largest over the codes
      - 30 mismatch samples a corner
      -
-     - 0.07142
-     - 0.2078
+     - 0.06
+     - 0.1565
      - LSB
      - lin
    * - INL, largest over the codes
      - 30 mismatch samples a corner
      -
-     - 0.04852
-     - 0.136
+     - 0.04757
+     - 0.09319
      - LSB
      - lin
    * - Offset, midpoint of codes 0 and 63
      - 30 mismatch samples a corner
-     - -0.2403
-     - 0.02025
-     - 0.2357
+     - -0.2716
+     - 0.009957
+     - 0.3445
      - LSB
      - lin
    * - Full-scale current over 31.5 x IREF
@@ -368,86 +368,86 @@ without mismatch.
      - func
    * - Differential full-scale span, v(63) - v(0)
      - 30 mismatch samples a corner, follows rppd
-     - 0.7268
-     - 0.799
-     - 0.8907
+     - 0.7248
+     - 0.8001
+     - 0.8855
      - V
      - lin
    * - Output common mode
      - codes 0 and 63, no mismatch
-     - 1.494
+     - 1.495
      - 1.601
      - 1.707
      - V
      - func
    * - Swing of each output
      - codes 0 and 63, no mismatch
-     - 0.3659
-     - 0.3984
-     - 0.4312
+     - 0.366
+     - 0.3983
+     - 0.4309
      - V
      - func
    * - Output resistance, each output
      - 50 uA test current, 5 mismatch samples a corner
-     - 359
-     - 401.3
-     - 442.3
+     - 363.7
+     - 402.1
+     - 444.4
      - ohm
      - sfdr
    * - Clock to output, CLK rising to the midpoint of the output
      - full-scale steps 0 to 63 and back
-     - 0.4641
-     - 0.5409
-     - 0.6755
+     - 0.3966
+     - 0.4702
+     - 0.5977
      - ns
      - func
    * - Settling of the major carry to 0.5 LSB
      - 31 to 32 and back, from CLK rising
      -
-     - 0.8854
-     - 1.025
+     - 0.6605
+     - 0.7901
      - ns
      - settle
    * - Glitch area at the major carry, absolute
      - 31 to 32 and back
      -
-     - 7.025
-     - 7.932
+     - 4.832
+     - 5.644
      - pV s
      - settle
    * - Glitch area at the major carry, net
      - 31 to 32 and back
-     - -6.786
-     - -6.027
-     - -4.567
+     - -4.752
+     - -4.159
+     - -3.326
      - pV s
      - settle
    * - Glitch excursion at the major carry
      - beyond the two levels, 31 to 32 and back
      -
-     - 22.59
-     - 25.16
+     - 24.85
+     - 26.76
      - mV
      - settle
    * - Base skew between the bits
      - at the major carry
      -
-     - 105
-     - 113.7
+     - 61.21
+     - 67.64
      - ps
      - settle
    * - Wake-up to 0.5 LSB of full scale
      - from PD falling, -40 and 85 C
      -
-     - 104.7
-     - 117.3
+     - 121
+     - 132.1
      - ns
      - wake
    * - Overshoot after wake-up
      - -40 and 85 C
      -
-     - 0.0009591
-     - 0.006931
+     - 0.001535
+     - 0.002149
      - LSB
      - wake
    * - Active power, both supplies
@@ -467,22 +467,22 @@ without mismatch.
    * - Active power from VDDD
      - 250 MS/s, D toggling 0 and 63
      -
-     - 0.1517
+     - 0.1519
      - 0.2013
      - mW
      - power
    * - Power-down current, VDDA and VDDD
      - PD high, clock held high or low, codes 0 and 63
      -
-     - 0.0105
-     - 0.1267
+     - 0.0102
+     - 0.1263
      - uA
      - pdcur
    * - Power-down current from VDDA, VDDD absent
      - PD high
      -
-     - 0.00182
-     - 0.004488
+     - 0.001534
+     - 0.004065
      - uA
      - pdcur
    * - Host current into IREF in power-down
@@ -495,27 +495,27 @@ without mismatch.
    * - Output noise, 0 to 125 MHz, estimate from .noise
      - midscale
      -
-     - 0.004293
-     - 0.004608
+     - 0.004308
+     - 0.004622
      - LSB rms
      - noise
    * - SFDR up to 60 MHz, model
      - 5 mismatch samples a corner
-     - 50.79
+     - 47.31
      - 51.55
      -
      - dBc
      - sfdr
    * - SFDR up to 125 MHz, model
      - 5 mismatch samples a corner
-     - 47.8
-     - 49.56
+     - 44.36
+     - 48.77
      -
      - dBc
      - sfdr
 
 The differential span is set by the full-scale current and the rppd loads, so it
-follows the resistor corner (0.727 V at wcs and 0.891 V at bcs), while the full-scale
+follows the resistor corner (0.725 V at wcs and 0.886 V at bcs), while the full-scale
 current follows IREF within 0.7 %. The active power rises to 4.30 mW at fast_hot, where
 both supplies are at their highest. The power-down current with VDDD
 present is the flip-flops' leakage; with VDDD absent the macro draws 4.5 nA from VDDA
@@ -541,7 +541,7 @@ time means that D may change that much after or before the edge.
 
 Setup and hold come from a testbench of the whole macro, with the array extracted, in
 which only D5 moves against CLK and bits 0 to 4 hold code 0 (``make timing`` at commit
-fc47900, ``doc/timing.rst``). CLK and D reach the flip-flops through kit buffers on 1.2 V,
+5a3b061, ``doc/timing.rst``). CLK and D reach the flip-flops through kit buffers on 1.2 V,
 and the times are taken from their 50 % points at the MSB's flip-flop to the crossing of
 its driver's BP5 and BN5. The setup time is the least lead of D
 that gives a delay at most 10 % longer than with a long setup, and the hold time the least
@@ -559,9 +559,9 @@ The figures of func and settle are the worst of the steps in each run.
      - unit
      - source
    * - setup time tS, D to CLK rising
-     - 374
-     - 551
-     - 275
+     - 385
+     - 562
+     - 284
      - ps
      - timing, D falling
    * - hold time tH, CLK rising to D
@@ -571,29 +571,29 @@ The figures of func and settle are the worst of the steps in each run.
      - ps
      - timing, D rising
    * - CLK rising to the MSB's base crossing, long setup
-     - 385
-     - 497
-     - 323
+     - 342
+     - 453
+     - 283
      - ps
      - timing
    * - clock to output tCO, CLK rising to the output's midpoint, full-scale step
-     - 0.544
-     - 0.675
-     - 0.486
+     - 0.472
+     - 0.598
+     - 0.416
      - ns
-     - func, CI run of 33f062d
+     - func, CI run of 5a3b061
    * - settling tSETTLE of the major carry to 0.5 LSB
-     - 0.885
-     - 1.025
-     - 0.783
+     - 0.660
+     - 0.790
+     - 0.580
      - ns
-     - settle, CI run of 33f062d
+     - settle, CI run of 5a3b061
    * - glitch area at the major carry, absolute
-     - 7.2
-     - 7.9
-     - 6.0
+     - 4.9
+     - 5.6
+     - 4.4
      - pV s
-     - settle, CI run of 33f062d
+     - settle, CI run of 5a3b061
    * - latency
      - 1
      - 1
@@ -603,7 +603,7 @@ The figures of func and settle are the worst of the steps in each run.
 
 D falling needs about twice the setup of D rising, because the input inverter's PMOS
 pulls its output up more slowly than its NMOS pulls it down. At slow_cold, setup and hold
-of 551 and -146 ps need D valid for 405 ps of the 4 ns clock period.
+of 562 and -146 ps need D valid for 416 ps of the 4 ns clock period.
 The delay depends a little on the data before it: with the flip-flop switched 3.5 ns
 earlier, VCG was 14 mV below its settled level and the delay was 22 ps shorter (a scratch
 run at tt on an earlier form of the testbench, the MSB's flip-flop and driver into bit 5's
@@ -611,10 +611,10 @@ units cut from the extracted array). The lower bits' setup and hold were not sim
 area between the differential output and an ideal step at the output's first crossing of
 its midpoint, from the clock edge to the next.
 
-At the major carry the six bits switch together. Their base crossings spread by 94 to
-114 ps (settle, CI run of 33f062d), and the output makes an excursion of up to 25 mV
-(2 LSB) beyond the two codes before it settles, with an absolute glitch area of 5.4 to
-7.9 pV s. The figure shows the step at the three corners on the extracted array.
+At the major carry the six bits switch together. Their base crossings spread by 56 to
+68 ps (settle, CI run of 5a3b061), and the output makes an excursion of up to 27 mV
+(2 LSB) beyond the two codes before it settles, with an absolute glitch area of 4.0 to
+5.6 pV s. The figure shows the step at the three corners on the extracted array.
 
 .. image:: carry_step.png
    :alt: major-carry step at the three corners
@@ -633,7 +633,7 @@ rising edge of CLK after VDDD returns (the return of VDDD was not simulated).
 When PD falls, the host's current charges VBN from below, and for the first 15 to 25 ns
 (scratch runs of the wake testbench) a window sends the charge that the pin's capacitance
 held in power-down into VCAS instead of VBN. The output therefore reaches its level from
-below, with at most 0.007 LSB of overshoot.
+below, with at most 0.002 LSB of overshoot.
 
 .. list-table::
    :header-rows: 1
@@ -643,20 +643,20 @@ below, with at most 0.007 LSB of overshoot.
      - wake-up at 85 C (ns)
      - overshoot, worse end (LSB)
    * - tt
-     - 90.4
-     - 104.7
-     - 0.0010
+     - 97.6
+     - 121.0
+     - 0.0015
    * - slow_cold
-     - 98.1
-     - 117.3
-     - 0.0069
+     - 105.7
+     - 132.1
+     - 0.0015
    * - fast_hot
-     - 81.8
-     - 89.6
-     - 0.0019
+     - 88.0
+     - 108.3
+     - 0.0021
 
 The wake-up is the time from PD's fall to the last exit from 0.5 LSB of the full-scale
-level held before power-down, with code 63 and the clock running (wake, CI run of 33f062d,
+level held before power-down, with code 63 and the clock running (wake, CI run of 5a3b061,
 limit 250 ns). The figure shows the output after the release at both temperature ends.
 
 .. image:: wake.png
@@ -671,7 +671,7 @@ Dynamic performance
 One tone was played through the transistors of the whole macro at each corner and through
 the error model for the same codes: a coherent full-scale sine of 128 samples at bin 31
 (60.55 MHz), after 16 warm-up periods, with the array extracted and no mismatch (``make
-tone`` at commit 0e4e98b, ``doc/tone.rst``). The model takes its parameters from an sfdr
+tone`` at commit 5a3b061, ``doc/tone.rst``). The model takes its parameters from an sfdr
 run of the same corner in the same bench folder and is compared without its noise
 sequence, because ngspice's devices are silent in transient.
 
@@ -684,25 +684,25 @@ sequence, because ngspice's devices are silent in transient.
      - difference (dB)
      - SFDR, ideal 6-bit converter (dBc)
    * - tt
-     - 46.01
+     - 46.00
      - 46.06
-     - -0.05
+     - -0.06
      - 46.06
    * - slow_cold
-     - 45.98
      - 46.06
-     - -0.08
+     - 46.08
+     - -0.02
      - 46.06
    * - fast_hot
-     - 45.98
+     - 46.02
      - 46.06
-     - -0.08
+     - -0.04
      - 46.06
 
 In a record of 128 samples the quantisation spurs sit near 46 dBc, and the transistors
 and the model both land within 0.1 dB of the ideal converter. What the transistors add
-beyond the quantisation lies at -55 to -57 dBc, bin by bin, and the model does not
-reproduce that part. The largest spur is at 48.83 MHz in every spectrum.
+beyond the quantisation lies at -49.6 to -52.3 dBc, bin by bin, and the part of it that
+the model does not reproduce at -54.5 to -57.5 dBc. The largest spur is at 48.83 MHz in every spectrum.
 
 .. image:: tone_spectrum.png
    :alt: transistor and model spectra of a 60.5 MHz tone
@@ -711,12 +711,14 @@ The SFDR comes from the error model, built in each run from that run's transisto
 simulation of the whole macro with the extracted array: each bit's current, its rise and
 fall through the flip-flop, driver and switch, the load resistances and the .noise
 estimate. The model reads the largest spur from DC to 125 MHz for coherent full-scale
-sines. In the CI run of 33f062d, with 5 mismatch samples a corner, it gives at least
-50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz, close to the 51.6 and 49.7 dBc of an
-ideal 6-bit converter for the same tones (the model with ideal parameters), so the
-quantisation sets the spurs. Against
-output frequency, without mismatch, the SFDR stays between 48.7 and 54.3 dBc from 1 to
-124 MHz and is lowest near 110 MHz (``make spectrum`` at 8b9bfae, ``doc/spectrum.rst``).
+sines. In the CI run of 5a3b061, with 5 mismatch samples a corner, it gives at least
+47.3 dBc up to 60 MHz and 44.4 dBc up to 125 MHz. Up to 60 MHz, 13 of the 15 samples lie
+within 0.1 dB of the 51.6 dBc of an ideal 6-bit converter for the same tones (the model
+with ideal parameters), so the quantisation sets their spurs, and up to 125 MHz 12 lie
+within 1 dB of its 49.7 dBc. The low figures are samples 4 and 5 at slow_cold, where the
+mismatch of that draw sets the spur. Against
+output frequency, without mismatch, the SFDR stays between 48.8 and 54.2 dBc from 1 to
+124 MHz and is lowest near 110 MHz (``make spectrum`` at 5a3b061, ``doc/spectrum.rst``).
 
 .. image:: sfdr_frequency.png
    :alt: SFDR against output frequency, model
@@ -727,16 +729,16 @@ Static performance
 The DNL and INL are read against the endpoint line of each sample, on the core with the
 extracted array and bench levels on the driver inputs (lin, 64 operating points). Over the
 30 mismatch samples at slow_cold, the corner with the largest unit mismatch, the worst
-DNL is -0.208 LSB at the major carry (code 31 to 32) and the worst INL -0.136 LSB at code
-22. The carry DNL has a mean of +0.039 LSB and a sigma of 0.086 LSB there. The figure
-shows every sample (lin, CI run of 33f062d).
+DNL is +0.157 LSB at the major carry (code 31 to 32) and the worst INL -0.093 LSB at code
+23. The carry DNL has a mean of +0.001 LSB and a sigma of 0.074 LSB there. The figure
+shows every sample (lin, CI run of 5a3b061).
 
 .. image:: transfer.png
    :alt: transfer, DNL and INL at slow_cold
 
 The linearity yield over 10,000 draws of 63 unit currents, with the unit sigma measured in
 the array at each corner, is 100 % within 0.5 LSB of DNL and INL at every corner, with a
-largest DNL of 0.32 LSB at slow_cold (error model, ``make yield`` at 8b9bfae,
+largest DNL of 0.32 LSB at slow_cold (error model, ``make yield`` at 5a3b061,
 ``doc/yield.rst``).
 
 Layout
@@ -745,12 +747,14 @@ Layout
 .. image:: dac_array.png
    :alt: the array's layout
 
-Only the array of unit cells is drawn. ``layout/dac_array.py`` places the 63 units on a
-9 by 7 grid inside a ring of 36 dummy units, with bit 0 at the centre and every other bit
-in point-symmetric pairs, so each bit's centroid is the centre. The array measures
-165.80 x 125.80 um (20,858 um2) and is DRC clean and matches its schematic in LVS
-(``signoff run signoff/dac_array.toml``, CI run of 33f062d). Its pins are labels on the
-metal of their trunks, with positions in um from the array's centre:
+Only the array is drawn. ``layout/dac_array.py`` places the 63 unit sources and the two
+reference sources in a matrix of 13 by 5 sites inside a ring of 40 dummy sources, and the
+cascodes and switch pairs in four strips beside it. The matrix placement is
+point-symmetric about bit 0 at the centre, so every bit's centroid is the centre, and it
+is chosen to cancel a bowl as far as the bits' sizes allow (see the design description).
+The array measures 165.65 x 75.56 um (12,517 um2), is DRC clean and matches its schematic
+in LVS (``signoff run signoff/dac_array.toml``, CI run of 5a3b061). Its pins are labels on
+the metal of their trunks and lines, with positions in um from the array's centre:
 
 .. list-table::
    :header-rows: 1
@@ -758,21 +762,30 @@ metal of their trunks, with positions in um from the array's centre:
    * - pin
      - layer
      - position
-   * - BP0 to BP5
-     - Metal5
-     - top edge, trunks at y = 62.6 (BP0) down to 56.6 (BP5)
-   * - BN0 to BN5
-     - Metal5
-     - bottom edge, trunks at y = -62.6 (BN0) up to -56.6 (BN5)
-   * - OUTP
+   * - BP5, BN5
+     - Metal3
+     - right edge, y = 32.0 and 23.5, each joined on Metal4 to a second strip's line
+   * - BP4, BN4
+     - Metal3
+     - right edge, y = -5.3 and -13.8
+   * - BP3 to BP0
+     - Metal3
+     - right edge, y = -25.4 (BP3) to -23.9 (BP0) in 0.5 um steps
+   * - BN3 to BN0
+     - Metal3
+     - right edge, y = -30.9 (BN3) to -32.4 (BN0) in 0.5 um steps
+   * - OUTP, OUTN
      - Metal4
-     - left edge trunk, x = -75.5
-   * - OUTN
+     - vertical trunks near the right edge, x = 75.1 and 77.9
+   * - VBN, SR
      - Metal4
-     - right edge trunk, x = 75.5
-   * - VBN, VCAS, VSS
-     - Metal4
-     - left edge trunks at x = -77.8, -79.6 and -81.9, with twins at the right edge
+     - top edge, x = -78.2 (over the matrix's left dummy column) and -41.3
+   * - VCAS
+     - Metal2
+     - vertical trunk left of the strips, x = -39.0
+   * - VSS
+     - Metal2
+     - lower ends of the two matrix trunks, x = -81.8 and -49.4
 
 Known limits
 ------------
@@ -785,30 +798,32 @@ Known limits
      - run
    * - The bits' base crossings at the major carry spread by more than the design target
        of 30 ps, which sets the glitch at the carry.
-     - 94 to 114 ps; glitch excursion up to 25 mV (2 LSB), 7.9 pV s
-     - settle, CI run of 33f062d (base_skew, a design target that gates nothing)
+     - 56 to 68 ps; glitch excursion up to 27 mV (2 LSB), 5.6 pV s
+     - settle, CI run of 5a3b061 (base_skew, a design target that gates nothing)
    * - The output span follows the rppd loads, because the full-scale current follows IREF
        and nothing trims the loads. A gain error in volts is the resistor's tolerance.
-     - span 0.727 to 0.891 V against 0.800 V at typical
-     - lin, CI run of 33f062d
+     - span 0.725 to 0.886 V against 0.800 V at typical
+     - lin, CI run of 5a3b061
    * - The IREF pin sits high, so the host's mirror needs compliance to 1.35 V.
      - pin at 1.24 to 1.33 V in operation
      - scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt
    * - Only the array is drawn. The bias, drivers, flip-flops and loads are schematics with
        estimated wire loads, and the macro has no drawn top level or pin frame.
-     - array 20,858 um2
-     - ``signoff run signoff/dac_array.toml``, CI run of 33f062d
+     - array 12,517 um2
+     - ``signoff run signoff/dac_array.toml``, CI run of 5a3b061
    * - Extraction holds capacitance only, so the drop on VSS between unit and reference
-       sources is not simulated.
-     - 1,375 fF of wiring capacitance and no resistor
-     - CI run of 33f062d
+       sources is a hand estimate from the kit's sheet and via resistances, not a
+       simulation.
+     - 1,429 fF of wiring capacitance and no resistor; 0.001 mV between units and
+       references, 0.51 mV at most across the matrix (estimate)
+     - CI run of 5a3b061; ``make gds``
    * - The output noise is an estimate from .noise at midscale, because ngspice's devices
        are silent in transient and it has no periodic noise analysis.
      - 0.0039 to 0.0046 LSB rms, 0 to 125 MHz
-     - noise, CI run of 33f062d
+     - noise, CI run of 5a3b061
    * - The SFDR comes from the error model, held against the transistors at one tone only.
-     - transistors within 0.08 dB of the model at 60.55 MHz; their own spurs beyond
-       the quantisation at -55 to -57 dBc, which the model misses
+     - transistors within 0.06 dB of the model at 60.55 MHz; their own spurs beyond
+       the model's at -54.5 to -57.5 dBc
      - ``make tone``
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
      - 4.30 mW at fast_hot
@@ -819,9 +834,9 @@ Known limits
      -
    * - Setup and hold were found for the MSB alone, with D5 moving and the other bits
        held.
-     - setup up to 551 ps at slow_cold
+     - setup up to 562 ps at slow_cold
      - ``make timing``
    * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
        and in the array from 30 lin samples a corner.
-     - 0.71 to 1.09 % separate, 0.72 to 1.02 % in the array
-     - mismatch, CI run of 33f062d; ``make yield`` at 8b9bfae
+     - 0.71 to 1.09 % separate, 0.73 to 1.02 % in the array
+     - mismatch, CI run of 5a3b061; ``make yield`` at 5a3b061

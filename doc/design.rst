@@ -9,13 +9,13 @@ Design
      - contents
    * - unit cell
      - ``xschem/dac_unit.sch``
-     - source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E
+     - source M1 sg13_lv_nmos 3/3 um (9 um2), cascode M2 sg13_hv_nmos 3/0.45 um at VCAS, npn13G2 pair QP and QN with joined emitters at node E; the source's drain is the pin S, which the units of one bit share
    * - array
      - ``spice/dac_array.spice``, ``layout/dac_array.py``
-     - 63 units, bit k as 2^k separate instances, and 36 dummy units with source gates and bases on VSS; drawn from the kit's PCells
+     - 63 units, bit k as 2^k instances on one drain line Sk, the bias block's two reference sources (drain SR) and 40 dummy sources with every terminal on VSS; drawn from the kit's PCells
    * - bias
      - ``xschem/dac_bias.sch``
-     - IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, and a release window that sends the pin's power-down charge to VCAS
+     - IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN; the two sources are drawn in the array's matrix and meet the cell at SR), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, and a release window that sends the pin's power-down charge to VCAS
    * - latch
      - ``xschem/dac_latch.sch``
      - static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters
@@ -30,15 +30,18 @@ Design
      - bias, six drivers, array, loads and equalising gate loads; six latches and the core
 
 The unit current is IREF/2 (15.9 uA). The unit source is sized for matching: at W/L = 1
-it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.83 to 0.90 % at tt and
-1.01 to 1.09 % at slow_cold, measured on two seeds of 100 separate units in the CI runs of
-db673ea and 33f062d (``mismatch`` bench, schematic units), and 0.84 % at tt and 1.02 % at
-slow_cold in the array, pooled over lin's 30 mismatch samples (``make yield`` at 8b9bfae,
-extracted array). The mean plus three sigma of the carry DNL over lin's 30 samples is
-then 0.25, 0.30 and 0.21 LSB at tt, slow_cold and fast_hot (dnl_carry_3sigma, CI run of
-33f062d). The reference sources sit under their own cascodes at VCAS, so their drains sit
+it runs at low gm/ID, and its 9 um2 of gate give sigma(I)/I of 0.82 to 0.90 % at tt and
+1.00 to 1.09 % at slow_cold, measured on two seeds of 100 separate units in the CI run of
+5a3b061 (``mismatch`` bench, schematic units), and 0.85 % at tt and 1.02 % at slow_cold in
+the array, pooled over lin's 30 mismatch samples (``make yield`` at 5a3b061, extracted
+array). The mean plus three sigma of the carry DNL over lin's 30 samples is then 0.18,
+0.22 and 0.16 LSB at tt, slow_cold and fast_hot (dnl_carry_3sigma, CI run of 5a3b061),
+against 0.25, 0.30 and 0.21 LSB with the array drawn before. The carry DNL's mean at
+slow_cold fell from +0.039 to +0.001 LSB and its sigma from 0.086 to 0.074 LSB. The
+simulation holds no gradient, and the mismatch draws changed with the device list, so
+this is not a measure of the placement. The reference sources sit under their own cascodes at VCAS, so their drains sit
 at the unit's source voltage, about 0.36 V (the drop of RX, a hand estimate), and full
-scale follows IREF within 0.7 % (full_scale in the CI run of 33f062d and at the crossed
+scale follows IREF within 0.7 % (full_scale in the CI run of 5a3b061 and at the crossed
 corners). The drivers put the base-high level 0.10 V under VDDA and swing the bases by
 0.30 V (design values). Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
 resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
@@ -48,7 +51,7 @@ drivers sit at VCG, an hv diode at the on-side cascode's current density over th
 of 15.9 uA in the rppd RG. The on-side lv drain therefore sits near that drop at every
 corner, and the off-side drain, which only leakage holds, stays under the 1.32 V design
 target for thin-oxide devices (lv_stress_active: at most 1.27 V at tt and slow_cold, where
-the latch supply does not set the figure, CI run of 33f062d). Power-down pulls VBN, VCAS, VBD and VCG
+the latch supply does not set the figure, CI run of 5a3b061). Power-down pulls VBN, VCAS, VBD and VCG
 to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no current
 flows. With VCG at VSS the driver cascodes are off, so clock and data that keep running
 during power-down cannot lift the lv drains. No decoupling sits on VBN, VCAS, VBD or
@@ -73,24 +76,71 @@ Array layout
    :alt: dac_array layout
 
 ``layout/dac_array.py`` draws the array with the kit's PCells (npn13G2, nmosHV, nmos,
-ptap1) into ``build/gds/dac_array.gds``, 165.80 x 125.80 um (20,858 um2). The 63 units sit
-on a 9 by 7 grid inside a ring of 36 dummy units, each site 13.4 x 13.0 um. Bit 0 is at
-the centre and every other bit is placed in point-symmetric pairs, so each bit's centroid
-is the centre. Every unit is drawn the same way, with QN turned by 180 degrees against QP
-and the cascode and source below the pair. Base lines run as Metal4 column tracks into
-Metal5 trunks, BP above the array and BN below, and the metal of every BN line and of
-OUTN is that of its BP line and of OUTP turned by 180 degrees about the centre. Output,
-VBN, VCAS and VSS lines run along the rows on Metal3 and Metal1 to trunks at both edges.
-Each unit has a substrate tie under its VSS rail. Each unit's nodes E and S1 are
-labelled with their schematic names (xb5_0/e), so the extracted netlist keeps them for
-the headroom bench. The picture is written by ``layout/plot_array.py`` (``make array-png``).
+ptap1) into ``build/gds/dac_array.gds``, 165.65 x 75.56 um (12,517 um2). The array is split
+by job. The 63 unit sources and the bias block's two reference sources form one matrix of
+13 by 5 sites at a 4.2 x 5.0 um pitch, inside a ring of 40 dummy sources. The cascodes and
+switch pairs sit in four strips of 16 columns to its right, with no dummies.
+
+The matrix placement is point-symmetric about the centre site, which holds bit 0, so the
+centroid of every bit and of the reference pair is the centre and any linear gradient
+cancels exactly. Among such placements ``layout/matrix.py`` searches every one for the
+placement whose bits carry the mean x^2, y^2 and xy of the 63 units as closely as their
+pair counts allow, so that a bowl cancels as far as it can. Its gradient table, printed by
+``make gds`` (at commit 5a3b061), compares the placement with the same sites filled row by
+row:
+
+=====================  =============  =============  ==============  ==============
+gradient               DNL, placed    INL, placed    DNL, by rows    INL, by rows
+=====================  =============  =============  ==============  ==============
+1 % linear at 0 deg    0 (exact)      0 (exact)      0.025 LSB       0.022 LSB
+1 % linear at 45 deg   0 (exact)      0 (exact)      0.254 LSB       0.127 LSB
+1 % linear at 90 deg   0 (exact)      0 (exact)      0.330 LSB       0.165 LSB
+1 % bowl               0.0045 LSB     0.0039 LSB     0.075 LSB       0.042 LSB
+=====================  =============  =============  ==============  ==============
+
+Under the bowl the placement is 17 times better in DNL and 10 times in INL, and most of
+what remains comes from bit 0, which must sit at the centre. The references sit four rows
+from the centre, where x^2 + y^2 is close to the units' mean, so the bowl moves the gain
+by -0.03 % against -0.59 % for the row-by-row sites. Each site is one 3/3 um source with
+its gate contact above it, a VSS rail with a substrate tie below it and seven Metal3 drain
+tracks (S5 to S0, SR) over every active row, so every source sees the same metal. The
+drain tracks end on a bus of seven Metal4 lines beside the matrix.
+
+Each strip holds the switches QP in a row above its axis and QN mirrored below it, with
+the cascodes on the axis. A unit is one column, 6.7 um wide, where the HBT cells abut.
+Its emitter node E is one Metal2 stub from QP's emitter through the cascode's drain to
+QN's, the cascode has gate contacts at both ends to VCAS lines above and below the axis,
+and its source steps up to its bit's drain line on the axis, which leaves the strip over
+Metal5 for the bus. Bits 5 (two strips), 4 and 3 to 0 (one strip, one column empty) each
+occupy adjacent columns. A bit's base line is a Metal1 line over its base contacts, from
+which one via stack leads to a Metal3 track to the right edge, and bit 5's two strips are
+joined there on Metal4. Collector lines run on Metal1 over the collector contacts to
+OUTP and OUTN trunks on Metal4, which stand 6.8 um clear of the last column. The P side of
+every strip is the N side mirrored about its axis. Every change of layer on VSS, the
+outputs and VCAS is a via array.
+
+``make gds`` (at 5a3b061) also prints the base lines over gates, none over the 65 matched source
+gates or the 63 cascode gates, and a hand estimate of the VSS drop from the kit's sheet
+and via resistances (Metal1 0.110, Metal2 0.088 ohm per square and 9 ohm a via typical,
+0.135, 0.103 and 20 ohm high-end). The rails and trunks are Metal1 and Metal2 joined by
+via arrays, every source draws 15.9 uA from its row's rail, and the VSS pins are the
+trunks' lower ends. The largest drop is 0.51 mV (0.62 mV high-end), and the units' mean
+drop is 0.001 mV above the references', against a 0.5 mV target, which is -0.001 % of gain
+and 0.0003 LSB of INL at gm/ID of 6.2. Each unit's node E is labelled with its schematic
+name (xb5_0/e), so the extracted netlist keeps it for the headroom bench. The picture is
+written by ``layout/plot_array.py`` (``make array-png``).
 
 Extraction is capacitance only. Magic's netlist cannot carry the instance parameter
 selft=0 that the unit schematic gives both switches, so its npn13G2 devices would run
 with the kit's default self-heating, which the schematic turns off (about 0.2 K at 14 uW, a hand estimate) and
 which sent the macro's operating point into NaN at some corners. ``layout/extracted.py``
-adds selft=0 to the 198 switches of Magic's netlist and changes nothing else, and both
-configurations simulate that netlist (``extracted`` in their ``dac_array`` cell). The extracted netlist of the CI run of 33f062d
-(``signoff run signoff/dac_array.toml``) holds 1,375 fF of wiring capacitance: 7.7 fF on
-BP0 up to 120 fF on BP5 (3.8 to 9.3 fF per unit), 31.7 fF between BP5 and BP4 and
-between BN5 and BN4, and 188 fF on OUTP against 196 fF on OUTN.
+adds selft=0 to the 126 switches of Magic's netlist and changes nothing else, and both
+configurations simulate that netlist (``extracted`` in their ``dac_array`` cell). The
+extracted netlist of the CI run of 5a3b061 (``signoff run signoff/dac_array.toml``) holds
+1,429 fF of wiring capacitance. The base lines carry 4.7 fF (bit 0) to 30.7 fF (bit 5),
+against 7.7 to 120 fF in the array drawn before, and each BN line is within 1 % of its BP
+line. OUTP carries 66.3 fF and OUTN 67.9 fF, against 188 and 196 fF before. Most of the
+rest sits on the drain lines of the matrix, whose parallel tracks couple 99 to 126 fF from
+one bit's line to the next, and on VBN (179 fF). ``layout/coupling.py``, run by ``make
+extracted``, sums the capacitance from each output to the emitter nodes and bias lines:
+10.376 fF from OUTP and 10.375 fF from OUTN, 0.01 % apart against a 1 % target.

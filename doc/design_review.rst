@@ -10,7 +10,8 @@ block, with the major-carry step at slow_cold simulated again, which added cases
 Their figures come from the CI run of 83f2541, with the array as a schematic, unless the
 case names another source. The drawn and modelled macro was run again at points that the
 locked corners do not combine, which added cases T1 to T5, and each of these cases names
-its runs. Each finding below held for the design as reviewed, and the design carries the
+its runs. A reading of the first drawn array (commit a740081) added cases A1 to A5, and the
+array was drawn again for them at commit 5a3b061. Each finding below held for the design as reviewed, and the design carries the
 fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
 the make target outside CI.
 
@@ -205,3 +206,49 @@ the make target outside CI.
        bench (see the failure record on the carry DNL spread). make yield now draws from
        the unit sigma measured in the array by lin's samples.
      - make yield (doc/yield.rst)
+   * - A1
+     - Each row's VSS line was Metal1 0.6 um wide and reached the edge trunks through
+       one via1, one via2 and one via3 at each end: 27 to 60 ohm at each end with 143 uA
+       in the row, so 2.3 to 3.8 mV on the sources at typical and up to 6.5 mV at the
+       kit's high via resistance, a gain loss of 1.6 to 3.3 % at gm/ID of 6.2 (hand
+       estimates). The extraction holds no resistance, so full_scale could not see it.
+     - gain error unseen
+     - The reference sources now sit in the matrix with the units, every rail and trunk
+       is Metal1 and Metal2 joined by via arrays, and the layout script solves the rail
+       network: the largest drop is 0.51 mV (0.62 mV high-end), and the units' mean sits
+       0.001 mV from the references', against a 0.5 mV target.
+     - make gds (the VSS estimate it prints); full_scale (func.fs_ratio) for the gain
+   * - A2
+     - OUTN coupled 25.0 fF to the active units' emitter risers against 18.3 fF for
+       OUTP, the bottom row gave OUTN one more VCAS neighbour (29.2 against 26.3 fF), and
+       the BN lines carried 0.4 to 3.0 % more capacitance than their BP lines (extraction
+       of a740081).
+     - P and N unequal
+     - Each strip's N side is its P side mirrored about the axis, and the output trunks
+       stand clear of the last column. OUTP and OUTN couple 10.376 and 10.375 fF to the
+       emitter nodes and bias lines (0.01 % apart), and each BN line is within 1 % of its
+       BP line (extraction of 5a3b061).
+     - make extracted (layout/coupling.py); settle and func on the extracted array
+   * - A3
+     - The Metal4 base tracks covered 27 % of the lv gate of 33 active units, 13 % of
+       19 and none of 11, so the base swing coupled into matched gates unevenly.
+     - matching and feedthrough
+     - The sources sit in their own matrix, and no base line crosses it: none of the 65
+       matched source gates and none of the 63 cascode gates lies under a base shape.
+     - make gds (the count it prints)
+   * - A4
+     - The 36 dummies were whole units with their HBT pairs, so each output carried 99
+       collectors in place of 63, and the dummies took 30 % of the area (20,858 um2).
+     - speed and area
+     - The dummies are now 40 bare sources around the matrix, the strips have no dummy
+       HBT, and the array takes 12,517 um2 against a 13,000 um2 target. OUTP carries
+       66.3 fF of wiring against 188 fF before.
+     - dac_array.area_um2 in signoff run signoff/dac_array.toml; settle
+   * - A5
+     - Under a 1 % bowl the placement was no better than row by row (worst INL 0.0076
+       against 0.0058 LSB), while linear gradients cancelled exactly.
+     - gradient error
+     - The matrix placement is point-symmetric, so linear gradients still cancel exactly,
+       and searched for the bowl: worst INL 0.0039 LSB against 0.042 LSB for the same
+       sites filled row by row.
+     - make gds (the gradient table it prints)

@@ -671,3 +671,57 @@ they would otherwise leave to the solver. Nodesets on the driver nodes saved no
 iterations. A reset in ngspice drops every option set before it, so the power-down points
 never ran with the code pattern's options or its shunt. The bench's comment that credited
 ``option rshunt=0`` with removing the shunt was wrong, and the line is gone.
+
+OUTP coupled more than OUTN to the last column
+----------------------------------------------
+
+In the first drawing of the array with the source matrix apart from the switch strips, the
+OUTP trunk stood 0.8 um beyond the last column's cells and the OUTN trunk 2.8 um further
+on. The extracted netlist gave OUTP 10.748 fF to the emitter nodes and bias lines against
+10.464 fF for OUTN, 2.68 % apart against a 1 % target. Every inner column coupled alike
+(0.162 fF to each side), and the difference came from the last column of each strip,
+whose emitter node reached the via stack of the nearer OUTP trunk (0.245 against
+0.184 fF). Moving both trunks out by 4 um brought the difference to 0.80 % and by 6 or
+8 um to 0.01 %, where the extraction finds no coupling from that column to either trunk.
+The trunks now stand 6.8 um clear of the last column, which cost 453 um2 of area. These
+figures come from make extracted and layout/coupling.py on the working tree before commit
+5a3b061 and are not recorded further. make extracted prints the comparison on every build.
+
+The same drawing first failed DRC three ways: via arrays of more than three by three vias
+at the 0.22 um spacing of single vias (V1.b1, 1,842 places), a notch in Metal2 where a
+0.3 um jog joined two 0.38 um via pads of a base line (M2.b), and Metal4 pads of the
+Metal5 jumps of strip 4 side by side on drain lines 0.5 um apart (M4.b). Via arrays now
+use a 0.48 um pitch, base jogs are as wide as their pads, and the jumps are staggered.
+
+Wake-up 13 % slower with the array drawn again
+----------------------------------------------
+
+With the array drawn again the wake-up took 132.1 ns at slow_cold, 85 C, against 117.3 ns
+before (wake in the CI runs of 5a3b061 and 33f062d), and 88.0 to 132.1 ns over the corners
+against 89.6 to 117.3 ns. The limit of 250 ns still holds with 118 ns to spare, so nothing
+was changed. VBN follows the same path in both runs up to 60 ns after PD falls and then
+approaches its level with a time constant of about 26 ns against 19 ns before. Scratch
+runs of the slow_cold, 85 C wake deck of each CI run, each alone, show where the time went:
+
+=======================================================  ========
+array in the wake deck                                    wake-up
+=======================================================  ========
+drawn before, extracted (CI run of 33f062d)               117.3 ns
+drawn before, its schematic in place of the extraction    127.1 ns
+drawn again, its schematic in place of the extraction     129.0 ns
+drawn again, extracted (CI run of 5a3b061)                132.1 ns
+drawn again, extracted, no capacitance on SR              131.6 ns
+drawn again, extracted, no capacitance on the drain lines 132.6 ns
+drawn again, extracted, reference sources in the bias     132.1 ns
+drawn again, extracted, 250 fF more on VCAS               127.6 ns
+=======================================================  ========
+
+The new structure, where a bit's sources share one drain line, adds 1.9 ns on the
+schematic. The rest is the wiring. The old array's wiring shortened the wake-up by 10 ns
+against its schematic, and the new one lengthens it by 3 ns. Its SR line, its drain lines
+and the place of the reference sources do not account for it. VCAS now carries 115 fF of
+wiring and no dummy cascode gates, against 361 fF and 36 more gates before, so the pin's
+power-down charge, which the release window sends to VCAS, lifts VCAS to 1.24 V 5 ns after
+the release against 0.84 V before. Restoring 250 fF on VCAS gave back 4.5 ns, and the
+remaining 10 ns are not attributed. These scratch runs were made on the working tree of
+5a3b061 and are not recorded further.

@@ -18,16 +18,16 @@ the largest spur from DC to 125 MHz.
      - 52.0
    * - tt
      - 2.014
-     - 54.3
+     - 54.2
    * - tt
      - 4.944
-     - 51.8
+     - 51.7
    * - tt
      - 9.949
      - 52.3
    * - tt
      - 14.954
-     - 53.2
+     - 53.1
    * - tt
      - 19.958
      - 54.1
@@ -42,7 +42,7 @@ the largest spur from DC to 125 MHz.
      - 52.1
    * - tt
      - 39.978
-     - 51.6
+     - 51.5
    * - tt
      - 44.983
      - 51.1
@@ -57,10 +57,10 @@ the largest spur from DC to 125 MHz.
      - 51.2
    * - tt
      - 70.007
-     - 51.2
+     - 51.3
    * - tt
      - 80.017
-     - 51.6
+     - 51.7
    * - tt
      - 90.027
      - 50.2
@@ -72,31 +72,31 @@ the largest spur from DC to 125 MHz.
      - 48.8
    * - tt
      - 120.056
-     - 49.7
+     - 49.8
    * - tt
      - 123.962
-     - 48.9
+     - 49.0
    * - slow_cold
      - 1.038
-     - 52.0
+     - 51.9
    * - slow_cold
      - 2.014
-     - 54.3
+     - 54.2
    * - slow_cold
      - 4.944
      - 51.7
    * - slow_cold
      - 9.949
-     - 52.3
+     - 52.2
    * - slow_cold
      - 14.954
-     - 53.1
+     - 53.0
    * - slow_cold
      - 19.958
      - 54.1
    * - slow_cold
      - 24.963
-     - 53.4
+     - 53.3
    * - slow_cold
      - 29.968
      - 52.5
@@ -117,22 +117,22 @@ the largest spur from DC to 125 MHz.
      - 50.8
    * - slow_cold
      - 59.998
-     - 51.2
+     - 51.1
    * - slow_cold
      - 70.007
-     - 51.2
+     - 51.3
    * - slow_cold
      - 80.017
-     - 51.6
+     - 51.7
    * - slow_cold
      - 90.027
-     - 50.1
+     - 50.2
    * - slow_cold
      - 100.037
-     - 48.9
+     - 49.0
    * - slow_cold
      - 110.046
-     - 48.7
+     - 48.8
    * - slow_cold
      - 120.056
      - 49.7
@@ -192,10 +192,10 @@ the largest spur from DC to 125 MHz.
      - 50.1
    * - fast_hot
      - 100.037
-     - 48.9
+     - 49.0
    * - fast_hot
      - 110.046
-     - 48.7
+     - 48.8
    * - fast_hot
      - 120.056
      - 49.7

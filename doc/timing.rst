@@ -34,17 +34,17 @@ Setup time
      - slow_cold
      - fast_hot
    * - D rising
-     - 177.3
-     - 264.2
-     - 136.6
+     - 182.1
+     - 269.0
+     - 141.0
    * - D falling
-     - 373.8
-     - 551.2
-     - 275.4
+     - 384.7
+     - 562.2
+     - 284.2
    * - worst
-     - 373.8
-     - 551.2
-     - 275.4
+     - 384.7
+     - 562.2
+     - 284.2
 
 Hold time
 ~~~~~~~~~
@@ -61,9 +61,9 @@ Hold time
      - -146.4
      - -79.3
    * - D falling
-     - -276.1
+     - -275.4
      - -384.9
-     - -208.4
+     - -207.8
    * - worst
      - -96.9
      - -146.4
@@ -80,17 +80,17 @@ Clock-to-output delay
      - slow_cold
      - fast_hot
    * - D rising
-     - 383.6
-     - 496.2
-     - 321.7
+     - 342.4
+     - 453.1
+     - 282.7
    * - D falling
-     - 384.5
-     - 497.2
-     - 322.6
+     - 341.9
+     - 452.4
+     - 282.8
    * - worst
-     - 384.5
-     - 497.2
-     - 322.6
+     - 342.4
+     - 453.1
+     - 282.8
 
 Method
 ~~~~~~
@@ -181,7 +181,7 @@ Capacitance
    * - PD, low
      - 89.7
      - 62.9
-     - 120.8
+     - 120.9
    * - PD, high
      - 86.0
      - 59.2
@@ -203,16 +203,16 @@ Capacitance
      - 196.5
      - 168.3
    * - IREF in operation
-     - 29.6
-     - 25.8
-     - 33.5
+     - 28.6
+     - 24.8
+     - 32.5
 
 IREF sat at 1.284 V at tt, 1.328 V at slow_cold, 1.236 V at fast_hot during its reading.
 
 Runs
 ----
 
-The runs were made at commit fc47900 on 2026-12-21 04:53 UTC with these
+The runs were made at commit 5a3b061 on 2026-12-21 07:16 UTC with these
 commands, each on the schematics of the flip-flop, driver and bias and on the extracted
 array:
 
@@ -238,31 +238,31 @@ logs, and the wall time is that of the whole signoff sim call.
    * - timing
      - tt
      - 46
-     - 531
-     - 538
+     - 721
+     - 728
    * - pins
      - tt
      - 1
-     - 40
-     - 44
+     - 46
+     - 52
    * - timing
      - slow_cold
      - 44
-     - 509
-     - 514
+     - 718
+     - 724
    * - pins
      - slow_cold
      - 1
-     - 34
-     - 39
+     - 68
+     - 74
    * - timing
      - fast_hot
      - 41
-     - 467
-     - 473
+     - 552
+     - 559
    * - pins
      - fast_hot
      - 1
-     - 32
-     - 36
+     - 18
+     - 22
 

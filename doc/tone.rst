@@ -23,25 +23,25 @@ the model's.
      - model with noise (dBc)
      - ideal 6-bit (dBc)
    * - tt
-     - 46.01
+     - 46.00
      - 46.06
-     - -0.05
+     - -0.06
      - 48.828
      - 48.828
      - 46.09
      - 46.06
    * - slow_cold
-     - 45.98
      - 46.06
-     - -0.08
+     - 46.08
+     - -0.02
      - 48.828
      - 48.828
-     - 46.09
+     - 46.11
      - 46.06
    * - fast_hot
-     - 45.98
+     - 46.02
      - 46.06
-     - -0.08
+     - -0.04
      - 48.828
      - 48.828
      - 46.09
@@ -87,37 +87,37 @@ elapsed time from each deck's log, with the three corners running at once.
      - tone deck (s)
      - sfdr and noise decks (s)
    * - tt
-     - -57.1
-     - 76.172
-     - -57.2
-     - +0.0041
-     - +0.050
-     - 0.0022
-     - 345
-     - 44
+     - -57.5
+     - 68.359
+     - -50.8
+     - +0.0008
+     - -0.146
+     - 0.0003
+     - 594
+     - 97
    * - slow_cold
-     - -57.4
-     - 76.172
-     - -57.1
-     - +0.0023
-     - +0.013
-     - 0.0023
-     - 325
-     - 44
+     - -54.5
+     - 68.359
+     - -49.6
+     - -0.0007
+     - -0.200
+     - 0.0582
+     - 553
+     - 89
    * - fast_hot
-     - -55.2
+     - -55.5
      - 121.094
-     - -56.6
-     - +0.0061
-     - +0.258
-     - 0.0046
-     - 350
-     - 39
+     - -52.3
+     - +0.0015
+     - +0.055
+     - 0.0023
+     - 595
+     - 73
 
 Runs
 ~~~~
 
-The runs were made at commit 0e4e98b on 2026-12-21 03:43 UTC by ``make tone``,
+The runs were made at commit 5a3b061 on 2026-12-21 07:40 UTC by ``make tone``,
 with these commands:
 
 - ``signoff sim corners/datasheet.toml tone --corner tt --samples 0 --out build/tone/tt``

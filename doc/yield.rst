@@ -31,21 +31,21 @@ given for comparison only.
      - separate units (%)
    * - tt
      - 30
-     - 0.840
-     - 0.049
-     - 0.865
+     - 0.849
+     - 0.050
+     - 0.862
    * - slow_cold
      - 30
-     - 1.017
+     - 1.023
      - 0.060
-     - 1.049
+     - 1.045
    * - fast_hot
      - 30
-     - 0.715
-     - 0.042
-     - 0.743
+     - 0.727
+     - 0.043
+     - 0.741
 
-The lin runs were made at commit 8b9bfae on 2026-12-21 01:43 UTC with these commands:
+The lin runs were made at commit 5a3b061 on 2026-12-21 07:22 UTC with these commands:
 
 - ``signoff sim signoff/dac.toml lin --corner tt -j 3 --out build/long/lin_tt``
 - ``signoff sim signoff/dac.toml lin --corner slow_cold -j 3 --out build/long/lin_slow_cold``
@@ -68,33 +68,33 @@ Yield over the draws
      - largest DNL (LSB)
      - largest INL (LSB)
    * - tt
-     - 0.84
+     - 0.849
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.172
-     - 0.100
-     - 0.265
-     - 0.133
+     - 0.174
+     - 0.101
+     - 0.268
+     - 0.134
    * - slow_cold
      - 1.02
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.208
+     - 0.209
      - 0.122
-     - 0.321
-     - 0.161
+     - 0.323
+     - 0.162
    * - fast_hot
-     - 0.715
+     - 0.727
      - 10000
      - 100.00
      - 100.00
      - 100.00
-     - 0.146
-     - 0.085
-     - 0.226
-     - 0.113
+     - 0.149
+     - 0.087
+     - 0.230
+     - 0.115
 

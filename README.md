@@ -9,8 +9,10 @@ Sixty-three equal unit cells give 1.0 mA of full-scale current into two 400 ohm 
 tied to VDDA, so each output swings 0.4 V. Each unit has an sg13_lv NMOS source, an
 sg13_hv NMOS cascode and an npn13G2 differential switch, which keeps the drain of the
 source still while the current is steered. Bit k drives 2^k units, so no decoder is
-needed. The code is retimed by static flip-flops on VDDD and shifted to the switch levels
-by current-mode drivers on VDDA.
+needed. The sources are drawn in a matrix of their own, with the bias block's reference
+sources and a ring of dummy sources, and the cascodes and switches in strips beside it.
+The code is retimed by static flip-flops on VDDD and shifted to the switch levels by
+current-mode drivers on VDDA.
 
 ```
              VDDD                              VDDA
@@ -18,9 +20,9 @@ by current-mode drivers on VDDA.
   D[5:0] --> dac_latch x6 --Q/QB--> dac_driver x6 --BP/BN[5:0]--+
   CLK  ----->   (VDDD)                (VBD, VCG)                 |
                                           ^                      v
-  IREF ---> dac_bias --VBD, VCG----------+          dac_array: 63 units + 36 dummies
-  PD   --->  (VDDA)  --VBN, VCAS---------------------->   (lv source, hv cascode,
-                                                            npn13G2 pair)
+  IREF ---> dac_bias --VBD, VCG----------+          dac_array: source matrix
+  PD   --->  (VDDA)  --VBN, VCAS, SR----------------->   (63 units, 2 references),
+                                                            cascode and switch strips
                                                                  |
                                           OUTP, OUTN <-- dac_load: 2 x 400 ohm rppd to VDDA
 ```
@@ -32,11 +34,11 @@ design of each block is in [doc/design.rst](doc/design.rst) and the error model 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit 17aafb1 on 2026-12-21, with an empty
+`.ci/run` (`make test`) in a clean clone of commit 5a3b061 on 2026-12-21, with an empty
 HOME and CI=true, and was written by `benches/results_table.py` from that run's
-`build/signoff/dac/spec/values.csv`. The clean-clone CI runs of db673ea and 33f062d, on
-the same circuit, read the same table, and the datasheet takes its figures from the run
-of 33f062d. Every row of the macro is simulated with the array
+`build/signoff/dac/spec/values.csv`. It is the first run with the array drawn again, the
+source matrix apart from the switch strips, and the datasheet takes its figures from it.
+Every row of the macro is simulated with the array
 extracted from its layout (capacitance only, the switches' self-heating off as in the
 schematic) and the other blocks as schematics with estimated wire loads, except
 unit_sigma, which simulates separate unit cells from the schematic. model_agree, sfdr_60
@@ -46,97 +48,98 @@ or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three s
 the signed carry DNL over the 30 seeds, the headroom and stress rows give the worst of
 their four supply and temperature ends, and the wake rows the worse of -40 C and 85 C.
 
-The rows up to sfdr_nyquist are the specification's. The rows below them are the
-project's own: full_scale holds the full-scale current at 31.5 x IREF and catches swapped
-outputs, unit_sigma holds the unit's measured mismatch to its design value,
-dnl_carry_3sigma holds the yield at the major carry, pd_current_vddd_off holds the
-power-down current with VDDD absent, pd_total adds the host's current into IREF to the
-power-down current, wake_overshoot holds the output's excursion beyond its level after
-the release of PD, lv_stress and hbt_reverse hold device stress in power-down with VDDD
-present and absent, lv_stress_moving and lv_stress_active hold it with the clock and
-codes moving in power-down and at static codes in active mode, and emitter_min_mismatch
-repeats the least headroom point with mismatch. base_skew and noise are design targets
-that gate nothing.
-
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 0.5 | LSB | 0.02764 |  |  | met | extracted array |
-| function | at most 0.5 | LSB | 0.02764 | 0.03476 | 0.01746 | met | extracted array |
-| dnl | at most 0.5 | LSB | 0.1762 | 0.2078 | 0.154 | met | extracted array |
-| inl | at most 0.5 | LSB | 0.1132 | 0.136 | 0.09813 | met | extracted array |
-| settle | at most 2 | ns | 0.8854 | 1.025 | 0.7828 | met | extracted array |
-| wake | at most 250 | ns | 104.7 | 117.3 | 89.6 | met | extracted array |
-| pd_current | at most 2 | uA |  |  | 0.1267 | met | extracted array |
+| function_tt | at most 0.5 | LSB | 0.007185 |  |  | met | extracted array |
+| function | at most 0.5 | LSB | 0.007185 | 0.008614 | 0.007243 | met | extracted array |
+| dnl | at most 0.5 | LSB | 0.1318 | 0.1565 | 0.1148 | met | extracted array |
+| inl | at most 0.5 | LSB | 0.07731 | 0.09319 | 0.06506 | met | extracted array |
+| settle | at most 2 | ns | 0.6605 | 0.7901 | 0.5795 | met | extracted array |
+| wake | at most 250 | ns | 121 | 132.1 | 108.3 | met | extracted array |
+| pd_current | at most 2 | uA |  |  | 0.1263 | met | extracted array |
 | power | at most 5 | mW | 3.899 |  |  | met | extracted array |
-| emitter_min | at least 0.5 | V | 0.6663 | 0.6557 | 0.6836 | met | extracted array |
-| vce_max | at most 1.4 | V | 1.052 | 1.061 | 1.024 | met | extracted array |
-| model_agree | at most 0.1 | LSB | 0.003054 |  |  | met | model, from extracted array |
-| sfdr_60 | at least 35 | dBc | 51.55 | 50.79 | 51.56 | met | model, from extracted array |
-| sfdr_nyquist | at least 35 | dBc | 49.56 | 47.8 | 49.59 | met (stretch) | model, from extracted array |
+| emitter_min | at least 0.5 | V | 0.6567 | 0.6501 | 0.678 | met | extracted array |
+| vce_max | at most 1.4 | V | 1.06 | 1.068 | 1.039 | met | extracted array |
+| model_agree | at most 0.1 | LSB | 0.002143 |  |  | met | model, from extracted array |
+| sfdr_60 | at least 35 | dBc | 51.55 | 47.31 | 51.57 | met | model, from extracted array |
+| sfdr_nyquist | at least 35 | dBc | 48.77 | 44.36 | 49.16 | met (stretch) | model, from extracted array |
 | full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.007 | met | extracted array |
-| unit_sigma | at most 1.5 | % | 0.9007 | 1.091 | 0.7742 | met | schematic |
-| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | 0.2478 | 0.2982 | 0.21 | met | extracted array |
-| pd_current_vddd_off | at most 2 | uA |  |  | 0.004488 | met | extracted array |
-| pd_total | at most 2 | uA |  |  | 0.1268 | met | extracted array |
-| wake_overshoot | at most 1 | LSB | 0.0009591 | 0.006931 | 0.001878 | met | extracted array |
+| unit_sigma | at most 1.5 | % | 0.9003 | 1.09 | 0.7742 | met | schematic |
+| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | 0.1842 | 0.2216 | 0.1587 | met | extracted array |
+| pd_current_vddd_off | at most 2 | uA |  |  | 0.004065 | met | extracted array |
+| pd_total | at most 2 | uA |  |  | 0.1264 | met | extracted array |
+| wake_overshoot | at most 1 | LSB | 0.001535 | 0.001545 | 0.002149 | met | extracted array |
 | lv_stress | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
 | lv_stress_moving | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
-| lv_stress_active | at most 1.65 | V | 1.234 | 1.268 | 1.32 | met | extracted array |
-| hbt_reverse | at most 1 | V | 0.0001927 | 0.0005952 | 5.142e-05 | met | extracted array |
-| base_skew | at most 30 | ps | 105 | 113.7 | 94.24 | missed (stretch) | extracted array |
-| noise | at most 0.01 | LSB | 0.004293 | 0.003916 | 0.004608 | met (stretch) | extracted array |
-| emitter_min_mismatch | at least 0.5 | V |  | 0.6264 |  | met | extracted array |
+| lv_stress_active | at most 1.65 | V | 1.233 | 1.268 | 1.32 | met | extracted array |
+| hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | extracted array |
+| base_skew | at most 30 | ps | 61.21 | 67.64 | 55.6 | missed (stretch) | extracted array |
+| noise | at most 0.01 | LSB | 0.004308 | 0.003933 | 0.004622 | met (stretch) | extracted array |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.6419 |  | met | extracted array |
 
-The verdicts of that run were `SIGNOFF PASS` for both `signoff/dac_array.toml` and
-`signoff/dac.toml`, with every locked row met at every corner. The wake-up takes 89.6 to
-117.3 ns at both temperature ends of the three corners, and the output overshoots its
-level by at most 0.007 LSB. Every lv device stays at or under 1.32 V, the thin-oxide
-supply plus 10 %, in every mode. The stress rows read the latch supply (1.08, 1.2 and
-1.32 V), which every lv figure starts from, except in active mode at tt and slow_cold,
-where they read 1.23 and 1.27 V. The error model agrees
-with the transistors within 0.0031 LSB over the five seeds at tt, and gives an SFDR of at
-least 50.8 dBc up to 60 MHz and 47.8 dBc up to 125 MHz at every corner, both near the
-51.6 and 49.7 dBc of an ideal 6-bit converter for the same tones, so the quantisation
-sets the spurs. The planted circuit faults failed their rows:
+The verdict of that run was `SIGNOFF PASS` for `signoff/dac_array.toml`, and every row
+of `signoff/dac.toml` was met at every corner, but one planted fault,
+`tests/faults/bias_on_output.patch`, no longer applied to the core netlist, whose bias
+instance had gained the pin SR, so that configuration failed. The patch was mended in
+the next commit, where `signoff run signoff/dac.toml --only faults` caught both circuit
+faults. The wake-up takes 88.0 to 132.1 ns at both temperature ends of the three corners,
+against 89.6 to 117.3 ns with the array drawn before (see the failure record), and the
+output overshoots its level by at most 0.002 LSB. Every lv device stays at or under
+1.32 V, the thin-oxide supply plus 10 %, in every mode. The stress rows read the latch
+supply (1.08, 1.2 and 1.32 V), which every lv figure starts from, except in active mode at
+tt and slow_cold, where they read 1.23 and 1.27 V. The error model agrees with the
+transistors within 0.0022 LSB over the five seeds at tt. It gives an SFDR of at least
+51.5 dBc up to 60 MHz at 13 of the 15 samples, near the 51.6 dBc of an ideal 6-bit
+converter for the same tones, so the quantisation sets their spurs. Samples 4 and 5 at
+slow_cold give 47.3 and 47.5 dBc up to 60 MHz and 44.4 and 44.6 dBc up to 125 MHz, where
+the mismatch of those draws sets the spur. The mismatch draws are new, because the seeds
+fall on a new list of devices. The planted circuit faults failed their rows:
 `tests/faults/msb_31_units.patch` (applied to the array netlist and the layout script,
-with the GDS and the extracted netlist made again) failed function_tt with 1.03 LSB, and
-`tests/faults/bias_on_output.patch` failed model_agree with 4.8 to 5.2 LSB. The planted
-layout fault (`tests/faults/layout_base_swap.patch`, with the GDS drawn again) failed
-lvs. `signoff/pending` is empty.
+with the GDS and the extracted netlist made again) failed function_tt with 1.00 LSB, and
+`tests/faults/bias_on_output.patch` failed model_agree with 4.4 to 4.6 LSB. The planted
+layout fault (`tests/faults/layout_base_swap.patch`, bit 0's base pins swapped, with the
+GDS drawn again) failed lvs. `signoff/pending` is empty.
 
-The base skew misses its 30 ps target at every corner with the extracted array, and the
-drivers' cascode gate line VCG added 2 to 11 ps to it. hdrm's code pattern carries a
-1 nS node shunt, which its operating point needed at tt, 85 C, 1.89 V while the extracted
-switches ran with self-heating on. Its lv stress points run without the shunt, and its
-run with the clock and codes moving in power-down needs reltol 1e-4 at tt, 85 C, 1.71 V.
-All three are described in the failure record.
+The base skew misses its 30 ps target at every corner, at 56 to 68 ps against 94 to
+114 ps with the array drawn before, whose base lines carried four times the wiring.
+hdrm's code pattern carries a 1 nS node shunt, which its operating point needed at tt,
+85 C, 1.89 V while the extracted switches ran with self-heating on. Its lv stress points
+run without the shunt, and its run with the clock and codes moving in power-down needs
+reltol 1e-4 at tt, 85 C, 1.71 V. All three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
-violation, LVS matched, extraction 1,375 fF of wiring capacitance, area 20,858 um2, and
-the major-carry step settled in 0.887, 1.025 and 0.784 ns at tt, slow_cold and fast_hot.
+violation, LVS matched, extraction 1,429 fF of wiring capacitance, area 12,517 um2
+(20,858 um2 before), and the major-carry step settled in 0.660, 0.790 and 0.581 ns at tt,
+slow_cold and fast_hot (0.887, 1.025 and 0.784 ns before). `make gds` prints the matrix's
+gradient table (linear gradients cancel exactly, and a 1 % bowl leaves 0.0039 LSB of INL
+against 0.042 LSB for the same sites filled row by row), no base line over a matched
+gate, and a VSS drop estimate of 0.001 mV between the unit and reference sources against
+a 0.5 mV target. `make extracted` prints the outputs' coupling to the emitter nodes and
+bias lines, 10.376 fF from OUTP and 10.375 fF from OUTN (doc/design.rst).
 
-Outside CI, `make crossed` ran every testbench at 19 crossed corners, ss at 85 C among
-them, and wake at both temperature ends with IREF at -3 and +3 % at each locked corner,
-and no figure missed its limit (`doc/corners.rst`). `make yield` at commit 8b9bfae
-drew 10,000 sets of 63 unit currents at each corner with the unit sigma measured in the
-array, pooled from the bit errors of lin's 30 mismatch samples there (0.84 %, 1.02 % and
-0.72 % at tt, slow_cold and fast_hot, each with a standard error near 6 %, against
-0.87 %, 1.05 % and 0.74 % from the mismatch bench's two seeds of separate units), and
-every draw held DNL and INL within 0.5 LSB (`doc/yield.rst`). The largest DNL over the
-draws is 0.32 LSB at slow_cold, and the 99th percentile 0.21 LSB. The separate units
-miss no contributor: at slow_cold 120 lin samples of an earlier commit gave 1.007 % in
-the array and ten seeds of the mismatch bench 0.985 %, and the devices outside the unit
-sources add 0.15 % in quadrature in both (failure record on the carry DNL spread).
-`make spectrum` at the same commit played 21 tones from 1 to 124 MHz through the model of
-one sfdr run at each corner, without mismatch, and read 48.7 to 54.3 dBc at every
-corner, lowest near 110 MHz (`doc/spectrum.rst`).
+Outside CI, `make crossed` at commit 5a3b061 ran every testbench at 19 crossed corners, ss
+at 85 C among them, and wake at both temperature ends with IREF at -3 and +3 % at each
+locked corner, and no figure missed its limit (`doc/corners.rst`). The longest wake-up
+there is 132.5 ns, at slow_cold with IREF 3 % low, and the longest settling 0.842 ns, at
+ss and 85 C. `make yield` at commit 5a3b061 drew 10,000 sets of 63 unit currents at each
+corner with the unit sigma measured in the array, pooled from the bit errors of lin's 30
+mismatch samples there (0.85 %, 1.02 % and 0.73 % at tt, slow_cold and fast_hot, each with
+a standard error near 6 %, against 0.86 %, 1.05 % and 0.74 % from the mismatch bench's two
+seeds of separate units), and every draw held DNL and INL within 0.5 LSB
+(`doc/yield.rst`). The largest DNL over the draws is 0.32 LSB at slow_cold, and the 99th
+percentile 0.21 LSB. The separate units miss no contributor: at slow_cold 120 lin samples
+of an earlier commit gave 1.007 % in the array and ten seeds of the mismatch bench 0.985
+%, and the devices outside the unit sources add 0.15 % in quadrature in both (failure
+record on the carry DNL spread). `make spectrum` at the same commit played 21 tones from 1
+to 124 MHz through the model of one sfdr run at each corner, without mismatch, and read
+48.8 to 54.2 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
 
-For the datasheet, `make tone` at commit 0e4e98b played 128 codes of a 60.55 MHz tone
+For the datasheet, `make tone` at commit 5a3b061 played 128 codes of a 60.55 MHz tone
 through the transistors of the whole macro at each corner, with the array extracted, and
-read an SFDR within 0.08 dB of the model's for the same codes (`doc/tone.rst`). `make
-timing` at fc47900 found a setup time of at most 551 ps and a hold time of at most -79 ps
-for the MSB in the whole macro (`doc/timing.rst`), and `make characterise` ran power
-and pdcur at every corner beside the figures of the CI run of 33f062d
+read an SFDR within 0.06 dB of the model's for the same codes (`doc/tone.rst`). `make
+timing` at the same commit found a setup time of at most 562 ps and a hold time of at
+most -79 ps for the MSB in the whole macro (`doc/timing.rst`), and `make characterise`
+ran power and pdcur at every corner beside the figures of the CI run of 5a3b061
 (`doc/characteristics.rst`).
 
 ## Pins
@@ -180,8 +183,8 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 |---|---|
 | `make` | builds the netlists, the array's GDS and its extracted netlist and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
 | `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
-| `make gds` | draws `build/gds/dac_array.gds` and writes the array's LVS schematic |
-| `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic) and writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice` |
+| `make gds` | draws `build/gds/dac_array.gds`, writes the array's LVS schematic and prints the matrix's gradient table, the base lines over gates and the VSS drop estimate |
+| `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic), writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice`, and prints the outputs' coupling to the emitter nodes and bias lines in it |
 | `make array-png` | writes `doc/dac_array.png` from the GDS |
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
 | `make yield` | runs lin's 30 mismatch samples and the mismatch bench at each corner and writes `doc/yield.rst`, the model's DNL and INL yield over 10,000 draws of the unit sigma measured in the array |
@@ -285,7 +288,7 @@ codes are all kept. On a machine four times slower per core this CI would take a
 |---|---|
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
-| `layout/` | `dac_array.py`, the array's layout script, `plot_array.py`, its picture, and `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate |
+| `layout/` | `dac_array.py`, the array's layout script, `matrix.py`, the source matrix's placement, gradient table and VSS network solver, `plot_array.py`, its picture, `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate, and `coupling.py`, the outputs' coupling in it |
 | `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script, the command benches (`agree.py`, `sfdr.py`, `timing.py`, `tone.py`), the table and record writers, and the datasheet's characterisation and plot scripts |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
 | `corners/` | `crossed.toml`, the crossed corners, and `datasheet.toml`, the locked corners of the datasheet's own benches, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
