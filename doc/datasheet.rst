@@ -32,7 +32,8 @@ kit's models, or from the error model built from one, and each names its run. Un
 stated otherwise, the array is simulated as extracted from its layout (capacitance only),
 and the bias, drivers, flip-flops and loads as schematics with estimated wire loads,
 because only the array is drawn. "CI run of 5a3b061" is ``.ci/run`` (``make test``) in a
-clean clone of commit 5a3b061 on 2026-12-21, with an empty HOME. The corners are those
+clean clone of commit 5a3b061 on 2026-12-21, with an empty HOME. The clean-clone run of
+d8a6a19, in which every check of the sign-off passed, read the same figures. The corners are those
 of the sign-off:
 
 .. list-table::

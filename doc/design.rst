@@ -83,9 +83,9 @@ switch pairs sit in four strips of 16 columns to its right, with no dummies.
 
 The matrix placement is point-symmetric about the centre site, which holds bit 0, so the
 centroid of every bit and of the reference pair is the centre and any linear gradient
-cancels exactly. Among such placements ``layout/matrix.py`` searches every one for the
-placement whose bits carry the mean x^2, y^2 and xy of the 63 units as closely as their
-pair counts allow, so that a bowl cancels as far as it can. Its gradient table, printed by
+cancels exactly. Among such placements ``layout/matrix.py`` searches exhaustively, with
+bounds, for the one whose bits carry the mean x^2, y^2 and xy of the 63 units as closely
+as their pair counts allow, so that a bowl cancels as far as it can. Its gradient table, printed by
 ``make gds`` (at commit 5a3b061), compares the placement with the same sites filled row by
 row:
 
@@ -115,12 +115,13 @@ Metal5 for the bus. Bits 5 (two strips), 4 and 3 to 0 (one strip, one column emp
 occupy adjacent columns. A bit's base line is a Metal1 line over its base contacts, from
 which one via stack leads to a Metal3 track to the right edge, and bit 5's two strips are
 joined there on Metal4. Collector lines run on Metal1 over the collector contacts to
-OUTP and OUTN trunks on Metal4, which stand 6.8 um clear of the last column. The P side of
-every strip is the N side mirrored about its axis. Every change of layer on VSS, the
+OUTP and OUTN trunks on Metal4, which stand 6.8 um clear of the last column. Apart from
+the drain lines on its axis, the P side of every strip is the N side mirrored about that
+axis. Every change of layer on VSS, the
 outputs and VCAS is a via array.
 
-``make gds`` (at 5a3b061) also prints the base lines over gates, none over the 65 matched source
-gates or the 63 cascode gates, and a hand estimate of the VSS drop from the kit's sheet
+``make gds`` (at 5a3b061) also prints the base lines over gates, none over the 65 matched
+source gates or the 63 cascode gates, and a hand estimate of the VSS drop from the kit's sheet
 and via resistances (Metal1 0.110, Metal2 0.088 ohm per square and 9 ohm a via typical,
 0.135, 0.103 and 20 ohm high-end). The rails and trunks are Metal1 and Metal2 joined by
 via arrays, every source draws 15.9 uA from its row's rail, and the VSS pins are the

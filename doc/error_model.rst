@@ -28,9 +28,9 @@ from the codes in which it is alone on OUTN and alone on OUTP, averaged. Conduct
 leakage are shared among the bits by unit count. The model's 64 levels are then held
 against the transistors' own, and agree.err_max_lsb is the largest difference.
 
-In the clean-clone CI run of commit 33f062d the five samples at tt read R_P and R_N of
-398.5 to 404.7 ohm, 18 nA of leakage and a total conductance of -0.38 to -0.27 uS, and
-the model agreed with the transistors within 0.0031 LSB. A negative total cannot be the
+In the clean-clone CI run of commit 5a3b061 the five samples at tt read R_P and R_N of
+396.8 to 405.7 ohm, 9 to 62 nA of leakage and a total conductance of -0.02 to +0.10 uS,
+and the model agreed with the transistors within 0.0022 LSB. A negative total cannot be the
 units' own. The rppd loads' dependence on their voltage, which the model does not hold,
 is the likely cause and was not checked.
 
@@ -58,8 +58,8 @@ Planted fault
 
 The planted fault ``tests/faults/bias_on_output.patch`` puts the bias cell's supply pin
 on OUTP, so every bit's current follows the code of the others. The model built from
-single bits then misses the transistors by 4.8 to 5.2 LSB over the five samples at tt
-(model_agree in the CI run of 33f062d).
+single bits then misses the transistors by 4.4 to 4.6 LSB over the five samples at tt
+(model_agree in the CI run of d8a6a19).
 
 Long records
 ------------

@@ -34,10 +34,11 @@ design of each block is in [doc/design.rst](doc/design.rst) and the error model 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit 5a3b061 on 2026-12-21, with an empty
+`.ci/run` (`make test`) in a clean clone of commit d8a6a19 on 2026-12-21, with an empty
 HOME and CI=true, and was written by `benches/results_table.py` from that run's
-`build/signoff/dac/spec/values.csv`. It is the first run with the array drawn again, the
-source matrix apart from the switch strips, and the datasheet takes its figures from it.
+`build/signoff/dac/spec/values.csv`. The clean-clone run of 5a3b061, the first with the
+array drawn again, the source matrix apart from the switch strips, read the same values
+to the last digit, and the datasheet takes its figures from it.
 Every row of the macro is simulated with the array
 extracted from its layout (capacitance only, the switches' self-heating off as in the
 schematic) and the other blocks as schematics with estimated wire loads, except
@@ -77,23 +78,22 @@ their four supply and temperature ends, and the wake rows the worse of -40 C and
 | noise | at most 0.01 | LSB | 0.004308 | 0.003933 | 0.004622 | met (stretch) | extracted array |
 | emitter_min_mismatch | at least 0.5 | V |  | 0.6419 |  | met | extracted array |
 
-The verdict of that run was `SIGNOFF PASS` for `signoff/dac_array.toml`, and every row
-of `signoff/dac.toml` was met at every corner, but one planted fault,
-`tests/faults/bias_on_output.patch`, no longer applied to the core netlist, whose bias
-instance had gained the pin SR, so that configuration failed. The patch was mended in
-the next commit, where `signoff run signoff/dac.toml --only faults` caught both circuit
-faults. The wake-up takes 88.0 to 132.1 ns at both temperature ends of the three corners,
-against 89.6 to 117.3 ns with the array drawn before (see the failure record), and the
-output overshoots its level by at most 0.002 LSB. Every lv device stays at or under
-1.32 V, the thin-oxide supply plus 10 %, in every mode. The stress rows read the latch
-supply (1.08, 1.2 and 1.32 V), which every lv figure starts from, except in active mode at
-tt and slow_cold, where they read 1.23 and 1.27 V. The error model agrees with the
-transistors within 0.0022 LSB over the five seeds at tt. It gives an SFDR of at least
-51.5 dBc up to 60 MHz at 13 of the 15 samples, near the 51.6 dBc of an ideal 6-bit
-converter for the same tones, so the quantisation sets their spurs. Samples 4 and 5 at
-slow_cold give 47.3 and 47.5 dBc up to 60 MHz and 44.4 and 44.6 dBc up to 125 MHz, where
-the mismatch of those draws sets the spur. The mismatch draws are new, because the seeds
-fall on a new list of devices. The planted circuit faults failed their rows:
+The verdicts of that run were `SIGNOFF PASS` for both `signoff/dac_array.toml` and
+`signoff/dac.toml`, with every locked row met at every corner. In the run of 5a3b061 one
+planted fault, `tests/faults/bias_on_output.patch`, no longer applied to the core netlist,
+whose bias instance had gained the pin SR, so `signoff/dac.toml` failed there. d8a6a19
+mended the patch. The wake-up takes 88.0 to 132.1 ns at both temperature ends of the three
+corners, against 89.6 to 117.3 ns with the array drawn before (see the failure record),
+and the output overshoots its level by at most 0.002 LSB. Every lv device stays at or
+under 1.32 V, the thin-oxide supply plus 10 %, in every mode. The stress rows read the
+latch supply (1.08, 1.2 and 1.32 V), which every lv figure starts from, except in active
+mode at tt and slow_cold, where they read 1.23 and 1.27 V. The error model agrees with the
+transistors within 0.0022 LSB over the five seeds at tt. It gives an SFDR of at least 51.5
+dBc up to 60 MHz at 13 of the 15 samples, near the 51.6 dBc of an ideal 6-bit converter
+for the same tones, so the quantisation sets their spurs. Samples 4 and 5 at slow_cold
+give 47.3 and 47.5 dBc up to 60 MHz and 44.4 and 44.6 dBc up to 125 MHz, where the
+mismatch of those draws sets the spur. The mismatch draws are new, because the seeds fall
+on a new list of devices. The planted circuit faults failed their rows:
 `tests/faults/msb_31_units.patch` (applied to the array netlist and the layout script,
 with the GDS and the extracted netlist made again) failed function_tt with 1.00 LSB, and
 `tests/faults/bias_on_output.patch` failed model_agree with 4.4 to 4.6 LSB. The planted
@@ -202,70 +202,75 @@ it.
 
 ### Run time
 
-ngspice elapsed time of each run of the same CI run, from the rusage line of its log, as
-printed by `benches/runtimes.py`, for both configurations and their planted faults. Up to
-eight runs shared the eight cores, with nothing else running on the machine. The whole
-`.ci/run` took 24 minutes of wall time.
+ngspice elapsed time of each run, from the rusage line of its log, as printed by
+`benches/runtimes.py`, for both configurations and their planted faults, in the
+clean-clone CI run of d8a6a19 with the array drawn again and in that of 17aafb1 with the
+array drawn before. In each, up to eight runs shared the eight cores, with nothing else
+running on the machine. The whole `.ci/run` took 20 minutes of wall time for d8a6a19 and
+24 minutes for 17aafb1.
 
-| runs of | bench | corner | runs | seconds |
-|---|---|---|---|---|
-| dac | agree | tt | 5 | 110 |
-| dac | func | fast_hot | 1 | 264 |
-| dac | func | slow_cold | 1 | 227 |
-| dac | func | tt | 1 | 249 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 194 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 206 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 192 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 185 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 600 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 172 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 189 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 180 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 183 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 185 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 161 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 171 |
-| dac | lin | fast_hot | 30 | 598 |
-| dac | lin | slow_cold | 30 | 681 |
-| dac | lin | tt | 30 | 711 |
-| dac | mismatch | fast_hot | 2 | 3 |
-| dac | mismatch | slow_cold | 2 | 6 |
-| dac | mismatch | tt | 2 | 3 |
-| dac | noise | fast_hot | 1 | 3 |
-| dac | noise | slow_cold | 1 | 10 |
-| dac | noise | tt | 1 | 8 |
-| dac | pdcur | fast_hot | 1 | 22 |
-| dac | power | tt | 1 | 72 |
-| dac | settle | fast_hot | 1 | 70 |
-| dac | settle | slow_cold | 1 | 63 |
-| dac | settle | tt | 1 | 72 |
-| dac | sfdr | fast_hot | 5 | 280 |
-| dac | sfdr | slow_cold | 5 | 277 |
-| dac | sfdr | tt | 5 | 273 |
-| dac | wake | fast_hot -40 C | 1 | 102 |
-| dac | wake | fast_hot 85 C | 1 | 100 |
-| dac | wake | slow_cold -40 C | 1 | 100 |
-| dac | wake | slow_cold 85 C | 1 | 94 |
-| dac | wake | tt -40 C | 1 | 100 |
-| dac | wake | tt 85 C | 1 | 98 |
-| dac faults/bias_on_output/run | agree | tt | 5 | 144 |
-| dac faults/msb_31_units/run | func | tt | 1 | 231 |
-| dac_array | settle | fast_hot | 1 | 51 |
-| dac_array | settle | slow_cold | 1 | 61 |
-| dac_array | settle | tt | 1 | 52 |
-| total | | | 156 | 7750 |
+| runs of | bench | corner | runs | seconds, 17aafb1 | seconds, d8a6a19 |
+|---|---|---|---|---|---|
+| dac | agree | tt | 5 | 110 | 84 |
+| dac | func | fast_hot | 1 | 264 | 196 |
+| dac | func | slow_cold | 1 | 227 | 192 |
+| dac | func | tt | 1 | 249 | 197 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 194 | 158 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 206 | 160 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 192 | 140 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 185 | 146 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 600 | 490 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 172 | 144 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 189 | 141 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 180 | 144 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 183 | 146 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 185 | 161 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 161 | 151 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 171 | 152 |
+| dac | lin | fast_hot | 30 | 598 | 559 |
+| dac | lin | slow_cold | 30 | 681 | 529 |
+| dac | lin | tt | 30 | 711 | 469 |
+| dac | mismatch | fast_hot | 2 | 3 | 3 |
+| dac | mismatch | slow_cold | 2 | 6 | 6 |
+| dac | mismatch | tt | 2 | 3 | 3 |
+| dac | noise | fast_hot | 1 | 3 | 2 |
+| dac | noise | slow_cold | 1 | 10 | 6 |
+| dac | noise | tt | 1 | 8 | 6 |
+| dac | pdcur | fast_hot | 1 | 22 | 21 |
+| dac | power | tt | 1 | 72 | 64 |
+| dac | settle | fast_hot | 1 | 70 | 73 |
+| dac | settle | slow_cold | 1 | 63 | 73 |
+| dac | settle | tt | 1 | 72 | 74 |
+| dac | sfdr | fast_hot | 5 | 280 | 216 |
+| dac | sfdr | slow_cold | 5 | 277 | 219 |
+| dac | sfdr | tt | 5 | 273 | 222 |
+| dac | wake | fast_hot -40 C | 1 | 102 | 98 |
+| dac | wake | fast_hot 85 C | 1 | 100 | 83 |
+| dac | wake | slow_cold -40 C | 1 | 100 | 100 |
+| dac | wake | slow_cold 85 C | 1 | 94 | 96 |
+| dac | wake | tt -40 C | 1 | 100 | 100 |
+| dac | wake | tt 85 C | 1 | 98 | 98 |
+| dac faults/bias_on_output/run | agree | tt | 5 | 144 | 88 |
+| dac faults/msb_31_units/run | func | tt | 1 | 231 | 218 |
+| dac_array | settle | fast_hot | 1 | 51 | 43 |
+| dac_array | settle | slow_cold | 1 | 61 | 55 |
+| dac_array | settle | tt | 1 | 52 | 51 |
+| total | | | 156 | 7750 | 6374 |
 
-The 156 runs took 7,750 s, 129 CPU minutes of ngspice, in 24 minutes of wall time. The
-clean-clone runs of db673ea and 33f062d took 8,177 s in 25 minutes and 6,723 s in 21
-minutes for the same 156 runs, so the same runs vary by about a fifth from run to run on
-this machine, and an earlier pair of runs of one commit differed by a third. hdrm's 14
-runs took 2,618 s, because each also crosses 204 ns of power-down with the clock and
-codes moving, lin's 90 mismatch runs 1,990 s and wake's six runs, at both temperature
-ends, 594 s. The aims of 75 CPU minutes and 20 minutes for the macro without the model,
-and of 110 CPU minutes and 30 minutes with it, are not met in CPU time, and the
-30-minute wall time is met in the last three runs. The rows, corners, samples and
-codes are all kept. On a machine four times slower per core this CI would take about
-100 minutes on eight cores, close to CI's 120-minute limit.
+The 156 runs took 6,374 s, 106 CPU minutes of ngspice, against 7,750 s before. The
+extracted array holds 294 devices against 396, with 126 HBTs on the outputs against 198.
+The benches that step through many codes ran about a fifth faster (func 21 %, hdrm 19 %,
+lin 22 %, sfdr 21 %, agree 24 %), while settle, power, pdcur and wake moved by 11 % or
+less either way, within the spread of about a fifth that the clean-clone runs of db673ea
+and 33f062d showed for the same 156 runs on the array drawn before (8,177 s in 25
+minutes and 6,723 s in 21 minutes). hdrm's 14 runs took 2,133 s, because each also
+crosses 204 ns of power-down with the clock and codes moving, lin's 90 mismatch runs
+1,557 s and wake's six runs, at both temperature ends, 575 s. With the model the whole
+run meets its aims of 110 CPU minutes and 30 minutes. Without the model's agree and sfdr
+runs and the faults' runs, the macro takes 89 CPU minutes against its aim of 75, which is
+not met. The rows, corners, samples and codes are all kept. On a machine four times slower
+per core this CI would take about 80 minutes on eight cores, inside CI's 120-minute
+limit.
 
 ## Documents
 
