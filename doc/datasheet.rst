@@ -829,6 +829,11 @@ Known limits
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
      - 4.30 mW at fast_hot
      - power, ``make characterise``
+   * - The switch strips' substrate is tied by metal only at the left end of each strip.
+       The HBT cells' p+ rings have no contacts, although the kit's latch-up rule LU.b
+       counts them as ties and passes.
+     - farthest cascode about 103 um from its tie
+     - ``layout/dac_array.py``, read from the script's geometry
    * - Only 250 MS/s with a 50 % clock was simulated, and no supply ramp, no VDDA absent
        with VDDD present, and no ESD or latch-up case.
      -

@@ -117,8 +117,14 @@ which one via stack leads to a Metal3 track to the right edge, and bit 5's two s
 joined there on Metal4. Collector lines run on Metal1 over the collector contacts to
 OUTP and OUTN trunks on Metal4, which stand 6.8 um clear of the last column. Apart from
 the drain lines on its axis, the P side of every strip is the N side mirrored about that
-axis. Every change of layer on VSS, the
-outputs and VCAS is a via array.
+axis. Every change of layer on VSS, the outputs and VCAS is a via array.
+
+The strips' substrate is tied to VSS only by one ptap at the left end of each strip's
+axis, fed on Metal1 from the matrix's right VSS trunk, so the farthest cascode lies about
+103 um from its tie. The p+ rings of the HBT cells carry no contact. The kit's DRC deck
+counts any p+ active in the p-well as a tie in its latch-up rule LU.b, which therefore
+passes, but these rings are not tied to VSS by metal. Contacted ties along the strips are
+not drawn yet.
 
 ``make gds`` (at 5a3b061) also prints the base lines over gates, none over the 65 matched
 source gates or the 63 cascode gates, and a hand estimate of the VSS drop from the kit's sheet
