@@ -81,7 +81,8 @@ build/crossed/%/spec/values.csv: $(CROSSED) | netlist
 
 # the drawn array (layout/dac_array.py, KLayout with the kit's PCells): the source matrix
 # with its dummy ring and the switch strips; its LVS schematic and a picture of it. The
-# script prints the gradient table, the VSS drop estimate and the base lines over gates
+# script prints the gradient table, the base lines over gates, the VSS drop estimate and
+# the largest distance from n+ active to a contacted substrate tie
 .PHONY: gds array-png
 
 gds: build/netlist/dac_array.spice

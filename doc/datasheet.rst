@@ -754,8 +754,13 @@ cascodes and switch pairs in four strips beside it. The matrix placement is
 point-symmetric about bit 0 at the centre, so every bit's centroid is the centre, and it
 is chosen to cancel a bowl as far as the bits' sizes allow (see the design description).
 The array measures 165.65 x 75.56 um (12,517 um2), is DRC clean and matches its schematic
-in LVS (``signoff run signoff/dac_array.toml``, CI run of 5a3b061). Its pins are labels on
-the metal of their trunks and lines, with positions in um from the array's centre:
+in LVS (``signoff run signoff/dac_array.toml``, CI run of 5a3b061). The substrate is tied
+to VSS by a contacted ptap under every row of the matrix and, in the strips, by contacts on
+the side of each HBT's p+ ring that faces the strip's axis, under Metal1 VSS lines fed from
+the matrix. The strips' ties were drawn after that run, with the area unchanged and DRC and
+LVS passing again. No n+ active lies farther than 3.61 um from a contacted tie, against the
+20 um of the kit's latch-up rule LU.b (printed by ``make gds``). The array's pins are labels
+on the metal of their trunks and lines, with positions in um from the array's centre:
 
 .. list-table::
    :header-rows: 1
@@ -829,11 +834,6 @@ Known limits
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
      - 4.30 mW at fast_hot
      - power, ``make characterise``
-   * - The switch strips' substrate is tied by metal only at the left end of each strip.
-       The HBT cells' p+ rings have no contacts, although the kit's latch-up rule LU.b
-       counts them as ties and passes.
-     - farthest cascode about 103 um from its tie
-     - ``layout/dac_array.py``, read from the script's geometry
    * - Only 250 MS/s with a 50 % clock was simulated, and no supply ramp, no VDDA absent
        with VDDD present, and no ESD or latch-up case.
      -

@@ -119,12 +119,20 @@ OUTP and OUTN trunks on Metal4, which stand 6.8 um clear of the last column. Apa
 the drain lines on its axis, the P side of every strip is the N side mirrored about that
 axis. Every change of layer on VSS, the outputs and VCAS is a via array.
 
-The strips' substrate is tied to VSS only by one ptap at the left end of each strip's
-axis, fed on Metal1 from the matrix's right VSS trunk, so the farthest cascode lies about
-103 um from its tie. The p+ rings of the HBT cells carry no contact. The kit's DRC deck
-counts any p+ active in the p-well as a tie in its latch-up rule LU.b, which therefore
-passes, but these rings are not tied to VSS by metal. Contacted ties along the strips are
-not drawn yet.
+The npn13G2 cell draws its p+ ring without contacts, and the kit's latch-up rule LU.b
+counts such a ring as a substrate tie although no metal reaches it. In the strips, the
+side of each HBT's ring that faces the axis therefore carries a row of 17 contacts under a
+Metal1 VSS line, one above and one below every axis, which runs the length of the strip
+and is fed from the matrix's right VSS trunk. The ptap at the left end of each strip's
+axis remains. Each column carries the same ties, and the N side mirrors the P side as
+before. The contact row sits in the outer half of the ring's side, which keeps the VSS
+line 0.44 um from the VCAS line beside it. ``make gds`` reads the GDS back and prints the
+largest edge-to-edge distance from any n+ active (Activ outside pSD and NWell) to a
+contacted tie (p+ active with a contact on the Metal1 of the net traced from the VSS
+labels), against the 20 um of LU.b. It is 3.61 um, from each collector contact to the
+contacted side of its own ring, and every cascode lies within 0.92 um of a tie. The
+measurement is ``layout/ties.py``, which the unit tests check on layouts with known
+answers.
 
 ``make gds`` (at 5a3b061) also prints the base lines over gates, none over the 65 matched
 source gates or the 63 cascode gates, and a hand estimate of the VSS drop from the kit's sheet
@@ -150,4 +158,7 @@ line. OUTP carries 66.3 fF and OUTN 67.9 fF, against 188 and 196 fF before. Most
 rest sits on the drain lines of the matrix, whose parallel tracks couple 99 to 126 fF from
 one bit's line to the next, and on VBN (179 fF). ``layout/coupling.py``, run by ``make
 extracted``, sums the capacitance from each output to the emitter nodes and bias lines:
-10.376 fF from OUTP and 10.375 fF from OUTN, 0.01 % apart against a 1 % target.
+10.376 fF from OUTP and 10.375 fF from OUTN in that run, 0.01 % apart against a 1 %
+target. The strips' VSS lines add 56 fF of wiring capacitance, 35 fF of it on VCAS, and
+shield most of the outputs' coupling to VCAS. With them the sums are 10.238 and 10.237 fF,
+still 0.01 % apart.

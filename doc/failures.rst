@@ -725,3 +725,19 @@ power-down charge, which the release window sends to VCAS, lifts VCAS to 1.24 V 
 the release against 0.84 V before. Restoring 250 fF on VCAS gave back 4.5 ns, and the
 remaining 10 ns are not attributed. These scratch runs were made on the working tree of
 5a3b061 and are not recorded further.
+
+Switch strips tied to the substrate only at their left ends
+-----------------------------------------------------------
+
+The array drawn at commit 5a3b061 tied the switch strips' substrate to VSS through one
+ptap at the left end of each strip's axis. The farthest n+ active, the collector contact
+of the top strip's last QP, lay 101.9 um from a contacted tie, and 52 of the 63 cascodes
+and 104 of the 126 collector contacts lay more than 20 um from one. DRC passed all the
+same, because the kit's latch-up rule LU.b counts any p+ active in the p-well as a tie,
+the uncontacted p+ rings of the npn13G2 cells included. The side of each HBT's ring that
+faces its strip's axis now carries contacts under a Metal1 VSS line fed from the matrix's
+right VSS trunk, and ``make gds`` measures the distance on the GDS it writes instead of
+trusting LU.b. The largest distance is now 3.61 um against 20 um. The area stays 12,517
+um2, and the outputs' coupling to the emitter nodes and bias lines reads 10.238 fF from
+OUTP and 10.237 fF from OUTN, 0.01 % apart. The distances before the fix come from the
+same measurement on the GDS of 5a3b061.

@@ -3,11 +3,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import matrix  # noqa: E402
+import ties  # noqa: E402
 
 SRC_W, SRC_L = "3u", "3u"  # unit and reference source, sg13_lv_nmos: keep equal to xschem/dac_unit.sch
 CAS_W, CAS_L = "3u", "0.45u"  # cascode, sg13_hv_nmos
 
 # Layers (GDS number, datatype); labels use datatype 25 of their metal.
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 POLY, CONT = (5, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
@@ -24,6 +26,10 @@ COL = 6.7
 YQ = 5.55  # switch centre from the axis, clear of the cascode's gate contacts
 STRIP = 2 * (YQ + 3.78)
 STRIPS = [[5] * 16, [5] * 16, [4] * 16, [None] + [3] * 8 + [2] * 4 + [1] * 2 + [0]]
+# contact row on the side of the HBT's p+ ring that faces the axis, in the side's outer
+# half so that the VSS line over it stands clear of the VCAS line
+TIE_Y = YQ - 2.79
+TIE_LIMIT = 20.0  # um from any n+ active to a contacted tie (LU.b)
 BASE_Y = YQ - 1.3  # first base track (Metal3) over the base line; further tracks step to the axis
 BASE_STEP = 0.5
 S_Y = {1: [0.0], 2: [-0.25, 0.25], 3: [-0.5, 0.0, 0.5], 4: [-0.75, -0.25, 0.25, 0.75]}
@@ -203,6 +209,11 @@ def switch_column(name, x, ya, source_y):
     """Switch pair and cascode of one unit at column x about the strip axis ya."""
     place("npn", x, ya + YQ)
     place("npn", x, ya - YQ, 0, True)
+    # the PCell leaves its p+ ring uncontacted; the side facing the axis is contacted here,
+    # under the strip's VSS line, so every column carries its own tie
+    for s in (1, -1):
+        for k in range(-8, 9):
+            box(CONT, x + 0.36 * k - 0.08, ya + s * TIE_Y - 0.08, x + 0.36 * k + 0.08, ya + s * TIE_Y + 0.08)
     place("hv", x - 0.98, ya - 1.5)
     cascode_gates.append(db.DBox(x - 0.64, ya - 1.5, x - 0.19, ya + 1.5))
     # gate contacts at both ends, to the VCAS lines above and below the axis
@@ -290,9 +301,13 @@ for i, bits in enumerate(STRIPS):
         box(METAL[5], bus - 0.2, y - 0.13, xj + 0.2, y + 0.13)
         vias(bus, y, 4, 5)
 
-    # substrate tie for the cascodes, fed from the matrix's right VSS trunk
+    # substrate ties: the tap at the strip's left end and the rings' contacts, each fed
+    # from the matrix's right VSS trunk on Metal1
     place("strip_tap", X_TAP - 0.25, ya - 1.5)
     box(METAL[1], VSS_RIGHT[0], ya - 0.2, X_TAP + 0.08, ya + 0.2)
+    x_end = column_x(len(bits) - 1) + 3.05
+    for s in (1, -1):
+        box(METAL[1], VSS_RIGHT[0], ya + s * (TIE_Y - 0.17), x_end, ya + s * (TIE_Y + 0.17))
 
 S_TOP, S_BOTTOM = axis(0) + STRIP / 2, axis(len(STRIPS) - 1) - STRIP / 2
 box(METAL[2], X_VCAS - 0.5, axis(len(STRIPS) - 1) - 2.15, X_VCAS + 0.5, axis(0) + 2.15)
@@ -331,8 +346,9 @@ labels += [("OUTP", 4, X_OUTP, mid), ("OUTN", 4, X_OUTN, mid), ("VCAS", 2, X_VCA
 for text, metal, x, y in labels:
     label(text, metal, x, y)
 
+GDS = "build/gds/dac_array.gds"
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/dac_array.gds")
+layout.write(GDS)
 bbox = top.dbbox()
 print(f"dac_array: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
 
@@ -408,3 +424,40 @@ for corner, sheet, via_ohm in (("typical", SHEET["typical"], VIA_OHM["typical"])
           f"units {1e3 * unit_mean:.3f} mV, references {1e3 * ref_mean:.3f} mV")
     print(f"  {'':<9} units less references {1e3 * (unit_mean - ref_mean):+.3f} mV against 0.5 mV at most, "
           f"{gain:+.3f} % of gain and {inl:.5f} LSB of INL at gm/ID {GM_ID}")
+
+
+# substrate ties, measured on the flattened shapes of the GDS as written
+drawn = db.Layout()
+drawn.read(GDS)
+flat = drawn.top_cell()
+
+
+def drawn_boxes(layer):
+    index = drawn.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(flat.begin_shapes_rec(index)).merged().decompose_trapezoids_to_region()
+    if any(not polygon.is_box() for polygon in region.each()):
+        raise SystemExit(f"dac_array.py: layer {layer} has shapes that are not Manhattan")
+    return [(b.left * drawn.dbu, b.bottom * drawn.dbu, b.right * drawn.dbu, b.top * drawn.dbu)
+            for b in (polygon.bbox() for polygon in region.each())]
+
+
+kit_layers = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL, "Cont": CONT}
+kit_layers |= {f"Metal{n}": layer for n, layer in METAL.items()}
+kit_layers |= {f"Via{n}": layer for n, layer in VIA.items()}
+drawn_layers = {name: drawn_boxes(layer) for name, layer in kit_layers.items()}
+drawn_labels = []
+for n, (number, _) in METAL.items():
+    index = drawn.find_layer(number, 25)
+    for shape in ([] if index is None else flat.shapes(index).each()):
+        if shape.is_text():
+            drawn_labels.append((shape.text_string, f"Metal{n}", shape.text_dpos.x, shape.text_dpos.y))
+try:
+    worst, where = ties.farthest(drawn_layers, drawn_labels, "VSS")
+except ties.TieError as error:
+    raise SystemExit(f"dac_array.py: substrate ties: {error}")
+print()
+print(f"substrate ties: largest distance from n+ active to a contacted VSS tie {worst:.2f} um "
+      f"against {TIE_LIMIT:g} um at most ({'met' if worst <= TIE_LIMIT else 'missed'}), "
+      f"at the n+ active centred at ({(where[0] + where[2]) / 2:.2f}, {(where[1] + where[3]) / 2:.2f}) um")

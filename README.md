@@ -183,7 +183,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 |---|---|
 | `make` | builds the netlists, the array's GDS and its extracted netlist and runs every bench once at the typical corner with the extracted array, all in one `signoff sim` call across the cores |
 | `make test` | what CI runs: the unit tests, the open items, `signoff run signoff/dac_array.toml` and `signoff run signoff/dac.toml`, each whole, and the run-time table |
-| `make gds` | draws `build/gds/dac_array.gds`, writes the array's LVS schematic and prints the matrix's gradient table, the base lines over gates and the VSS drop estimate |
+| `make gds` | draws `build/gds/dac_array.gds`, writes the array's LVS schematic and prints the matrix's gradient table, the base lines over gates, the VSS drop estimate and the largest distance from n+ active to a contacted substrate tie |
 | `make extracted` | extracts the array with Magic (`signoff extract`, which also matches it against the schematic), writes the netlist that the benches simulate, `build/netlist/dac_array_extracted.spice`, and prints the outputs' coupling to the emitter nodes and bias lines in it |
 | `make array-png` | writes `doc/dac_array.png` from the GDS |
 | `make crossed` | runs the benches at the crossed corners of `corners/crossed.toml`, outside CI, and writes `doc/corners.rst` |
@@ -293,7 +293,7 @@ limit.
 |---|---|
 | `xschem/` | leaf cells: `dac_unit`, `dac_bias`, `dac_latch`, `dac_driver`, `dac_load` |
 | `spice/` | levels above the leaves: `dac_array`, `dac_core`, `dac6` (top) |
-| `layout/` | `dac_array.py`, the array's layout script, `matrix.py`, the source matrix's placement, gradient table and VSS network solver, `plot_array.py`, its picture, `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate, and `coupling.py`, the outputs' coupling in it |
+| `layout/` | `dac_array.py`, the array's layout script, `matrix.py`, the source matrix's placement, gradient table and VSS network solver, `ties.py`, the distance from n+ active to the substrate ties, `plot_array.py`, its picture, `extracted.py` with `extract.toml`, which write the extracted netlist that the benches simulate, and `coupling.py`, the outputs' coupling in it |
 | `benches/` | ngspice decks, one per bench, the shared bench frame, the stimulus writer, the post-processing script, the command benches (`agree.py`, `sfdr.py`, `timing.py`, `tone.py`), the table and record writers, and the datasheet's characterisation and plot scripts |
 | `signoff/` | `dac.toml` (the macro, kind models) and `dac_array.toml` (the drawn array, kind analog), with their locked limits and the open items `pending` |
 | `corners/` | `crossed.toml`, the crossed corners, and `datasheet.toml`, the locked corners of the datasheet's own benches, which CI does not run, and `notes.rst`, the findings placed in `doc/corners.rst` |
