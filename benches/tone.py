@@ -143,14 +143,40 @@ def compare_spectra(parameters, time, vdiff):
     return figures, transistor, model
 
 
+# drivers' bias lines
+
+def read_bias(path):
+    try:
+        table = sfdr.read_table(path, ["time", "vbd", "vcg"])
+    except sfdr.SfdrError as error:
+        raise ToneError(str(error)) from None
+    if table.shape[1] != 3 or np.any(np.diff(table[:, 0]) <= 0):
+        raise ToneError(f"{path}: not three columns with time increasing")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def kick_mv(time, line):
+    """Largest excursion of a bias line from its median over the record, in mV."""
+    start = WARMUP * PERIOD
+    inside = time >= start
+    if time[-1] < start + RECORD * PERIOD - 1e-15 or np.count_nonzero(inside) < 2:
+        raise ToneError(f"the bias record ends at {time[-1] * 1e9:.4g} ns, before the tone's record does")
+    values = line[inside]
+    return float(np.max(np.abs(values - np.median(values)))) * 1e3
+
+
 def compare(folder):
-    """Figures and spectra of a finished bench folder (sfdr.dat, noise.dat and tone.dat)."""
+    """Figures and spectra of a finished bench folder (sfdr.dat, noise.dat, tone.dat and bias.dat)."""
     folder = Path(folder)
     try:
         parameters = sfdr.parameters_from(*sfdr.read_run(folder))
     except sfdr.SfdrError as error:
         raise ToneError(str(error)) from None
-    return compare_spectra(parameters, *read_tone(folder / "tone.dat"))
+    figures, transistor, model = compare_spectra(parameters, *read_tone(folder / "tone.dat"))
+    time, vbd, vcg = read_bias(folder / "bias.dat")
+    figures["kick_vbd_mv"] = kick_mv(time, vbd)
+    figures["kick_vcg_mv"] = kick_mv(time, vcg)
+    return figures, transistor, model
 
 
 # command line

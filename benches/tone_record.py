@@ -42,6 +42,7 @@ def rows(folders):
         checks.append([corner, f"{figures['residual_dbc']:.1f}", f"{figures['residual_mhz']:.3f}",
                        f"{figures['ideal_residual_dbc']:.1f}", f"{figures['fundamental_db']:+.4f}",
                        f"{figures['fundamental_deg']:+.3f}", f"{figures['warmup_lsb']:.4f}",
+                       f"{figures['kick_vbd_mv']:.1f}", f"{figures['kick_vcg_mv']:.1f}",
                        f"{elapsed(folder, 'tone'):.0f}",
                        f"{elapsed(folder, 'run') + elapsed(folder, 'noise'):.0f}"])
     return spectra, checks
@@ -92,13 +93,15 @@ def text(folders, record):
               "model's, and its phase must stay near zero because both records start at the same",
               "clock edge (a window one period late turns it by -87 degrees, swapped outputs by 180).",
               f"The warm-up column gives the largest difference between the last {tone.SETTLED_PERIODS} warm-up periods and",
-              "the same codes at the end of the record, in LSB of the model. The times are ngspice's",
-              "elapsed time from each deck's log, with the three corners running at once.",
+              "the same codes at the end of the record, in LSB of the model. The kick columns give the",
+              "largest excursion of the drivers' bias lines VBD and VCG from their median over the",
+              "record. The times are ngspice's elapsed time from each deck's log, with the three",
+              "corners running at once.",
               ""]
     lines += long_records.list_table(["corner", "transistors less model, largest bin (dBc)", "at (MHz)",
                                       "transistors less ideal, largest bin (dBc)", "fundamental against model (dB)",
                                       "fundamental against model (degrees)", "warm-up against record (LSB)",
-                                      "tone deck (s)", "sfdr and noise decks (s)"], checks)
+                                      "VBD kick (mV)", "VCG kick (mV)", "tone deck (s)", "sfdr and noise decks (s)"], checks)
     lines += ["Runs",
               "~~~~",
               "",

@@ -132,10 +132,59 @@ def test_run_that_ends_early_fails():
         tone.compare_spectra(parameters(), time[keep], vdiff[keep])
 
 
-def write_folder(folder, time, vdiff):
+def bias_lines(time, vbd_kick=-0.034, vcg_kick=0.089):
+    """VBD and VCG at rest with one kick each inside the record, at two different times."""
+    vbd = np.full(len(time), 0.78)
+    vcg = np.full(len(time), 1.48)
+    vbd[np.argmin(np.abs(time - (tone.WARMUP + 10) * PERIOD))] += vbd_kick
+    vcg[np.argmin(np.abs(time - (tone.WARMUP + 50) * PERIOD))] += vcg_kick
+    return vbd, vcg
+
+
+def write_folder(folder, time, vdiff, bias=None):
     sfdr_tests.write_run(folder, *sfdr_tests.record())
     lines = ["time vdiff"] + [f"{t:.12e} {v:.12e}" for t, v in zip(time, vdiff)]
     (folder / "tone.dat").write_text("\n".join(lines) + "\n")
+    vbd, vcg = bias if bias is not None else bias_lines(time)
+    lines = ["time vbd vcg"] + [f"{t:.12e} {b:.12e} {g:.12e}" for t, b, g in zip(time, vbd, vcg)]
+    (folder / "bias.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("vbd_kick, vcg_kick", [(-0.034, 0.089), (0.089, -0.034)])
+def test_kicks_read_each_line_in_both_signs(tmp_path, vbd_kick, vcg_kick):
+    time, vdiff = transistor_run()
+    write_folder(tmp_path, time, vdiff, bias_lines(time, vbd_kick, vcg_kick))
+    figures, _, _ = tone.compare(tmp_path)
+    assert figures["kick_vbd_mv"] == pytest.approx(abs(vbd_kick) * 1e3, rel=1e-6)
+    assert figures["kick_vcg_mv"] == pytest.approx(abs(vcg_kick) * 1e3, rel=1e-6)
+
+
+def test_kick_in_the_warmup_is_not_counted():
+    time = np.arange(0, (tone.WARMUP + tone.RECORD) * PERIOD + STEP / 2, STEP)
+    line = np.full(len(time), 0.78)
+    line[np.argmin(np.abs(time - (tone.WARMUP - 2) * PERIOD))] -= 0.2
+    line[np.argmin(np.abs(time - (tone.WARMUP + 3) * PERIOD))] += 0.005
+    assert tone.kick_mv(time, line) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_bias_record_that_ends_early_fails():
+    time = np.arange(0, (tone.WARMUP + tone.RECORD // 2) * PERIOD, STEP)
+    with pytest.raises(tone.ToneError, match="bias record ends"):
+        tone.kick_mv(time, np.full(len(time), 0.78))
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "column"])
+def test_missing_or_garbled_bias_record_fails(tmp_path, damage):
+    write_folder(tmp_path, *transistor_run())
+    path = tmp_path / "bias.dat"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "header":
+        path.write_text(path.read_text().replace("time vbd vcg", "time vcg vbd", 1))
+    else:
+        path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(tone.ToneError):
+        tone.compare(tmp_path)
 
 
 def run_cli(folder):

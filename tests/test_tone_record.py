@@ -53,13 +53,14 @@ def test_record_names_its_runs_and_holds_each_corner(tmp_path):
     assert "abc1234" in text and "``signoff sim corners/datasheet.toml tone --corner tt``" in text
     rows = table_rows(text)
     spectra = {row[0]: row for row in rows if len(row) == 8}
-    checks = {row[0]: row for row in rows if len(row) == 9}
+    checks = {row[0]: row for row in rows if len(row) == 11}
     assert abs(float(spectra["tt"][3])) < 0.005
     assert spectra["tt"][1] == spectra["tt"][2]
     assert float(checks["tt"][1]) < -150
     assert abs(float(checks["tt"][5])) < 0.001
     assert float(checks["fast_hot"][5]) == pytest.approx(-87.19, abs=0.01)
-    assert checks["tt"][7:] == ["232", "37"]
+    assert checks["tt"][7:9] == ["34.0", "89.0"]
+    assert checks["tt"][9:] == ["232", "37"]
 
 
 def test_missing_log_fails(tmp_path):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pd inverter, hv because PD swings to VDDA} -600 -560 0 0 0.2 0.2 {}
-T {IREF pass device on PD: opens the pin in power-down and keeps the host's pin capacitance off VBN} -300 -600 0 0 0.2 0.2 {}
+T {IREF pass device on PD: opens the pin in power-down and keeps the host's pin capacitance off VBN; its well on IREF, because with the well on VDDA the body effect lifted the pin to 1.375 V at ss, -40 C} -300 -600 0 0 0.2 0.2 {}
 T {reference: two unit sources with their own cascodes at VCAS, so the unit drain voltage is copied and full scale tracks IREF; the two sources sit in the array's source matrix, on its gradient and ground, and SR is their drain} -300 -340 0 0 0.2 0.2 {}
 T {one unit source mirrors 15.9 uA into the hv pmos mirror; its hv cascode, gated by PDB, keeps the lv drain near VSS in power-down} 300 -560 0 0 0.2 0.2 {}
 T {VCAS = hv diode at the cascode's density over 0.36 V of rppd, clear of the sources' knee at 85 C; three copies of 15.9 uA so VCAS settles ahead of VBN} 300 40 0 0 0.2 0.2 {}
@@ -35,7 +35,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -300 -480 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 mod
 C {lab_pin.sym} -280 -510 0 1 {name=l9 lab=IREF}
 C {lab_pin.sym} -320 -480 0 0 {name=l10 lab=PD}
 C {lab_pin.sym} -280 -450 0 1 {name=l11 lab=VBN}
-C {lab_pin.sym} -280 -480 0 1 {name=l12 lab=VDDA}
+C {lab_pin.sym} -280 -480 0 1 {name=l12 lab=IREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -260 0 0 {name=MRC1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -290 0 1 {name=l13 lab=VBN}
 C {lab_pin.sym} -320 -260 0 0 {name=l14 lab=VCAS}
@@ -125,17 +125,17 @@ C {lab_pin.sym} -340 610 0 1 {name=l85 lab=PDW}
 C {lab_pin.sym} -380 640 0 0 {name=l86 lab=PDD}
 C {lab_pin.sym} -340 670 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} -340 640 0 1 {name=l88 lab=VSS}
-T {during the window the pin's power-down charge goes to VCAS, which needs it, and not to VBN; the order keeps PV at the pin in power-down} -200 480 0 0 0.2 0.2 {}
+T {during the window the pin's power-down charge goes to VCAS, which needs it, and not to VBN; the order keeps PV at the pin in power-down. Wells on IREF and PV, so the path still conducts at the pin's operating level and lifts VCAS after a PD pulse too short to charge the pin} -200 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 540 0 0 {name=MV1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 510 0 1 {name=l89 lab=IREF}
 C {lab_pin.sym} -200 540 0 0 {name=l90 lab=PDW}
 C {lab_pin.sym} -160 570 0 1 {name=l91 lab=PV}
-C {lab_pin.sym} -160 540 0 1 {name=l92 lab=VDDA}
+C {lab_pin.sym} -160 540 0 1 {name=l92 lab=IREF}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 640 0 0 {name=MV2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 610 0 1 {name=l93 lab=PV}
 C {lab_pin.sym} -200 640 0 0 {name=l94 lab=PD}
 C {lab_pin.sym} -160 670 0 1 {name=l95 lab=VCAS}
-C {lab_pin.sym} -160 640 0 1 {name=l96 lab=VDDA}
+C {lab_pin.sym} -160 640 0 1 {name=l96 lab=PV}
 T {VCG, the drivers' cascode gate level, at VSS in power-down} 950 -240 0 0 0.2 0.2 {}
 C {opin.sym} 900 -200 0 0 {name=p8 lab=VCG}
 T {4/1 um, a 1:1 copy of 15.9 uA like the other mirror outputs; PD turns it off through PG} 950 -20 0 0 0.2 0.2 {}
@@ -160,3 +160,15 @@ C {lab_pin.sym} 1020 330 0 1 {name=lg11 lab=VCG}
 C {lab_pin.sym} 980 360 0 0 {name=lg12 lab=PD}
 C {lab_pin.sym} 1020 390 0 1 {name=lg13 lab=VSS}
 C {lab_pin.sym} 1020 360 0 1 {name=lg14 lab=VSS}
+T {arms the window within a few ns of any PD pulse; without it a pulse shorter than the RC left the window shut} -600 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -580 760 0 0 {name=MWC l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 730 0 1 {name=l97 lab=VDDA}
+C {lab_pin.sym} -600 760 0 0 {name=l98 lab=PDB}
+C {lab_pin.sym} -560 790 0 1 {name=l99 lab=PDD}
+C {lab_pin.sym} -560 760 0 1 {name=l100 lab=VDDA}
+T {weak pull to power-down for an open PD pin, about 0.1 uA when PD is driven low} -300 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -280 760 0 0 {name=MPD l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 730 0 1 {name=l101 lab=VDDA}
+C {lab_pin.sym} -300 760 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} -260 790 0 1 {name=l103 lab=PD}
+C {lab_pin.sym} -260 760 0 1 {name=l104 lab=VDDA}

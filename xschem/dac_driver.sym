@@ -1,8 +1,8 @@
 v {xschem version=3.4.4 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname mt=@mt win=@win wcas=@wcas rlw=@rlw rll=@rll rcw=@rcw rcl=@rcl"
-template="name=x1 mt=82 win=10.25u wcas=41.0u rlw=2u rll=5.07u rcw=2u rcl=1.51u"
+format="@name @pinlist @symname mt=@mt wc=@wc win=@win wcas=@wcas wk=@wk rlw=@rlw rll=@rll rcw=@rcw rcl=@rcl rfw=@rfw rfl=@rfl cf=@cf"
+template="name=x1 mt=38 wc=1u win=4.73u wcas=18.9u wk=2.36u rlw=2u rll=11.3u rcw=2u rcl=3.2u rfw=2u rfl=8.2u cf=11.8u"
 }
 V {}
 S {}
