@@ -15,13 +15,13 @@ Design
      - 63 units, bit k as 2^k instances on one drain line Sk, the bias block's two reference sources (drain SR) and 40 dummy sources with every terminal on VSS; drawn from the kit's PCells
    * - bias
      - ``xschem/dac_bias.sch``
-     - IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN; the two sources are drawn in the array's matrix and meet the cell at SR), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, and a release window that sends the pin's power-down charge to VCAS
+     - IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN; the two sources are drawn in the array's matrix and meet the cell at SR), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, a release window, armed by every PD pulse, that sends the pin's power-down charge to VCAS, and a weak pull of PD to power-down
    * - latch
      - ``xschem/dac_latch.sch``
      - static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters
    * - driver
      - ``xschem/dac_driver.sch``
-     - lv input pair under hv cascodes with gates at VCG, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA from VBD
+     - lv input pair under hv cascodes, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA, keep-alive sinks on the cascodes' sources, VBD and VCG filtered onto MIM capacitors of the driver's own
    * - loads
      - ``xschem/dac_load.sch``
      - two rppd of 400 ohm, w = 2 um
@@ -44,30 +44,68 @@ at the unit's source voltage, about 0.36 V (the drop of RX, a hand estimate), an
 scale follows IREF within 0.7 % (full_scale in the CI run of 5a3b061 and at the crossed
 corners). The drivers put the base-high level 0.10 V under VDDA and swing the bases by
 0.30 V (design values). Both drops are IT x rppd, with IT mirrored from IREF, so they follow the
-resistor corner and the reference. The tails are 11, 14, 19, 28, 48 and 82 cells from
-bit 0 up. The lower bits get more tail than their weight, because the base line does not
-scale with the bit, and the split lines up the six base crossings. The cascodes of the
-drivers sit at VCG, an hv diode at the on-side cascode's current density over the drop
-of 15.9 uA in the rppd RG. The on-side lv drain therefore sits near that drop at every
-corner, and the off-side drain, which only leakage holds, stays under the 1.32 V design
-target for thin-oxide devices (lv_stress_active: at most 1.27 V at tt and slow_cold, where
-the latch supply does not set the figure, CI run of 5a3b061). Power-down pulls VBN, VCAS, VBD and VCG
-to VSS, opens IREF and stops every branch, so the bases rise to VDDA and no current
-flows. With VCG at VSS the driver cascodes are off, so clock and data that keep running
-during power-down cannot lift the lv drains. No decoupling sits on VBN, VCAS, VBD or
-VCG, which keeps wake-up short.
+resistor corner and the reference.
+
+Each bit's tail and RL are sized from that bit's own base-line load, taken from the rise
+times of the base lines in settle runs at tt with the extracted array, so that RL x C is
+the same for all six bits and their base crossings line up. The base line does not scale
+with the bit, so the lower bits get more tail than their weight: 3, 4, 8, 15, 29 and 60
+tail cells of about 1 um (5.3 uA each) from bit 0 up. The tail is built from cells of the
+VBD diode's own width, because a single wide device carried a third less current per um
+than the diode's 1 um cells in a scratch run. The total tail sets the rate at which the
+bases cross (I/C), and the transistor tone follows it (see below), so it is larger than
+the 2.9 mW power target allows. The cascodes of the drivers sit at VCG, an hv diode at the
+on-side cascode's current density over the drop of 15.9 uA in the rppd RG, which turns
+them off in power-down, so clock and data that keep running then cannot lift the lv
+drains.
+
+Each cascode's source carries a keep-alive sink of about 1/16 of the tail, an hv device
+at VBD. Without it the off side's cascode cut off, and its source crept up on leakage for
+tens of nanoseconds (0.65 to 1.12 V on bit 5 at tt), so every edge depended on how long the
+bit had been off, and the creeping sources pulled charge from VCG. With the sinks both
+sources settle within a nanosecond of the edge, at about 0.5 and 0.7 V at tt, and the off
+side's lv drain no longer rises towards VCG.
+
+Every edge of a driver kicks its tail's gate and its cascodes' gates. On shared lines
+those kicks reached every other driver, so each bit's edge depended on how many bits
+switched with it (up to -34 mV on VBD and +89/-33 mV on VCG in the tone of commit
+5a3b061). Each driver therefore takes VBD and VCG through a resistor of its own (rhigh)
+onto a MIM capacitor of its own, 5.5 fF a um of tail, with a time constant near 1.5 ns
+with the gates. A driver's own kick stays on its own lines and is part of its own step,
+which the error model holds, and the others reach it filtered. The kicks left on the
+shared lines are 2 to 6 mV (``make tone``). The filters add no decoupling on the shared
+lines, whose generators charge them at the release of PD, so the wake-up keeps its time.
+Power-down pulls VBN, VCAS, VBD and VCG to VSS, opens IREF and stops every branch, so the
+bases rise to VDDA and no current flows. No decoupling sits on VBN or VCAS, which keeps
+wake-up short.
 
 The host's pin rests at its supply in power-down, and its 2 pF then hold up to 1.3 pC
 more than in operation (2 pF over the 0.65 V between 1.89 V and the pin's operating
 level, a hand estimate). That charge must not reach VBN, which it would lift above its
 level before the reference diode can sink it. IREF therefore reaches VBN through an hv
-PMOS pass device whose gate is PD, which keeps the pin's capacitance off VBN, and for the
-first 15 to 25 ns after the release (scratch runs of the wake testbench) a window (PD delayed through rhigh and a MIM
-capacitor, then inverted) connects the pin to VCAS instead. VCAS takes the charge, and
-the reference diode's cascodes are on before VBN rises. VBN is then charged by the host
-current alone and reaches its level from below, so the output does not overshoot. VCAS
-carries three copies of the mirror current, so it settles ahead of VBN, and it sits 0.36 V
-of rppd above VSS, clear of the 3/3 um source's knee at 85 C.
+PMOS pass device whose gate is PD, which keeps the pin's capacitance off VBN, and for a
+window after the release a path of two hv PMOS devices connects the pin to VCAS instead.
+VCAS takes the charge, and the reference diode's cascodes are on before VBN rises. VBN is
+then charged by the host current alone and reaches its level from below, so the output
+does not overshoot. VCAS carries three copies of the mirror current, so it settles ahead
+of VBN, and it sits 0.36 V of rppd above VSS, clear of the 3/3 um source's knee at 85 C.
+
+The window is PD delayed through rhigh and a MIM capacitor and then inverted. A PMOS on
+the inverted PD charges the capacitor within a few nanoseconds of any PD pulse, so the
+window opens after a pulse of 3 ns as after a long power-down. Before it did, a pulse of
+3 to 14 ns left VBN partly discharged and VCAS at VSS with the window shut, and the output
+overshot by up to 11.8 LSB. After such a short pulse the pin holds no extra charge and sits
+at its operating level, so the window's path and the pass device have their wells on the
+pin side (IREF and the node between the two window devices). With the wells on VDDA the
+body effect kept the path nearly off at that level, and VCAS came back only after VBN.
+The same body effect lifted the pin itself to 1.375 V at ss, -40 C, VDDA 1.89 V and the
+host on 1.71 V, above the 1.35 V compliance asked of the host, and the pass device's well
+on IREF brings it down. The window spans the time for the capacitor to fall to half of
+VDDA, 11.8 ns at ff, -40 C and 17.7 ns at ss, 85 C in scratch copies of the wake testbench,
+and 10.6 to 28.2 ns over the locked corners before the capacitor was precharged.
+
+A long hv PMOS from VDDA holds PD high when the pin is left open, so the macro rests in
+power-down. It draws 0.45 uA while PD is driven low (scratch operating point at tt, -40 C, 1.89 V).
 
 Array layout
 ------------

@@ -741,3 +741,65 @@ trusting LU.b. The largest distance is now 3.61 um against 20 um. The area stays
 um2, and the outputs' coupling to the emitter nodes and bias lines reads 10.238 fF from
 OUTP and 10.237 fF from OUTN, 0.01 % apart. The distances before the fix come from the
 same measurement on the GDS of 5a3b061.
+
+Overshoot after a short PD pulse
+--------------------------------
+
+PD held high for 3 to 14 ns from operation at code 63 made the output overshoot its level
+by 7.2 to 9.4 LSB at ss, 85 C, 8.5 LSB at ff, -40 C and up to 11.8 LSB at slow_cold
+(scratch runs at commit f1b307b). The release window's capacitor charged only through
+rhigh, so it did not charge in so short a pulse and the window never opened, while VBN
+was partly discharged and VCAS was at VSS. On the release the host's current lifted VBN
+while the reference diode's cascodes were still off, and VBN passed its level.
+
+A PMOS on the inverted PD (6/0.45 um) was added to charge the window's capacitor. With
+2 um it reached only 1.2 V at ss, 85 C, and the pulse of 3 ns still overshot by 2.9 LSB.
+With 6 um the capacitor charged fully, and the overshoot was still 1.8 LSB at ss, 85 C
+and 5.7 LSB at ff, -40 C. The window opened, but after a short pulse the pin sits at its
+operating level (1.0 to 1.2 V), and at that level the window's two PMOS devices, with
+their wells on VDDA, barely conducted, so VCAS stayed near VSS for 10 ns. A variant that
+also kept the pass device to VBN off through the window cured the 3 ns pulse only in part
+(4.8 LSB at ff, -40 C) and made the release after a long power-down overshoot by 1.7 LSB
+at ss, 85 C, so it was dropped. With the window's wells on the pin side (IREF and PV) the
+pulses of 3 and 10 ns and the long power-down overshoot by at most 0.08 LSB at ss, 85 C
+and ff, -40 C. These were scratch copies of the wake testbench on the working tree of
+commit 559d3bd, and the wake bench now plays the short pulses at every corner.
+
+IREF pin above the host's compliance
+------------------------------------
+
+At ss, -40 C, VDDA 1.89 V and the host on 1.71 V the pin sat at 1.375 V in operation
+(scratch operating point at commit f1b307b), above the 1.35 V compliance that the
+datasheet asks of the host. The pass device's well was on VDDA, and the body effect
+raised its threshold. Its well is now on IREF, and the pin-level bench reads the pin at
+every corner with VDDA and the host supply at opposite ends.
+
+Drivers' edges tied to each other and to their history
+------------------------------------------------------
+
+The transistor tone's spur beyond quantisation was -49.6 dBc at slow_cold with a warm-up
+error of 0.058 LSB (make tone at commit 5a3b061). Two causes were found in settle runs at
+tt. Each code change kicked the drivers' shared bias lines, VBD by up to -34 mV and VCG by
++89 and -33 mV, so every bit's edge depended on how many bits switched with it. And the
+cascode on a driver's off side cut off, so its source crept up on leakage for tens of
+nanoseconds, and the next edge of that bit depended on how long it had been off. VCG
+recovered from each kick over about 10 ns for the same reason.
+
+A keep-alive sink of about 1/16 of the tail on each cascode's source settled both sources
+within a nanosecond, and the warm-up error fell to 0.003 LSB, but the spur did not improve
+(-48.5 dBc at slow_cold, with the kicks at 23 and 59 mV and the tails already cut for the
+power target). A filtered VBD and VCG of each driver's own cut the kicks on the shared
+lines to 2.9 and 3.7 mV, and the spur to -50.7 dBc at slow_cold, -52.8 at tt and -54.5 at
+fast_hot. The rest followed the tails: with 1.6 times the tail, and RL scaled to keep the
+swing and RL x C, the spur was -57.3 dBc at slow_cold. The tails now carry that factor,
+and the power is 3.31 mW at tt against the 2.9 mW target. These were scratch runs of the
+tone bench on the working tree before commit 559d3bd, and make tone records the design as
+committed.
+
+Tail current a third low in wide devices
+----------------------------------------
+
+The tails were first drawn as one hv device of the tail's whole width. Bit 5's base swing
+came out at 0.18 V against 0.27 V for bit 0 in a settle run at tt, because a 36 um device
+carried 3.2 uA a um at VBD against 4.9 uA a um in the diode's 1 um cells. The tails are
+again cells of about 1 um.

@@ -166,7 +166,7 @@ C {lab_pin.sym} -560 730 0 1 {name=l97 lab=VDDA}
 C {lab_pin.sym} -600 760 0 0 {name=l98 lab=PDB}
 C {lab_pin.sym} -560 790 0 1 {name=l99 lab=PDD}
 C {lab_pin.sym} -560 760 0 1 {name=l100 lab=VDDA}
-T {weak pull to power-down for an open PD pin, about 0.1 uA when PD is driven low} -300 700 0 0 0.2 0.2 {}
+T {weak pull to power-down for an open PD pin, under 1 uA when PD is driven low} -300 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -280 760 0 0 {name=MPD l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 730 0 1 {name=l101 lab=VDDA}
 C {lab_pin.sym} -300 760 0 0 {name=l102 lab=VSS}
