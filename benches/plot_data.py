@@ -208,7 +208,8 @@ def settle_runs(run, corners=CORNERS, configuration="dac_array"):
 # wake-up
 
 def wake_curve(before, table):
-    """The output after the release of PD, in LSB from its level before power-down."""
+    """The output after the release of PD from a long power-down, in LSB from its level
+    before power-down, with that case's own figures; the short pulses follow later."""
     figures = measured(dacmeas.wake_figures, before, table)
     time = dacmeas.time_column(table)
     pd = dacmeas.column(table, "pd")
@@ -217,8 +218,8 @@ def wake_curve(before, table):
     return {
         "time": time - released,
         "lsb": (dacmeas.differential(table) - figures["level_v"]) / lsb,
-        "wake": figures["t_wake_ns"] * 1e-9,
-        "overshoot": figures["overshoot_lsb"],
+        "wake": figures["t_wake_long_ns"] * 1e-9,
+        "overshoot": figures["overshoot_long_lsb"],
         "level_v": figures["level_v"],
     }
 
@@ -230,8 +231,8 @@ def wake_runs(run, corners=CORNERS, temperatures=TEMPERATURES):
         for temperature in temperatures:
             folder = Path(run) / "dac" / "spec" / "wake" / f"{corner}_temp_{temperature}"
             curve = wake_curve(read(folder / "wake_before.dat"), read(folder / "wake.dat"))
-            check_printed(folder, {"t_wake_ns": curve["wake"] * 1e9, "overshoot_lsb": curve["overshoot"]},
-                          ["t_wake_ns", "overshoot_lsb"])
+            check_printed(folder, {"t_wake_long_ns": curve["wake"] * 1e9, "overshoot_long_lsb": curve["overshoot"]},
+                          ["t_wake_long_ns", "overshoot_long_lsb"])
             found[corner, temperature] = curve
             folders.append(folder)
     slowest_key = max(found, key=lambda key: found[key]["wake"])

@@ -725,3 +725,149 @@ power-down charge, which the release window sends to VCAS, lifts VCAS to 1.24 V 
 the release against 0.84 V before. Restoring 250 fF on VCAS gave back 4.5 ns, and the
 remaining 10 ns are not attributed. These scratch runs were made on the working tree of
 5a3b061 and are not recorded further.
+
+Overshoot after a short power-down pulse
+----------------------------------------
+
+The wake testbench released PD only after a long power-down, from the operating point
+with PD high. A short pulse on PD from operation, with code 63 and the clock running,
+makes the output overshoot its level by several LSB, against under 0.003 LSB after a
+long power-down. The release window is driven from PD through the rhigh resistor and MIM
+capacitor, whose node charges only while PD is high. After a pulse of a few nanoseconds
+that node has not reached the threshold of the window's inverter, so the window stays shut
+when PD falls, and the release goes as it did before the window was added (see Wake-up
+overshoot and late settling at the temperature ends). At ss, 85 C the overshoot is 7.2 to
+9.5 LSB for pulses of 3 to 14 ns and under 0.001 LSB for 20 ns. At ss, -40 C the 20 ns
+pulse still overshoots by 10.9 LSB.
+
+The wake testbench now follows the long power-down with pulses of 3, 5, 10, 14 and 20 ns,
+each asserted 260 ns after the previous release, with the clock running throughout. The
+wake and wake_overshoot rows take the worst of the six releases, and each case's own
+figures are printed beside them. The record after each release, and the output at its
+end, are checked as for the long case, and a record with a pulse missing or of the wrong
+length fails. The second run of the deck is 1,617 ns long in place of 265 ns, and
+ngspice took 387 s alone at slow_cold, 85 C, against 96 s before. Against a 50 ps step limit
+the deck's 200 ps limit moved the worst overshoot by 0.03 % and the wake-up by 0.02 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - wake-up, ss, 85 C (ns)
+     - overshoot, ss, 85 C (LSB)
+     - wake-up, ss, -40 C (ns)
+     - overshoot, ss, -40 C (LSB)
+     - wake-up, ff, -40 C (ns)
+     - overshoot, ff, -40 C (LSB)
+   * - long power-down
+     - 132.07
+     - 0
+     - 105.67
+     - 0.0015
+     - 88.02
+     - 0.0021
+   * - 3 ns pulse
+     - 101.52
+     - 7.67
+     - 81.70
+     - 11.85
+     - 77.53
+     - 8.51
+   * - 5 ns pulse
+     - 110.69
+     - 9.48
+     - 86.38
+     - 11.77
+     - 79.35
+     - 6.30
+   * - 10 ns pulse
+     - 113.33
+     - 8.19
+     - 92.60
+     - 9.54
+     - 84.42
+     - 4.99
+   * - 14 ns pulse
+     - 113.98
+     - 7.18
+     - 95.01
+     - 9.31
+     - 77.62
+     - 0.0019
+   * - 20 ns pulse
+     - 91.48
+     - 0.0003
+     - 95.25
+     - 10.92
+     - 84.65
+     - 0.0019
+
+The runs are ``signoff sim signoff/dac.toml wake --corner slow_cold --at temp=85`` and the
+same at slow_cold, -40 C and fast_hot, -40 C, on the working tree of bd03343 with the new
+testbench. Every case settles within 250 ns, and wake_overshoot fails at each of these
+points. Runs of the same kind at the other three points give a worst overshoot of
+10.7 LSB at tt, -40 C, 8.2 LSB at tt, 85 C and 7.6 LSB at fast_hot, 85 C, each after a
+pulse of 3 or 5 ns. At fast_hot, 85 C the 20 ns pulse sets the wake row, at 114.0 ns
+against 108.3 ns after the long power-down.
+
+IREF pin above the host's compliance
+------------------------------------
+
+The host's mirror must hold its current with the pin at 1.35 V, and the pin table gave
+the pin 1.24 to 1.33 V in operation from scratch copies of the wake testbench. In those
+copies, as in every testbench then, the host's supply was at VDDA or at 1.89 V, so VDDA
+never stood at the top of its range while the host's supply stood at the bottom. The pin
+is the source of the hv PMOS pass device XMSW, whose body is on VDDA. A higher VDDA raises
+the threshold of XMSW through the body effect, and the pin with it. At ss, -40 C, with
+VDDA at 1.89 V and the host's supply at 1.71 V, the pin sits at 1.375 V, and the
+testbenches' mirror delivers 31.43 uA there, 1.0 % under its nominal current.
+
+The iref testbench reads the pin at code 63 with PD low and the clock held, from the
+operating point of a short transient, with VDDA at 1.89 V and the host's supply at
+1.71 V, and then the other way round. It runs at both temperature ends of every corner,
+and the iref_pin row holds the higher pin level to 1.30 V, 50 mV under the compliance.
+One run takes about 10 s. The latches' state is held by .ic through the operating point,
+because an operating point that fell back to gmin stepping at ss, -40 C left every
+latch at code 0 in spite of the nodesets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - pin, VDDA 1.89 V, host 1.71 V (V)
+     - pin, VDDA 1.71 V, host 1.89 V (V)
+     - host current, VDDA 1.89 V (uA)
+   * - tt
+     - -40
+     - 1.3165
+     - 1.2694
+     - 31.53
+   * - tt
+     - 85
+     - 1.2945
+     - 1.2467
+     - 31.49
+   * - slow_cold
+     - -40
+     - 1.3755
+     - 1.3272
+     - 31.43
+   * - slow_cold
+     - 85
+     - 1.3524
+     - 1.3039
+     - 31.31
+   * - fast_hot
+     - -40
+     - 1.2563
+     - 1.2106
+     - 31.59
+   * - fast_hot
+     - 85
+     - 1.2352
+     - 1.1886
+     - 31.58
+
+These figures come from ``signoff sim signoff/dac.toml iref --at temp=-40,85`` on the
+working tree of bd03343 with the new testbench. The row fails at tt, -40 C and at slow_cold at both temperatures.

@@ -517,7 +517,11 @@ def test_settle_bit_without_crossing(tmp_path):
 
 # wake
 
-PD_OFF = 20e-9
+PD_OFF = 5e-9
+GAP = 260e-9
+PULSES = (3e-9, 5e-9, 10e-9, 14e-9, 20e-9)
+WAKE_STEP = 50e-12
+CASES = ["long", "pulse3", "pulse5", "pulse10", "pulse14", "pulse20"]
 FULL = output_level(63)
 
 
@@ -528,12 +532,35 @@ def wake_before(level=FULL, end=40e-9, swap=False, pd_high=False):
     return add_outputs(columns, np.full(len(time), level), swap)
 
 
-def wake_record(tau, delay=2e-9, swap=False, end=PD_OFF + 300e-9):
-    """PD high from the start and released at PD_OFF; the output rises from zero."""
-    time = np.arange(0.0, end, 50e-12)
-    switches = [(PD_OFF + delay, FULL, tau, None)]
-    columns = {"time": time, "pd": ramp(time, VDDD, [(PD_OFF, 0.0)], 1e-9)}
-    return add_outputs(columns, settling(time, 0.0, switches), swap)
+def wake_edges(pulses=PULSES, gap=GAP):
+    asserted, released = [], [PD_OFF]
+    for width in pulses:
+        asserted.append(released[-1] + gap)
+        released.append(asserted[-1] + width)
+    return asserted, released
+
+
+def wake_record(taus=None, delay=2e-9, swap=False, tail=300e-9, pulses=PULSES, gap=GAP, bumps=()):
+    """PD high from the start and released at PD_OFF, then a pulse of each width gap after
+    the previous release. The output falls to zero in each pulse and rises from zero delay
+    after each release with that case's tau. bumps are (case, time after its release,
+    height in LSB), each decaying in 3 ns."""
+    asserted, released = wake_edges(pulses, gap)
+    taus = taus or [2e-9] * len(released)
+    time = np.arange(0.0, released[-1] + tail, WAKE_STEP)
+    changes = [(released[0], 0.0)]
+    switches = [(released[0] + delay, FULL, taus[0], -FULL)]
+    for index, (start, stop) in enumerate(zip(asserted, released[1:]), 1):
+        changes += [(start, VDDD), (stop, 0.0)]
+        switches += [(start, 0.0, 0.2e-9, None), (stop + delay, FULL, taus[index], -FULL)]
+
+    vdiff = settling(time, 0.0, switches)
+    # each bump starts on a sample, so that its peak is in the record
+    for case, at, height in bumps:
+        start = round((released[case] + at) / WAKE_STEP) * WAKE_STEP
+        vdiff += echo(time, start, height * LSB, 3e-9)
+    columns = {"time": time, "pd": ramp(time, VDDD, changes, 1e-9)}
+    return add_outputs(columns, vdiff, swap)
 
 
 def write_wake(folder, record, before=None):
@@ -541,114 +568,179 @@ def write_wake(folder, record, before=None):
     write_wrdata(folder / "wake.dat", record)
 
 
-def test_wake_known_time(tmp_path):
-    write_wake(tmp_path, wake_record(25e-9))
+def rise_time(tau, delay=2e-9):
+    return (delay + tau * math.log(63)) * 1e9
+
+
+@pytest.mark.parametrize("taus", [
+    [30e-9, 10e-9, 20e-9, 5e-9, 15e-9, 8e-9],
+    [10e-9, 5e-9, 8e-9, 30e-9, 15e-9, 20e-9],
+])
+def test_wake_known_times(tmp_path, taus):
+    write_wake(tmp_path, wake_record(taus))
     found = figures(run_cli("wake", tmp_path))
-    assert found["t_wake_ns"] == pytest.approx(2 + 25 * math.log(63), abs=1e-3)
+    for case, tau in zip(CASES, taus):
+        assert found[f"t_wake_{case}_ns"] == pytest.approx(rise_time(tau), abs=1e-3)
+    assert found["t_wake_ns"] == pytest.approx(rise_time(30e-9), abs=1e-3)
     assert found["level_v"] == pytest.approx(FULL, rel=1e-6)
+
+
+def test_wake_figure_names(tmp_path):
+    write_wake(tmp_path, wake_record())
+    found = figures(run_cli("wake", tmp_path))
+    cases = {f"{figure}_{case}_{unit}" for case in CASES for figure, unit in [("t_wake", "ns"), ("overshoot", "lsb")]}
+    assert set(found) == cases | {"t_wake_ns", "overshoot_lsb", "level_v"}
 
 
 def test_wake_reference_is_the_level_before(tmp_path):
     # a level 2 LSB above the settled output is never reached: the record fails,
     # so the reference is taken from the record before power-down, not the end
-    write_wake(tmp_path, wake_record(25e-9), wake_before(level=FULL + 2 * 2 * FULL / 63))
-    assert_fails(run_cli("wake", tmp_path), "end of the record")
+    write_wake(tmp_path, wake_record(), wake_before(level=FULL + 2 * LSB))
+    assert_fails(run_cli("wake", tmp_path), "end of the long case")
 
 
-def test_wake_late_excursion(tmp_path):
-    columns = wake_record(10e-9)
-    bump = echo(columns["time"], PD_OFF + 200e-9, 2 * 2 * FULL / 63, 3e-9)
-    columns["outp"] += bump / 2
-    columns["outn"] -= bump / 2
-    write_wake(tmp_path, columns)
+@pytest.mark.parametrize("case", [0, 2, 5])
+def test_wake_late_excursion(tmp_path, case):
+    write_wake(tmp_path, wake_record(bumps=[(case, 200e-9, 2.0)]))
     found = figures(run_cli("wake", tmp_path))
+    assert found[f"t_wake_{CASES[case]}_ns"] == pytest.approx(200 + 3 * math.log(4), abs=1e-3)
     assert found["t_wake_ns"] == pytest.approx(200 + 3 * math.log(4), abs=1e-3)
+    others = [found[f"t_wake_{name}_ns"] for name in CASES if name != CASES[case]]
+    assert others == pytest.approx([rise_time(2e-9)] * 5, abs=1e-3)
 
 
-def wake_with_bumps(bumps, tau=2e-9):
-    """A fast wake-up with excursions of the given heights in LSB, each at its time
-    after the release, decaying in 3 ns."""
-    columns = wake_record(tau)
-    for at, height in bumps:
-        bump = echo(columns["time"], PD_OFF + at, height * 2 * FULL / 63, 3e-9)
-        columns["outp"] += bump / 2
-        columns["outn"] -= bump / 2
-    return columns
-
-
-def test_wake_overshoot_known(tmp_path):
-    write_wake(tmp_path, wake_with_bumps([(100e-9, 3.0)]))
+@pytest.mark.parametrize("bumps, worst", [
+    ([(0, 100e-9, 2.0), (1, 45e-9, 9.4), (3, 60e-9, 7.2)], 9.4),
+    ([(0, 100e-9, 9.4), (1, 45e-9, 2.0), (3, 60e-9, 7.2)], 9.4),
+    ([(0, 100e-9, 0.7), (4, 30e-9, 1.2), (5, 80e-9, 0.8)], 1.2),
+])
+def test_wake_overshoot_per_case(tmp_path, bumps, worst):
+    write_wake(tmp_path, wake_record(bumps=bumps))
     found = figures(run_cli("wake", tmp_path))
-    assert found["overshoot_lsb"] == pytest.approx(3.0, abs=0.01)
+    heights = dict.fromkeys(CASES, 0.0)
+    for case, at, height in bumps:
+        heights[CASES[case]] = height
+        exit_time = at * 1e9 + 3 * math.log(2 * height)
+        assert found[f"t_wake_{CASES[case]}_ns"] == pytest.approx(exit_time, abs=1e-3)
+    for case in CASES:
+        assert found[f"overshoot_{case}_lsb"] == pytest.approx(heights[case], abs=0.01)
+    assert found["overshoot_lsb"] == pytest.approx(worst, abs=0.01)
+
+
+def test_wake_worst_time_and_overshoot_apart(tmp_path):
+    # the pulse case overshoots most and the long case settles last
+    taus = [30e-9] + [2e-9] * 5
+    write_wake(tmp_path, wake_record(taus, bumps=[(2, 40e-9, 6.0)]))
+    found = figures(run_cli("wake", tmp_path))
+    assert found["t_wake_ns"] == pytest.approx(rise_time(30e-9), abs=1e-3)
+    assert found["overshoot_lsb"] == pytest.approx(6.0, abs=0.01)
+    assert found["overshoot_long_lsb"] == 0.0
 
 
 def test_wake_no_overshoot_from_below(tmp_path):
-    write_wake(tmp_path, wake_record(25e-9))
+    write_wake(tmp_path, wake_record([25e-9] * 6))
     found = figures(run_cli("wake", tmp_path))
     assert found["overshoot_lsb"] == 0.0
 
 
 def test_wake_dip_is_no_overshoot(tmp_path):
     # an excursion below the level is not an overshoot, whatever its size
-    write_wake(tmp_path, wake_with_bumps([(100e-9, -3.0)]))
+    write_wake(tmp_path, wake_record(bumps=[(0, 100e-9, -3.0), (3, 100e-9, -3.0)]))
     found = figures(run_cli("wake", tmp_path))
     assert found["overshoot_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("heights", [(2.0, 5.0), (5.0, 2.0)])
 def test_wake_overshoot_largest_of_two(tmp_path, heights):
-    write_wake(tmp_path, wake_with_bumps([(60e-9, heights[0]), (150e-9, heights[1])]))
+    write_wake(tmp_path, wake_record(bumps=[(1, 60e-9, heights[0]), (1, 150e-9, heights[1])]))
     found = figures(run_cli("wake", tmp_path))
-    assert found["overshoot_lsb"] == pytest.approx(5.0, abs=0.01)
+    assert found["overshoot_pulse3_lsb"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_wake_record_stopped_early(tmp_path):
-    # settled by 90 ns, but the record stops 200 ns after the release
-    write_wake(tmp_path, wake_record(10e-9, end=PD_OFF + 200e-9))
-    assert_fails(run_cli("wake", tmp_path), "short of 250 ns")
+    # settled by 90 ns, but the record stops 200 ns after the last release
+    write_wake(tmp_path, wake_record([10e-9] * 6, tail=200e-9))
+    assert_fails(run_cli("wake", tmp_path), "of record after the pulse20 release, short of 250 ns")
 
 
-def test_wake_never_settles(tmp_path):
-    write_wake(tmp_path, wake_record(1e-6))
-    assert_fails(run_cli("wake", tmp_path), "end of the record")
+def test_wake_pulse_too_soon(tmp_path):
+    write_wake(tmp_path, wake_record(gap=240e-9))
+    assert_fails(run_cli("wake", tmp_path), "after the long release, short of 250 ns")
+
+
+@pytest.mark.parametrize("case", [0, 3])
+def test_wake_never_settles(tmp_path, case):
+    taus = [2e-9] * len(CASES)
+    taus[case] = 1e-6
+    write_wake(tmp_path, wake_record(taus))
+    assert_fails(run_cli("wake", tmp_path), f"end of the {CASES[case]} case")
 
 
 def test_wake_swapped_outputs(tmp_path):
-    write_wake(tmp_path, wake_record(25e-9, swap=True), wake_before(swap=True))
+    write_wake(tmp_path, wake_record(swap=True), wake_before(swap=True))
     assert_fails(run_cli("wake", tmp_path), "positive")
 
 
+@pytest.mark.parametrize("pulses", [
+    PULSES[:2] + PULSES[3:],
+    PULSES[1:],
+    PULSES[:-1],
+    PULSES + (20e-9,),
+])
+def test_wake_pulse_count(tmp_path, pulses):
+    write_wake(tmp_path, wake_record(pulses=pulses))
+    assert_fails(run_cli("wake", tmp_path), "where 6 and 5 are expected")
+
+
+@pytest.mark.parametrize("pulses, found, expected", [
+    ((5e-9, 3e-9, 10e-9, 14e-9, 20e-9), "5.000", "3"),
+    ((3e-9, 5e-9, 20e-9, 14e-9, 10e-9), "20.000", "10"),
+    ((3e-9, 5e-9, 10e-9, 14e-9, 40e-9), "40.000", "20"),
+])
+def test_wake_pulse_widths(tmp_path, pulses, found, expected):
+    write_wake(tmp_path, wake_record(pulses=pulses))
+    assert_fails(run_cli("wake", tmp_path), f"pd pulse of {found} ns where {expected} ns is expected")
+
+
+def test_wake_last_pulse_not_released(tmp_path):
+    columns = wake_record()
+    asserted, _ = wake_edges()
+    columns["pd"] = np.where(columns["time"] > asserted[-1], VDDD, columns["pd"])
+    write_wake(tmp_path, columns)
+    assert_fails(run_cli("wake", tmp_path), "pd released 5 times and asserted 5 times")
+
+
 def test_wake_never_released(tmp_path):
-    columns = wake_record(25e-9)
+    columns = wake_record()
     columns["pd"] = np.where(columns["time"] < 1e-9, 0.0, VDDD)
     write_wake(tmp_path, columns)
     assert_fails(run_cli("wake", tmp_path), "not asserted at the start")
 
 
 def test_wake_pd_held_high(tmp_path):
-    columns = wake_record(25e-9)
+    columns = wake_record()
     columns["pd"] = np.full(len(columns["time"]), VDDD)
     write_wake(tmp_path, columns)
     assert_fails(run_cli("wake", tmp_path), "never released")
 
 
 def test_wake_pd_high_before(tmp_path):
-    write_wake(tmp_path, wake_record(25e-9), wake_before(pd_high=True))
+    write_wake(tmp_path, wake_record(), wake_before(pd_high=True))
     assert_fails(run_cli("wake", tmp_path), "pd is high in the record before")
 
 
 def test_wake_short_record_before(tmp_path):
-    write_wake(tmp_path, wake_record(25e-9), wake_before(end=3e-9))
+    write_wake(tmp_path, wake_record(), wake_before(end=3e-9))
     assert_fails(run_cli("wake", tmp_path), "less than 4 ns")
 
 
 def test_wake_missing_record_before(tmp_path):
-    write_wrdata(tmp_path / "wake.dat", wake_record(25e-9))
+    write_wrdata(tmp_path / "wake.dat", wake_record())
     assert_fails(run_cli("wake", tmp_path), "wake_before.dat")
 
 
 def test_wake_missing_column(tmp_path):
-    columns = wake_record(25e-9)
+    columns = wake_record()
     del columns["pd"]
     write_wake(tmp_path, columns)
     assert_fails(run_cli("wake", tmp_path), "no column pd")

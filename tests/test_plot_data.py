@@ -243,8 +243,8 @@ def wake_time(tau, delay=2e-9):
 
 def write_wake(run, corner, temperature, tau, overshoot=0.0):
     folder = run / "dac" / "spec" / "wake" / f"{corner}_temp_{temperature}"
-    bench_folder(folder, {"t_wake_ns": wake_time(tau) * 1e9, "overshoot_lsb": overshoot})
-    records.write_wake(folder, records.wake_record(tau))
+    bench_folder(folder, {"t_wake_long_ns": wake_time(tau) * 1e9, "overshoot_long_lsb": overshoot})
+    records.write_wake(folder, records.wake_record([tau] * len(records.CASES)))
     return folder
 
 
@@ -285,15 +285,16 @@ def test_wake_missing_temperature(tmp_path):
 
 def test_wake_never_settles(tmp_path):
     folder = write_wake(tmp_path, "tt", -40, 25e-9)
-    records.write_wake(folder, records.wake_record(25e-9), records.wake_before(level=records.FULL * 1.1))
-    with pytest.raises(plot_data.PlotDataError, match="end of the record"):
+    records.write_wake(folder, records.wake_record([25e-9] * len(records.CASES)),
+                       records.wake_before(level=records.FULL * 1.1))
+    with pytest.raises(plot_data.PlotDataError, match="end of the long case"):
         plot_data.wake_runs(tmp_path, corners=["tt"], temperatures=[-40])
 
 
 def test_wake_disagrees_with_printed(tmp_path):
     folder = write_wake(tmp_path, "tt", -40, 25e-9)
-    (folder / "post.log").write_text("t_wake_ns = 50.0\novershoot_lsb = 0.0\n")
-    with pytest.raises(plot_data.PlotDataError, match="t_wake_ns = 50"):
+    (folder / "post.log").write_text("t_wake_long_ns = 50.0\novershoot_long_lsb = 0.0\n")
+    with pytest.raises(plot_data.PlotDataError, match="t_wake_long_ns = 50"):
         plot_data.wake_runs(tmp_path, corners=["tt"], temperatures=[-40])
 
 

@@ -9,9 +9,12 @@ BITS = 6
 TOP_CODE = 2**BITS - 1
 SAMPLE_LEAD = 20e-12
 WAKE_REFERENCE = 4e-9
-# the wake record must reach the specification's 250 ns past the release, so that a
-# run that stopped early cannot hide a late exit from the band
+# the wake record must reach the specification's 250 ns past every release, so that a
+# run that stopped early or a pulse that came too soon cannot hide a late exit from the band
 WAKE_SPAN = 250e-9
+# the wake deck's power-down pulses, in order
+WAKE_PULSES = (3e-9, 5e-9, 10e-9, 14e-9, 20e-9)
+WAKE_PULSE_TOLERANCE = 0.2e-9
 MIDSCALE_UP = (31, 32)
 MIDSCALE_DOWN = (32, 31)
 MAJOR_CARRY = 31
@@ -327,16 +330,36 @@ def settle_figures(table):
     }
 
 
+def wake_case(time, vdiff, start, stop, full, name):
+    """Wake-up time and overshoot of one release at start, read up to stop, against the
+    level full and its 0.5 LSB band."""
+    lsb = 2 * full / TOP_CODE
+    band = 0.5 * lsb
+    if stop - start < WAKE_SPAN:
+        raise MeasureError(f"{(stop - start) * 1e9:.1f} ns of record after the {name} release, "
+                           f"short of {WAKE_SPAN * 1e9:g} ns")
+    case_time, case = window(time, vdiff, start, stop)
+    if abs(case[-1] - full) > band:
+        raise MeasureError(f"output not within 0.5 LSB at the end of the {name} case")
+    exit_time = last_exit(case_time, case, full, band)
+
+    # overshoot is counted in the direction of the level, so an output that only
+    # approaches from zero has none
+    overshoot = max(0.0, float(np.max(case) - full)) / lsb
+    return 0.0 if exit_time is None else exit_time - start, overshoot
+
+
 def wake_figures(before, table):
-    """Wake-up time from PD's fall in the wake record, against the mean output over the
-    last WAKE_REFERENCE of the record before power-down."""
+    """Wake-up time and overshoot after the long power-down at the start of the wake record
+    and after each of the short pulses that follow it, against the mean output over the
+    last WAKE_REFERENCE of the record before power-down. The row figures are the worst
+    over all cases."""
     time_before = time_column(before)
     if time_before[-1] - time_before[0] < WAKE_REFERENCE:
         raise MeasureError(f"{before.path}: less than 4 ns of record before power-down")
     full = time_mean(time_before, differential(before), time_before[-1] - WAKE_REFERENCE, time_before[-1])
     if full <= 0:
         raise MeasureError(f"{before.path}: output before power-down is {full:.4e} V, it must be positive")
-    band = 0.5 * (2 * full / TOP_CODE)
 
     time = time_column(table)
     vdiff = differential(table)
@@ -346,28 +369,34 @@ def wake_figures(before, table):
         raise MeasureError(f"{before.path}: pd is high in the record before power-down")
     if pd[0] <= level:
         raise MeasureError(f"{table.path}: pd is not asserted at the start of the record")
+
+    # pd starts high, so its crossings alternate from a release, and a record with every
+    # pulse released holds one release more than assertions
     released = crossings(time, pd, level, "fall")
+    asserted = crossings(time, pd, level, "rise")
     if len(released) == 0:
         raise MeasureError(f"{table.path}: pd is never released")
-    t_fall = released[0]
-    if time[-1] - t_fall < WAKE_SPAN:
-        raise MeasureError(f"{table.path}: the record ends {(time[-1] - t_fall) * 1e9:.1f} ns after "
-                           f"the release, short of {WAKE_SPAN * 1e9:g} ns")
+    if len(released) != len(WAKE_PULSES) + 1 or len(asserted) != len(WAKE_PULSES):
+        raise MeasureError(f"{table.path}: pd released {len(released)} times and asserted {len(asserted)} "
+                           f"times after the start, where {len(WAKE_PULSES) + 1} and {len(WAKE_PULSES)} are expected")
+    for width, expected in zip(released[1:] - asserted, WAKE_PULSES):
+        if abs(width - expected) > WAKE_PULSE_TOLERANCE:
+            raise MeasureError(f"{table.path}: pd pulse of {width * 1e9:.3f} ns where "
+                               f"{expected * 1e9:g} ns is expected")
 
-    if abs(vdiff[-1] - full) > band:
-        raise MeasureError(f"{table.path}: output not within 0.5 LSB at the end of the record")
-    after_time, after = window(time, vdiff, t_fall, time[-1])
-    exit_time = last_exit(after_time, after, full, band)
-
-    # overshoot is counted in the direction of the level, so an output that only
-    # approaches from zero has none
-    lsb = 2 * full / TOP_CODE
-    overshoot = max(0.0, float(np.max(after) - full)) / lsb
-    return {
-        "t_wake_ns": 0.0 if exit_time is None else (exit_time - t_fall) * 1e9,
-        "overshoot_lsb": overshoot,
-        "level_v": full,
-    }
+    names = ["long"] + [f"pulse{width * 1e9:g}" for width in WAKE_PULSES]
+    stops = np.append(asserted, time[-1])
+    figures = {"t_wake_ns": 0.0, "overshoot_lsb": 0.0, "level_v": full}
+    for name, start, stop in zip(names, released, stops):
+        try:
+            wake, overshoot = wake_case(time, vdiff, start, stop, full, name)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: {error}") from None
+        figures[f"t_wake_{name}_ns"] = wake * 1e9
+        figures[f"overshoot_{name}_lsb"] = overshoot
+        figures["t_wake_ns"] = max(figures["t_wake_ns"], wake * 1e9)
+        figures["overshoot_lsb"] = max(figures["overshoot_lsb"], overshoot)
+    return figures
 
 
 # command line
