@@ -55,7 +55,7 @@ clean:
 # records the tree's state before and after its runs, because the benches can
 # change while they run
 CROSSED         := corners/crossed.toml
-CROSSED_BENCHES := pdcur lin settle func wake hdrm
+CROSSED_BENCHES := pdcur lin settle func wake hdrm iref
 CROSSED_VALUES  := $(CROSSED_BENCHES:%=build/crossed/%/spec/values.csv)
 TRACKED         := spice xschem benches
 
