@@ -1,6 +1,8 @@
 CELLS    := dac_unit dac_bias dac_latch dac_driver dac_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI  := $(patsubst %,build/stim/%.inc,func settle power hdrm lin agree sfdr)
+EXTRACTED := build/netlist/dac_array_extracted.spice
+LVNODES  := build/stim/lvsave.inc build/stim/lvnodes.inc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/dac.toml
 XSCHEM    = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
@@ -29,11 +31,17 @@ test: netlist extracted
 	@echo "ngspice time per bench and corner:"
 	@python3 benches/runtimes.py build/signoff/dac_array build/signoff/dac
 
-netlist: $(NETLISTS) $(STIMULI)
+netlist: $(NETLISTS) $(STIMULI) $(if $(wildcard $(EXTRACTED)),$(LVNODES))
 
 build/stim/%.inc: benches/stimulus.py
 	@mkdir -p build/stim
 	python3 benches/stimulus.py $* $@
+
+# hdrm's save lines and node pairs of every lv device, from the netlists that it
+# simulates with the array extracted; made again by make extracted, and by make
+# netlist once the extracted array exists
+$(LVNODES) &: benches/lvnodes.py benches/frame.inc $(wildcard spice/*.spice) $(NETLISTS) $(EXTRACTED)
+	python3 benches/lvnodes.py benches/frame.inc xdut $(LVNODES) --cell $(EXTRACTED)
 
 # the leaf is netlisted alone first, which must be clean; the wrapper around its
 # symbol then gives the .subckt line with port order and parameters, and exits 10
@@ -107,6 +115,7 @@ extracted: gds
 	signoff extract layout/extract.toml dac_array
 	python3 layout/extracted.py build/extracted/dac_array.spice build/netlist/dac_array_extracted.spice
 	python3 layout/coupling.py build/netlist/dac_array_extracted.spice
+	$(MAKE) --no-print-directory $(LVNODES)
 
 # long model records, outside CI: the linearity yield from the unit sigma measured in
 # the array by lin's mismatch samples at each corner, with the mismatch bench's separate

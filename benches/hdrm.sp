@@ -1,15 +1,18 @@
-hdrm: switch headroom over codes 0, 63 and toggling, then lv device stress in power-down and at static codes
+hdrm: switch headroom over codes 0, 63 and toggling, then lv device stress in power-down, at its release and at static codes
 .include frame.inc
 .include ../build/stim/hdrm.inc
 
 * PD and VDDD switched by parameters: the code pattern's run has PD low and
 * VDDD present; the power-down points have PD high, with VDDD present and absent,
-* as when the logic supply is removed during power-down
+* as when the logic supply is removed during power-down. The moving run releases PD
+* at move_end, with the clock and codes still running, and goes on to release_end
 .param pd_held=0 vddd_on=1
-vpd pd_src 0 {vdd * pd_held}
+.param release_end={move_end + 40e-9}
+vpd pd_src 0 pwl(0 {vdd * pd_held} {move_end} {vdd * pd_held} {move_end + 50e-12} {vdd * pd_held * (1 - moving)})
 vddd vddd_src 0 {vddd * vddd_on}
 .tran 10p {stim_end} 0 200p
 .csparam move_end={move_end}
+.csparam release_end={release_end}
 
 * latch state for the operating points, code 0 as the code pattern starts or 63 with
 * code_hi; the clock is low, so the slave holds and its state would be left to the solver
@@ -28,20 +31,17 @@ vddd vddd_src 0 {vddd * vddd_on}
 .control
 set num_threads=1
 
-* nodes of every unit, bit, driver and the bias branches; unit nodes carry the
-* extracted array's flat names (xb5_0_e for xb5_0/E), and each bit's sources share
-* one drain line (s5)
+* emitters and bases of every unit; unit nodes carry the extracted array's flat
+* names (xb5_0_e for xb5_0/E)
 foreach bit 0 1 2 3 4 5
   let unit = 0
   while unit < 2^$bit
     save xdut.xcore.xarray.xb{$bit}_{$&unit}_e
     let unit = unit + 1
   end
-  save xdut.xcore.xarray.s$bit
-  save xdut.xcore.bp$bit xdut.xcore.bn$bit xdut.q$bit xdut.qb$bit
-  save xdut.xcore.xdrv{$bit}.d1 xdut.xcore.xdrv{$bit}.d2 xdut.xcore.xdrv{$bit}.cs
+  save xdut.xcore.bp$bit xdut.xcore.bn$bit
 end
-save outp outn vddd xdut.xcore.sr xdut.xcore.xbias.nb
+save outp outn vddd
 
 * 1 nS from every node to VSS for the code pattern's operating point, which failed at
 * tt, 85 C, 1.89 V while the extracted switches ran with self-heating on; without it
@@ -75,16 +75,23 @@ print ve_min_v vce_max_v
 
 * lv stress points, all without the shunt, which would drain the nodes that float:
 * power-down at rest with VDDD present and absent (vlv_max_v), power-down with the
-* clock and codes 0 and 63 moving (vlv_moving_v) and active mode at codes 0 and 63
-* (vlv_active_v). The rest points are the operating points with PD high, the state a
-* long power-down ends in, and the moving run starts from the same state. Each reset
-* below drops the options set before it, the shunt included, so every point runs with
-* the defaults unless it sets its own. Results pass between the points as variables
+* clock and codes 0 and 63 moving (vlv_moving_v), the 40 ns after PD is released at
+* the end of that run with the clock and codes still moving (vlv_release_v) and
+* active mode at codes 0 and 63 (vlv_active_v). The rest points are the operating
+* points with PD high, the state a long power-down ends in, and the moving run starts
+* from the same state. Each reset below drops the options set before it, the shunt
+* included, so every point runs with the defaults unless it sets its own. Results
+* pass between the points as variables
 define larger(a, b) (a + b + abs(a - b)) / 2
 set vlv_max = 0
 set vlv_moving = 0
+set vlv_release = 0
 set vlv_active = 0
 set vbe_rev_max = 0
+
+* every node of an lv device, written by benches/lvnodes.py from the netlists simulated
+.include ../build/stim/lvsave.inc
+
 foreach point rest_vddd moving rest_no_vddd code_0 code_63
   strcmp moving $point moving
   strcmp active $point code_0
@@ -117,11 +124,13 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
   * reltol 1e-4 it stopped with a step too small in an array HBT at tt, 85 C, 1.71 V
   if $moving = 0
     option method=gear reltol=1e-4 trtol=40
-    tran 10p $&move_end 0 500p
-    if time[length(time) - 1] < move_end * 0.999
+    tran 10p $&release_end 0 500p
+    if time[length(time) - 1] < release_end * 0.999
       echo "$point: the run stopped early"
       quit 1
     end
+    let window = time le move_end
+    let release = time ge move_end
   else
     op
     * should the operating point make no plot of its own, an earlier transient plot,
@@ -131,44 +140,37 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
       echo "$point: no operating point"
       quit 1
     end
+    let window = 1
+    let release = 0
   end
 
-  * the largest lv device voltage over every node an lv device touches outside the
-  * latches, against VSS: unit sources (each bit's drain line), driver pairs (d1, d2,
-  * cs), reference and mirror sources (sr, nb); latches see VDDD, and the dummy
-  * sources have every terminal at VSS. The driver pairs' gates
-  * move, and a drain kicked under VSS would hide its gate-drain voltage from a reading
-  * against VSS, so each pair is also read terminal to terminal
-  let vlv = vecmax(v(vddd))
-  foreach bit 0 1 2 3 4 5
-    let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xarray.s$bit))))
-    let source = v(xdut.xcore.xdrv{$bit}.cs)
-    let vlv = larger(vlv, vecmax(abs(source)))
-    foreach side 1 2
-      if $side = 1
-        let gate = v(xdut.q$bit)
-      else
-        let gate = v(xdut.qb$bit)
-      end
-      let drain = v(xdut.xcore.xdrv{$bit}.d{$side})
-      let vlv = larger(vlv, vecmax(abs(drain)))
-      let vlv = larger(vlv, vecmax(abs(drain - source)))
-      let vlv = larger(vlv, vecmax(abs(drain - gate)))
-      let vlv = larger(vlv, vecmax(abs(gate - source)))
-    end
+  * every terminal pair of every lv device, against each other and the bulk
+  let lv_window = -1
+  let lv_release = -1
+  set lv_window_at = none
+  set lv_release_at = none
+.include ../build/stim/lvnodes.inc
+  if lv_window < 0
+    echo "$point: no lv pair was read"
+    quit 1
   end
-  let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.sr))))
-  let vlv = larger(vlv, vecmax(abs(v(xdut.xcore.xbias.nb))))
+  let vlv = lv_window
+  echo "$point: vlv $&vlv across $lv_window_at"
 
   if $moving = 0
+    if lv_release < 0
+      echo "$point: nothing was read after the release"
+      quit 1
+    end
     let vlv_moving_v = larger(vlv, $vlv_moving)
     set vlv_moving = "$&vlv_moving_v"
-    echo "$point: vlv $&vlv"
+    let vlv_release_v = larger(lv_release, $vlv_release)
+    set vlv_release = "$&vlv_release_v"
+    echo "$point: after the release, vlv $&lv_release across $lv_release_at"
   end
   if $active = 0 | $code_hi = 0
     let vlv_active_v = larger(vlv, $vlv_active)
     set vlv_active = "$&vlv_active_v"
-    echo "$point: vlv $&vlv"
   end
 
   * HBT reverse bias at the rest points; a forward-biased junction counts as none, so
@@ -184,7 +186,7 @@ foreach point rest_vddd moving rest_no_vddd code_0 code_63
         let unit = unit + 1
       end
     end
-    echo "$point: vlv $&vlv, vbe_rev $&vbe_rev"
+    echo "$point: vbe_rev $&vbe_rev"
     let vlv_max_v = larger(vlv, $vlv_max)
     set vlv_max = "$&vlv_max_v"
     let vbe_rev_max_v = larger(vbe_rev, $vbe_rev_max)
@@ -194,8 +196,9 @@ end
 let vlv_max_v = $vlv_max
 let vbe_rev_max_v = $vbe_rev_max
 let vlv_moving_v = $vlv_moving
+let vlv_release_v = $vlv_release
 let vlv_active_v = $vlv_active
-print vlv_max_v vbe_rev_max_v vlv_moving_v vlv_active_v
+print vlv_max_v vbe_rev_max_v vlv_moving_v vlv_release_v vlv_active_v
 rusage
 .endc
 .end
