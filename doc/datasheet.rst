@@ -222,11 +222,22 @@ figures.
      - -40 to 85 C
      -
      - hdrm and wake at both ends of every corner
-   * - largest voltage across an sg13_lv device, every mode
+   * - largest voltage across an sg13_lv device, power-down with the clock held, VDDD
+       present or absent, and active at static codes
      - 1.32 V
-     - 1.65 V (lv_stress rows)
-     - hdrm, power-down with VDDD present and absent, with clock and codes moving, and
-       active at static codes, CI run of 5a3b061
+     - 1.65 V (lv_stress, lv_stress_active)
+     - hdrm, every terminal pair of every lv device, at commit 621b9cf (``signoff sim
+       signoff/dac.toml hdrm --corner fast_hot``)
+   * - largest voltage across an sg13_lv device, power-down with the clock and codes
+       moving
+     - 1.576 V (inside the flip-flops, fast_hot, -40 C)
+     - 1.65 V (lv_stress_moving)
+     - hdrm, as above
+   * - largest voltage across an sg13_lv device, 40 ns after the release of PD with the
+       clock and codes moving
+     - 1.576 V (inside the flip-flops, fast_hot, -40 C)
+     - 1.65 V (lv_stress_release)
+     - hdrm, as above
    * - largest Vce of a switch
      - 1.068 V
      - 1.4 V (vce_max)
@@ -626,8 +637,10 @@ Power-down and wake-up
 PD is a VDDA-level input and needs no VDDD. While PD is high, IREF is opened by an hv PMOS
 pass device, the bias lines VBN, VCAS, VBD and VCG are pulled to VSS, and every branch
 stops, so the bases rise to VDDA and no current flows in the array, the drivers or the
-bias. The flip-flops stay on VDDD and keep their code while the clock is held; the clock
-and codes may also keep running, and no lv device then exceeds 1.32 V (lv_stress_moving).
+bias. The flip-flops stay on VDDD and keep their code while the clock is held. The clock
+and codes may also keep running, and the flip-flops then see what they see in operation,
+up to 1.576 V across an lv device at fast_hot, -40 C, against the 1.65 V limit
+(lv_stress_moving, and lv_stress_release for the 40 ns after the release of PD).
 With VDDD absent the flip-flops lose their code, and it is undefined until the first
 rising edge of CLK after VDDD returns (the return of VDDD was not simulated).
 
@@ -834,6 +847,10 @@ Known limits
        counts them as ties and passes.
      - farthest cascode about 103 um from its tie
      - ``layout/dac_array.py``, read from the script's geometry
+   * - While the clock runs, the middle nodes of the flip-flops' clocked stacks are
+       lifted past VDDD or under VSS, so their thin-oxide devices see more than VDDD.
+     - 1.576 V at fast_hot, -40 C, 1.518 V at 85 C, against the 1.65 V limit
+     - hdrm at commit 621b9cf (lv_stress_moving, lv_stress_release)
    * - Only 250 MS/s with a 50 % clock was simulated, and no supply ramp, no VDDA absent
        with VDDD present, and no ESD or latch-up case.
      -

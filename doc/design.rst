@@ -69,6 +69,21 @@ current alone and reaches its level from below, so the output does not overshoot
 carries three copies of the mirror current, so it settles ahead of VBN, and it sits 0.36 V
 of rppd above VSS, clear of the 3/3 um source's knee at 85 C.
 
+The flip-flop's slave is a pair of clocked inverters held by clocked keepers while CLK is
+low. Each is a stack of a data device and a clock device, and the node between the two
+floats while the clock device is off. A data device that turns off then carries that node
+past VDDD or under VSS until the drain junction clamps it, so the thin-oxide devices of
+the flip-flop see more than VDDD whenever the clock runs, in operation and in power-down
+alike. Across every terminal pair of every lv device, hdrm reads up to 1.576 V at
+fast_hot, -40 C, 1.518 V at fast_hot, 85 C, 1.504 V at tt, -40 C, and 1.402 V at
+slow_cold, -40 C (``signoff sim signoff/dac.toml hdrm --corner fast_hot``, and ``--corner
+slow_cold,tt --at vdd=1.89 --at temp=-40 --samples 0``, at commit 621b9cf). The largest is
+across the keeper's clock device MHP2, from its middle node H1 to SB. With the clock held
+or at static codes every node of the flip-flop sits at a rail. The rows hold these figures
+to the 1.65 V limit, and 1.32 V is met only at rest and at static codes. Two other orders
+of the stacks did not remove the lift and each slowed an edge (failure record, lv stress
+inside the flip-flops read as VDDD).
+
 Array layout
 ------------
 

@@ -725,3 +725,89 @@ power-down charge, which the release window sends to VCAS, lifts VCAS to 1.24 V 
 the release against 0.84 V before. Restoring 250 fF on VCAS gave back 4.5 ns, and the
 remaining 10 ns are not attributed. These scratch runs were made on the working tree of
 5a3b061 and are not recorded further.
+
+lv stress inside the flip-flops read as VDDD
+--------------------------------------------
+
+The lv_stress rows read the lv nodes outside the flip-flops, against VSS and across the
+driver pairs, and took VDDD as the bound of every node inside the flip-flops. Read across
+every terminal pair, the flip-flops' devices see up to 1.576 V at fast_hot, -40 C, with
+VDDD at 1.32 V, whenever the clock runs, in power-down and after its release alike. Node
+nb of the bias cell, the drain of the lv source MB, rises at each release of PD (to 1.269
+V at fast_hot, -40 C, 1.89 V, in a scratch copy of hdrm's moving run that is not recorded
+further), and no row read it there.
+
+The slave's clocked inverters and its keepers are stacks of a data device and a clock
+device, and the node between the two floats while the clock device is off. When the data
+device then turns off, its channel charge and gate overlap carry that node past VDDD (K3,
+K5, H1, H3) or under VSS (K4, K6, H2, H4) until the drain junction clamps it, so the
+excursion is largest at -40 C. The master is transparent while CLK is low, so K3 and K5
+are lifted at each code change, and H1 and H3 at each rising edge that changes the slave.
+In a scratch copy of the six flip-flops at ff, -40 C, VDDD 1.32 V, K5 reached 1.614 V, K3
+1.604 V and H1 1.575 V, and K6 fell to -0.234 V. The largest voltage across a device is
+across the keeper's clock device MHP2, from H1 to SB, which holds the lifted node against
+the low output for half a period. At 85 C the input inverter's output DN, which falls
+0.2 V under VSS as D rises, sets the figure instead.
+
+``benches/lvnodes.py`` now finds every sg13_lv device under the macro's instance in the
+netlists that hdrm simulates (the bench frame, the levels above the leaves, the leaf
+netlists and the extracted array) and writes the save lines and node pairs that the deck
+includes. Every pair of terminals is read, bulk included, once for each distinct pair of
+nodes: 523 pairs over 143 nodes from 332 devices, of which the 40 dummy sources, with
+every terminal on VSS, are left out. The deck stops if any pair was not read. The moving
+run now releases PD at its end and runs on for 40 ns with the clock and codes moving, and
+the new row lv_stress_release reads that window. hdrm at commit 621b9cf (``signoff sim
+signoff/dac.toml hdrm --corner fast_hot`` and ``--corner slow_cold,tt --at vdd=1.89 --at
+temp=-40 --samples 0``) read:
+
+========================  =========  ============  =============  ============
+point                     vlv_max_v  vlv_moving_v  vlv_release_v  vlv_active_v
+========================  =========  ============  =============  ============
+fast_hot, -40 C, 1.71 V   1.320      1.5752        1.5757         1.320
+fast_hot, -40 C, 1.89 V   1.320      1.5753        1.5762         1.320
+fast_hot, 85 C, 1.71 V    1.320      1.5183        1.5183         1.320
+fast_hot, 85 C, 1.89 V    1.320      1.5183        1.5183         1.320
+slow_cold, -40 C, 1.89 V  1.080      1.4021        1.4021         1.1094
+tt, -40 C, 1.89 V         1.200      1.5039        1.5039         1.200
+========================  =========  ============  =============  ============
+
+The two mismatch samples at fast_hot, -40 C, 1.71 V read 1.5793 V and 1.5809 V after the
+release. At rest and at static codes the flip-flops' nodes sit at the rails, so VDDD sets
+the figure, except in active mode at slow_cold, where the drain of an off driver input
+device (bit 1's d2) sets it.
+
+The flip-flop was not changed. Two other orders of its stacks were tried in the scratch
+copy, with the clock edge at the flip-flop's pin and Q loaded by the driver pair's gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - flip-flop
+     - largest, tt (V)
+     - clock to Q, tt, Q rising and falling (ps)
+     - largest, ff, -40 C (V)
+   * - as drawn
+     - 1.451
+     - 164, 175
+     - 1.578
+   * - keepers with their clock devices at the rails
+     - 1.420
+     - 168, 179
+     - 1.559
+   * - slave and keepers with their clock devices at the rails, and the middle nodes
+       of both halves joined
+     - 1.382
+     - 144, 192
+     - 1.503
+
+Both slow an edge. The first leaves the slave's own stacks as they are, and the second
+moves the lift onto S itself, so neither removes it. The 1.32 V that the datasheet
+stated for every mode holds only at rest and at static codes, and the rows hold the
+1.65 V limit with 0.07 V to spare. These scratch runs were made on the working tree of
+621b9cf and are not recorded further.
+
+hdrm alone at fast_hot, -40 C, 1.89 V took 102 s before and 115 s after, with the eight
+cores shared with five to seven runs of other work, which also made an earlier pair of the
+same runs read 162 and 215 s. Run side by side, the moving run took 19,508 iterations and
+108 s for its 204 ns before and 23,457 iterations and 123 s with the release, which is
+most of the difference.
