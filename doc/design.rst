@@ -107,6 +107,21 @@ and 10.6 to 28.2 ns over the locked corners before the capacitor was precharged.
 A long hv PMOS from VDDA holds PD high when the pin is left open, so the macro rests in
 power-down. It draws 0.45 uA while PD is driven low (scratch operating point at tt, -40 C, 1.89 V).
 
+The flip-flop's slave is a pair of clocked inverters held by clocked keepers while CLK is
+low. Each is a stack of a data device and a clock device, and the node between the two
+floats while the clock device is off. A data device that turns off then carries that node
+past VDDD or under VSS until the drain junction clamps it, so the thin-oxide devices of
+the flip-flop see more than VDDD whenever the clock runs, in operation and in power-down
+alike. Across every terminal pair of every lv device, hdrm reads up to 1.576 V at
+fast_hot, -40 C, 1.518 V at fast_hot, 85 C, 1.504 V at tt, -40 C, and 1.402 V at
+slow_cold, -40 C (``signoff sim signoff/dac.toml hdrm --corner fast_hot``, and ``--corner
+slow_cold,tt --at vdd=1.89 --at temp=-40 --samples 0``, at commit 621b9cf). The largest is
+across the keeper's clock device MHP2, from its middle node H1 to SB. With the clock held
+or at static codes every node of the flip-flop sits at a rail. The rows hold these figures
+to the 1.65 V limit, and 1.32 V is met only at rest and at static codes. Two other orders
+of the stacks did not remove the lift and each slowed an edge (failure record, lv stress
+inside the flip-flops read as VDDD).
+
 Array layout
 ------------
 
