@@ -11,7 +11,10 @@ Their figures come from the CI run of 83f2541, with the array as a schematic, un
 case names another source. The drawn and modelled macro was run again at points that the
 locked corners do not combine, which added cases T1 to T5, and each of these cases names
 its runs. A reading of the first drawn array (commit a740081) added cases A1 to A5, and the
-array was drawn again for them at commit 5a3b061. Each finding below held for the design as reviewed, and the design carries the
+array was drawn again for them at commit 5a3b061. The mended wake-up and the array drawn
+again (commit f1b307b) were run at points that no bench combined, PD pulses of a few
+nanoseconds from operation, VDDA and the host's supply at opposite ends, every lv node
+saved with the clock and codes moving, which added cases U1 to U6. Each finding below held for the design as reviewed, and the design carries the
 fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
 the make target outside CI.
 
@@ -252,3 +255,51 @@ the make target outside CI.
        and searched for the bowl: worst INL 0.0039 LSB against 0.042 LSB for the same
        sites filled row by row.
      - make gds (the gradient table it prints)
+   * - U1
+     - PD held high for 3 to 14 ns from operation overshot the output by 7.2 to 9.4 LSB at
+       ss, 85 C, 8.5 LSB at ff, -40 C and up to 11.8 LSB at slow_cold. The release window's
+       capacitor had not charged, so the window stayed shut while VBN was partly discharged
+       and VCAS was at VSS.
+     - locked row fails at a point no bench ran
+     - A PMOS on the inverted PD charges the window's capacitor within a few ns of any
+       pulse, and the window's path has its wells on the pin side, so it conducts with the
+       pin at its operating level. The wake testbench follows the long power-down with
+       pulses of 3, 5, 10, 14 and 20 ns, and both wake rows read the worst release.
+     - wake and wake_overshoot at both temperature ends of every corner; make crossed
+   * - U2
+     - At ss, -40 C, VDDA 1.89 V and the host on 1.71 V the IREF pin sat at 1.375 V, above
+       the 1.35 V compliance that the datasheet asks of the host, from the body effect of
+       the pass device, whose well was on VDDA. No bench set the two supplies apart.
+     - interface condition broken
+     - The pass device's well is on IREF. The iref testbench reads the pin with VDDA and the
+       host's supply at opposite ends, and a project row holds it to 1.30 V.
+     - iref_pin (iref.v_pin_v) at both temperature ends of every corner; make crossed
+   * - U3
+     - 52 of the 63 cascodes lay more than 20 um from a contacted substrate tie (the
+       farthest 103 um). The HBT rings carry no contact, and the kit's LU.b passed only
+       because it counts uncontacted p+ as a tie.
+     - latch-up risk unseen by DRC
+     - Each HBT's ring carries a row of contacts under a Metal1 VSS line along every strip.
+       The layout script measures the largest distance from any n+ active to a contacted
+       tie on the written GDS: 3.61 um against 20 um.
+     - make gds (the distance it prints); drc and lvs of signoff/dac_array.toml
+   * - U5
+     - The release window was 10.6 ns wide at fast_hot and 28.2 ns at slow_cold against
+       the 15 to 25 ns in the documents. NB reached 1.317 V at every release at fast_hot,
+       which no row read. PD had no default level.
+     - documents wrong, check gap
+     - The documents give the measured width. A long hv PMOS pulls an open PD pin to
+       power-down. hdrm reads every lv node through the release of PD.
+     - lv_stress_release (hdrm.vlv_release_v) at every supply and temperature end
+   * - U6
+     - The transistor tone's spur beyond quantisation rose to -49.6 dBc at slow_cold with a
+       0.058 LSB warm-up error. Each code change kicked VBD by up to -34 mV and VCG by
+       +89/-33 mV, so every driver's edge depended on how many bits switched with it.
+     - dynamic floor
+     - Each driver takes VBD and VCG through a resistor of its own onto a MIM capacitor of
+       its own, and keep-alive sinks hold the cascodes' sources, whose creep tied each edge
+       to the bit's history. The tails were sized again from the extracted base-line loads
+       (base skew 3 to 7 ps), and their total from the tone, so the power is above its
+       2.9 mW target (failure record).
+     - make tone (kicks, spur beyond quantisation and warm-up error at every corner);
+       base_skew, settle_target and power_target
