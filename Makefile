@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 ARRAY    := signoff/dac_array.toml
-BENCHES  := func lin settle wake pdcur power hdrm noise mismatch agree sfdr
+BENCHES  := func lin settle wake pdcur power hdrm noise mismatch agree sfdr iref
 
 .PHONY: all netlist test clean
 

@@ -283,6 +283,19 @@ the make target outside CI.
        The layout script measures the largest distance from any n+ active to a contacted
        tie on the written GDS: 3.61 um against 20 um.
      - make gds (the distance it prints); drc and lvs of signoff/dac_array.toml
+   * - U4
+     - The lv stress rows took VDDD as the bound inside the flip-flops. A deck that saved
+       every lv node found their inner nodes at 1.505 V (85 C) and 1.60 V (-40 C) at
+       fast_hot with the clock and codes moving, against the 1.32 V in the datasheet.
+     - stress understated
+     - hdrm reads every lv device's terminal pairs, bulk included, from a list that
+       ``benches/lvnodes.py`` writes from the netlists it simulates (523 node pairs from
+       332 devices). The kicks come from the middle nodes of the flip-flop's clocked
+       stacks. Two other stack orders were tried and slowed an edge without removing them,
+       so the flip-flop is unchanged and the datasheet gives the measured figure (up to
+       1.58 V with the clock running, against the 1.65 V limit).
+     - lv_stress, lv_stress_moving, lv_stress_release and lv_stress_active at every supply
+       and temperature end
    * - U5
      - The release window was 10.6 ns wide at fast_hot and 28.2 ns at slow_cold against
        the 15 to 25 ns in the documents. NB reached 1.317 V at every release at fast_hot,

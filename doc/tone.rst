@@ -23,25 +23,25 @@ the model's.
      - model with noise (dBc)
      - ideal 6-bit (dBc)
    * - tt
-     - 46.00
+     - 46.04
      - 46.06
-     - -0.06
+     - -0.02
      - 48.828
      - 48.828
      - 46.09
      - 46.06
    * - slow_cold
-     - 46.06
+     - 46.01
+     - 46.05
+     - -0.03
+     - 48.828
+     - 48.828
      - 46.08
-     - -0.02
-     - 48.828
-     - 48.828
-     - 46.11
      - 46.06
    * - fast_hot
-     - 46.02
+     - 46.03
      - 46.06
-     - -0.04
+     - -0.03
      - 48.828
      - 48.828
      - 46.09
@@ -71,8 +71,10 @@ The window is checked as follows. The fundamental of the transistors is divided 
 model's, and its phase must stay near zero because both records start at the same
 clock edge (a window one period late turns it by -87 degrees, swapped outputs by 180).
 The warm-up column gives the largest difference between the last 4 warm-up periods and
-the same codes at the end of the record, in LSB of the model. The times are ngspice's
-elapsed time from each deck's log, with the three corners running at once.
+the same codes at the end of the record, in LSB of the model. The kick columns give the
+largest excursion of the drivers' bias lines VBD and VCG from their median over the
+record. The times are ngspice's elapsed time from each deck's log, with the three
+corners running at once.
 
 .. list-table::
    :header-rows: 1
@@ -84,40 +86,48 @@ elapsed time from each deck's log, with the three corners running at once.
      - fundamental against model (dB)
      - fundamental against model (degrees)
      - warm-up against record (LSB)
+     - VBD kick (mV)
+     - VCG kick (mV)
      - tone deck (s)
      - sfdr and noise decks (s)
    * - tt
-     - -57.5
+     - -53.4
      - 68.359
-     - -50.8
-     - +0.0008
-     - -0.146
-     - 0.0003
-     - 594
-     - 97
+     - -60.1
+     - +0.0004
+     - -0.140
+     - 0.0006
+     - 4.8
+     - 6.5
+     - 295
+     - 33
    * - slow_cold
-     - -54.5
+     - -52.5
      - 68.359
-     - -49.6
-     - -0.0007
-     - -0.200
-     - 0.0582
-     - 553
-     - 89
+     - -57.4
+     - +0.0006
+     - -0.154
+     - 0.0007
+     - 5.1
+     - 6.3
+     - 291
+     - 34
    * - fast_hot
-     - -55.5
-     - 121.094
-     - -52.3
-     - +0.0015
-     - +0.055
-     - 0.0023
-     - 595
-     - 73
+     - -55.3
+     - 68.359
+     - -62.4
+     - +0.0009
+     - -0.098
+     - 0.0009
+     - 3.8
+     - 5.4
+     - 293
+     - 37
 
 Runs
 ~~~~
 
-The runs were made at commit 5a3b061 on 2026-12-21 07:40 UTC by ``make tone``,
+The runs were made at commit 6d4c01a on 2026-12-21 12:19 UTC by ``make tone``,
 with these commands:
 
 - ``signoff sim corners/datasheet.toml tone --corner tt --samples 0 --out build/tone/tt``
