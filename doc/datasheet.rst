@@ -140,7 +140,8 @@ Pins
    * - PD
      - input
      - VDDA CMOS
-     - high powers the macro down; works while VDDD is absent
+     - high powers the macro down; works while VDDD is absent; a long PMOS to VDDA holds
+       it high when left open and draws about 0.45 uA while it is driven low
    * - IREF
      - analog input
      - VDDA
@@ -685,7 +686,7 @@ Dynamic performance
 One tone was played through the transistors of the whole macro at each corner and through
 the error model for the same codes: a coherent full-scale sine of 128 samples at bin 31
 (60.55 MHz), after 16 warm-up periods, with the array extracted and no mismatch (``make
-tone`` at commit 5a3b061, ``doc/tone.rst``). The model takes its parameters from an sfdr
+tone`` at commit 6d4c01a, ``doc/tone.rst``). The model takes its parameters from an sfdr
 run of the same corner in the same bench folder and is compared without its noise
 sequence, because ngspice's devices are silent in transient.
 
@@ -698,25 +699,28 @@ sequence, because ngspice's devices are silent in transient.
      - difference (dB)
      - SFDR, ideal 6-bit converter (dBc)
    * - tt
-     - 46.00
+     - 46.04
      - 46.06
-     - -0.06
-     - 46.06
-   * - slow_cold
-     - 46.06
-     - 46.08
      - -0.02
      - 46.06
-   * - fast_hot
-     - 46.02
+   * - slow_cold
+     - 46.01
+     - 46.05
+     - -0.03
      - 46.06
-     - -0.04
+   * - fast_hot
+     - 46.03
+     - 46.06
+     - -0.03
      - 46.06
 
 In a record of 128 samples the quantisation spurs sit near 46 dBc, and the transistors
 and the model both land within 0.1 dB of the ideal converter. What the transistors add
-beyond the quantisation lies at -49.6 to -52.3 dBc, bin by bin, and the part of it that
-the model does not reproduce at -54.5 to -57.5 dBc. The largest spur is at 48.83 MHz in every spectrum.
+beyond the quantisation lies at -57.4 to -62.4 dBc, bin by bin, and the part of it that
+the model does not reproduce at -52.5 to -55.3 dBc. The largest spur is at 48.83 MHz in
+every spectrum. The drivers' shared bias lines VBD and VCG move by at most 3.8 to 6.5 mV
+over the record, and the output repeats within 0.001 LSB between the warm-up and the end
+of the record.
 
 .. image:: tone_spectrum.png
    :alt: transistor and model spectra of a 60.5 MHz tone
@@ -841,9 +845,9 @@ Known limits
      - 0.0039 to 0.0046 LSB rms, 0 to 125 MHz
      - noise, CI run of 5a3b061
    * - The SFDR comes from the error model, held against the transistors at one tone only.
-     - transistors within 0.06 dB of the model at 60.55 MHz; their own spurs beyond
-       the model's at -54.5 to -57.5 dBc
-     - ``make tone``
+     - transistors within 0.03 dB of the model at 60.55 MHz; their own spurs beyond
+       the model's at -52.5 to -55.3 dBc
+     - ``make tone`` at 6d4c01a
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
      - 4.30 mW at fast_hot
      - power, ``make characterise``

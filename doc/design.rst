@@ -18,7 +18,7 @@ Design
      - IREF through an hv PMOS pass device into two unit sources cascoded at VCAS (VBN; the two sources are drawn in the array's matrix and meet the cell at SR), one unit source into an hv PMOS mirror that feeds the VCAS stack (three hv diodes over 0.36 V of rppd), the VBD diode and the VCG stack (hv diode over RG), PD switches, a release window, armed by every PD pulse, that sends the pin's power-down charge to VCAS, and a weak pull of PD to power-down
    * - latch
      - ``xschem/dac_latch.sch``
-     - static master-slave flip-flop on VDDD, 34 sg13_lv devices, Q and QB from matched inverters
+     - static master-slave flip-flop on VDDD, 30 sg13_lv devices: a transmission-gate master, a transmission-gate slave written from both master outputs at once, clocked keepers, Q and QB from matched inverters
    * - driver
      - ``xschem/dac_driver.sch``
      - lv input pair under hv cascodes, RL to a node held by RC from VDDA, tail of mt hv cells of 5.3 uA, keep-alive sinks on the cascodes' sources, VBD and VCG filtered onto MIM capacitors of the driver's own

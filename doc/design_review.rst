@@ -289,11 +289,12 @@ the make target outside CI.
        fast_hot with the clock and codes moving, against the 1.32 V in the datasheet.
      - stress understated
      - hdrm reads every lv device's terminal pairs, bulk included, from a list that
-       ``benches/lvnodes.py`` writes from the netlists it simulates (523 node pairs from
-       332 devices). The kicks come from the middle nodes of the flip-flop's clocked
-       stacks. Two other stack orders were tried and slowed an edge without removing them,
-       so the flip-flop is unchanged and the datasheet gives the measured figure (up to
-       1.58 V with the clock running, against the 1.65 V limit).
+       ``benches/lvnodes.py`` writes from the netlists it simulates (node pairs from
+       every lv device). The kicks came from the middle nodes of the
+       slave's clocked stacks, which reached 1.659 V at ss, -40 C, VDDD 1.32 V in make
+       crossed. The slave is now two transmission gates with gated keepers, and what is
+       left, the input inverter's Miller kick across the master's gate, is given in the
+       datasheet with its figure against the 1.65 V limit.
      - lv_stress, lv_stress_moving, lv_stress_release and lv_stress_active at every supply
        and temperature end
    * - U5

@@ -1020,3 +1020,22 @@ cores shared with five to seven runs of other work, which also made an earlier p
 same runs read 162 and 215 s. Run side by side, the moving run took 19,508 iterations and
 108 s for its 204 ns before and 23,457 iterations and 123 s with the release, which is
 most of the difference.
+
+Flip-flop nodes past the thin-oxide limit at ss, -40 C
+------------------------------------------------------
+
+The crossed corners read the flip-flops' stress where the locked corners do not reach it,
+with a slow process, -40 C and VDDD at 1.32 V. make crossed at commit 90ae136 read
+1.659 V in hdrm's moving run at ss_cold_high_supply (ss, -40 C, VDDA 1.89 V, VDDD 1.32 V),
+over the 1.65 V limit, and 1.627 V at tt_cold_vdda_low_vddd_high, from the floating nodes
+inside the slave's clocked stacks described in the entry above. That run was stopped
+there. The slave is now two transmission gates that write S and SB from the master's two
+outputs at once, with keepers that are inverters behind transmission gates, so no node
+inside the slave floats between two off devices. The master inverters grew from
+1.2/0.6 um to 1.8/0.9 um to drive the slave through its gates. The same two points then
+read 1.564 and 1.523 V (scratch runs of the crossed hdrm bench on the working tree of
+90ae136). The largest pair is now across the master's input gate, from CKB to the input
+inverter's output DN, which D's edges kick under VSS through the inverter's gate-drain
+capacitance. At tt the major-carry step settled in 0.384 and 0.498 ns up and down, with a
+base skew of 4.4 ps, against 0.445 and 0.467 ns with the old slave, and func read the
+same 0.008 LSB.

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l21 lab=DN}
 C {lab_pin.sym} 20 690 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 660 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -20 660 0 0 {name=l24 lab=D}
-T {master has half a period to settle. m stays light and the inverters drive the slave input gates} -60 850 0 0 0.2 0.2 {}
+T {master has half a period to settle. m stays light, and the inverters drive the slave through its gates} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MMGP l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l25 lab=DN}
 C {lab_pin.sym} 20 990 0 1 {name=l26 lab=M}
@@ -53,22 +53,22 @@ C {lab_pin.sym} 20 1110 0 1 {name=l29 lab=M}
 C {lab_pin.sym} 20 1170 0 1 {name=l30 lab=DN}
 C {lab_pin.sym} 20 1140 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -20 1140 0 0 {name=l32 lab=CKB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 960 0 0 {name=MMP1 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 960 0 0 {name=MMP1 l=0.15u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 930 0 1 {name=l33 lab=VDDD}
 C {lab_pin.sym} 260 990 0 1 {name=l34 lab=MB}
 C {lab_pin.sym} 260 960 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 220 960 0 0 {name=l36 lab=M}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1140 0 0 {name=MMN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1140 0 0 {name=MMN1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1110 0 1 {name=l37 lab=MB}
 C {lab_pin.sym} 260 1170 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 260 1140 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 220 1140 0 0 {name=l40 lab=M}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=MMP2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=MMP2 l=0.15u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 930 0 1 {name=l41 lab=VDDD}
 C {lab_pin.sym} 500 990 0 1 {name=l42 lab=M2}
 C {lab_pin.sym} 500 960 0 1 {name=l43 lab=VDDD}
 C {lab_pin.sym} 460 960 0 0 {name=l44 lab=MB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1140 0 0 {name=MMN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1140 0 0 {name=MMN2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1110 0 1 {name=l45 lab=M2}
 C {lab_pin.sym} 500 1170 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 500 1140 0 1 {name=l47 lab=VSS}
@@ -83,88 +83,68 @@ C {lab_pin.sym} 740 1110 0 1 {name=l53 lab=M}
 C {lab_pin.sym} 740 1170 0 1 {name=l54 lab=M2}
 C {lab_pin.sym} 740 1140 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 700 1140 0 0 {name=l56 lab=CK}
-T {raw clk on the nmos makes the falling node lead by one inverter, and the output p/n ratio takes it back. clock nmos at vss so no stack node creeps after an edge. long data pmos for fast_hot leakage} -60 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MIP1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l57 lab=VDDD}
-C {lab_pin.sym} 20 1470 0 1 {name=l58 lab=K3}
-C {lab_pin.sym} 20 1440 0 1 {name=l59 lab=VDDD}
-C {lab_pin.sym} -20 1440 0 0 {name=l60 lab=MB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MIN1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l61 lab=K4}
-C {lab_pin.sym} 20 1650 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 20 1620 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} -20 1620 0 0 {name=l64 lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MIP2 l=0.15u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 1 {name=l65 lab=K3}
-C {lab_pin.sym} 260 1470 0 1 {name=l66 lab=S}
-C {lab_pin.sym} 260 1440 0 1 {name=l67 lab=VDDD}
-C {lab_pin.sym} 220 1440 0 0 {name=l68 lab=CKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1620 0 0 {name=MIN2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1590 0 1 {name=l69 lab=S}
-C {lab_pin.sym} 260 1650 0 1 {name=l70 lab=K4}
-C {lab_pin.sym} 260 1620 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 220 1620 0 0 {name=l72 lab=MB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MIP3 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1410 0 1 {name=l73 lab=VDDD}
-C {lab_pin.sym} 500 1470 0 1 {name=l74 lab=K5}
-C {lab_pin.sym} 500 1440 0 1 {name=l75 lab=VDDD}
-C {lab_pin.sym} 460 1440 0 0 {name=l76 lab=M2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1620 0 0 {name=MIN3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1590 0 1 {name=l77 lab=K6}
-C {lab_pin.sym} 500 1650 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 500 1620 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 460 1620 0 0 {name=l80 lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MIP4 l=0.15u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1410 0 1 {name=l81 lab=K5}
-C {lab_pin.sym} 740 1470 0 1 {name=l82 lab=SB}
-C {lab_pin.sym} 740 1440 0 1 {name=l83 lab=VDDD}
-C {lab_pin.sym} 700 1440 0 0 {name=l84 lab=CKB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1620 0 0 {name=MIN4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1590 0 1 {name=l85 lab=SB}
-C {lab_pin.sym} 740 1650 0 1 {name=l86 lab=K6}
-C {lab_pin.sym} 740 1620 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 700 1620 0 0 {name=l88 lab=M2}
-T {minimum keepers, off while the slave is written} -60 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MHP1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 1 {name=l89 lab=VDDD}
-C {lab_pin.sym} 20 1950 0 1 {name=l90 lab=H1}
-C {lab_pin.sym} 20 1920 0 1 {name=l91 lab=VDDD}
-C {lab_pin.sym} -20 1920 0 0 {name=l92 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MHN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l93 lab=H2}
-C {lab_pin.sym} 20 2130 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 20 2100 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} -20 2100 0 0 {name=l96 lab=S}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1920 0 0 {name=MHP2 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 1890 0 1 {name=l97 lab=H1}
-C {lab_pin.sym} 260 1950 0 1 {name=l98 lab=SB}
-C {lab_pin.sym} 260 1920 0 1 {name=l99 lab=VDDD}
-C {lab_pin.sym} 220 1920 0 0 {name=l100 lab=CK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 2100 0 0 {name=MHN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 2070 0 1 {name=l101 lab=SB}
-C {lab_pin.sym} 260 2130 0 1 {name=l102 lab=H2}
-C {lab_pin.sym} 260 2100 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 220 2100 0 0 {name=l104 lab=CKB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=MHP3 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1890 0 1 {name=l105 lab=VDDD}
-C {lab_pin.sym} 500 1950 0 1 {name=l106 lab=H3}
-C {lab_pin.sym} 500 1920 0 1 {name=l107 lab=VDDD}
-C {lab_pin.sym} 460 1920 0 0 {name=l108 lab=SB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 2100 0 0 {name=MHN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 2070 0 1 {name=l109 lab=H4}
-C {lab_pin.sym} 500 2130 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 500 2100 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 460 2100 0 0 {name=l112 lab=SB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1920 0 0 {name=MHP4 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1890 0 1 {name=l113 lab=H3}
-C {lab_pin.sym} 740 1950 0 1 {name=l114 lab=S}
-C {lab_pin.sym} 740 1920 0 1 {name=l115 lab=VDDD}
-C {lab_pin.sym} 700 1920 0 0 {name=l116 lab=CK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2100 0 0 {name=MHN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2070 0 1 {name=l117 lab=S}
-C {lab_pin.sym} 740 2130 0 1 {name=l118 lab=H4}
-C {lab_pin.sym} 740 2100 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 700 2100 0 0 {name=l120 lab=CKB}
+T {transmission-gate slave written from M2 and MB at once, so S and SB move together; every slave node is driven through an on gate or held by a keeper through one. A slave of clocked inverters left the nodes inside its stacks floating, and the data devices' edges lifted them to 1.66 V at ss, -40 C, VDDD 1.32 V} -60 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MTN1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l200 lab=S}
+C {lab_pin.sym} 20 1470 0 1 {name=l201 lab=M2}
+C {lab_pin.sym} 20 1440 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} -20 1440 0 0 {name=l203 lab=CK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1440 0 0 {name=MTP1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1410 0 1 {name=l204 lab=M2}
+C {lab_pin.sym} 260 1470 0 1 {name=l205 lab=S}
+C {lab_pin.sym} 260 1440 0 1 {name=l206 lab=VDDD}
+C {lab_pin.sym} 220 1440 0 0 {name=l207 lab=CKB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MTN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1410 0 1 {name=l208 lab=SB}
+C {lab_pin.sym} 500 1470 0 1 {name=l209 lab=MB}
+C {lab_pin.sym} 500 1440 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 460 1440 0 0 {name=l211 lab=CK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MTP2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 1 {name=l212 lab=MB}
+C {lab_pin.sym} 740 1470 0 1 {name=l213 lab=SB}
+C {lab_pin.sym} 740 1440 0 1 {name=l214 lab=VDDD}
+C {lab_pin.sym} 700 1440 0 0 {name=l215 lab=CKB}
+T {minimum keepers, through gates that are off while the slave is written} -60 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=MHP1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l216 lab=VDDD}
+C {lab_pin.sym} 20 1650 0 1 {name=l217 lab=XS}
+C {lab_pin.sym} 20 1620 0 1 {name=l218 lab=VDDD}
+C {lab_pin.sym} -20 1620 0 0 {name=l219 lab=SB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1620 0 0 {name=MHN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1590 0 1 {name=l220 lab=XS}
+C {lab_pin.sym} 260 1650 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 260 1620 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 220 1620 0 0 {name=l223 lab=SB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1620 0 0 {name=MHP2 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1590 0 1 {name=l224 lab=VDDD}
+C {lab_pin.sym} 500 1650 0 1 {name=l225 lab=XSB}
+C {lab_pin.sym} 500 1620 0 1 {name=l226 lab=VDDD}
+C {lab_pin.sym} 460 1620 0 0 {name=l227 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1620 0 0 {name=MHN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1590 0 1 {name=l228 lab=XSB}
+C {lab_pin.sym} 740 1650 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 740 1620 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 700 1620 0 0 {name=l231 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MHN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l232 lab=S}
+C {lab_pin.sym} 20 1830 0 1 {name=l233 lab=XS}
+C {lab_pin.sym} 20 1800 0 1 {name=l234 lab=VSS}
+C {lab_pin.sym} -20 1800 0 0 {name=l235 lab=CKB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1800 0 0 {name=MHP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 1 {name=l236 lab=XS}
+C {lab_pin.sym} 260 1830 0 1 {name=l237 lab=S}
+C {lab_pin.sym} 260 1800 0 1 {name=l238 lab=VDDD}
+C {lab_pin.sym} 220 1800 0 0 {name=l239 lab=CK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1800 0 0 {name=MHN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 1 {name=l240 lab=SB}
+C {lab_pin.sym} 500 1830 0 1 {name=l241 lab=XSB}
+C {lab_pin.sym} 500 1800 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 460 1800 0 0 {name=l243 lab=CKB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=MHP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1770 0 1 {name=l244 lab=XSB}
+C {lab_pin.sym} 740 1830 0 1 {name=l245 lab=SB}
+C {lab_pin.sym} 740 1800 0 1 {name=l246 lab=VDDD}
+C {lab_pin.sym} 700 1800 0 0 {name=l247 lab=CK}
 T {1.6u/2.2u into 23 ff of switch gate and wire gives equal q and qb delay. l=0.15u halves the pmos leakage} -60 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MOP1 l=0.15u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l121 lab=VDDD}
