@@ -686,7 +686,7 @@ Dynamic performance
 One tone was played through the transistors of the whole macro at each corner and through
 the error model for the same codes: a coherent full-scale sine of 128 samples at bin 31
 (60.55 MHz), after 16 warm-up periods, with the array extracted and no mismatch (``make
-tone`` at commit 6d4c01a, ``doc/tone.rst``). The model takes its parameters from an sfdr
+tone`` at commit 27d37e7, ``doc/tone.rst``). The model takes its parameters from an sfdr
 run of the same corner in the same bench folder and is compared without its noise
 sequence, because ngspice's devices are silent in transient.
 
@@ -699,28 +699,28 @@ sequence, because ngspice's devices are silent in transient.
      - difference (dB)
      - SFDR, ideal 6-bit converter (dBc)
    * - tt
-     - 46.04
+     - 46.05
      - 46.06
-     - -0.02
+     - -0.01
      - 46.06
    * - slow_cold
-     - 46.01
-     - 46.05
-     - -0.03
+     - 46.09
+     - 46.06
+     - +0.03
      - 46.06
    * - fast_hot
-     - 46.03
-     - 46.06
-     - -0.03
+     - 46.05
+     - 46.05
+     - +0.01
      - 46.06
 
 In a record of 128 samples the quantisation spurs sit near 46 dBc, and the transistors
 and the model both land within 0.1 dB of the ideal converter. What the transistors add
-beyond the quantisation lies at -57.4 to -62.4 dBc, bin by bin, and the part of it that
-the model does not reproduce at -52.5 to -55.3 dBc. The largest spur is at 48.83 MHz in
-every spectrum. The drivers' shared bias lines VBD and VCG move by at most 3.8 to 6.5 mV
-over the record, and the output repeats within 0.001 LSB between the warm-up and the end
-of the record.
+beyond the quantisation lies at -58.5 to -61.8 dBc, bin by bin, and the part of it that
+the model does not reproduce at -52.9 to -55.1 dBc. The largest spur is at 48.83 MHz in
+every spectrum. The drivers' shared bias lines VBD and VCG move by at most 8.6 to 10.7 mV
+over the record, and each driver sees them through its own filter. The output repeats
+within 0.001 LSB between the warm-up and the end of the record.
 
 .. image:: tone_spectrum.png
    :alt: transistor and model spectra of a 60.5 MHz tone
@@ -846,8 +846,8 @@ Known limits
      - noise, CI run of 5a3b061
    * - The SFDR comes from the error model, held against the transistors at one tone only.
      - transistors within 0.03 dB of the model at 60.55 MHz; their own spurs beyond
-       the model's at -52.5 to -55.3 dBc
-     - ``make tone`` at 6d4c01a
+       the model's at -52.9 to -55.1 dBc
+     - ``make tone`` at 27d37e7
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
      - 4.30 mW at fast_hot
      - power, ``make characterise``

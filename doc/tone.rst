@@ -23,28 +23,28 @@ the model's.
      - model with noise (dBc)
      - ideal 6-bit (dBc)
    * - tt
-     - 46.04
+     - 46.05
      - 46.06
-     - -0.02
+     - -0.01
      - 48.828
      - 48.828
      - 46.09
      - 46.06
    * - slow_cold
-     - 46.01
-     - 46.05
-     - -0.03
-     - 48.828
-     - 48.828
-     - 46.08
+     - 46.09
      - 46.06
-   * - fast_hot
-     - 46.03
-     - 46.06
-     - -0.03
+     - +0.03
      - 48.828
      - 48.828
      - 46.09
+     - 46.06
+   * - fast_hot
+     - 46.05
+     - 46.05
+     - +0.01
+     - 48.828
+     - 48.828
+     - 46.08
      - 46.06
 
 The model's figure is taken without its noise sequence, because ngspice's devices are
@@ -91,43 +91,43 @@ corners running at once.
      - tone deck (s)
      - sfdr and noise decks (s)
    * - tt
-     - -53.4
+     - -54.6
      - 68.359
-     - -60.1
-     - +0.0004
-     - -0.140
-     - 0.0006
-     - 4.8
-     - 6.5
-     - 295
-     - 33
+     - -60.0
+     - -0.0003
+     - -0.127
+     - 0.0004
+     - 9.8
+     - 10.7
+     - 433
+     - 78
    * - slow_cold
-     - -52.5
+     - -52.9
      - 68.359
-     - -57.4
-     - +0.0006
-     - -0.154
-     - 0.0007
-     - 5.1
-     - 6.3
-     - 291
-     - 34
+     - -58.5
+     - -0.0004
+     - -0.164
+     - 0.0005
+     - 8.6
+     - 10.5
+     - 421
+     - 77
    * - fast_hot
-     - -55.3
+     - -55.1
      - 68.359
-     - -62.4
-     - +0.0009
-     - -0.098
-     - 0.0009
-     - 3.8
-     - 5.4
-     - 293
-     - 37
+     - -61.8
+     - -0.0001
+     - -0.100
+     - 0.0002
+     - 9.7
+     - 9.6
+     - 415
+     - 73
 
 Runs
 ~~~~
 
-The runs were made at commit 6d4c01a on 2026-12-21 12:19 UTC by ``make tone``,
+The runs were made at commit 27d37e7 on 2026-12-21 12:47 UTC by ``make tone``,
 with these commands:
 
 - ``signoff sim corners/datasheet.toml tone --corner tt --samples 0 --out build/tone/tt``

@@ -151,7 +151,7 @@ ran power and pdcur at every corner beside the figures of the CI run of 5a3b061
 | VSS | 0 V | common ground and substrate |
 | CLK | VDDD CMOS | D is sampled on the rising edge |
 | D[5:0] | VDDD CMOS | code, D5 is the MSB |
-| PD | VDDA CMOS | high powers the macro down; works while VDDD is absent |
+| PD | VDDA CMOS | high powers the macro down; works while VDDD is absent; held high by a weak pull-up when left open |
 | IREF | analog input | 31.75 uA (within 3 %) sunk from the host's PMOS mirror; see below |
 | OUTP, OUTN | analog outputs | across the loads, each loaded by 0.2 pF of next stage |
 
