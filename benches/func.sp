@@ -10,7 +10,10 @@ xrep rep_p rep_n vdda_rep 0 dac_load
 irep rep_n 0 1m
 irepp rep_p 0 1m
 
-.tran 10p {stim_end + 1n} 0 200p
+* a 100 ps step limit: with 200 ps the run stopped with a step too small at ss, 85 C
+* and three other crossed corners once the flip-flop's slave was made of transmission
+* gates, and at ss, 85 C it ran in 130 s against 178 s with the old slave and 200 ps
+.tran 10p {stim_end + 1n} 0 100p
 
 .control
 set num_threads=1

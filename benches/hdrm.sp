@@ -10,7 +10,7 @@ hdrm: switch headroom over codes 0, 63 and toggling, then lv device stress in po
 .param release_end={move_end + 40e-9}
 vpd pd_src 0 pwl(0 {vdd * pd_held} {move_end} {vdd * pd_held} {move_end + 50e-12} {vdd * pd_held * (1 - moving)})
 vddd vddd_src 0 {vddd * vddd_on}
-.tran 10p {stim_end} 0 200p
+.tran 10p {stim_end} 0 100p
 .csparam move_end={move_end}
 .csparam release_end={release_end}
 
@@ -53,7 +53,10 @@ option rshunt=1e9
 * code pattern: the emitter dip at each base crossing lasts tens of picoseconds and
 * the truncation error sets the steps there; against a 50 ps step limit and the
 * default truncation tolerance, a 200 ps limit with trtol 40 moved ve_min and
-* vce_max by at most 0.23 % at tt, -40 C, 1.71 V, with 44 % fewer iterations
+* vce_max by at most 0.23 % at tt, -40 C, 1.71 V, with 44 % fewer iterations. The
+* limit is now 100 ps, because with 200 ps the pattern stopped with a step too small
+* at ss, 85 C and two other hot crossed corners once the flip-flop's slave was made of
+* transmission gates
 option method=gear reltol=1e-4 trtol=40
 run
 let ve_min_v = 10

@@ -30,8 +30,8 @@ save iref vddd viref#branch xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5
 define larger(a, b) (a + b + abs(a - b)) / 2
 define smaller(a, b) (a + b - abs(a - b)) / 2
 
-* the pass device's body is on VDDA, so the pin sits highest with VDDA at the top and
-* the host's supply at the bottom of their ranges
+* VDDA and the host's supply at opposite ends, each way round; with the pass device's
+* well on VDDA the pin sat highest with VDDA at the top and the host at the bottom
 foreach pair top bottom
   strcmp top $pair top
   if $top = 0

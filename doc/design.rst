@@ -73,7 +73,8 @@ switched with it (up to -34 mV on VBD and +89/-33 mV on VCG in the tone of commi
 onto a MIM capacitor of its own, 5.5 fF a um of tail, with a time constant near 1.5 ns
 with the gates. A driver's own kick stays on its own lines and is part of its own step,
 which the error model holds, and the others reach it filtered. The kicks left on the
-shared lines are 2 to 6 mV (``make tone``). The filters add no decoupling on the shared
+shared lines are 8.6 to 10.7 mV, and the transistor tone adds -58.5 to -61.8 dBc to the
+quantisation (``make tone`` at 27d37e7). The filters add no decoupling on the shared
 lines, whose generators charge them at the release of PD, so the wake-up keeps its time.
 Power-down pulls VBN, VCAS, VBD and VCG to VSS, opens IREF and stops every branch, so the
 bases rise to VDDA and no current flows. No decoupling sits on VBN or VCAS, which keeps
