@@ -19,7 +19,7 @@ from the start. The setup time is the least lead of D before CLK at which the ne
 reaches the base lines at that edge with a delay at most 10 % longer than
 this one. The hold time is the least time that D must stay after CLK for the old value
 to be kept, with v(BP5) - v(BN5) moving by at most 10 % of its swing
-(552 mV at tt). A negative setup or hold time means that D may change after or
+(550 mV at tt). A negative setup or hold time means that D may change after or
 before the clock edge by that much. Each table gives D rising, D falling and the worse
 of the two.
 
@@ -34,17 +34,17 @@ Setup time
      - slow_cold
      - fast_hot
    * - D rising
-     - 182.1
-     - 269.0
-     - 141.0
+     - 119.1
+     - 203.5
+     - 88.3
    * - D falling
-     - 384.7
-     - 562.2
-     - 284.2
+     - 355.5
+     - 516.0
+     - 263.3
    * - worst
-     - 384.7
-     - 562.2
-     - 284.2
+     - 355.5
+     - 516.0
+     - 263.3
 
 Hold time
 ~~~~~~~~~
@@ -57,17 +57,17 @@ Hold time
      - slow_cold
      - fast_hot
    * - D rising
-     - -96.9
-     - -146.4
-     - -79.3
+     - -98.9
+     - -166.6
+     - -75.2
    * - D falling
-     - -275.4
-     - -384.9
-     - -207.8
+     - -310.6
+     - -447.3
+     - -236.7
    * - worst
-     - -96.9
-     - -146.4
-     - -79.3
+     - -98.9
+     - -166.6
+     - -75.2
 
 Clock-to-output delay
 ~~~~~~~~~~~~~~~~~~~~~
@@ -80,17 +80,17 @@ Clock-to-output delay
      - slow_cold
      - fast_hot
    * - D rising
-     - 342.4
-     - 453.1
-     - 282.7
+     - 336.8
+     - 458.4
+     - 276.4
    * - D falling
-     - 341.9
-     - 452.4
-     - 282.8
+     - 339.2
+     - 461.6
+     - 278.5
    * - worst
-     - 342.4
-     - 453.1
-     - 282.8
+     - 339.2
+     - 461.6
+     - 278.5
 
 Method
 ~~~~~~
@@ -163,13 +163,13 @@ Capacitance
      - slow_cold
      - fast_hot
    * - CLK, one flip-flop, low
-     - 4.13
-     - 4.07
-     - 4.39
+     - 2.36
+     - 2.32
+     - 2.39
    * - CLK, one flip-flop, high
-     - 5.63
-     - 5.48
-     - 5.84
+     - 2.42
+     - 2.36
+     - 2.49
    * - D, low
      - 1.50
      - 1.47
@@ -179,40 +179,40 @@ Capacitance
      - 1.00
      - 1.06
    * - PD, low
-     - 89.7
-     - 62.9
-     - 120.9
+     - 88.1
+     - 60.9
+     - 120.4
    * - PD, high
-     - 86.0
-     - 59.2
-     - 117.1
+     - 30.9
+     - 30.0
+     - 31.9
    * - CLK pin of the macro, low
-     - 39.8
-     - 39.4
-     - 41.3
+     - 29.1
+     - 28.9
+     - 29.3
    * - CLK pin of the macro, high
-     - 48.8
-     - 47.9
-     - 50.0
+     - 29.5
+     - 29.1
+     - 30.0
    * - PD at 100 kHz, low
-     - 186.7
-     - 200.9
-     - 172.6
+     - 187.7
+     - 201.6
+     - 174.0
    * - PD at 100 kHz, high
-     - 182.4
-     - 196.5
-     - 168.3
+     - 30.9
+     - 30.0
+     - 31.9
    * - IREF in operation
-     - 28.6
-     - 24.8
-     - 32.5
+     - 41.8
+     - 30.1
+     - 61.3
 
-IREF sat at 1.284 V at tt, 1.328 V at slow_cold, 1.236 V at fast_hot during its reading.
+IREF sat at 1.078 V at tt, 1.172 V at slow_cold, 0.983 V at fast_hot during its reading.
 
 Runs
 ----
 
-The runs were made at commit 5a3b061 on 2026-12-21 07:16 UTC with these
+The runs were made at commit 27d37e7 on 2026-12-21 12:48 UTC with these
 commands, each on the schematics of the flip-flop, driver and bias and on the extracted
 array:
 
@@ -222,6 +222,11 @@ array:
 - ``signoff sim corners/datasheet.toml pins --corner slow_cold --samples 0 --out build/timing/pins_slow_cold``
 - ``signoff sim corners/datasheet.toml timing --corner fast_hot --samples 0 --out build/timing/timing_fast_hot``
 - ``signoff sim corners/datasheet.toml pins --corner fast_hot --samples 0 --out build/timing/pins_fast_hot``
+
+The tree differed from that commit in these files:
+
+- ``M benches/iref.sp``
+- ``M benches/wake.sp``
 
 The calls ran one after another, each with one ngspice process at a time, on a machine
 that other work shared. The ngspice time is the sum of the elapsed times in the runs'
@@ -237,32 +242,32 @@ logs, and the wall time is that of the whole signoff sim call.
      - wall (s)
    * - timing
      - tt
-     - 46
-     - 721
-     - 728
+     - 42
+     - 444
+     - 451
    * - pins
      - tt
      - 1
-     - 46
-     - 52
-   * - timing
-     - slow_cold
-     - 44
-     - 718
-     - 724
-   * - pins
-     - slow_cold
-     - 1
-     - 68
-     - 74
-   * - timing
-     - fast_hot
+     - 36
      - 41
-     - 552
-     - 559
+   * - timing
+     - slow_cold
+     - 42
+     - 402
+     - 408
+   * - pins
+     - slow_cold
+     - 1
+     - 54
+     - 60
+   * - timing
+     - fast_hot
+     - 39
+     - 300
+     - 307
    * - pins
      - fast_hot
      - 1
-     - 18
      - 22
+     - 27
 
