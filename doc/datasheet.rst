@@ -159,7 +159,7 @@ DC current from them.
 
 The input thresholds are the input voltages at which each input's first stage crosses half
 its supply (DC sweep), and the capacitance is the imaginary part of the pin current at
-10 MHz at the low and the high logic level, both from ``make timing`` at commit 5a3b061
+10 MHz at the low and the high logic level, both from ``make timing`` at commit 27d37e7
 (``doc/timing.rst``, schematic flip-flops and bias, core with the extracted array for PD
 and IREF).
 
@@ -174,8 +174,8 @@ and IREF).
    * - CLK
      - 0.493
      - 0.468 to 0.510
-     - 39.8 / 48.8
-     - 39.4 to 50.0
+     - 29.1 / 29.5
+     - 28.9 to 30.0
    * - D[5:0], each
      - 0.560
      - 0.549 to 0.561
@@ -184,18 +184,18 @@ and IREF).
    * - PD
      - 0.848
      - 0.817 to 0.888
-     - 89.7 / 86.0
-     - 59.2 to 120.9; 168 to 201 at 100 kHz
+     - 88.1 / 30.9
+     - 30.0 to 120.4; 174 to 202 at 100 kHz
    * - IREF, in operation
      -
      -
-     - 28.6
-     - 24.8 to 32.5
+     - 41.8
+     - 30.1 to 61.3
 
 The CLK figure is the whole pin, computed as six times one flip-flop's CLK and 15 fF of
 estimated wire. PD's capacitance rises at low frequency, because the release window's
-rhigh resistor and MIM capacitor reach the pin there. IREF was read with the pin at its operating level (1.24 to
-1.33 V over the corners).
+rhigh resistor and MIM capacitor reach the pin there. IREF was read with the pin at its
+operating level (0.98 to 1.17 V over the corners), and it carries the pass device's well.
 
 Absolute limits
 ---------------
@@ -554,7 +554,7 @@ time means that D may change that much after or before the edge.
 
 Setup and hold come from a testbench of the whole macro, with the array extracted, in
 which only D5 moves against CLK and bits 0 to 4 hold code 0 (``make timing`` at commit
-5a3b061, ``doc/timing.rst``). CLK and D reach the flip-flops through kit buffers on 1.2 V,
+27d37e7, ``doc/timing.rst``). CLK and D reach the flip-flops through kit buffers on 1.2 V,
 and the times are taken from their 50 % points at the MSB's flip-flop to the crossing of
 its driver's BP5 and BN5. The setup time is the least lead of D
 that gives a delay at most 10 % longer than with a long setup, and the hold time the least
@@ -572,21 +572,21 @@ The figures of func and settle are the worst of the steps in each run.
      - unit
      - source
    * - setup time tS, D to CLK rising
-     - 385
-     - 562
-     - 284
+     - 356
+     - 516
+     - 263
      - ps
      - timing, D falling
    * - hold time tH, CLK rising to D
-     - -97
-     - -146
-     - -79
+     - -99
+     - -167
+     - -75
      - ps
      - timing, D rising
    * - CLK rising to the MSB's base crossing, long setup
-     - 342
-     - 453
-     - 283
+     - 339
+     - 462
+     - 279
      - ps
      - timing
    * - clock to output tCO, CLK rising to the output's midpoint, full-scale step
@@ -616,11 +616,11 @@ The figures of func and settle are the worst of the steps in each run.
 
 D falling needs about twice the setup of D rising, because the input inverter's PMOS
 pulls its output up more slowly than its NMOS pulls it down. At slow_cold, setup and hold
-of 562 and -146 ps need D valid for 416 ps of the 4 ns clock period.
-The delay depends a little on the data before it: with the flip-flop switched 3.5 ns
-earlier, VCG was 14 mV below its settled level and the delay was 22 ps shorter (a scratch
-run at tt on an earlier form of the testbench, the MSB's flip-flop and driver into bit 5's
-units cut from the extracted array). The lower bits' setup and hold were not simulated. The glitch area is the
+of 516 and -167 ps need D valid for 349 ps of the 4 ns clock period.
+Before the drivers carried keep-alive sinks on their cascodes' sources, the delay
+depended on the data before it: with the flip-flop switched 3.5 ns earlier it was 22 ps
+shorter (a scratch run at tt on an earlier form of the testbench). The sinks now settle
+those sources within a nanosecond of each edge (design description, drivers). The lower bits' setup and hold were not simulated. The glitch area is the
 area between the differential output and an ideal step at the output's first crossing of
 its midpoint, from the clock edge to the next.
 
@@ -861,8 +861,8 @@ Known limits
      -
    * - Setup and hold were found for the MSB alone, with D5 moving and the other bits
        held.
-     - setup up to 562 ps at slow_cold
-     - ``make timing``
+     - setup up to 516 ps at slow_cold
+     - ``make timing`` at 27d37e7
    * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
        and in the array from 30 lin samples a corner.
      - 0.71 to 1.09 % separate, 0.73 to 1.02 % in the array
