@@ -10,21 +10,32 @@ MOS corner, temperature, both supplies and the passives together. The crossed co
 below combine those ends in ways that the locked corners do not, and CI does not run them.
 Every testbench ran on the extracted array, and no run draws mismatch.
 
-Every run gave its figures and no figure misses its limit. base_skew, a design target,
-is beyond its 30 ps at every crossing, as at the locked corners.
+Every run gave its figures and no figure misses its limit. base_skew now holds its 30 ps
+at every crossing (12.8 ps at worst, at ss_hot), after the drivers were sized again from
+the extracted base-line loads.
 
-An earlier run of the wake-up at ss, wcs, 1.71 V, 85 C (the point of ``ss_hot``) with the first bias
-ended 0.87 LSB off 300 ns after the release of PD, a miss of the 250 ns row at a point
-that none of the locked corners reaches, and at ``slow_cold`` the output overshot its level
-by 44.5 LSB. The bias was changed (see the failure record on wake-up), the locked wake row
-now runs at both temperature ends of every corner, and this table was made again with the
-changed bias. The corners with IREF at an end of its 3 % range run wake at -40 C and at
-85 C (rows ``wake_iref`` and ``wake_iref_overshoot``, the worse of the two ends), twelve
-runs in all, and every one ends within 225 ns.
+The wake testbench follows the release after a long power-down with PD pulses of 3, 5,
+10, 14 and 20 ns from operation, and its figures are the worst of the six releases. An
+earlier run of the wake-up at ss, wcs, 1.71 V, 85 C (the point of ``ss_hot``) with the
+first bias ended 0.87 LSB off 300 ns after the release of PD, and at ``slow_cold`` the
+output overshot its level by 44.5 LSB. The bias was changed (see the failure records on
+wake-up and on short PD pulses), the locked wake rows run at both temperature ends of
+every corner, and this table was made again with the changed bias. The corners with IREF
+at an end of its 3 % range run wake at -40 C and at 85 C (rows ``wake_iref`` and
+``wake_iref_overshoot``, the worse of the two ends), twelve runs in all.
 
 hdrm sets IREF to +3 %, the end with the larger base drops, unless the corner sets IREF
 itself, so it ran at -3 % at ``tt_iref_low``, ``slow_cold_iref_low`` and
-``fast_hot_iref_low``.
+``fast_hot_iref_low``. It reads every terminal pair of every lv device. A first run of
+these corners with the flip-flop's slave of clocked inverters read 1.659 V at
+``ss_cold_high_supply`` in power-down with the clock and codes moving, over the 1.65 V
+limit, and the slave was made of transmission gates (failure record). The iref testbench
+sets VDDA and the host's supply to opposite ends itself, so its figure is the same at
+corners that differ only in VDDA.
+
+func and hdrm were run at commit aa65ba7, whose only change from 27d37e7 is their 100 ps
+step limit, after their runs at 27d37e7 stopped with a step too small at four and three
+hot corners. The other testbenches ran at 27d37e7.
 
 Testbenches
 -----------
@@ -52,13 +63,17 @@ cell was simulated from its schematic.
      - drivers and switch timing
      - ``settle`` and ``base_skew``
      - ``dac_array`` extracted
+   * - ``iref``
+     -
+     - ``iref_pin``
+     - ``dac_array`` extracted
    * - ``wake``
      - bias wake-up from power-down
      - ``wake``, ``wake_overshoot``, ``wake_iref`` and ``wake_iref_overshoot``
      - ``dac_array`` extracted
    * - ``hdrm``
      - unit cell headroom and power-down stress
-     - ``emitter_min``, ``vce_max``, ``lv_stress``, ``lv_stress_moving``, ``lv_stress_active`` and ``hbt_reverse``
+     - ``emitter_min``, ``vce_max``, ``lv_stress``, ``lv_stress_moving``, ``lv_stress_release``, ``lv_stress_active`` and ``hbt_reverse``
      - ``dac_array`` extracted
    * - ``pdcur``
      - power-down current
@@ -231,6 +246,7 @@ for a design target), and a blank cell was not run at that corner.
      - inl (LSB)
      - settle (ns)
      - base_skew (ps)
+     - iref_pin (V)
      - wake (ns)
      - wake_overshoot (LSB)
      - wake_iref (ns)
@@ -239,6 +255,7 @@ for a design target), and a blank cell was not run at that corner.
      - vce_max (V)
      - lv_stress (V)
      - lv_stress_moving (V)
+     - lv_stress_release (V)
      - lv_stress_active (V)
      - hbt_reverse (V)
      - pd_current (uA)
@@ -249,7 +266,8 @@ for a design target), and a blank cell was not run at that corner.
      - at most 0.5
      - at most 0.5
      - at most 2
-     - at most 30 (target)
+     - at most 30
+     - at most 1.3
      - at most 250
      - at most 1
      - at most 250
@@ -259,370 +277,409 @@ for a design target), and a blank cell was not run at that corner.
      - at most 1.65
      - at most 1.65
      - at most 1.65
+     - at most 1.65
      - at most 1
      - at most 2
      - at most 2
    * - ``ss_cold_high_supply``
-     - 0.008863
+     - 0.01223
      - 1.002
-     - 0.0002277
-     - 0.0001468
-     - 0.6896
-     - **77.02**
-     - 106.3
-     - 0.001068
+     - 0.0006712
+     - 0.0005017
+     - 0.547
+     - 12.5
+     - 1.171
+     - 115.4
+     - 0.001515
      -
      -
-     - 0.8005
-     - 1.089
+     - 0.7604
+     - 1.11
      - 1.32
-     - 1.32
+     - 1.564
+     - 1.564
      - 1.32
      - 0
      -
      -
    * - ``ff_hot_low_supply``
-     - 0.007836
+     - 0.009293
      - 1.006
-     - 0.0006512
-     - 0.000518
-     - 0.6292
-     - **49.55**
-     - 103.7
-     - 0.0001577
+     - 0.002201
+     - 0.001102
+     - 0.4599
+     - 5.264
+     - 0.9834
+     - 116.4
+     - 0.1396
      -
      -
-     - 0.8391
-     - 0.8629
+     - 0.8099
+     - 0.8821
      - 1.08
+     - 1.262
+     - 1.262
      - 1.08
-     - 1.131
      - 0
-     - 0.09822
-     - 0.1363
+     - 0.1056
+     - 0.1105
    * - ``ss_hot``
-     - 0.008275
+     - 0.01055
      - 1
-     - 0.0004344
-     - 0.0003802
-     - 0.8423
-     - **67.83**
-     - 132.1
-     - 0
+     - 0.001627
+     - 0.0008146
+     - 0.5861
+     - 12.83
+     - 1.132
+     - 136
+     - 0.002162
      -
      -
-     - 0.7902
-     - 0.9077
+     - 0.7654
+     - 0.9275
      - 1.08
+     - 1.257
+     - 1.254
      - 1.08
-     - 1.181
      - 0
-     - 0.01
-     - 0.0136
+     - 0.008854
+     - 0.009254
    * - ``ss_cold_passives_bcs``
-     - 0.005629
+     - 0.005292
      - 1.002
-     - 0.0001878
-     - 0.0001252
-     - 0.6826
-     - **45.67**
-     - 89.9
-     - 0.001207
+     - 0.0006828
+     - 0.0004491
+     - 0.5386
+     - 6.605
+     - 1.171
+     - 99.51
+     - 0.00248
      -
      -
-     - 0.7217
-     - 0.9816
+     - 0.703
+     - 0.9904
      - 1.08
-     - 1.08
+     - 1.308
+     - 1.308
      - 1.08
      - 0
      -
      -
    * - ``ff_hot_passives_wcs``
-     - 0.008647
-     - 1.006
-     - 0.0002502
-     - 0.0002821
-     - 0.6853
-     - **78.43**
-     - 130.1
-     - 0
+     - 0.01281
+     - 1.007
+     - 0.000746
+     - 0.0004141
+     - 0.4809
+     - 6.377
+     - 0.9832
+     - 138.7
+     - 5.445e-05
      -
      -
-     - 0.9229
-     - 0.9609
+     - 0.8753
+     - 1.005
      - 1.32
-     - 1.32
+     - 1.519
+     - 1.519
      - 1.32
      - 0
-     - 0.1257
-     - 0.1258
+     - 0.1334
+     - 0.1335
    * - ``sf_cold``
-     - 0.006122
+     - 0.008389
      - 1.002
-     - 0.0002072
-     - 0.0001627
-     - 0.6827
-     - **57.03**
-     - 93.38
-     - 0.001521
+     - 0.0006599
+     - 0.0004833
+     - 0.5203
+     - 5.493
+     - 1.06
+     - 105
+     - 0.004904
      -
      -
-     - 0.6709
-     - 1.03
+     - 0.6465
+     - 1.051
      - 1.08
-     - 1.08
+     - 1.332
+     - 1.332
      - 1.08
      - 0
      -
      -
    * - ``sf_hot``
-     - 0.008333
-     - 1.004
-     - 0.000299
-     - 0.0003551
-     - 0.6627
-     - **65.83**
-     - 118.4
-     - 0
-     -
-     -
-     - 0.9828
-     - 0.9076
-     - 1.32
-     - 1.32
-     - 1.32
-     - 0
-     - 0.03622
-     - 0.03628
-   * - ``fs_cold``
-     - 0.006565
+     - 0.009377
      - 1.003
-     - 0.0002025
-     - 0.0001679
-     - 0.6786
-     - **57.48**
-     - 99.96
-     - 0.001356
+     - 0.0008486
+     - 0.0004663
+     - 0.471
+     - 3.987
+     - 1.023
+     - 126.5
+     - 0.0003916
      -
      -
-     - 0.665
-     - 1.042
+     - 0.9379
+     - 0.9343
+     - 1.32
+     - 1.549
+     - 1.549
+     - 1.32
+     - 0
+     - 0.03814
+     - 0.0382
+   * - ``fs_cold``
+     - 0.009153
+     - 1.003
+     - 0.0008565
+     - 0.0005033
+     - 0.5347
+     - 6.157
+     - 1.133
+     - 111.2
+     - 0.003675
+     -
+     -
+     - 0.6398
+     - 1.055
      - 1.08
-     - 1.08
+     - 1.297
+     - 1.297
      - 1.08
      - 0
      -
      -
    * - ``fs_hot``
-     - 0.007789
+     - 0.009816
      - 1.005
-     - 0.0002366
-     - 0.0002267
-     - 0.6579
-     - **65.35**
-     - 126
+     - 0.00085
+     - 0.0004733
+     - 0.477
+     - 4.305
+     - 1.093
+     - 132.1
      - 0
      -
      -
-     - 0.9683
-     - 0.9109
+     - 0.9328
+     - 0.9414
      - 1.32
-     - 1.32
+     - 1.463
+     - 1.463
      - 1.32
      - 0
-     - 0.04364
-     - 0.04366
+     - 0.04277
+     - 0.04279
    * - ``tt_cold_vdda_low_vddd_high``
-     - 0.006965
+     - 0.009656
      - 1.002
-     - 0.0002221
-     - 0.0001312
-     - 0.6231
-     - **66.94**
-     - 96.95
-     - 0.0008961
+     - 0.0008854
+     - 0.0005579
+     - 0.5096
+     - 10.98
+     - 1.096
+     - 108.2
+     - 0.0009338
      -
      -
-     - 0.6602
-     - 1.053
+     - 0.6236
+     - 1.077
      - 1.32
-     - 1.32
+     - 1.523
+     - 1.523
      - 1.32
      - 0
      -
      -
    * - ``tt_hot_vdda_low_vddd_high``
-     - 0.01039
+     - 0.01082
      - 1.003
-     - 0.0003314
-     - 0.0003664
-     - 0.6719
-     - **68.16**
-     - 119.7
-     - 0
+     - 0.0009862
+     - 0.0005339
+     - 0.4986
+     - 4.434
+     - 1.058
+     - 127
+     - 0.0005603
      -
      -
-     - 0.8031
-     - 0.8953
+     - 0.77
+     - 0.922
      - 1.32
-     - 1.32
+     - 1.506
+     - 1.506
      - 1.32
      - 0
-     - 0.03286
-     - 0.0444
+     - 0.03257
+     - 0.03394
    * - ``tt_cold_vdda_high_vddd_low``
-     - 0.005713
+     - 0.007889
      - 1.004
-     - 0.0002234
-     - 0.0001547
-     - 0.6688
-     - **56.23**
-     - 98.22
-     - 0.002019
+     - 0.0006674
+     - 0.0004392
+     - 0.5088
+     - 6.415
+     - 1.096
+     - 107.9
+     - 0.003419
      -
      -
-     - 0.8415
-     - 1.048
+     - 0.8136
+     - 1.067
      - 1.08
-     - 1.08
+     - 1.273
+     - 1.273
      - 1.08
      - 0
      -
      -
    * - ``tt_hot_vdda_high_vddd_low``
-     - 0.006385
+     - 0.008293
      - 1.004
-     - 0.0005027
-     - 0.0003551
-     - 0.7116
-     - **56.29**
-     - 122.5
-     - 0
+     - 0.001667
+     - 0.0008752
+     - 0.4891
+     - 10.25
+     - 1.058
+     - 129.2
+     - 0.003812
      -
      -
-     - 0.9839
-     - 0.8913
+     - 0.9565
+     - 0.9148
      - 1.08
+     - 1.26
+     - 1.26
      - 1.08
-     - 1.234
      - 0
-     - 0.02532
-     - 0.02535
+     - 0.02574
+     - 0.02578
    * - ``tt_iref_low``
-     - 0.007128
+     - 0.007915
      - 1.003
-     - 0.0001669
-     - 0.0001359
-     - 0.6648
-     - **61.58**
+     - 0.0006772
+     - 0.0003406
+     - 0.5035
+     - 4.833
+     - 1.071
      -
      -
-     - 121.3
-     - 0.00153
-     - 0.8366
-     - 0.9588
+     - 129.4
+     - 0.001946
+     - 0.8047
+     - 0.9859
      - 1.2
-     - 1.2
+     - 1.426
+     - 1.426
      - 1.2
      - 0
      -
      -
    * - ``tt_iref_high``
-     - 0.007269
+     - 0.008071
      - 1.003
-     - 0.0002316
-     - 0.0001634
-     - 0.6564
-     - **60.89**
+     - 0.000598
+     - 0.0003437
+     - 0.4926
+     - 4.173
+     - 1.085
      -
      -
-     - 120.7
-     - 0.001531
-     - 0.8195
-     - 0.9738
+     - 126.8
+     - 0.002392
+     - 0.7867
+     - 1.002
      - 1.2
-     - 1.2
+     - 1.426
+     - 1.426
      - 1.2
      - 0
      -
      -
    * - ``slow_cold_iref_low``
-     - 0.008527
+     - 0.01056
      - 1.001
-     - 0.0002189
-     - 0.0001112
-     - 0.7934
-     - **67.82**
+     - 0.0006226
+     - 0.0005453
+     - 0.5924
+     - 7.603
+     - 1.164
      -
      -
-     - 132.5
-     - 0.001517
-     - 0.6636
-     - 1.039
+     - 137.4
+     - 0.003922
+     - 0.6406
+     - 1.056
      - 1.08
-     - 1.08
+     - 1.308
+     - 1.308
      - 1.08
      - 0
      -
      -
    * - ``slow_cold_iref_high``
-     - 0.008642
+     - 0.01068
      - 1.001
-     - 0.0001848
-     - 0.0001386
-     - 0.7869
-     - **67.49**
+     - 0.0006932
+     - 0.0005696
+     - 0.5826
+     - 8.533
+     - 1.178
      -
      -
-     - 131.7
-     - 0.001562
-     - 0.6501
-     - 1.054
+     - 134.7
+     - 0.003541
+     - 0.6263
+     - 1.072
      - 1.08
-     - 1.08
+     - 1.308
+     - 1.308
      - 1.08
      - 0
      -
      -
    * - ``fast_hot_iref_low``
-     - 0.007627
+     - 0.008674
      - 1.007
-     - 0.0003
-     - 0.0002619
-     - 0.5833
-     - **55.93**
+     - 0.001229
+     - 0.0006157
+     - 0.4266
+     - 3.051
+     - 0.9755
      -
      -
-     - 107.9
-     - 0.002286
-     - 1.019
-     - 0.8622
+     - 121.2
+     - 0.2737
+     - 0.9858
+     - 0.8937
      - 1.32
-     - 1.32
+     - 1.519
+     - 1.519
      - 1.32
      - 0
-     - 0.1264
-     - 0.1265
+     - 0.1338
+     - 0.1339
    * - ``fast_hot_iref_high``
-     - 0.006924
+     - 0.00834
      - 1.007
-     - 0.0002189
-     - 0.0002229
-     - 0.5755
-     - **54.85**
+     - 0.001025
+     - 0.0005203
+     - 0.418
+     - 3.271
+     - 0.9912
      -
      -
-     - 108.5
-     - 0.002013
-     - 1.002
-     - 0.878
+     - 118.6
+     - 0.086
+     - 0.9671
+     - 0.9114
      - 1.32
-     - 1.32
+     - 1.519
+     - 1.519
      - 1.32
      - 0
-     - 0.1262
-     - 0.1263
+     - 0.1337
+     - 0.1338
 
 These rows are left out at some corners:
 
@@ -664,8 +721,8 @@ The worst figure of each row over the corners at which it has one:
      - ``func.err_max_lsb``
      - at most 0.5
      - LSB
-     - 0.01039
-     - ``tt_hot_vdda_low_vddd_high``
+     - 0.01281
+     - ``ff_hot_passives_wcs``
      - met
    * - ``full_scale``
      - ``func.fs_ratio``
@@ -678,70 +735,77 @@ The worst figure of each row over the corners at which it has one:
      - ``lin.dnl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.0006512
+     - 0.002201
      - ``ff_hot_low_supply``
      - met
    * - ``inl``
      - ``lin.inl_max_lsb``
      - at most 0.5
      - LSB
-     - 0.000518
+     - 0.001102
      - ``ff_hot_low_supply``
      - met
    * - ``settle``
      - ``settle.t_settle_ns``
      - at most 2
      - ns
-     - 0.8423
-     - ``ss_hot``
+     - 0.5924
+     - ``slow_cold_iref_low``
      - met
    * - ``base_skew``
      - ``settle.skew_ps``
      - at most 30
      - ps
-     - 78.43
-     - ``ff_hot_passives_wcs``
-     - missed (target)
+     - 12.83
+     - ``ss_hot``
+     - met
+   * - ``iref_pin``
+     - ``iref.v_pin_v``
+     - at most 1.3
+     - V
+     - 1.178
+     - ``slow_cold_iref_high``
+     - met
    * - ``wake``
      - ``wake.t_wake_ns``
      - at most 250
      - ns
-     - 132.1
-     - ``ss_hot``
+     - 138.7
+     - ``ff_hot_passives_wcs``
      - met
    * - ``wake_overshoot``
      - ``wake.overshoot_lsb``
      - at most 1
      - LSB
-     - 0.002019
-     - ``tt_cold_vdda_high_vddd_low``
+     - 0.1396
+     - ``ff_hot_low_supply``
      - met
    * - ``wake_iref``
      - ``wake.t_wake_ns``
      - at most 250
      - ns
-     - 132.5
+     - 137.4
      - ``slow_cold_iref_low``
      - met
    * - ``wake_iref_overshoot``
      - ``wake.overshoot_lsb``
      - at most 1
      - LSB
-     - 0.002286
+     - 0.2737
      - ``fast_hot_iref_low``
      - met
    * - ``emitter_min``
      - ``hdrm.ve_min_v``
      - at least 0.5
      - V
-     - 0.6501
-     - ``slow_cold_iref_high``
+     - 0.6236
+     - ``tt_cold_vdda_low_vddd_high``
      - met
    * - ``vce_max``
      - ``hdrm.vce_max_v``
      - at most 1.4
      - V
-     - 1.089
+     - 1.11
      - ``ss_cold_high_supply``
      - met
    * - ``lv_stress``
@@ -755,8 +819,15 @@ The worst figure of each row over the corners at which it has one:
      - ``hdrm.vlv_moving_v``
      - at most 1.65
      - V
-     - 1.32
-     - 8 corners
+     - 1.564
+     - ``ss_cold_high_supply``
+     - met
+   * - ``lv_stress_release``
+     - ``hdrm.vlv_release_v``
+     - at most 1.65
+     - V
+     - 1.564
+     - ``ss_cold_high_supply``
      - met
    * - ``lv_stress_active``
      - ``hdrm.vlv_active_v``
@@ -776,22 +847,18 @@ The worst figure of each row over the corners at which it has one:
      - ``pdcur.i_pd_ua``
      - at most 2
      - uA
-     - 0.1264
+     - 0.1338
      - ``fast_hot_iref_low``
      - met
    * - ``pd_total``
      - ``pdcur.i_pd_total_ua``
      - at most 2
      - uA
-     - 0.1363
-     - ``ff_hot_low_supply``
+     - 0.1339
+     - ``fast_hot_iref_low``
      - met
 
 Every figure that was obtained meets its limit.
-
-A design target gates nothing, and these rows are beyond theirs:
-
-* ``base_skew`` misses its target of at most 30 ps at 19 of 19 corners, with figures from 45.67 to 78.43 ps.
 
 Runs
 ----
@@ -813,46 +880,58 @@ figure misses its limit.
      - wall (min)
      - exit
    * - ``signoff sim corners/crossed.toml pdcur -j 3 --out build/crossed/pdcur``
-     - Mon Dec 21 07:16:05 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 12:47:44 UTC 2026
+     - 27d37e7
      - 9
-     - 235
-     - 1
+     - 279
+     - 2
      - 0
    * - ``signoff sim corners/crossed.toml lin -j 3 --out build/crossed/lin``
-     - Mon Dec 21 07:16:05 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 12:47:44 UTC 2026
+     - 27d37e7
      - 19
-     - 486
+     - 549
      - 3
      - 0
    * - ``signoff sim corners/crossed.toml settle -j 3 --out build/crossed/settle``
-     - Mon Dec 21 07:17:32 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 12:47:44 UTC 2026
+     - 27d37e7
      - 19
-     - 2144
-     - 13
+     - 1606
+     - 9
      - 0
    * - ``signoff sim corners/crossed.toml func -j 3 --out build/crossed/func``
-     - Mon Dec 21 07:19:03 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 13:31:54 UTC 2026
+     - aa65ba7
      - 19
-     - 6881
-     - 39
+     - 4472
+     - 27
      - 0
    * - ``signoff sim corners/crossed.toml wake -j 3 --out build/crossed/wake``
-     - Mon Dec 21 07:30:34 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 12:51:08 UTC 2026
+     - 27d37e7
      - 25
-     - 3989
-     - 23
+     - 10896
+     - 65
      - 0
    * - ``signoff sim corners/crossed.toml hdrm -j 3 --out build/crossed/hdrm``
-     - Mon Dec 21 07:53:47 UTC 2026
-     - 5a3b061
+     - Mon Dec 21 13:31:54 UTC 2026
+     - aa65ba7
      - 19
-     - 2413
-     - 15
+     - 4086
+     - 25
+     - 0
+   * - ``signoff sim corners/crossed.toml iref -j 3 --out build/crossed/iref``
+     - Mon Dec 21 13:10:45 UTC 2026
+     - 6dcce55
+     - 19
+     - 163
+     - 1
      - 0
 
-The 110 runs took 16148 s of ngspice time and 95 minutes of wall time in all.
+The 129 runs took 22050 s of ngspice time and 132 minutes of wall time in all.
+
+Each run used the testbenches and netlists as they stood in the working tree when it
+started, not as committed:
+
+* ``wake`` saw these files change while it ran: ``benches/func.sp``, ``benches/hdrm.sp`` and ``benches/iref.sp``.
