@@ -15,8 +15,8 @@ vd0_in d0_in 0 {vddd}
 * starts from the operating point with PD high, the state that a long power-down ends
 * in, and releases PD at 5 ns. Pulses of 3, 5, 10, 14 and 20 ns follow, each asserted
 * 260 ns after the previous release, so every release has 250 ns of record and starts
-* from operation. The pulses test the release window, whose RC charges only while PD
-* is high
+* from operation. The pulses test the release window, which must open after a pulse
+* of a few ns as after a long power-down
 .param pd_held=0
 vpd pd_src 0 pwl(0 {vdd * pd_held} 5n {vdd * pd_held} 5.05n 0
 + 265n 0 265.05n {vdd} 268n {vdd} 268.05n 0
