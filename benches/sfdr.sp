@@ -4,6 +4,17 @@ vddd vddd_src 0 {vddd}
 .include ../build/stim/sfdr.inc
 vpd pd_src 0 0
 
+* the sequence starts from code 0, which the first edge must leave; the clock is low at
+* the operating point, so the slave holds, and its loop would be left to the solver,
+* which took code 1 at two mismatch samples. .ic holds code 0 through the operating
+* point only
+.ic v(xdut.xlat5.s)={vddd} v(xdut.xlat5.sb)=0
+.ic v(xdut.xlat4.s)={vddd} v(xdut.xlat4.sb)=0
+.ic v(xdut.xlat3.s)={vddd} v(xdut.xlat3.sb)=0
+.ic v(xdut.xlat2.s)={vddd} v(xdut.xlat2.sb)=0
+.ic v(xdut.xlat1.s)={vddd} v(xdut.xlat1.sb)=0
+.ic v(xdut.xlat0.s)={vddd} v(xdut.xlat0.sb)=0
+
 .tran 10p {stim_end} 0 200p
 
 .control

@@ -1039,3 +1039,19 @@ inverter's output DN, which D's edges kick under VSS through the inverter's gate
 capacitance. At tt the major-carry step settled in 0.384 and 0.498 ns up and down, with a
 base skew of 4.4 ps, against 0.445 and 0.467 ns with the old slave, and func read the
 same 0.008 LSB.
+
+Flip-flops left in an arbitrary state by the sfdr operating point
+-----------------------------------------------------------------
+
+With the transmission-gate slave, the sfdr bench stopped at two of its fifteen mismatch
+samples in the clean-clone CI run of cde6b3e (tt sample 2 and slow_cold sample 5): the
+first clock edge did not move the output. The sequence starts from code 0, and the clock
+is low at the operating point, so the slave holds, and its loop of two keepers was left
+to the solver. It came up at code 1 in those two samples, and at code 2 in tt sample 1,
+where the first step was then read from code 2 in place of code 0. The deck now holds
+code 0 on every slave with .ic through the operating point. Run again at tt and
+slow_cold, every sample gave its figures, with sfdr_60 at 51.58 to 51.67 dBc (scratch
+runs on the working tree of cde6b3e). Samples 4 and 5 at slow_cold had read 47.3 dBc in
+the CI run of d8a6a19 with the slave of clocked inverters. That run's first steps were
+not checked for the same fault, and the datasheet's earlier attribution of those two
+figures to the mismatch draw is not confirmed.
