@@ -3,7 +3,9 @@ power: active power with every bit toggling at 250 MS/s
 vddd vddd_src 0 {vddd}
 .include ../build/stim/power.inc
 vpd pd_src 0 0
-.tran 10p {stim_end} 0 200p
+* a 100 ps step limit: with 200 ps the run stopped with a step too small at slow_cold
+* once the flip-flop's slave was made of transmission gates, as func did
+.tran 10p {stim_end} 0 100p
 
 .control
 set num_threads=1
