@@ -15,7 +15,7 @@ the largest spur from DC to 125 MHz.
      - SFDR (dBc)
    * - tt
      - 1.038
-     - 52.0
+     - 51.9
    * - tt
      - 2.014
      - 54.2
@@ -24,37 +24,37 @@ the largest spur from DC to 125 MHz.
      - 51.7
    * - tt
      - 9.949
-     - 52.3
+     - 52.2
    * - tt
      - 14.954
-     - 53.1
+     - 53.0
    * - tt
      - 19.958
      - 54.1
    * - tt
      - 24.963
-     - 53.3
+     - 53.4
    * - tt
      - 29.968
      - 52.5
    * - tt
      - 34.973
-     - 52.1
+     - 52.2
    * - tt
      - 39.978
      - 51.5
    * - tt
      - 44.983
-     - 51.1
+     - 51.0
    * - tt
      - 49.988
-     - 50.9
+     - 50.8
    * - tt
      - 54.993
-     - 50.9
+     - 50.8
    * - tt
      - 59.998
-     - 51.2
+     - 51.1
    * - tt
      - 70.007
      - 51.3
@@ -63,7 +63,7 @@ the largest spur from DC to 125 MHz.
      - 51.7
    * - tt
      - 90.027
-     - 50.2
+     - 50.1
    * - tt
      - 100.037
      - 49.0
@@ -72,10 +72,10 @@ the largest spur from DC to 125 MHz.
      - 48.8
    * - tt
      - 120.056
-     - 49.8
+     - 49.7
    * - tt
      - 123.962
-     - 49.0
+     - 48.9
    * - slow_cold
      - 1.038
      - 51.9
@@ -96,7 +96,7 @@ the largest spur from DC to 125 MHz.
      - 54.1
    * - slow_cold
      - 24.963
-     - 53.3
+     - 53.4
    * - slow_cold
      - 29.968
      - 52.5
@@ -126,7 +126,7 @@ the largest spur from DC to 125 MHz.
      - 51.7
    * - slow_cold
      - 90.027
-     - 50.2
+     - 50.1
    * - slow_cold
      - 100.037
      - 49.0
@@ -156,7 +156,7 @@ the largest spur from DC to 125 MHz.
      - 53.0
    * - fast_hot
      - 19.958
-     - 54.0
+     - 54.1
    * - fast_hot
      - 24.963
      - 53.4
