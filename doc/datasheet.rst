@@ -31,10 +31,14 @@ Every figure in this datasheet comes from a transistor simulation in ngspice 45 
 kit's models, or from the error model built from one, and each names its run. Unless
 stated otherwise, the array is simulated as extracted from its layout (capacitance only),
 and the bias, drivers, flip-flops and loads as schematics with estimated wire loads,
-because only the array is drawn. "CI run of 5a3b061" is ``.ci/run`` (``make test``) in a
-clean clone of commit 5a3b061 on 2026-12-21, with an empty HOME. The clean-clone run of
-d8a6a19, in which every check of the sign-off passed, read the same figures. The corners are those
-of the sign-off:
+because only the array is drawn. "CI run of 71efed5" is ``.ci/run`` (``make test``) in a
+clean clone of commit 71efed5 on 2026-12-21, with an empty HOME, in which every check of the
+sign-off passed. That commit holds the mended bias, the drivers fitted to the drawn array
+and the flip-flop with a transmission-gate slave. The plots were made from that run by
+``make plots``. "CI run of 5a3b061" is the same run of the design before those changes, and
+``make yield`` at 5a3b061, the one record from before them, was not made again. Later
+changes to the testbenches alone, the step limit of power (6d12dc6), do not move its
+figures by more than 0.1 %. The corners are those of the sign-off:
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +90,23 @@ Summary
      - -0.40 to +0.40 V, 12.70 mV a step
      - typical resistors; the span follows the rppd loads (0.72 to 0.89 V)
    * - DNL, INL
-     - at most 0.16 and 0.09 LSB
+     - at most 0.16 and 0.12 LSB
      - 30 mismatch samples at each corner, lin
    * - major-carry settling to 0.5 LSB
-     - at most 0.790 ns from CLK
+     - at most 0.587 ns from CLK
      - settle, every corner
    * - wake-up to 0.5 LSB
-     - at most 132.1 ns from PD falling
-     - wake, every corner at -40 and 85 C
+     - at most 136.0 ns from PD falling
+     - wake, every corner at -40 and 85 C, after a long power-down and after PD pulses of
+       3 to 20 ns
    * - active power
-     - 3.90 mW at tt, 3.45 to 4.30 mW over the corners
+     - 3.30 mW at tt, 2.95 to 3.62 mW over the corners
      - power, 250 MS/s, full-scale toggling
    * - power-down current
      - 0.13 uA at fast_hot
      - pdcur, clock held, host current into IREF included
    * - SFDR to 60 MHz, 125 MHz
-     - at least 47.3 and 44.4 dBc
+     - at least 51.6 and 49.5 dBc
      - error model, 5 mismatch samples at each corner
    * - array area
      - 165.65 x 75.56 um (12,517 um2)
@@ -227,34 +232,35 @@ figures.
        present or absent, and active at static codes
      - 1.32 V
      - 1.65 V (lv_stress, lv_stress_active)
-     - hdrm, every terminal pair of every lv device, at commit 621b9cf (``signoff sim
-       signoff/dac.toml hdrm --corner fast_hot``)
+     - hdrm, every terminal pair of every lv device, CI run of 71efed5
    * - largest voltage across an sg13_lv device, power-down with the clock and codes
        moving
-     - 1.576 V (inside the flip-flops, fast_hot, -40 C)
+     - 1.534 V (across the flip-flops' input gate, fast_hot, -40 C); 1.564 V at ss, -40 C,
+       VDDD 1.32 V in ``make crossed``
      - 1.65 V (lv_stress_moving)
      - hdrm, as above
    * - largest voltage across an sg13_lv device, 40 ns after the release of PD with the
        clock and codes moving
-     - 1.576 V (inside the flip-flops, fast_hot, -40 C)
+     - 1.534 V, as above
      - 1.65 V (lv_stress_release)
      - hdrm, as above
    * - largest Vce of a switch
-     - 1.068 V
+     - 1.085 V
      - 1.4 V (vce_max)
-     - hdrm, CI run of 5a3b061
+     - hdrm, CI run of 71efed5
    * - least emitter voltage of a unit
-     - 0.650 V
+     - 0.626 V
      - 0.5 V (emitter_min)
-     - hdrm, CI run of 5a3b061
+     - hdrm, CI run of 71efed5
    * - largest reverse VBE of a switch, power-down
      - none (every junction at zero or forward bias)
      - 1 V (hbt_reverse)
-     - hdrm, CI run of 5a3b061
+     - hdrm, CI run of 71efed5
    * - IREF pin
-     - 1.24 to 1.33 V in operation, up to the host supply (1.89 V) in power-down
-     -
-     - wake and pdcur
+     - 0.98 to 1.17 V in operation with VDDA and the host's supply at opposite ends, up to
+       the host supply (1.89 V) in power-down
+     - 1.30 V in operation (iref_pin)
+     - iref at both temperature ends of every corner, CI run of 71efed5; pdcur
 
 Every node lies between VSS and VDDA or the host's supply, so the sg13_hv devices see at
 most 1.89 V between any two terminals (a hand estimate, because no row reads them). Not
@@ -321,9 +327,10 @@ Recommended operating conditions
 
 The host drives IREF from a PMOS mirror on its own supply of 1.71 to 1.89 V, and every
 testbench models it so (an hv PMOS mirror of 32/2 um, which loses under 1.5 % of its
-current with the pin at 1.35 V from 1.71 V). The tolerance of IREF is that of the
-crossed-corner runs: wake-up with IREF at -3 and +3 % took 81 to 118 ns at every locked
-corner at both temperature ends (``make crossed`` at cb9b6ac, ``doc/corners.rst``). In power-down the host's mirror
+current with the pin at 1.35 V from 1.71 V). The pin sits at 1.17 V at most, so the
+compliance keeps 180 mV of margin. The tolerance of IREF is that of the crossed-corner
+runs: wake-up with IREF at -3 and +3 % took at most 137.4 ns at every locked corner at
+both temperature ends (``make crossed`` at 27d37e7, ``doc/corners.rst``). In power-down the host's mirror
 may keep running; the pin is then open and rests at the host supply, and the mirror
 must be running when PD falls. CLK is driven by a kit buffer of drive 4 and each D by
 one of drive 1 on 1.2 V in every testbench, with 50 ps edges at their inputs. Only
@@ -333,7 +340,7 @@ Electrical characteristics
 --------------------------
 
 The table below was written by ``benches/characterise.py`` (``make characterise``) from
-the CI run of 5a3b061 and from power and pdcur runs of the same circuit at the three
+the CI run of 71efed5 and from power and pdcur runs of the same circuit at the three
 corners (``doc/characteristics.rst``). Minimum and maximum are over the three corners and
 their samples. Typical is the tt corner, the median of its samples, or for the wake-up its
 worse temperature end, or for SFDR its worst sample. DNL, INL, offset and the output span
@@ -354,22 +361,22 @@ without mismatch.
    * - DNL, largest over the codes
      - 30 mismatch samples a corner
      -
-     - 0.06
-     - 0.1565
+     - 0.05924
+     - 0.1562
      - LSB
      - lin
    * - INL, largest over the codes
      - 30 mismatch samples a corner
      -
-     - 0.04757
-     - 0.09319
+     - 0.04642
+     - 0.1242
      - LSB
      - lin
    * - Offset, midpoint of codes 0 and 63
      - 30 mismatch samples a corner
-     - -0.2716
-     - 0.009957
-     - 0.3445
+     - -0.2855
+     - 0.005982
+     - 0.3987
      - LSB
      - lin
    * - Full-scale current over 31.5 x IREF
@@ -381,155 +388,155 @@ without mismatch.
      - func
    * - Differential full-scale span, v(63) - v(0)
      - 30 mismatch samples a corner, follows rppd
-     - 0.7248
-     - 0.8001
-     - 0.8855
+     - 0.7247
+     - 0.8007
+     - 0.8834
      - V
      - lin
    * - Output common mode
      - codes 0 and 63, no mismatch
-     - 1.495
-     - 1.601
+     - 1.494
+     - 1.6
      - 1.707
      - V
      - func
    * - Swing of each output
      - codes 0 and 63, no mismatch
-     - 0.366
-     - 0.3983
-     - 0.4309
+     - 0.3668
+     - 0.3993
+     - 0.4323
      - V
      - func
    * - Output resistance, each output
      - 50 uA test current, 5 mismatch samples a corner
-     - 363.7
-     - 402.1
-     - 444.4
+     - 360.5
+     - 401.1
+     - 438
      - ohm
      - sfdr
    * - Clock to output, CLK rising to the midpoint of the output
      - full-scale steps 0 to 63 and back
-     - 0.3966
-     - 0.4702
-     - 0.5977
+     - 0.416
+     - 0.4927
+     - 0.637
      - ns
      - func
    * - Settling of the major carry to 0.5 LSB
      - 31 to 32 and back, from CLK rising
      -
-     - 0.6605
-     - 0.7901
+     - 0.4979
+     - 0.587
      - ns
      - settle
    * - Glitch area at the major carry, absolute
      - 31 to 32 and back
      -
-     - 4.832
-     - 5.644
+     - 1.424
+     - 1.495
      - pV s
      - settle
    * - Glitch area at the major carry, net
      - 31 to 32 and back
-     - -4.752
-     - -4.159
-     - -3.326
+     - -0.6232
+     - -0.6034
+     - -0.2806
      - pV s
      - settle
    * - Glitch excursion at the major carry
      - beyond the two levels, 31 to 32 and back
      -
-     - 24.85
-     - 26.76
+     - 0.157
+     - 0.2656
      - mV
      - settle
    * - Base skew between the bits
      - at the major carry
      -
-     - 61.21
-     - 67.64
+     - 4.411
+     - 8.123
      - ps
      - settle
    * - Wake-up to 0.5 LSB of full scale
      - from PD falling, -40 and 85 C
      -
-     - 121
-     - 132.1
+     - 128.1
+     - 136
      - ns
      - wake
    * - Overshoot after wake-up
      - -40 and 85 C
      -
-     - 0.001535
-     - 0.002149
+     - 0.002187
+     - 0.1671
      - LSB
      - wake
    * - Active power, both supplies
      - 250 MS/s, D toggling 0 and 63
      -
-     - 3.899
-     - 4.297
+     - 3.3
+     - 3.624
      - mW
      - power
    * - Active power from VDDA
      - 250 MS/s, D toggling 0 and 63
      -
-     - 3.747
-     - 4.096
+     - 3.164
+     - 3.438
      - mW
      - power
    * - Active power from VDDD
      - 250 MS/s, D toggling 0 and 63
      -
-     - 0.1519
-     - 0.2013
+     - 0.1363
+     - 0.1867
      - mW
      - power
    * - Power-down current, VDDA and VDDD
      - PD high, clock held high or low, codes 0 and 63
      -
-     - 0.0102
-     - 0.1263
+     - 0.00839
+     - 0.1338
      - uA
      - pdcur
    * - Power-down current from VDDA, VDDD absent
      - PD high
      -
-     - 0.001534
-     - 0.004065
+     - 0.001553
+     - 0.004491
      - uA
      - pdcur
    * - Host current into IREF in power-down
      - host mirror running
      -
-     - 0.01793
-     - 0.1172
+     - 0.00513
+     - 0.1224
      - nA
      - pdcur
    * - Output noise, 0 to 125 MHz, estimate from .noise
      - midscale
      -
-     - 0.004308
-     - 0.004622
+     - 0.004302
+     - 0.004616
      - LSB rms
      - noise
    * - SFDR up to 60 MHz, model
      - 5 mismatch samples a corner
-     - 47.31
-     - 51.55
+     - 51.58
+     - 51.58
      -
      - dBc
      - sfdr
    * - SFDR up to 125 MHz, model
      - 5 mismatch samples a corner
-     - 44.36
-     - 48.77
+     - 49.48
+     - 49.62
      -
      - dBc
      - sfdr
 
 The differential span is set by the full-scale current and the rppd loads, so it
 follows the resistor corner (0.725 V at wcs and 0.886 V at bcs), while the full-scale
-current follows IREF within 0.7 %. The active power rises to 4.30 mW at fast_hot, where
+current follows IREF within 0.7 %. The active power rises to 3.62 mW at fast_hot, where
 both supplies are at their highest. The power-down current with VDDD
 present is the flip-flops' leakage; with VDDD absent the macro draws 4.5 nA from VDDA
 at fast_hot.
@@ -590,23 +597,23 @@ The figures of func and settle are the worst of the steps in each run.
      - ps
      - timing
    * - clock to output tCO, CLK rising to the output's midpoint, full-scale step
-     - 0.472
-     - 0.598
-     - 0.416
+     - 0.496
+     - 0.637
+     - 0.420
      - ns
-     - func, CI run of 5a3b061
+     - func, CI run of 71efed5
    * - settling tSETTLE of the major carry to 0.5 LSB
-     - 0.660
-     - 0.790
-     - 0.580
+     - 0.498
+     - 0.587
+     - 0.422
      - ns
-     - settle, CI run of 5a3b061
+     - settle, CI run of 71efed5
    * - glitch area at the major carry, absolute
-     - 4.9
-     - 5.6
-     - 4.4
+     - 1.5
+     - 1.5
+     - 1.3
      - pV s
-     - settle, CI run of 5a3b061
+     - settle, CI run of 71efed5
    * - latency
      - 1
      - 1
@@ -624,10 +631,10 @@ those sources within a nanosecond of each edge (design description, drivers). Th
 area between the differential output and an ideal step at the output's first crossing of
 its midpoint, from the clock edge to the next.
 
-At the major carry the six bits switch together. Their base crossings spread by 56 to
-68 ps (settle, CI run of 5a3b061), and the output makes an excursion of up to 27 mV
-(2 LSB) beyond the two codes before it settles, with an absolute glitch area of 4.0 to
-5.6 pV s. The figure shows the step at the three corners on the extracted array.
+At the major carry the six bits switch together. Their base crossings spread by 3.1 to
+8.1 ps (settle, CI run of 71efed5), and the output makes an excursion of at most 0.27 mV
+(0.02 LSB) beyond the two codes before it settles, with an absolute glitch area of 1.0 to
+1.5 pV s. The figure shows the step at the three corners on the extracted array.
 
 .. image:: carry_step.png
    :alt: major-carry step at the three corners
@@ -645,10 +652,12 @@ up to 1.576 V across an lv device at fast_hot, -40 C, against the 1.65 V limit
 With VDDD absent the flip-flops lose their code, and it is undefined until the first
 rising edge of CLK after VDDD returns (the return of VDDD was not simulated).
 
-When PD falls, the host's current charges VBN from below, and for the first 15 to 25 ns
-(scratch runs of the wake testbench) a window sends the charge that the pin's capacitance
-held in power-down into VCAS instead of VBN. The output therefore reaches its level from
-below, with at most 0.002 LSB of overshoot.
+When PD falls, the host's current charges VBN from below, and for a window after the
+release the charge that the pin's capacitance held in power-down goes into VCAS instead
+of VBN. The window is about 12 ns wide at ff, -40 C and 18 ns at ss, 85 C (scratch copies
+of the wake testbench), and it is armed within a few nanoseconds of any PD pulse, so a
+pulse of 3 ns is released as a long power-down is. The output therefore reaches its
+level from below. PD left open is pulled high, into power-down, by a long PMOS to VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -656,23 +665,30 @@ below, with at most 0.002 LSB of overshoot.
    * - corner
      - wake-up at -40 C (ns)
      - wake-up at 85 C (ns)
+     - after a long power-down, -40 and 85 C (ns)
      - overshoot, worse end (LSB)
    * - tt
-     - 97.6
-     - 121.0
-     - 0.0015
+     - 108.0
+     - 128.1
+     - 77.7, 97.5
+     - 0.0022
    * - slow_cold
-     - 105.7
-     - 132.1
-     - 0.0015
+     - 116.4
+     - 136.0
+     - 93.9, 121.9
+     - 0.0037
    * - fast_hot
-     - 88.0
-     - 108.3
-     - 0.0021
+     - 100.2
+     - 119.8
+     - 57.6, 66.8
+     - 0.17
 
 The wake-up is the time from PD's fall to the last exit from 0.5 LSB of the full-scale
-level held before power-down, with code 63 and the clock running (wake, CI run of 5a3b061,
-limit 250 ns). The figure shows the output after the release at both temperature ends.
+level held before power-down, with code 63 and the clock running, the worst of six
+releases: one after a long power-down and one after each PD pulse of 3, 5, 10, 14 and 20 ns
+from operation (wake, CI run of 71efed5, limit 250 ns). The pulses set the worst figure
+at every corner, and the long power-down alone takes the times in the fourth column. The
+figure shows the output after the long power-down at both temperature ends.
 
 .. image:: wake.png
    :alt: output after the release of PD
@@ -729,14 +745,13 @@ The SFDR comes from the error model, built in each run from that run's transisto
 simulation of the whole macro with the extracted array: each bit's current, its rise and
 fall through the flip-flop, driver and switch, the load resistances and the .noise
 estimate. The model reads the largest spur from DC to 125 MHz for coherent full-scale
-sines. In the CI run of 5a3b061, with 5 mismatch samples a corner, it gives at least
-47.3 dBc up to 60 MHz and 44.4 dBc up to 125 MHz. Up to 60 MHz, 13 of the 15 samples lie
-within 0.1 dB of the 51.6 dBc of an ideal 6-bit converter for the same tones (the model
-with ideal parameters), so the quantisation sets their spurs, and up to 125 MHz 12 lie
-within 1 dB of its 49.7 dBc. The low figures are samples 4 and 5 at slow_cold, where the
-mismatch of that draw sets the spur. Against
-output frequency, without mismatch, the SFDR stays between 48.8 and 54.2 dBc from 1 to
-124 MHz and is lowest near 110 MHz (``make spectrum`` at 5a3b061, ``doc/spectrum.rst``).
+sines. In the CI run of 71efed5, with 5 mismatch samples a corner, it gives at least
+51.6 dBc up to 60 MHz and 49.5 dBc up to 125 MHz. Every sample lies within 0.1 dB of the
+51.6 dBc of an ideal 6-bit converter for the same tones (the model with ideal parameters)
+up to 60 MHz, and within 0.25 dB of its 49.7 dBc up to 125 MHz, so the quantisation sets
+the spurs. Against output frequency, without mismatch, the SFDR stays between 48.8 and
+54.2 dBc from 1 to 124 MHz and is lowest near 110 MHz (``make spectrum`` at 71efed5,
+``doc/spectrum.rst``).
 
 .. image:: sfdr_frequency.png
    :alt: SFDR against output frequency, model
@@ -747,9 +762,9 @@ Static performance
 The DNL and INL are read against the endpoint line of each sample, on the core with the
 extracted array and bench levels on the driver inputs (lin, 64 operating points). Over the
 30 mismatch samples at slow_cold, the corner with the largest unit mismatch, the worst
-DNL is +0.157 LSB at the major carry (code 31 to 32) and the worst INL -0.093 LSB at code
-23. The carry DNL has a mean of +0.001 LSB and a sigma of 0.074 LSB there. The figure
-shows every sample (lin, CI run of 5a3b061).
+DNL is -0.156 LSB at the major carry (code 31 to 32) and the worst INL -0.124 LSB at code
+45. The carry DNL has a mean of -0.005 LSB and a sigma of 0.074 LSB there. The figure
+shows every sample (lin, CI run of 71efed5).
 
 .. image:: transfer.png
    :alt: transfer, DNL and INL at slow_cold
@@ -757,7 +772,10 @@ shows every sample (lin, CI run of 5a3b061).
 The linearity yield over 10,000 draws of 63 unit currents, with the unit sigma measured in
 the array at each corner, is 100 % within 0.5 LSB of DNL and INL at every corner, with a
 largest DNL of 0.32 LSB at slow_cold (error model, ``make yield`` at 5a3b061,
-``doc/yield.rst``).
+``doc/yield.rst``). That record was not made again after the drivers and the flip-flop
+changed. The unit sources and the array did not change, and the separate units' sigma in
+the CI run of 71efed5 (unit_sigma, the worse of two seeds) is 0.73 to 1.07 %, against 0.77 to
+1.09 % in that of 5a3b061.
 
 Layout
 ------
@@ -771,11 +789,10 @@ cascodes and switch pairs in four strips beside it. The matrix placement is
 point-symmetric about bit 0 at the centre, so every bit's centroid is the centre, and it
 is chosen to cancel a bowl as far as the bits' sizes allow (see the design description).
 The array measures 165.65 x 75.56 um (12,517 um2), is DRC clean and matches its schematic
-in LVS (``signoff run signoff/dac_array.toml``, CI run of 5a3b061). The substrate is tied
+in LVS (``signoff run signoff/dac_array.toml``, CI run of 71efed5). The substrate is tied
 to VSS by a contacted ptap under every row of the matrix and, in the strips, by contacts on
 the side of each HBT's p+ ring that faces the strip's axis, under Metal1 VSS lines fed from
-the matrix. The strips' ties were drawn after that run, with the area unchanged and DRC and
-LVS passing again. No n+ active lies farther than 3.61 um from a contacted tie, against the
+the matrix. No n+ active lies farther than 3.61 um from a contacted tie, against the
 20 um of the kit's latch-up rule LU.b (printed by ``make gds``). The array's pins are labels
 on the metal of their trunks and lines, with positions in um from the array's centre:
 
@@ -819,42 +836,44 @@ Known limits
    * - limit
      - figure
      - run
-   * - The bits' base crossings at the major carry spread by more than the design target
-       of 30 ps, which sets the glitch at the carry.
-     - 56 to 68 ps; glitch excursion up to 27 mV (2 LSB), 5.6 pV s
-     - settle, CI run of 5a3b061 (base_skew, a design target that gates nothing)
+   * - The drivers' tails are sized for the transistor tone's spurs, so the active power is
+       over its 2.9 mW design target.
+     - 3.30 mW at tt; the tone's spur beyond quantisation at -58.5 dBc or below
+     - power, CI run of 71efed5 (power_target, which gates nothing); ``make tone`` at 27d37e7
    * - The output span follows the rppd loads, because the full-scale current follows IREF
        and nothing trims the loads. A gain error in volts is the resistor's tolerance.
-     - span 0.725 to 0.886 V against 0.800 V at typical
-     - lin, CI run of 5a3b061
-   * - The IREF pin sits high, so the host's mirror needs compliance to 1.35 V.
-     - pin at 1.24 to 1.33 V in operation
-     - scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt
+     - span 0.725 to 0.883 V against 0.801 V at typical
+     - lin, CI run of 71efed5
+   * - The host's mirror needs compliance to 1.35 V, 180 mV above the highest pin level.
+     - pin at 0.98 to 1.17 V in operation, VDDA and the host's supply at opposite ends
+     - iref, CI run of 71efed5
    * - Only the array is drawn. The bias, drivers, flip-flops and loads are schematics with
        estimated wire loads, and the macro has no drawn top level or pin frame.
      - array 12,517 um2
-     - ``signoff run signoff/dac_array.toml``, CI run of 5a3b061
+     - ``signoff run signoff/dac_array.toml``, CI run of 71efed5
    * - Extraction holds capacitance only, so the drop on VSS between unit and reference
        sources is a hand estimate from the kit's sheet and via resistances, not a
        simulation.
-     - 1,429 fF of wiring capacitance and no resistor; 0.001 mV between units and
+     - 1,485 fF of wiring capacitance and no resistor; 0.001 mV between units and
        references, 0.51 mV at most across the matrix (estimate)
-     - CI run of 5a3b061; ``make gds``
+     - CI run of 71efed5; ``make gds``
    * - The output noise is an estimate from .noise at midscale, because ngspice's devices
        are silent in transient and it has no periodic noise analysis.
      - 0.0039 to 0.0046 LSB rms, 0 to 125 MHz
-     - noise, CI run of 5a3b061
+     - noise, CI run of 71efed5
    * - The SFDR comes from the error model, held against the transistors at one tone only.
      - transistors within 0.03 dB of the model at 60.55 MHz; their own spurs beyond
        the model's at -52.9 to -55.1 dBc
      - ``make tone`` at 27d37e7
    * - Active power is held to 5 mW at tt only, and is higher at fast_hot.
-     - 4.30 mW at fast_hot
-     - power, ``make characterise``
-   * - While the clock runs, the middle nodes of the flip-flops' clocked stacks are
-       lifted past VDDD or under VSS, so their thin-oxide devices see more than VDDD.
-     - 1.576 V at fast_hot, -40 C, 1.518 V at 85 C, against the 1.65 V limit
-     - hdrm at commit 621b9cf (lv_stress_moving, lv_stress_release)
+     - 3.62 mW at fast_hot
+     - power, ``make characterise`` at 3d39bfc
+   * - While the clock and D run, D's edges kick the flip-flops' input inverter output past
+       the rails through its gate-drain capacitance, so the master's input gate sees more
+       than VDDD.
+     - 1.534 V at fast_hot, -40 C, 1.519 V at 85 C, 1.564 V at ss, -40 C, VDDD 1.32 V,
+       against the 1.65 V limit
+     - hdrm, CI run of 71efed5 (lv_stress_moving, lv_stress_release); ``make crossed``
    * - Only 250 MS/s with a 50 % clock was simulated, and no supply ramp, no VDDA absent
        with VDDD present, and no ESD or latch-up case.
      -
@@ -865,5 +884,5 @@ Known limits
      - ``make timing`` at 27d37e7
    * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
        and in the array from 30 lin samples a corner.
-     - 0.71 to 1.09 % separate, 0.73 to 1.02 % in the array
-     - mismatch, CI run of 5a3b061; ``make yield`` at 5a3b061
+     - 0.71 to 1.07 % separate, 0.73 to 1.02 % in the array
+     - mismatch, CI run of 71efed5; ``make yield`` at 5a3b061

@@ -34,113 +34,115 @@ design of each block is in [doc/design.rst](doc/design.rst) and the error model 
 ## Results
 
 The table gives the worst figure of every row at each corner. It comes from
-`.ci/run` (`make test`) in a clean clone of commit d8a6a19 on 2026-12-21, with an empty
+`.ci/run` (`make test`) in a clean clone of commit 71efed5 on 2026-12-21, with an empty
 HOME and CI=true, and was written by `benches/results_table.py` from that run's
-`build/signoff/dac/spec/values.csv`. The clean-clone run of 5a3b061, the first with the
-array drawn again, the source matrix apart from the switch strips, read the same values
-to the last digit, and the datasheet takes its figures from it.
-Every row of the macro is simulated with the array
-extracted from its layout (capacitance only, the switches' self-heating off as in the
-schematic) and the other blocks as schematics with estimated wire loads, except
+`build/signoff/dac/spec/values.csv`. That commit holds the mended bias, the drivers sized
+again from the drawn array's base-line loads with bias lines of their own, and the
+flip-flop with a transmission-gate slave. Every row of the macro is simulated with the
+array extracted from its layout (capacitance only, the switches' self-heating off as in
+the schematic) and the other blocks as schematics with estimated wire loads, except
 unit_sigma, which simulates separate unit cells from the schematic. model_agree, sfdr_60
 and sfdr_nyquist come from the error model, built in each run from that run's transistor
 simulation with the array extracted. Rows with samples give the worst of their 30 (or 5,
 or 2) fixed mismatch seeds, dnl_carry_3sigma gives the mean less or plus three sigma of
 the signed carry DNL over the 30 seeds, the headroom and stress rows give the worst of
-their four supply and temperature ends, and the wake rows the worse of -40 C and 85 C.
+their four supply and temperature ends, and the wake and pin rows the worse of -40 C and
+85 C.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 0.5 | LSB | 0.007185 |  |  | met | extracted array |
-| function | at most 0.5 | LSB | 0.007185 | 0.008614 | 0.007243 | met | extracted array |
-| dnl | at most 0.5 | LSB | 0.1318 | 0.1565 | 0.1148 | met | extracted array |
-| inl | at most 0.5 | LSB | 0.07731 | 0.09319 | 0.06506 | met | extracted array |
-| settle | at most 2 | ns | 0.6605 | 0.7901 | 0.5795 | met | extracted array |
-| wake | at most 250 | ns | 121 | 132.1 | 108.3 | met | extracted array |
-| pd_current | at most 2 | uA |  |  | 0.1263 | met | extracted array |
-| power | at most 5 | mW | 3.899 |  |  | met | extracted array |
-| emitter_min | at least 0.5 | V | 0.6567 | 0.6501 | 0.678 | met | extracted array |
-| vce_max | at most 1.4 | V | 1.06 | 1.068 | 1.039 | met | extracted array |
-| model_agree | at most 0.1 | LSB | 0.002143 |  |  | met | model, from extracted array |
-| sfdr_60 | at least 35 | dBc | 51.55 | 47.31 | 51.57 | met | model, from extracted array |
-| sfdr_nyquist | at least 35 | dBc | 48.77 | 44.36 | 49.16 | met (stretch) | model, from extracted array |
+| function_tt | at most 0.5 | LSB | 0.007987 |  |  | met | extracted array |
+| function | at most 0.5 | LSB | 0.007987 | 0.01062 | 0.008479 | met | extracted array |
+| dnl | at most 0.5 | LSB | 0.1194 | 0.1562 | 0.09696 | met | extracted array |
+| inl | at most 0.5 | LSB | 0.1039 | 0.1242 | 0.09003 | met | extracted array |
+| settle | at most 2 | ns | 0.4979 | 0.587 | 0.4225 | met | extracted array |
+| wake | at most 250 | ns | 128.1 | 136 | 119.8 | met | extracted array |
+| pd_current | at most 2 | uA |  |  | 0.1338 | met | extracted array |
+| power | at most 5 | mW | 3.303 |  |  | met | extracted array |
+| emitter_min | at least 0.5 | V | 0.6302 | 0.6263 | 0.6502 | met | extracted array |
+| vce_max | at most 1.4 | V | 1.085 | 1.08 | 1.062 | met | extracted array |
+| model_agree | at most 0.1 | LSB | 0.003298 |  |  | met | model, from extracted array |
+| sfdr_60 | at least 35 | dBc | 51.58 | 51.58 | 51.58 | met | model, from extracted array |
+| sfdr_nyquist | at least 35 | dBc | 49.62 | 49.48 | 49.64 | met (stretch) | model, from extracted array |
 | full_scale | at least 0.97 and at most 1.03 |  | 1.003 | 1.001 | 1.007 | met | extracted array |
-| unit_sigma | at most 1.5 | % | 0.9003 | 1.09 | 0.7742 | met | schematic |
-| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | 0.1842 | 0.2216 | 0.1587 | met | extracted array |
-| pd_current_vddd_off | at most 2 | uA |  |  | 0.004065 | met | extracted array |
-| pd_total | at most 2 | uA |  |  | 0.1264 | met | extracted array |
-| wake_overshoot | at most 1 | LSB | 0.001535 | 0.001545 | 0.002149 | met | extracted array |
+| unit_sigma | at most 1.5 | % | 0.8702 | 1.066 | 0.7298 | met | schematic |
+| dnl_carry_3sigma | at least -0.5 and at most 0.5 | LSB | -0.1862 | -0.2287 | -0.1544 | met | extracted array |
+| pd_current_vddd_off | at most 2 | uA |  |  | 0.004491 | met | extracted array |
+| pd_total | at most 2 | uA |  |  | 0.1339 | met | extracted array |
+| wake_overshoot | at most 1 | LSB | 0.002187 | 0.003733 | 0.1671 | met | extracted array |
+| iref_pin | at most 1.3 | V | 1.096 | 1.171 | 1.021 | met | extracted array |
 | lv_stress | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
-| lv_stress_moving | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
-| lv_stress_active | at most 1.65 | V | 1.233 | 1.268 | 1.32 | met | extracted array |
+| lv_stress_moving | at most 1.65 | V | 1.432 | 1.308 | 1.534 | met | extracted array |
+| lv_stress_release | at most 1.65 | V | 1.432 | 1.308 | 1.534 | met | extracted array |
+| lv_stress_active | at most 1.65 | V | 1.2 | 1.08 | 1.32 | met | extracted array |
 | hbt_reverse | at most 1 | V | 0 | 0 | 0 | met | extracted array |
-| base_skew | at most 30 | ps | 61.21 | 67.64 | 55.6 | missed (stretch) | extracted array |
-| noise | at most 0.01 | LSB | 0.004308 | 0.003933 | 0.004622 | met (stretch) | extracted array |
-| emitter_min_mismatch | at least 0.5 | V |  | 0.6419 |  | met | extracted array |
+| base_skew | at most 30 | ps | 4.411 | 8.123 | 3.085 | met | extracted array |
+| settle_target | at most 0.8 | ns | 0.4979 | 0.587 | 0.4225 | met (stretch) | extracted array |
+| power_target | at most 2.9 | mW | 3.303 |  |  | missed (stretch) | extracted array |
+| noise | at most 0.01 | LSB | 0.004302 | 0.003925 | 0.004616 | met (stretch) | extracted array |
+| emitter_min_mismatch | at least 0.5 | V |  | 0.602 |  | met | extracted array |
 
 The verdicts of that run were `SIGNOFF PASS` for both `signoff/dac_array.toml` and
-`signoff/dac.toml`, with every locked row met at every corner. In the run of 5a3b061 one
-planted fault, `tests/faults/bias_on_output.patch`, no longer applied to the core netlist,
-whose bias instance had gained the pin SR, so `signoff/dac.toml` failed there. d8a6a19
-mended the patch. The wake-up takes 88.0 to 132.1 ns at both temperature ends of the three
-corners, against 89.6 to 117.3 ns with the array drawn before (see the failure record),
-and the output overshoots its level by at most 0.002 LSB. Every lv device stays at or
-under 1.32 V, the thin-oxide supply plus 10 %, in every mode. The stress rows read the
-latch supply (1.08, 1.2 and 1.32 V), which every lv figure starts from, except in active
-mode at tt and slow_cold, where they read 1.23 and 1.27 V. The error model agrees with the
-transistors within 0.0022 LSB over the five seeds at tt. It gives an SFDR of at least 51.5
-dBc up to 60 MHz at 13 of the 15 samples, near the 51.6 dBc of an ideal 6-bit converter
-for the same tones, so the quantisation sets their spurs. Samples 4 and 5 at slow_cold
-give 47.3 and 47.5 dBc up to 60 MHz and 44.4 and 44.6 dBc up to 125 MHz, where the
-mismatch of those draws sets the spur. The mismatch draws are new, because the seeds fall
-on a new list of devices. The planted circuit faults failed their rows:
+`signoff/dac.toml`, with every locked row met at every corner. The wake bench releases PD
+after a long power-down and after pulses of 3, 5, 10, 14 and 20 ns from operation, and
+both wake rows take the worst of the six releases: 119.8 to 136.0 ns and at most 0.17 LSB
+of overshoot. The long power-down alone takes 57.6 to 121.9 ns, and the longest wake-up
+follows the 20 ns pulse at slow_cold, 85 C. The IREF pin sits at 0.98 to 1.17 V with VDDA
+and the host's supply at opposite ends, against 1.375 V at ss, -40 C before the pass
+device's well was moved to IREF. The lv stress rows read every terminal pair of every lv
+device: 1.08 to 1.32 V at rest and at static codes, where the flip-flops' supply sets the
+figure, and up to 1.534 V inside the flip-flops with the clock and codes moving, in
+power-down and through the release of PD. The base skew is 3.1 to 8.1 ps against its 30
+ps target, and base_skew now gates. The major-carry step settles in 0.42 to 0.59 ns, within
+the 0.8 ns target, and the active power is 3.30 mW at tt, over the 2.9 mW target, because
+the drivers' tails are sized for the transistor tone (see below and the failure record on
+the drivers' edges). The error model agrees with the transistors within 0.0033 LSB over
+the five seeds at tt and gives 51.6 dBc up to 60 MHz and at least 49.5 dBc up to 125 MHz
+at every sample, within 0.25 dB of the 51.6 and 49.7 dBc of an ideal 6-bit converter for
+the same tones, so the quantisation sets the spurs. The planted circuit faults failed their rows:
 `tests/faults/msb_31_units.patch` (applied to the array netlist and the layout script,
 with the GDS and the extracted netlist made again) failed function_tt with 1.00 LSB, and
-`tests/faults/bias_on_output.patch` failed model_agree with 4.4 to 4.6 LSB. The planted
+`tests/faults/bias_on_output.patch` failed model_agree with 4.4 to 4.7 LSB. The planted
 layout fault (`tests/faults/layout_base_swap.patch`, bit 0's base pins swapped, with the
-GDS drawn again) failed lvs. `signoff/pending` is empty.
+GDS drawn again) failed lvs. `signoff/pending` lists only the blocks and macros that are
+not built yet: the drawn bias, driver bank, latch bank and loads, dac6 drawn whole, and
+dac8 with its array.
 
-The base skew misses its 30 ps target at every corner, at 56 to 68 ps against 94 to
-114 ps with the array drawn before, whose base lines carried four times the wiring.
-hdrm's code pattern carries a 1 nS node shunt, which its operating point needed at tt,
-85 C, 1.89 V while the extracted switches ran with self-heating on. Its lv stress points
-run without the shunt, and its run with the clock and codes moving in power-down needs
-reltol 1e-4 at tt, 85 C, 1.71 V. All three are described in the failure record.
+A run of the same commit before it, cde6b3e, failed `signoff/dac.toml`: the sfdr bench
+gave no figure at two of its fifteen mismatch samples, because the flip-flops' slave came
+up at a code other than 0 at the operating point (failure record). 71efed5 holds code 0
+there. hdrm's code pattern carries a 1 nS node shunt, which its operating point needed at
+tt, 85 C, 1.89 V while the extracted switches ran with self-heating on. Its lv stress
+points run without the shunt, and its run with the clock and codes moving in power-down
+needs reltol 1e-4 at tt, 85 C, 1.71 V. All three are described in the failure record.
 
 The drawn array in `signoff run signoff/dac_array.toml` of the same run: DRC with no
-violation, LVS matched, extraction 1,429 fF of wiring capacitance, area 12,517 um2
-(20,858 um2 before), and the major-carry step settled in 0.660, 0.790 and 0.581 ns at tt,
-slow_cold and fast_hot (0.887, 1.025 and 0.784 ns before). `make gds` prints the matrix's
-gradient table (linear gradients cancel exactly, and a 1 % bowl leaves 0.0039 LSB of INL
-against 0.042 LSB for the same sites filled row by row), no base line over a matched
-gate, and a VSS drop estimate of 0.001 mV between the unit and reference sources against
-a 0.5 mV target. `make extracted` prints the outputs' coupling to the emitter nodes and
-bias lines, 10.376 fF from OUTP and 10.375 fF from OUTN (doc/design.rst).
+violation, LVS matched, area 12,517 um2, and the major-carry step settled in 0.494, 0.585
+and 0.423 ns at tt, slow_cold and fast_hot. `make gds` prints the matrix's gradient table
+(linear gradients cancel exactly, and a 1 % bowl leaves 0.0039 LSB of INL against 0.042
+LSB for the same sites filled row by row), no base line over a matched gate, a VSS drop
+estimate of 0.001 mV between the unit and reference sources against a 0.5 mV target, and
+the largest distance from any n+ active to a contacted substrate tie, 3.61 um against
+20 um. `make extracted` prints the outputs' coupling to the emitter nodes and bias lines,
+10.238 fF from OUTP and 10.237 fF from OUTN (doc/design.rst).
 
-Outside CI, `make crossed` at commit 5a3b061 ran every testbench at 19 crossed corners, ss
-at 85 C among them, and wake at both temperature ends with IREF at -3 and +3 % at each
-locked corner, and no figure missed its limit (`doc/corners.rst`). The longest wake-up
-there is 132.5 ns, at slow_cold with IREF 3 % low, and the longest settling 0.842 ns, at
-ss and 85 C. `make yield` at commit 5a3b061 drew 10,000 sets of 63 unit currents at each
-corner with the unit sigma measured in the array, pooled from the bit errors of lin's 30
-mismatch samples there (0.85 %, 1.02 % and 0.73 % at tt, slow_cold and fast_hot, each with
-a standard error near 6 %, against 0.86 %, 1.05 % and 0.74 % from the mismatch bench's two
-seeds of separate units), and every draw held DNL and INL within 0.5 LSB
-(`doc/yield.rst`). The largest DNL over the draws is 0.32 LSB at slow_cold, and the 99th
-percentile 0.21 LSB. The separate units miss no contributor: at slow_cold 120 lin samples
-of an earlier commit gave 1.007 % in the array and ten seeds of the mismatch bench 0.985
-%, and the devices outside the unit sources add 0.15 % in quadrature in both (failure
-record on the carry DNL spread). `make spectrum` at the same commit played 21 tones from 1
-to 124 MHz through the model of one sfdr run at each corner, without mismatch, and read
-48.8 to 54.2 dBc at every corner, lowest near 110 MHz (`doc/spectrum.rst`).
-
-For the datasheet, `make tone` at commit 5a3b061 played 128 codes of a 60.55 MHz tone
-through the transistors of the whole macro at each corner, with the array extracted, and
-read an SFDR within 0.06 dB of the model's for the same codes (`doc/tone.rst`). `make
-timing` at the same commit found a setup time of at most 562 ps and a hold time of at
-most -79 ps for the MSB in the whole macro (`doc/timing.rst`), and `make characterise`
-ran power and pdcur at every corner beside the figures of the CI run of 5a3b061
-(`doc/characteristics.rst`).
+Outside CI, `make crossed` at commit 27d37e7 (func and hdrm at aa65ba7, whose only change
+is their step limit) ran every testbench at 19 crossed corners, ss at 85 C among them, the
+pin-level bench included, and wake at both temperature ends with IREF at -3 and +3 % at
+each locked corner, and no figure missed its limit (`doc/corners.rst`). The longest
+wake-up there is 138.7 ns, the largest overshoot 0.27 LSB, the longest settling 0.592 ns,
+the largest base skew 12.8 ps and the largest lv stress 1.564 V, at ss, -40 C with VDDD at
+1.32 V. A first run of it with the flip-flop's slave of clocked inverters read 1.659 V
+there, over the 1.65 V limit, and the slave was changed. `make tone` at 27d37e7 played 128
+codes of a 60.55 MHz tone through the transistors of the whole macro at each corner: the
+transistors add -58.5 to -61.8 dBc to the quantisation, bin by bin, the warm-up error is
+at most 0.0005 LSB, and the drivers' shared bias lines move by at most 10.7 mV
+(`doc/tone.rst`), against -49.6 dBc, 0.058 LSB and 89 mV before. `make timing` at 27d37e7
+found a setup time of at most 516 ps and a hold time of at most -75 ps for the MSB in the
+whole macro (`doc/timing.rst`). `make spectrum` at 71efed5 (48.8 to 54.2 dBc from 1 to 124 MHz, `doc/spectrum.rst`)
+and `make characterise` at 3d39bfc (`doc/characteristics.rst`) are described in the datasheet. `make yield` was not run again: its record (`doc/yield.rst`) is
+from commit 5a3b061, before the drivers and the flip-flop changed, and lin's figures in
+the table above, from the same 30 seeds, stay within 0.16 LSB of DNL and 0.13 LSB of INL.
 
 ## Pins
 
@@ -191,7 +193,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make spectrum` | runs one sfdr sample at each corner and writes `doc/spectrum.rst`, the model's SFDR against output frequency from 1 to 124 MHz |
 | `make characterise RUN=... RUN_NAME=...` | runs power and pdcur at each corner and writes `doc/characteristics.rst`, the datasheet's electrical characteristics, from those runs and the sign-off run in `RUN` (the folder holding its `dac/spec`), named by `RUN_NAME` |
 | `make timing` | runs the flip-flop and driver testbench at each corner and writes `doc/timing.rst`, the setup and hold of D against CLK and the input pins |
-| `make tone` | plays 128 codes of a 60.5 MHz tone through the whole macro and through the error model at each corner and writes `doc/tone.rst` and `doc/tone_spectrum.png` |
+| `make tone` | plays 128 codes of a 60.5 MHz tone through the whole macro and through the error model at each corner and writes `doc/tone.rst`, with the largest kick on the drivers' bias lines VBD and VCG, and `doc/tone_spectrum.png` |
 | `make plots RUN=... RUN_NAME=...` | writes the datasheet's plots into `doc/` from the sign-off run in `RUN` and the `make spectrum` runs |
 
 `.ci/run` installs the packaged tools (make, patch, rsync, gawk, numpy, pytest), checks that
@@ -204,73 +206,76 @@ it.
 
 ngspice elapsed time of each run, from the rusage line of its log, as printed by
 `benches/runtimes.py`, for both configurations and their planted faults, in the
-clean-clone CI run of d8a6a19 with the array drawn again and in that of 17aafb1 with the
-array drawn before. In each, up to eight runs shared the eight cores, with nothing else
-running on the machine. The whole `.ci/run` took 20 minutes of wall time for d8a6a19 and
-24 minutes for 17aafb1.
+clean-clone CI run of 71efed5 and in that of d8a6a19 before the bias, drivers and
+flip-flop changed. In each, up to eight runs shared the eight cores, with nothing else
+running on the machine. The whole `.ci/run` took 26.5 minutes of wall time for 71efed5 and
+20 minutes for d8a6a19.
 
-| runs of | bench | corner | runs | seconds, 17aafb1 | seconds, d8a6a19 |
-|---|---|---|---|---|---|
-| dac | agree | tt | 5 | 110 | 84 |
-| dac | func | fast_hot | 1 | 264 | 196 |
-| dac | func | slow_cold | 1 | 227 | 192 |
-| dac | func | tt | 1 | 249 | 197 |
-| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 194 | 158 |
-| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 206 | 160 |
-| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 192 | 140 |
-| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 185 | 146 |
-| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 600 | 490 |
-| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 172 | 144 |
-| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 189 | 141 |
-| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 180 | 144 |
-| dac | hdrm | tt -40 C 1.71 V | 1 | 183 | 146 |
-| dac | hdrm | tt -40 C 1.89 V | 1 | 185 | 161 |
-| dac | hdrm | tt 85 C 1.71 V | 1 | 161 | 151 |
-| dac | hdrm | tt 85 C 1.89 V | 1 | 171 | 152 |
-| dac | lin | fast_hot | 30 | 598 | 559 |
-| dac | lin | slow_cold | 30 | 681 | 529 |
-| dac | lin | tt | 30 | 711 | 469 |
-| dac | mismatch | fast_hot | 2 | 3 | 3 |
-| dac | mismatch | slow_cold | 2 | 6 | 6 |
-| dac | mismatch | tt | 2 | 3 | 3 |
-| dac | noise | fast_hot | 1 | 3 | 2 |
-| dac | noise | slow_cold | 1 | 10 | 6 |
-| dac | noise | tt | 1 | 8 | 6 |
-| dac | pdcur | fast_hot | 1 | 22 | 21 |
-| dac | power | tt | 1 | 72 | 64 |
-| dac | settle | fast_hot | 1 | 70 | 73 |
-| dac | settle | slow_cold | 1 | 63 | 73 |
-| dac | settle | tt | 1 | 72 | 74 |
-| dac | sfdr | fast_hot | 5 | 280 | 216 |
-| dac | sfdr | slow_cold | 5 | 277 | 219 |
-| dac | sfdr | tt | 5 | 273 | 222 |
-| dac | wake | fast_hot -40 C | 1 | 102 | 98 |
-| dac | wake | fast_hot 85 C | 1 | 100 | 83 |
-| dac | wake | slow_cold -40 C | 1 | 100 | 100 |
-| dac | wake | slow_cold 85 C | 1 | 94 | 96 |
-| dac | wake | tt -40 C | 1 | 100 | 100 |
-| dac | wake | tt 85 C | 1 | 98 | 98 |
-| dac faults/bias_on_output/run | agree | tt | 5 | 144 | 88 |
-| dac faults/msb_31_units/run | func | tt | 1 | 231 | 218 |
-| dac_array | settle | fast_hot | 1 | 51 | 43 |
-| dac_array | settle | slow_cold | 1 | 61 | 55 |
-| dac_array | settle | tt | 1 | 52 | 51 |
-| total | | | 156 | 7750 | 6374 |
+| runs of | bench | corner | runs, d8a6a19 | seconds, d8a6a19 | runs, 71efed5 | seconds, 71efed5 |
+|---|---|---|---|---|---|---|
+| dac | agree | tt | 5 | 84 | 5 | 95 |
+| dac | func | fast_hot | 1 | 196 | 1 | 183 |
+| dac | func | slow_cold | 1 | 192 | 1 | 202 |
+| dac | func | tt | 1 | 197 | 1 | 212 |
+| dac | hdrm | fast_hot -40 C 1.71 V | 1 | 158 | 1 | 223 |
+| dac | hdrm | fast_hot -40 C 1.89 V | 1 | 160 | 1 | 220 |
+| dac | hdrm | fast_hot 85 C 1.71 V | 1 | 140 | 1 | 203 |
+| dac | hdrm | fast_hot 85 C 1.89 V | 1 | 146 | 1 | 195 |
+| dac | hdrm | slow_cold -40 C 1.71 V | 3 | 490 | 3 | 513 |
+| dac | hdrm | slow_cold -40 C 1.89 V | 1 | 144 | 1 | 207 |
+| dac | hdrm | slow_cold 85 C 1.71 V | 1 | 141 | 1 | 202 |
+| dac | hdrm | slow_cold 85 C 1.89 V | 1 | 144 | 1 | 199 |
+| dac | hdrm | tt -40 C 1.71 V | 1 | 146 | 1 | 213 |
+| dac | hdrm | tt -40 C 1.89 V | 1 | 161 | 1 | 228 |
+| dac | hdrm | tt 85 C 1.71 V | 1 | 151 | 1 | 211 |
+| dac | hdrm | tt 85 C 1.89 V | 1 | 152 | 1 | 205 |
+| dac | iref | fast_hot -40 C |  |  | 1 | 9 |
+| dac | iref | fast_hot 85 C |  |  | 1 | 7 |
+| dac | iref | slow_cold -40 C |  |  | 1 | 9 |
+| dac | iref | slow_cold 85 C |  |  | 1 | 10 |
+| dac | iref | tt -40 C |  |  | 1 | 10 |
+| dac | iref | tt 85 C |  |  | 1 | 10 |
+| dac | lin | fast_hot | 30 | 559 | 30 | 515 |
+| dac | lin | slow_cold | 30 | 529 | 30 | 624 |
+| dac | lin | tt | 30 | 469 | 30 | 386 |
+| dac | mismatch | fast_hot | 2 | 3 | 2 | 2 |
+| dac | mismatch | slow_cold | 2 | 6 | 2 | 3 |
+| dac | mismatch | tt | 2 | 3 | 2 | 2 |
+| dac | noise | fast_hot | 1 | 2 | 1 | 5 |
+| dac | noise | slow_cold | 1 | 6 | 1 | 7 |
+| dac | noise | tt | 1 | 6 | 1 | 7 |
+| dac | pdcur | fast_hot | 1 | 21 | 1 | 18 |
+| dac | power | tt | 1 | 64 | 1 | 71 |
+| dac | settle | fast_hot | 1 | 73 | 1 | 66 |
+| dac | settle | slow_cold | 1 | 73 | 1 | 65 |
+| dac | settle | tt | 1 | 74 | 1 | 63 |
+| dac | sfdr | fast_hot | 5 | 216 | 5 | 220 |
+| dac | sfdr | slow_cold | 5 | 219 | 5 | 211 |
+| dac | sfdr | tt | 5 | 222 | 5 | 260 |
+| dac | wake | fast_hot -40 C | 1 | 98 | 1 | 475 |
+| dac | wake | fast_hot 85 C | 1 | 83 | 1 | 465 |
+| dac | wake | slow_cold -40 C | 1 | 100 | 1 | 478 |
+| dac | wake | slow_cold 85 C | 1 | 96 | 1 | 447 |
+| dac | wake | tt -40 C | 1 | 100 | 1 | 488 |
+| dac | wake | tt 85 C | 1 | 98 | 1 | 434 |
+| dac faults/bias_on_output/run | agree | tt | 5 | 88 | 5 | 87 |
+| dac faults/msb_31_units/run | func | tt | 1 | 218 | 1 | 221 |
+| dac_array | settle | fast_hot | 1 | 43 | 1 | 47 |
+| dac_array | settle | slow_cold | 1 | 55 | 1 | 40 |
+| dac_array | settle | tt | 1 | 51 | 1 | 46 |
+| total | | | 156 | 6374 | 162 | 9322 |
 
-The 156 runs took 6,374 s, 106 CPU minutes of ngspice, against 7,750 s before. The
-extracted array holds 294 devices against 396, with 126 HBTs on the outputs against 198.
-The benches that step through many codes ran about a fifth faster (func 21 %, hdrm 19 %,
-lin 22 %, sfdr 21 %, agree 24 %), while settle, power, pdcur and wake moved by 11 % or
-less either way, within the spread of about a fifth that the clean-clone runs of db673ea
-and 33f062d showed for the same 156 runs on the array drawn before (8,177 s in 25
-minutes and 6,723 s in 21 minutes). hdrm's 14 runs took 2,133 s, because each also
-crosses 204 ns of power-down with the clock and codes moving, lin's 90 mismatch runs
-1,557 s and wake's six runs, at both temperature ends, 575 s. With the model the whole
-run meets its aims of 110 CPU minutes and 30 minutes. Without the model's agree and sfdr
-runs and the faults' runs, the macro takes 89 CPU minutes against its aim of 75, which is
-not met. The rows, corners, samples and codes are all kept. On a machine four times slower
-per core this CI would take about 80 minutes on eight cores, inside CI's 120-minute
-limit.
+The 162 runs took 9,322 s, 155 CPU minutes of ngspice, against 6,374 s before. Most of the
+increase is the wake bench, whose six runs now cross a long power-down and five short PD
+pulses, 1,617 ns with the clock running, and took 2,787 s against 575 s. hdrm's runs read
+every lv device's terminal pairs and go on 40 ns past the release of PD (2,819 s for 14
+runs against 2,133 s), the pin-level bench adds six runs of about 10 s, and func and hdrm's
+code pattern now take a 100 ps step limit (func took 130 s at ss, 85 C in a scratch run
+with it, against 178 s with 200 ps and the slave before). The rows, corners, samples and
+codes are all kept. Without the model's agree and sfdr runs and the faults' runs, the
+macro takes 137 CPU minutes against an aim of 75, which is not met, and the whole run is
+26.5 minutes against the aim of 30. On a machine four times slower per core this CI would
+take about 106 minutes on eight cores, close to CI's 120-minute limit.
 
 ## Documents
 
