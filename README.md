@@ -166,7 +166,7 @@ The host drives IREF as follows, and every testbench models it so:
 | condition | value |
 |---|---|
 | host | PMOS mirror sourcing 31.75 uA into the pin, from a supply of 1.71 to 1.89 V |
-| pin voltage in operation | 1.24 to 1.33 V (settled end of scratch copies of the wake testbench at ss and ff at -40 and 85 C and at tt, extracted array) |
+| pin voltage in operation | 0.98 to 1.17 V with VDDA and the host supply at opposite ends, at both temperature ends of every corner (iref bench, CI run of 71efed5) |
 | compliance | the mirror must hold its current with the pin at 1.35 V from its lowest supply; the testbenches' 32/2 um hv PMOS mirror loses under 1.5 % there |
 | capacitance on the pin | at most 2 pF |
 | power-down | the mirror may keep running; the pin is then open and rests at the host supply, and the current into it counts in the power-down current |
