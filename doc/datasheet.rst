@@ -647,7 +647,7 @@ pass device, the bias lines VBN, VCAS, VBD and VCG are pulled to VSS, and every 
 stops, so the bases rise to VDDA and no current flows in the array, the drivers or the
 bias. The flip-flops stay on VDDD and keep their code while the clock is held. The clock
 and codes may also keep running, and the flip-flops then see what they see in operation,
-up to 1.576 V across an lv device at fast_hot, -40 C, against the 1.65 V limit
+up to 1.534 V across an lv device at fast_hot, -40 C, against the 1.65 V limit
 (lv_stress_moving, and lv_stress_release for the 40 ns after the release of PD).
 With VDDD absent the flip-flops lose their code, and it is undefined until the first
 rising edge of CLK after VDDD returns (the return of VDDD was not simulated).

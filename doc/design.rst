@@ -108,20 +108,19 @@ and 10.6 to 28.2 ns over the locked corners before the capacitor was precharged.
 A long hv PMOS from VDDA holds PD high when the pin is left open, so the macro rests in
 power-down. It draws 0.45 uA while PD is driven low (scratch operating point at tt, -40 C, 1.89 V).
 
-The flip-flop's slave is a pair of clocked inverters held by clocked keepers while CLK is
-low. Each is a stack of a data device and a clock device, and the node between the two
-floats while the clock device is off. A data device that turns off then carries that node
-past VDDD or under VSS until the drain junction clamps it, so the thin-oxide devices of
-the flip-flop see more than VDDD whenever the clock runs, in operation and in power-down
-alike. Across every terminal pair of every lv device, hdrm reads up to 1.576 V at
-fast_hot, -40 C, 1.518 V at fast_hot, 85 C, 1.504 V at tt, -40 C, and 1.402 V at
-slow_cold, -40 C (``signoff sim signoff/dac.toml hdrm --corner fast_hot``, and ``--corner
-slow_cold,tt --at vdd=1.89 --at temp=-40 --samples 0``, at commit 621b9cf). The largest is
-across the keeper's clock device MHP2, from its middle node H1 to SB. With the clock held
-or at static codes every node of the flip-flop sits at a rail. The rows hold these figures
-to the 1.65 V limit, and 1.32 V is met only at rest and at static codes. Two other orders
-of the stacks did not remove the lift and each slowed an edge (failure record, lv stress
-inside the flip-flops read as VDDD).
+The flip-flop's master and slave are transmission gates, and each holds its state through
+a keeper, an inverter behind a transmission gate that is off while the stage is written.
+The slave is written from both master outputs at once, so S and SB, and with them Q and
+QB, move together. A slave of clocked inverters left the node inside each stack floating
+between an off data device and an off clock device, and the data device's edge carried it
+past VDDD or under VSS until the drain junction clamped it: 1.576 V across a thin-oxide
+device at fast_hot, -40 C and 1.659 V at ss, -40 C with VDDD at 1.32 V (failure record).
+The largest voltage left is D's Miller kick on the input inverter's output, which hdrm
+reads across the master's input gate: 1.534 V at fast_hot, -40 C and 1.519 V at 85 C with
+the clock and codes moving (CI run of 71efed5), and 1.564 V at ss, -40 C, VDDD 1.32 V
+(``make crossed``). With the clock held or at static codes every node of the flip-flop
+sits at a rail, so 1.32 V holds there, and the rows hold the moving figures to the
+1.65 V limit.
 
 Array layout
 ------------
