@@ -21,8 +21,9 @@ FLIP_FLOPS = re.compile(r"^xlat\d\s+\w+\s+clk\s", re.M | re.I)
 TIMING_FIGURES = [f"{figure}_{edge}_ps" for figure in ("delay", "setup", "hold") for edge in ("rise", "fall")]
 TIMING_FIGURES += ["delay_ps", "setup_ps", "hold_ps", "swing_mv", "runs"]
 PINS_FIGURES = ["d_threshold_v", "clk_threshold_v", "pd_threshold_v", "iref_v", "iref_cap_ff"]
-PINS_FIGURES += [f"{pin}_cap_{level}_ff" for pin in ("d", "clk", "pd") for level in ("low", "high")]
-PINS_FIGURES += ["pd_cap_low_100k_ff", "pd_cap_high_100k_ff"]
+PINS_FIGURES += [f"{pin}_cap_{level}_ff" for pin in ("d", "clk") for level in ("low", "high")]
+# PD is read at its low level only: with PD high the testbench's ideal source lifts IREF above VDDA
+PINS_FIGURES += ["pd_cap_low_ff", "pd_cap_low_100k_ff"]
 
 
 class RecordError(Exception):
@@ -126,7 +127,13 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
             f"to be kept, with v(BP5) - v(BN5) moving by at most {timing.HOLD_SHARE * 100:.0f} % of its swing",
             f"({number(first['swing_mv'], 0)} mV at tt). A negative setup or hold time means that D may change after or",
             "before the clock edge by that much. Each table gives D rising, D falling and the worse",
-            "of the two.", ""]
+            "of the two.", "",
+            "Each of the setup and hold times was found with D held steady on the other side of the",
+            "edge: the setup time with D kept long after it, the hold time with D set long before it.",
+            "The two do not hold together. In a check outside these runs, on this testbench's circuit,",
+            "a low level on D5 between two highs, valid only from the setup time before to the hold",
+            "time after the rising edge of CLK, was not captured at any of the three corners. D that",
+            "changes at the falling edge of CLK, as in every other testbench, is taken at every corner.", ""]
     for figure, title in (("setup", "Setup time"), ("hold", "Hold time"), ("delay", "Clock-to-output delay")):
         rows = [[label] + [number(figures[corner][f"{figure}{suffix}_ps"]) for corner in corners]
                 for label, suffix in (("D rising", "_rise"), ("D falling", "_fall"), ("worst", ""))]
@@ -156,29 +163,30 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
              "The switching threshold is the input voltage at which the first stage's output crosses",
              "half its supply in a DC sweep (DN for D, CKB for CLK and PDB for PD, which is on VDDA).",
              "The capacitance is the imaginary part of the pin current at 10 MHz divided by",
-             "2 pi f, with the pin at its low level and at its high level. D and CLK are one flip-flop's",
-             f"inputs. The macro's CLK pin is computed as {flip_flops} times one flip-flop's CLK and the {wire_ff:g} fF wire",
-             "estimate.",
+             "2 pi f, with the pin at its low level and at its high level, PD at its low level only.",
+             "D and CLK are one flip-flop's inputs. The macro's CLK pin is computed as",
+             f"{flip_flops} times one flip-flop's CLK and the {wire_ff:g} fF wire estimate.",
              "PD and IREF are read on the core at code 32 with the bias running. PD also reaches the",
              "release window's rhigh resistor and MIM capacitor, which follow the pin only at low",
              "frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level",
              "with an ideal current source in place of the host's mirror, so that only the pin's own",
-             "capacitance is counted.", ""]
+             "capacitance is counted. PD's capacitance at its high level is not given: with PD high",
+             "the pass device opens IREF, and the ideal source then lifts the pin above VDDA, a level",
+             "that no host's mirror can give, so a reading there would not hold for a host.", ""]
     thresholds = [[label] + [number(pins[corner][f"{pin}_threshold_v"], 3) for corner in corners]
                   for label, pin in (("CLK", "clk"), ("D", "d"), ("PD (VDDA domain)", "pd"))]
     text += ["Switching threshold", "~~~~~~~~~~~~~~~~~~~", ""]
     text += corner_table("pin, threshold (V)", thresholds, corners)
     capacitance = []
-    for label, pin, digits in (("CLK, one flip-flop", "clk", 2), ("D", "d", 2), ("PD", "pd", 1)):
-        for level in ("low", "high"):
+    for label, pin, digits, levels in (("CLK, one flip-flop", "clk", 2, ("low", "high")),
+                                       ("D", "d", 2, ("low", "high")), ("PD", "pd", 1, ("low",))):
+        for level in levels:
             capacitance.append([f"{label}, {level}"] + [number(pins[corner][f"{pin}_cap_{level}_ff"], digits)
                                                         for corner in corners])
     for level in ("low", "high"):
         capacitance.append([f"CLK pin of the macro, {level}"] +
                            [number(flip_flops * pins[corner][f"clk_cap_{level}_ff"] + wire_ff, 1) for corner in corners])
-    for level in ("low", "high"):
-        capacitance.append([f"PD at 100 kHz, {level}"] + [number(pins[corner][f"pd_cap_{level}_100k_ff"], 1)
-                                                         for corner in corners])
+    capacitance.append(["PD at 100 kHz, low"] + [number(pins[corner]["pd_cap_low_100k_ff"], 1) for corner in corners])
     capacitance.append(["IREF in operation"] + [number(pins[corner]["iref_cap_ff"], 1) for corner in corners])
     text += ["Capacitance", "~~~~~~~~~~~", ""]
     text += corner_table("pin, level (fF)", capacitance, corners)

@@ -189,8 +189,8 @@ and IREF).
    * - PD
      - 0.848
      - 0.817 to 0.888
-     - 88.1 / 30.9
-     - 30.0 to 120.4; 174 to 202 at 100 kHz
+     - 88.1 / not given
+     - 60.9 to 120.4 low; 174 to 202 low at 100 kHz
    * - IREF, in operation
      -
      -
@@ -199,7 +199,9 @@ and IREF).
 
 The CLK figure is the whole pin, computed as six times one flip-flop's CLK and 15 fF of
 estimated wire. PD's capacitance rises at low frequency, because the release window's
-rhigh resistor and MIM capacitor reach the pin there. IREF was read with the pin at its
+rhigh resistor and MIM capacitor reach the pin there. PD's capacitance at its high level
+is not given: the testbench feeds IREF from an ideal source, which with PD high lifts IREF
+above VDDA, where no host's mirror can hold it. IREF was read with the pin at its
 operating level (0.98 to 1.17 V over the corners), and it carries the pass device's well.
 
 Absolute limits
@@ -557,7 +559,8 @@ Timing
 The code on D is sampled on the rising edge of CLK. The output moves to the new code after
 the clock-to-output delay tCO and is within 0.5 LSB of it after tSETTLE, both measured from
 the same edge, so the latency is one clock edge and no more. A negative setup or hold
-time means that D may change that much after or before the edge.
+time means that D may change that much after or before the edge, with D steady on the
+other side of it; the diagram's tS and tH are not a window of valid D (below the table).
 
 Setup and hold come from a testbench of the whole macro, with the array extracted, in
 which only D5 moves against CLK and bits 0 to 4 hold code 0 (``make timing`` at commit
@@ -622,8 +625,12 @@ The figures of func and settle are the worst of the steps in each run.
      -
 
 D falling needs about twice the setup of D rising, because the input inverter's PMOS
-pulls its output up more slowly than its NMOS pulls it down. At slow_cold, setup and hold
-of 516 and -167 ps need D valid for 349 ps of the 4 ns clock period.
+pulls its output up more slowly than its NMOS pulls it down. Each of tS and tH was found
+with D held steady on the other side of the edge. The two do not hold together: a low
+level on D5, valid only from tS before to tH after the rising edge of CLK, was not
+captured at any corner (a check outside the recorded runs, on the timing testbench's
+circuit). D that changes at the falling edge of CLK, as in every other testbench, is
+taken at every corner.
 Before the drivers carried keep-alive sinks on their cascodes' sources, the delay
 depended on the data before it: with the flip-flop switched 3.5 ns earlier it was 22 ps
 shorter (a scratch run at tt on an earlier form of the testbench). The sinks now settle
@@ -879,9 +886,11 @@ Known limits
      -
      -
    * - Setup and hold were found for the MSB alone, with D5 moving and the other bits
-       held.
-     - setup up to 516 ps at slow_cold
-     - ``make timing`` at 27d37e7
+       held, each with D steady on the other side of the edge. They do not hold together:
+       a low on D5 valid only from tS before to tH after the edge was not captured at any
+       corner. D that changes at the falling edge of CLK is taken at every corner.
+     - setup up to 516 ps at slow_cold, hold up to -75 ps at fast_hot, each alone
+     - ``make timing`` at 27d37e7; func, CI run of 71efed5
    * - The unit's mismatch is measured on two seeds of 100 separate units a corner in CI,
        and in the array from 30 lin samples a corner.
      - 0.71 to 1.07 % separate, 0.73 to 1.02 % in the array

@@ -14,8 +14,9 @@ its runs. A reading of the first drawn array (commit a740081) added cases A1 to 
 array was drawn again for them at commit 5a3b061. The mended wake-up and the array drawn
 again (commit f1b307b) were run at points that no bench combined, PD pulses of a few
 nanoseconds from operation, VDDA and the host's supply at opposite ends, every lv node
-saved with the clock and codes moving, which added cases U1 to U6. Each finding below held for the design as reviewed, and the design carries the
-fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
+saved with the clock and codes moving, which added cases U1 to U6. A reading of the
+documents against runs of the whole macro added case D1. Each finding below held for the
+design as reviewed, and the design or its documents carry the fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
 the make target outside CI.
 
 .. list-table::
@@ -317,3 +318,9 @@ the make target outside CI.
        2.9 mW target (failure record).
      - make tone (kicks, spur beyond quantisation and warm-up error at every corner);
        base_skew, settle_target and power_target
+   * - D1
+     - A D5 low valid only from tS before to tH after CLK was not captured. PD's high-level
+       capacitance was read with IREF lifted above VDDA.
+     - documents wrong
+     - Both claims withdrawn; tS and tH given as separate bounds.
+     - make timing

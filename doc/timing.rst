@@ -23,6 +23,13 @@ to be kept, with v(BP5) - v(BN5) moving by at most 10 % of its swing
 before the clock edge by that much. Each table gives D rising, D falling and the worse
 of the two.
 
+Each of the setup and hold times was found with D held steady on the other side of the
+edge: the setup time with D kept long after it, the hold time with D set long before it.
+The two do not hold together. In a check outside these runs, on this testbench's circuit,
+a low level on D5 between two highs, valid only from the setup time before to the hold
+time after the rising edge of CLK, was not captured at any of the three corners. D that
+changes at the falling edge of CLK, as in every other testbench, is taken at every corner.
+
 Setup time
 ~~~~~~~~~~
 
@@ -120,14 +127,16 @@ Input pins
 The switching threshold is the input voltage at which the first stage's output crosses
 half its supply in a DC sweep (DN for D, CKB for CLK and PDB for PD, which is on VDDA).
 The capacitance is the imaginary part of the pin current at 10 MHz divided by
-2 pi f, with the pin at its low level and at its high level. D and CLK are one flip-flop's
-inputs. The macro's CLK pin is computed as 6 times one flip-flop's CLK and the 15 fF wire
-estimate.
+2 pi f, with the pin at its low level and at its high level, PD at its low level only.
+D and CLK are one flip-flop's inputs. The macro's CLK pin is computed as
+6 times one flip-flop's CLK and the 15 fF wire estimate.
 PD and IREF are read on the core at code 32 with the bias running. PD also reaches the
 release window's rhigh resistor and MIM capacitor, which follow the pin only at low
 frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level
 with an ideal current source in place of the host's mirror, so that only the pin's own
-capacitance is counted.
+capacitance is counted. PD's capacitance at its high level is not given: with PD high
+the pass device opens IREF, and the ideal source then lifts the pin above VDDA, a level
+that no host's mirror can give, so a reading there would not hold for a host.
 
 Switching threshold
 ~~~~~~~~~~~~~~~~~~~
@@ -182,10 +191,6 @@ Capacitance
      - 88.1
      - 60.9
      - 120.4
-   * - PD, high
-     - 30.9
-     - 30.0
-     - 31.9
    * - CLK pin of the macro, low
      - 29.1
      - 28.9
@@ -198,10 +203,6 @@ Capacitance
      - 187.7
      - 201.6
      - 174.0
-   * - PD at 100 kHz, high
-     - 30.9
-     - 30.0
-     - 31.9
    * - IREF in operation
      - 41.8
      - 30.1

@@ -89,6 +89,19 @@ def test_tables_give_each_corner_in_order(runs):
     assert "commit abc1234" in text
 
 
+def test_pd_is_given_at_its_low_level_only(runs):
+    text = "\n".join(timing_record.build(runs, runs / "record.txt", CORNERS))
+    assert row(text, "PD, low") == ["89.7", "89.7"]
+    assert row(text, "PD at 100 kHz, low") == ["186.7", "186.7"]
+    assert "PD, high" not in text and "PD at 100 kHz, high" not in text
+    assert "86.0" not in text and "182.4" not in text
+
+
+def test_setup_and_hold_are_not_given_as_a_window(runs):
+    text = " ".join(timing_record.build(runs, runs / "record.txt", CORNERS))
+    assert "The two do not hold together." in text
+
+
 def test_run_times_sum_the_logs(runs):
     text = "\n".join(timing_record.build(runs, runs / "record.txt", CORNERS))
     assert row(text, "timing") == ["tt", "3", "4", "90"]

@@ -139,7 +139,10 @@ transistors add -58.5 to -61.8 dBc to the quantisation, bin by bin, the warm-up 
 at most 0.0005 LSB, and the drivers' shared bias lines move by at most 10.7 mV
 (`doc/tone.rst`), against -49.6 dBc, 0.058 LSB and 89 mV before. `make timing` at 27d37e7
 found a setup time of at most 516 ps and a hold time of at most -75 ps for the MSB in the
-whole macro (`doc/timing.rst`). `make spectrum` at 71efed5 (48.8 to 54.2 dBc from 1 to 124 MHz, `doc/spectrum.rst`)
+whole macro (`doc/timing.rst`), each with D held steady on the other side of the edge. The
+two do not hold together: a low on D5 valid only from the setup time before to the hold
+time after the edge was not captured at any corner. D that changes at the falling edge of
+CLK, as in every other testbench, is taken at every corner. `make spectrum` at 71efed5 (48.8 to 54.2 dBc from 1 to 124 MHz, `doc/spectrum.rst`)
 and `make characterise` at 3d39bfc (`doc/characteristics.rst`) are described in the datasheet. `make yield` was not run again: its record (`doc/yield.rst`) is
 from commit 5a3b061, before the drivers and the flip-flop changed, and lin's figures in
 the table above, from the same 30 seeds, stay within 0.16 LSB of DNL and 0.13 LSB of INL.
