@@ -132,7 +132,7 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
             "edge: the setup time with D kept long after it, the hold time with D set long before it.",
             "The two do not hold together. In a check outside these runs, on this testbench's circuit,",
             "a low level on D5 between two highs, valid only from the setup time before to the hold",
-            "time after the rising edge of CLK, was not captured at any of the three corners. D that",
+            "time after the rising edge of CLK, was not captured at tt, slow_cold or fast_hot. D that",
             "changes at the falling edge of CLK, as in every other testbench, is taken at every corner.", ""]
     for figure, title in (("setup", "Setup time"), ("hold", "Hold time"), ("delay", "Clock-to-output delay")):
         rows = [[label] + [number(figures[corner][f"{figure}{suffix}_ps"]) for corner in corners]
@@ -171,7 +171,8 @@ def timing_text(figures, pins, runs, walls, record, corners, clock):
              "frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level",
              "with an ideal current source in place of the host's mirror, so that only the pin's own",
              "capacitance is counted. PD's capacitance at its high level is not given: with PD high",
-             "the pass device opens IREF, and the ideal source then lifts the pin above VDDA, a level",
+             "the pass device opens IREF, and the ideal source then lifts the pin above VDDA (2.67 V",
+             "against 1.8 V at tt, in an operating point of this testbench outside these runs), a level",
              "that no host's mirror can give, so a reading there would not hold for a host.", ""]
     thresholds = [[label] + [number(pins[corner][f"{pin}_threshold_v"], 3) for corner in corners]
                   for label, pin in (("CLK", "clk"), ("D", "d"), ("PD (VDDA domain)", "pd"))]

@@ -201,7 +201,8 @@ The CLK figure is the whole pin, computed as six times one flip-flop's CLK and 1
 estimated wire. PD's capacitance rises at low frequency, because the release window's
 rhigh resistor and MIM capacitor reach the pin there. PD's capacitance at its high level
 is not given: the testbench feeds IREF from an ideal source, which with PD high lifts IREF
-above VDDA, where no host's mirror can hold it. IREF was read with the pin at its
+above VDDA (2.67 V against 1.8 V at tt, in an operating point of the pins testbench outside
+the recorded runs), where no host's mirror can hold it. IREF was read with the pin at its
 operating level (0.98 to 1.17 V over the corners), and it carries the pass device's well.
 
 Absolute limits

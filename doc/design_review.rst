@@ -16,7 +16,8 @@ again (commit f1b307b) were run at points that no bench combined, PD pulses of a
 nanoseconds from operation, VDDA and the host's supply at opposite ends, every lv node
 saved with the clock and codes moving, which added cases U1 to U6. A reading of the
 documents against runs of the whole macro added case D1. Each finding below held for the
-design as reviewed, and the design or its documents carry the fix. The last column names the run in ``signoff run signoff/dac.toml`` that covers it, or
+design as reviewed, and the design or its documents carry the fix. The last column names
+the run in ``signoff run signoff/dac.toml`` that covers it, or
 the make target outside CI.
 
 .. list-table::
@@ -320,7 +321,7 @@ the make target outside CI.
        base_skew, settle_target and power_target
    * - D1
      - A D5 low valid only from tS before to tH after CLK was not captured. PD's high-level
-       capacitance was read with IREF lifted above VDDA.
+       capacitance was read with IREF above VDDA.
      - documents wrong
-     - Both claims withdrawn; tS and tH given as separate bounds.
-     - make timing
+     - Claims withdrawn; tS and tH are separate bounds.
+     - none applies both; make timing writes the note

@@ -27,7 +27,7 @@ Each of the setup and hold times was found with D held steady on the other side 
 edge: the setup time with D kept long after it, the hold time with D set long before it.
 The two do not hold together. In a check outside these runs, on this testbench's circuit,
 a low level on D5 between two highs, valid only from the setup time before to the hold
-time after the rising edge of CLK, was not captured at any of the three corners. D that
+time after the rising edge of CLK, was not captured at tt, slow_cold or fast_hot. D that
 changes at the falling edge of CLK, as in every other testbench, is taken at every corner.
 
 Setup time
@@ -135,7 +135,8 @@ release window's rhigh resistor and MIM capacitor, which follow the pin only at 
 frequencies, so PD is given at 100 kHz as well. IREF is read at its operating level
 with an ideal current source in place of the host's mirror, so that only the pin's own
 capacitance is counted. PD's capacitance at its high level is not given: with PD high
-the pass device opens IREF, and the ideal source then lifts the pin above VDDA, a level
+the pass device opens IREF, and the ideal source then lifts the pin above VDDA (2.67 V
+against 1.8 V at tt, in an operating point of this testbench outside these runs), a level
 that no host's mirror can give, so a reading there would not hold for a host.
 
 Switching threshold
